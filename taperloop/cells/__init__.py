@@ -1,0 +1,54 @@
+"""The row library: every cell's builder, in one ordered registry."""
+from __future__ import annotations
+
+import klayout.db as kdb
+
+from .base import CellDef, POWER
+from .logic import buffer, inverter
+from .phys import decap, fill, tap
+from .ties import tie
+
+BUILDERS = {
+    "tl_lv_inv_1": lambda ly: inverter(ly, "lv", 1),
+    "tl_lv_inv_2": lambda ly: inverter(ly, "lv", 2),
+    "tl_lv_inv_4": lambda ly: inverter(ly, "lv", 4),
+    "tl_lv_buf_2": lambda ly: buffer(ly, "lv", 2),
+    "tl_hv_inv_1": lambda ly: inverter(ly, "hv", 1),
+    "tl_hv_inv_2": lambda ly: inverter(ly, "hv", 2),
+    "tl_hv_inv_4": lambda ly: inverter(ly, "hv", 4),
+    "tl_hv_inv_8": lambda ly: inverter(ly, "hv", 8),
+    "tl_hv_inv_16": lambda ly: inverter(ly, "hv", 16),
+    "tl_hv_buf_4": lambda ly: buffer(ly, "hv", 4),
+    "tl_lv_tiehi": lambda ly: tie(ly, "lv", "hi"),
+    "tl_lv_tielo": lambda ly: tie(ly, "lv", "lo"),
+    "tl_hv_tiehi": lambda ly: tie(ly, "hv", "hi"),
+    "tl_hv_tielo": lambda ly: tie(ly, "hv", "lo"),
+    "tl_tap": tap,
+    "tl_fill_1": lambda ly: fill(ly, 1),
+    "tl_fill_2": lambda ly: fill(ly, 2),
+    "tl_fill_4": lambda ly: fill(ly, 4),
+    "tl_lv_decap_4": lambda ly: decap(ly, "lv"),
+    "tl_hv_decap_4": lambda ly: decap(ly, "hv"),
+}
+
+CELL_NAMES = list(BUILDERS)
+
+
+def new_layout() -> kdb.Layout:
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    return ly
+
+
+def build(name: str, layout: kdb.Layout | None = None) -> CellDef:
+    if name not in BUILDERS:
+        raise KeyError(f"unknown cell {name!r}; known: {', '.join(CELL_NAMES)}")
+    return BUILDERS[name](layout or new_layout())
+
+
+def build_all(layout: kdb.Layout | None = None) -> dict[str, CellDef]:
+    layout = layout or new_layout()
+    return {n: build(n, layout) for n in CELL_NAMES}
+
+
+__all__ = ["CellDef", "POWER", "BUILDERS", "CELL_NAMES", "build", "build_all", "new_layout"]

@@ -1,0 +1,217 @@
+"""MOS stage PCell: an NMOS and/or PMOS column sharing vertical gate fingers.
+
+A stage is drawn in its domain's two device windows of the row template (lv: next to VSS
+and in the 1.2 V NWell; hv: between the NWells and in the 3.3 V NWell, under ThickGateOx).
+Source/drain columns alternate S, D, S, ... from the left.  NMOS sources run down to the
+VSS rail; PMOS sources run up to VDD (lv) or to the VDDH Metal2 track (hv).  The gates meet
+in one poly bar in the gap between the windows with a single contact (``pad``), placed
+above the first source column so it clears the drain straps.
+
+``drains`` chooses how the drains meet in the gap: ``"join"`` (inverter: one output net),
+``"n2gate"`` / ``"p2gate"`` (tie cells: one device's drain shorted to the gate, the other's
+drain is the output), or ``"rail"`` (decap: drains are sources too).
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+from ..tech import DOMAINS, RULES as R, T, device_name
+from .contacts import cont_column, poly_contact, via1
+from .geom import Builder
+
+SD_END = R["Cnt_c"] + R["Cnt_a"] + R["Cnt_f"]          # 0.34: outer contacted diffusion
+SD_MID = R["Cnt_f"] * 2 + R["Cnt_a"]                    # 0.38: between two gates
+COL_W = {"lv": 0.16, "hv": 0.21}                         # Metal1 column widths (hv carries Via1)
+
+
+@dataclass
+class Stage:
+    domain: str                 # "lv" | "hv"
+    wn: float | None            # NMOS width per finger (None: no NMOS)
+    wp: float | None            # PMOS width per finger (None: no PMOS)
+    nf: int = 1
+    l: float | None = None      # drawn gate length (default: the domain's minimum)
+    drains: str = "join"        # join | n2gate | p2gate | rail
+    gate: str | None = None     # net name of the gate (for the schematic)
+    out: str | None = None      # net name of the joined drains / output
+    mid: str | None = None      # net of the drain shorted to the gate (ties)
+    # filled in by draw():
+    x0: float = 0.0
+    anchors: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        d = DOMAINS[self.domain]
+        if self.l is None:
+            self.l = d.lmin
+        if self.l < d.lmin - 1e-9:
+            raise ValueError(f"{self.domain} gate length {self.l} below minimum {d.lmin}")
+        for w, kind in ((self.wn, "n"), (self.wp, "p")):
+            if w is not None:
+                lo, hi = T.window(self.domain, kind)
+                if w > hi - lo + 1e-9:
+                    raise ValueError(f"{self.domain} {kind}mos W={w} exceeds the template window {hi - lo:.2f}")
+                if w < 2 * R["Cnt_c"] + R["Cnt_a"] - 1e-9:
+                    raise ValueError(f"W={w} below a contacted diffusion (0.30 um)")
+        if self.nf < 1:
+            raise ValueError("nf must be >= 1")
+
+    # -- x geometry ------------------------------------------------------------------
+    @property
+    def active_w(self) -> float:
+        return 2 * SD_END + self.nf * self.l + (self.nf - 1) * SD_MID
+
+    def gate_x(self, k: int) -> float:
+        return self.x0 + SD_END + k * (self.l + SD_MID)
+
+    def col_x(self, i: int) -> float:
+        """Centre of source/drain column i (0..nf)."""
+        if i == 0:
+            return self.x0 + R["Cnt_c"] + R["Cnt_a"] / 2
+        return self.gate_x(i - 1) + self.l + R["Cnt_f"] + R["Cnt_a"] / 2
+
+    def is_source(self, i: int) -> bool:
+        return i % 2 == 0
+
+    # -- schematic ---------------------------------------------------------------------
+    def devices(self, prefix: str, vss: str = "VSS") -> list[dict]:
+        sup = DOMAINS[self.domain].supply
+        devs = []
+        gate = self.gate
+        if self.wn is not None:
+            d = {"join": self.out, "n2gate": gate, "p2gate": self.out, "rail": vss}[self.drains]
+            devs.append(dict(name=f"MN{prefix}", model=device_name(self.domain, "n"), d=d, g=gate,
+                             s=vss, b=vss, w=round(self.wn * self.nf, 3), l=self.l, nf=self.nf))
+        if self.wp is not None:
+            d = {"join": self.out, "n2gate": self.out, "p2gate": gate, "rail": sup}[self.drains]
+            devs.append(dict(name=f"MP{prefix}", model=device_name(self.domain, "p"), d=d, g=gate,
+                             s=sup, b=sup, w=round(self.wp * self.nf, 3), l=self.l, nf=self.nf))
+        return devs
+
+    # -- layout ------------------------------------------------------------------------
+    def draw(self, b: Builder, x0: float) -> dict:
+        self.x0 = x0
+        dom = self.domain
+        ln, lp = T.window(dom, "n"), T.window(dom, "p")
+        gap = (ln[1], lp[0])
+        # diffusion windows: NMOS hugs the gap from below, PMOS from above
+        yn = (ln[1] - self.wn, ln[1]) if self.wn is not None else None
+        yp = (lp[0], lp[0] + self.wp) if self.wp is not None else None
+        xa0, xa1 = x0, x0 + self.active_w
+        for y in (yn, yp):
+            if y:
+                b.box("Activ", xa0, y[0], xa1, y[1])
+        # gates: vertical fingers, ending Gat.c past the diffusion; bar + contact in the gap
+        g_lo = (yn[0] if yn else gap[0]) - R["Gat_c"]
+        g_hi = (yp[1] if yp else gap[1]) + R["Gat_c"]
+        # gate contact: in the gap, M1.b above the NMOS contact columns' Metal1
+        from .contacts import cont_positions
+        pad_y = (gap[0] + gap[1]) / 2 if dom == "lv" else gap[0] + 0.25
+        if yn:
+            n_top = cont_positions(*yn)[-1] + R["Cnt_a"] / 2 + R["M1_c1"]
+            pad_y = max(pad_y, n_top + R["M1_b"] + R["Cnt_a"] / 2 + R["Cnt_d"])
+            pad_y = round(pad_y / 0.005) * 0.005
+        for k in range(self.nf):
+            gx = self.gate_x(k)
+            b.box("GatPoly", gx, g_lo if yn else pad_y, gx + self.l, g_hi if yp else pad_y)
+        pad_x = self.col_x(0)
+        ph = R["Cnt_a"] / 2 + R["Cnt_d"]
+        b.box("GatPoly", pad_x - ph, pad_y - ph, self.gate_x(self.nf - 1) + self.l, pad_y + ph)
+        pad = poly_contact(b, pad_x, pad_y)
+        # source/drain columns
+        cw = COL_W[dom] / 2
+        rail_lo = T.rail_w / 2
+        rail_hi = T.height - T.rail_w / 2
+        n_cols, p_cols = {}, {}
+        for i in range(self.nf + 1):
+            x = self.col_x(i)
+            if yn:
+                n_cols[i] = cont_column(b, x, *yn)
+            if yp:
+                p_cols[i] = cont_column(b, x, *yp)
+        drain_bar = None
+        if self.drains == "join" and self.nf > 1:
+            y0 = pad[3] + R["M1_b"]
+            drain_bar = (self.col_x(1) - cw, y0, self.col_x(self.nf if self.nf % 2 else self.nf - 1) + cw,
+                         y0 + 0.26)
+            if dom == "lv":
+                raise ValueError("lv stages are single-finger (the lv gap holds no drain bar)")
+            b.box("Metal1", *drain_bar)
+        vias = []
+        cols = {}
+
+        def col(key, *box):
+            b.box("Metal1", *box)
+            cols[key] = box
+
+        for i in range(self.nf + 1):
+            x = self.col_x(i)
+            src = self.is_source(i) or self.drains == "rail"
+            if yn:
+                c0, c1 = n_cols[i]
+                top = c1 + R["M1_c1"]
+                if src:       # down to VSS
+                    b.box("Metal1", x - cw, -rail_lo + 0.01, x + cw, top)
+                else:
+                    hi = top
+                    if self.drains == "join":
+                        hi = drain_bar[3] if drain_bar else (p_cols[i][0] - R["M1_c1"] if yp else top)
+                    elif self.drains == "n2gate":
+                        hi = pad[3]
+                    lo = c0 - R["M1_c1"]
+                    if dom == "hv":        # room below (the lv windows): meet M1.d on a lone column
+                        lo = min(lo, hi - 0.09 / (2 * cw) - 0.01)
+                    col(("n", i), x - cw, lo, x + cw, hi)
+            if yp:
+                c0, c1 = p_cols[i]
+                bot = c0 - R["M1_c1"]
+                if src:
+                    if dom == "lv":
+                        b.box("Metal1", x - cw, bot, x + cw, rail_hi + rail_lo - 0.01)
+                    else:
+                        top = T.vddh_y1 + 0.05
+                        b.box("Metal1", x - cw, bot, x + cw, max(top, c1 + R["M1_c1"]))
+                        vias.append(x)
+                else:
+                    lo = bot
+                    if self.drains == "join" and drain_bar:
+                        lo = drain_bar[1]
+                    elif self.drains == "p2gate":
+                        lo = pad[1]
+                    col(("p", i), x - cw, lo, x + cw, c1 + R["M1_c1"])
+        for x in vias:
+            via1(b, x, (T.vddh_y0 + T.vddh_y1) / 2)
+        # tie cells: strap from the gate pad to the shorted drain column
+        if self.drains in ("n2gate", "p2gate"):
+            b.box("Metal1", pad[0], pad[1], self.col_x(1) + cw, pad[3])
+        # remember where the nets can be reached
+        out_col = None
+        if self.drains == "join":
+            boxes = [cols[k] for k in (("n", 1), ("p", 1)) if k in cols]
+            out_col = (boxes[0][0], min(x[1] for x in boxes), boxes[0][2], max(x[3] for x in boxes))
+        elif self.drains == "n2gate":
+            out_col = cols[("p", 1)]
+        elif self.drains == "p2gate":
+            out_col = cols[("n", 1)]
+        self.anchors = dict(pad=pad, out=out_col, drain_bar=drain_bar, active=(xa0, xa1))
+        return self.anchors
+
+
+def place_stages(b: Builder, stages: list[Stage], width: float) -> list[dict]:
+    """Place stages left to right, Act.b apart, centred in a cell of the given width."""
+    total = sum(s.active_w for s in stages) + R["Act_b"] * (len(stages) - 1)
+    x = (width - total) / 2
+    x = round(x / 0.005) * 0.005
+    if x < T.edge_keep - 1e-9:
+        raise ValueError(f"{b.name}: stages need {total + 2 * T.edge_keep:.3f} um, cell is {width}")
+    out = []
+    for s in stages:
+        out.append(s.draw(b, x))
+        x += s.active_w + R["Act_b"]
+    return out
+
+
+def stages_width(stages: list[Stage]) -> float:
+    """Smallest whole number of sites that holds the stages with the edge keep-outs."""
+    import math
+    total = sum(s.active_w for s in stages) + R["Act_b"] * (len(stages) - 1) + 2 * T.edge_keep
+    return round(math.ceil(total / T.site_w - 1e-9) * T.site_w, 3)

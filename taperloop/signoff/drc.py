@@ -1,0 +1,45 @@
+"""Kit DRC (full default deck, --no_density, nothing disabled); markers counted from the lyrdb."""
+from __future__ import annotations
+
+from collections import Counter
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.rdb as rdb
+
+from .kit import deck_dir, fresh_dir, kit_python, run
+
+
+@dataclass
+class DrcResult:
+    top: str
+    markers: int
+    by_rule: dict = field(default_factory=dict)
+    seconds: float = 0.0
+    exit_code: int = 0
+    reports: int = 0
+
+    @property
+    def clean(self) -> bool:
+        # a run that wrote no report database proves nothing
+        return self.markers == 0 and self.reports > 0
+
+
+def count_markers(run_dir: Path) -> tuple[int, Counter, int]:
+    by_rule: Counter = Counter()
+    files = sorted(run_dir.glob("*.lyrdb"))
+    for f in files:
+        db = rdb.ReportDatabase("")
+        db.load(str(f))
+        for item in db.each_item():
+            by_rule[db.category_by_id(item.category_id()).name()] += 1
+    return sum(by_rule.values()), by_rule, len(files)
+
+
+def run_drc(gds: Path, top: str, run_dir: Path) -> DrcResult:
+    run_dir = fresh_dir(Path(run_dir))
+    args = [kit_python(), str(deck_dir() / "drc/run_drc.py"), f"--path={gds}", f"--topcell={top}",
+            "--no_density", f"--run_dir={run_dir}"]
+    code, secs = run(args, run_dir / "drc.log")
+    n, by_rule, nrep = count_markers(run_dir)
+    return DrcResult(top, n, dict(by_rule), secs, code, nrep)

@@ -1,0 +1,1 @@
+"""Writers of the library views: CDL/SPICE schematics, Verilog, LEF, Liberty."""

@@ -1,0 +1,23 @@
+"""Behavioural Verilog models of the row cells (power pins under USE_POWER_PINS)."""
+from __future__ import annotations
+
+from ..cells.base import CellDef
+
+
+def module(c: CellDef) -> str:
+    ports = list(c.inputs) + list(c.outputs)
+    lines = [f"module {c.name} ("]
+    decl = ["`ifdef USE_POWER_PINS", "  inout VDD,", "  inout VDDH,", "  inout VSS" + ("," if ports else ""),
+            "`endif"]
+    body = [f"  input {p}" for p in c.inputs] + [f"  output {p}" for p in c.outputs]
+    lines += decl + [",\n".join(body)] if body else decl
+    lines.append(");")
+    for o, expr in c.function.items():
+        lines.append(f"  assign {o} = {expr};")
+    lines.append("endmodule")
+    return "\n".join(l for l in lines if l != "") + "\n"
+
+
+def library(cells: list[CellDef]) -> str:
+    return "// ig-taperloop row library: behavioural models\n`timescale 1ns/1ps\n\n" + \
+        "\n".join(module(c) for c in cells)
