@@ -19,15 +19,17 @@ class DrcResult:
     exit_code: int = 0
     reports: int = 0
 
+    full: bool = False           # the merged report of both decks (main + maximal) exists
+
     @property
     def clean(self) -> bool:
-        # a run that wrote no report database proves nothing
-        return self.markers == 0 and self.reports > 0
+        # a run that did not finish both decks proves nothing
+        return self.markers == 0 and self.full
 
 
 def count_markers(run_dir: Path) -> tuple[int, Counter, int]:
     by_rule: Counter = Counter()
-    files = sorted(run_dir.glob("*.lyrdb"))
+    files = sorted(run_dir.glob("*_full.lyrdb")) or sorted(run_dir.glob("*.lyrdb"))
     for f in files:
         db = rdb.ReportDatabase("")
         db.load(str(f))
@@ -42,4 +44,5 @@ def run_drc(gds: Path, top: str, run_dir: Path) -> DrcResult:
             "--no_density", f"--run_dir={run_dir}"]
     code, secs = run(args, run_dir / "drc.log")
     n, by_rule, nrep = count_markers(run_dir)
-    return DrcResult(top, n, dict(by_rule), secs, code, nrep)
+    full = any(f.name.endswith("_full.lyrdb") for f in run_dir.glob("*.lyrdb"))
+    return DrcResult(top, n, dict(by_rule), secs, code, nrep, full)
