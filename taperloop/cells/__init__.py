@@ -43,7 +43,10 @@ def new_layout() -> kdb.Layout:
 def build(name: str, layout: kdb.Layout | None = None) -> CellDef:
     if name not in BUILDERS:
         raise KeyError(f"unknown cell {name!r}; known: {', '.join(CELL_NAMES)}")
-    return BUILDERS[name](layout or new_layout())
+    layout = layout or new_layout()
+    c = BUILDERS[name](layout)
+    c.layout = layout
+    return c
 
 
 def build_all(layout: kdb.Layout | None = None) -> dict[str, CellDef]:

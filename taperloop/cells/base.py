@@ -21,6 +21,7 @@ class CellDef:
     width: float = 0.0
     cell: kdb.Cell | None = None
     note: str = ""
+    layout: kdb.Layout | None = field(default=None, repr=False)   # keeps the cell alive
 
     @property
     def pins(self) -> tuple:

@@ -39,6 +39,14 @@ def read_lvsdb(path: Path) -> tuple[bool, list[str]]:
                     na, nb = np_.first(), np_.second()
                     problems.append(f"  net {na.expanded_name() if na else '-'} / "
                                     f"{nb.expanded_name() if nb else '-'}: {np_.status()}")
+        # stricter than the deck: a schematic pin must pair with the layout net of its name
+        # (a top circuit's pins are otherwise not enforced, so a cut input would pass)
+        for np_ in xref.each_net_pair(cp):
+            na, nb = np_.first(), np_.second()
+            if nb is not None and nb.pin_count() > 0 and (na is None or na.name != nb.name):
+                ok = False
+                problems.append(f"  pin {nb.name}: paired with layout net "
+                                f"{na.expanded_name() if na else 'none'}")
     if xref.circuit_count() == 0:
         ok = False
         problems.append("no circuits compared")
@@ -48,7 +56,7 @@ def read_lvsdb(path: Path) -> tuple[bool, list[str]]:
 def run_lvs(gds: Path, cdl: Path, top: str, run_dir: Path) -> LvsResult:
     run_dir = fresh_dir(Path(run_dir))
     args = [kit_python(), str(deck_dir() / "lvs/run_lvs.py"), f"--layout={gds}", f"--netlist={cdl}",
-            f"--topcell={top}", "--run_mode=deep", f"--run_dir={run_dir}"]
+            f"--topcell={top}", "--run_mode=deep", "--top_lvl_pins", f"--run_dir={run_dir}"]
     code, secs = run(args, run_dir / "lvs.log")
     dbs = sorted(run_dir.glob("*.lvsdb"))
     if not dbs:
