@@ -2,26 +2,13 @@
 from __future__ import annotations
 
 from ..pcells import Builder, Stage, draw_bands, draw_rails, place_stages
-from ..pcells.contacts import cont_column, via1
+from ..pcells.contacts import via1
+from ..pcells.taps import tie_diffusion
 from ..tech import DOMAINS, RULES as R, T
 from .base import CellDef
 
 TAP_SITES = 4
 DECAP_SITES = 4
-
-
-def _tie_diffusion(b: Builder, x0: float, x1: float, y0: float, y1: float, p_plus: bool,
-                   width: float = 0.0) -> float:
-    """A tie diffusion with one contact column in its middle; returns the column's x.
-    P+ ties get pSD (pSD.c) reaching the cell's side edges, so that taps abut taps."""
-    b.box("Activ", x0, y0, x1, y1)
-    if p_plus:
-        e = R["pSD_c"]
-        lo = 0.0 if y0 - e < R["pSD_b"] else y0 - e     # meet a mirrored row's tap at VSS
-        b.box("pSD", 0, lo, width, y1 + e)
-    x = round((x0 + x1) / 2, 3)
-    cont_column(b, x, y0, y1)
-    return x
 
 
 def tap(layout) -> CellDef:
@@ -37,20 +24,20 @@ def tap(layout) -> CellDef:
     rail_lo, rail_hi = T.rail_w / 2, T.height - T.rail_w / 2
     # substrate tie next to VSS, straight into the rail
     y = (T.lvn[0], 0.90)            # pSD top 1.08 keeps pSD.b to the neighbours' 1.2 V pSD band
-    xs = _tie_diffusion(b, k, w - k, *y, p_plus=True, width=w)
+    xs = tie_diffusion(b, k, w - k, *y, p_plus=True, width=w)
     b.box("Metal1", k, -rail_lo + 0.01, w - k, y[1] - 0.02)
     # 1.2 V NWell tie (N+), strap up to VDD on the left
-    x_vdd = _tie_diffusion(b, k, 0.71, *T.lvp, p_plus=False)
+    x_vdd = tie_diffusion(b, k, 0.71, *T.lvp, p_plus=False)
     b.box("Metal1", x_vdd - h, T.lvp[0] + 0.02, x_vdd + h, rail_hi + 0.01)
     # substrate tie between the NWells (hv NMOS window), strap down to VSS on the right
     yb = T.hvn                       # NW.f1 to both NWells; pSD.b to the 1.2 V pSD band
-    x_vss = _tie_diffusion(b, w - k - 0.40, w - k, *yb, p_plus=True, width=w)
+    x_vss = tie_diffusion(b, w - k - 0.40, w - k, *yb, p_plus=True, width=w)
     b.box("Metal1", x_vss - h, -rail_lo + 0.01, x_vss + h, yb[1] - 0.02)
     # 3.3 V NWell tie (N+) to the VDDH Metal2 track; NW.e1 keeps it 0.62 inside the NWell,
     # also where a row (and so the 3.3 V NWell) ends at this cell
     e1 = R["NW_e1"]
     y1 = T.nw_hv[1] - e1
-    x_h = _tie_diffusion(b, w / 2 - 0.15, w / 2 + 0.15, T.hvp[0], y1, p_plus=False)
+    x_h = tie_diffusion(b, w / 2 - 0.15, w / 2 + 0.15, T.hvp[0], y1, p_plus=False)
     b.box("Metal1", x_h - h, T.hvp[0] + 0.02, x_h + h, y1 - 0.02)
     via1(b, x_h, (T.vddh_y0 + T.vddh_y1) / 2)
     del xs
