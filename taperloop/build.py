@@ -14,10 +14,22 @@ ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
 
 
-def write_cell_gds(c: CellDef, path: Path) -> Path:
+def gds_options() -> kdb.SaveLayoutOptions:
+    """GDS without timestamps: the same source writes the same bytes (cache keys hash them)."""
+    o = kdb.SaveLayoutOptions()
+    o.format = "GDS2"
+    o.gds2_write_timestamps = False
+    return o
+
+
+def write_gds(cell: kdb.Cell, path: Path) -> Path:
     path.parent.mkdir(parents=True, exist_ok=True)
-    c.cell.write(str(path))
+    cell.write(str(path), gds_options())
     return path
+
+
+def write_cell_gds(c: CellDef, path: Path) -> Path:
+    return write_gds(c.cell, path)
 
 
 def bench_cells(name: str) -> list[str]:
@@ -74,7 +86,7 @@ def sandwich(name: str, out_dir: Path, mirror: bool = False) -> tuple[Path, Path
     _suffix_labels(ly, top, placed, sig)
     out_dir.mkdir(parents=True, exist_ok=True)
     gds = out_dir / f"{top.name}.gds"
-    top.write(str(gds))
+    write_gds(top, gds)
     cdl = out_dir / f"{top.name}.cdl"
     cdl.write_text(netlist.bench(top.name, [c for c, _ in placed]))
     return gds, cdl, top.name
@@ -91,7 +103,7 @@ def build_library(out: Path = BUILD) -> dict[str, CellDef]:
     for c in cells.values():
         lib.insert(kdb.CellInstArray(c.cell.cell_index(), kdb.Trans(x, 0)))
         x += um(c.width) + um(T.site_w) * 2
-    lib.write(str(gdir / "tl_lib.gds"))
+    write_gds(lib, gdir / "tl_lib.gds")
     ndir = out / "netlist"
     ndir.mkdir(parents=True, exist_ok=True)
     for c in cells.values():

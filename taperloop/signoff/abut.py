@@ -81,6 +81,6 @@ def build_array(path: Path, names: list[str] | None = None, pitch: float | None 
     # checked flat: the kit's maximal deck (KLayout 0.30.8, deep mode) crashes with signal 11
     # on this hierarchy; the flat copy holds the same shapes
     top.flatten(True)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    top.write(str(path))
+    from ..build import write_gds
+    write_gds(top, path)
     return path, top_name, rows

@@ -1,0 +1,1038 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+UNITS
+  DATABASE MICRONS 1000 ;
+END UNITS
+
+SITE tl_site
+  CLASS CORE ;
+  SYMMETRY X Y ;
+  SIZE 0.480 BY 7.560 ;
+END tl_site
+
+MACRO tl_lv_inv_1
+  CLASS CORE ;
+  FOREIGN tl_lv_inv_1 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 1.440 BY 7.560 ;
+  SYMMETRY X Y ;
+  SITE tl_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.385 1.260 0.715 1.560 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.895 0.820 1.055 2.075 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 7.340 1.440 7.780 ;
+    END
+  END VDD
+  PIN VDDH
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.000 6.500 1.440 6.940 ;
+    END
+  END VDDH
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 1.440 0.220 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.385 0.220 0.545 1.080 ;
+      RECT 0.385 1.815 0.545 7.340 ;
+  END
+END tl_lv_inv_1
+
+MACRO tl_lv_inv_2
+  CLASS CORE ;
+  FOREIGN tl_lv_inv_2 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 1.440 BY 7.560 ;
+  SYMMETRY X Y ;
+  SITE tl_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.385 1.260 0.715 1.560 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.895 0.695 1.055 2.420 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 7.340 1.440 7.780 ;
+    END
+  END VDD
+  PIN VDDH
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.000 6.500 1.440 6.940 ;
+    END
+  END VDDH
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 1.440 0.220 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.385 0.220 0.545 0.955 ;
+      RECT 0.385 1.820 0.545 7.340 ;
+  END
+END tl_lv_inv_2
+
+MACRO tl_lv_inv_4
+  CLASS CORE ;
+  FOREIGN tl_lv_inv_4 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 1.440 BY 7.560 ;
+  SYMMETRY X Y ;
+  SITE tl_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.385 1.260 0.715 1.560 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.895 0.400 1.055 2.790 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 7.340 1.440 7.780 ;
+    END
+  END VDD
+  PIN VDDH
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.000 6.500 1.440 6.940 ;
+    END
+  END VDDH
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 1.440 0.220 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.385 0.220 0.545 1.000 ;
+      RECT 0.385 1.850 0.545 7.340 ;
+  END
+END tl_lv_inv_4
+
+MACRO tl_lv_buf_2
+  CLASS CORE ;
+  FOREIGN tl_lv_buf_2 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 2.400 BY 7.560 ;
+  SYMMETRY X Y ;
+  SITE tl_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.355 1.260 0.685 1.560 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.885 0.695 2.045 2.420 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 7.340 2.400 7.780 ;
+    END
+  END VDD
+  PIN VDDH
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.000 6.500 2.400 6.940 ;
+    END
+  END VDDH
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 2.400 0.220 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.355 0.220 0.515 1.080 ;
+      RECT 1.375 0.220 1.535 0.955 ;
+      RECT 0.865 0.820 1.025 2.075 ;
+      RECT 1.025 1.260 1.705 1.560 ;
+      RECT 0.355 1.815 0.515 7.340 ;
+      RECT 1.375 1.820 1.535 7.340 ;
+  END
+END tl_lv_buf_2
+
+MACRO tl_hv_inv_1
+  CLASS CORE ;
+  FOREIGN tl_hv_inv_1 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 1.920 BY 7.560 ;
+  SYMMETRY X Y ;
+  SITE tl_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.465 4.630 0.795 4.930 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.270 4.190 1.480 6.140 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 7.340 1.920 7.780 ;
+    END
+  END VDD
+  PIN VDDH
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.000 6.500 1.920 6.940 ;
+    END
+  END VDDH
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 1.920 0.220 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.440 0.220 0.650 4.450 ;
+      RECT 0.440 5.880 0.650 6.990 ;
+  END
+END tl_hv_inv_1
+
+MACRO tl_hv_inv_2
+  CLASS CORE ;
+  FOREIGN tl_hv_inv_2 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 1.920 BY 7.560 ;
+  SYMMETRY X Y ;
+  SITE tl_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.465 4.570 0.795 4.870 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.270 4.040 1.480 6.795 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 7.340 1.920 7.780 ;
+    END
+  END VDD
+  PIN VDDH
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.000 6.500 1.920 6.940 ;
+    END
+  END VDDH
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 1.920 0.220 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.440 0.220 0.650 4.300 ;
+      RECT 0.440 5.855 0.650 6.990 ;
+  END
+END tl_hv_inv_2
+
+MACRO tl_hv_inv_4
+  CLASS CORE ;
+  FOREIGN tl_hv_inv_4 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 2.400 BY 7.560 ;
+  SYMMETRY X Y ;
+  SITE tl_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.290 4.570 0.620 4.870 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.095 4.040 1.305 6.795 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 7.340 2.400 7.780 ;
+    END
+  END VDD
+  PIN VDDH
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.000 6.500 2.400 6.940 ;
+    END
+  END VDDH
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 2.400 0.220 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.265 0.220 0.475 4.300 ;
+      RECT 1.925 0.220 2.135 4.300 ;
+      RECT 0.265 5.855 0.475 6.990 ;
+      RECT 1.925 5.855 2.135 6.990 ;
+  END
+END tl_hv_inv_4
+
+MACRO tl_hv_inv_8
+  CLASS CORE ;
+  FOREIGN tl_hv_inv_8 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 4.320 BY 7.560 ;
+  SYMMETRY X Y ;
+  SITE tl_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.420 4.570 0.750 4.870 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.225 4.040 1.435 6.795 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 7.340 4.320 7.780 ;
+    END
+  END VDD
+  PIN VDDH
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.000 6.500 4.320 6.940 ;
+    END
+  END VDDH
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 4.320 0.220 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.395 0.220 0.605 4.300 ;
+      RECT 2.055 0.220 2.265 4.300 ;
+      RECT 3.715 0.220 3.925 4.300 ;
+      RECT 2.885 4.040 3.095 6.795 ;
+      RECT 1.435 5.050 2.885 5.310 ;
+      RECT 0.395 5.855 0.605 6.990 ;
+      RECT 2.055 5.855 2.265 6.990 ;
+      RECT 3.715 5.855 3.925 6.990 ;
+  END
+END tl_hv_inv_8
+
+MACRO tl_hv_inv_16
+  CLASS CORE ;
+  FOREIGN tl_hv_inv_16 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 7.680 BY 7.560 ;
+  SYMMETRY X Y ;
+  SITE tl_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.440 4.570 0.770 4.870 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.245 4.040 1.455 6.795 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 7.340 7.680 7.780 ;
+    END
+  END VDD
+  PIN VDDH
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.000 6.500 7.680 6.940 ;
+    END
+  END VDDH
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 7.680 0.220 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.415 0.220 0.625 4.300 ;
+      RECT 2.075 0.220 2.285 4.300 ;
+      RECT 3.735 0.220 3.945 4.300 ;
+      RECT 5.395 0.220 5.605 4.300 ;
+      RECT 7.055 0.220 7.265 4.300 ;
+      RECT 2.905 4.040 3.115 5.050 ;
+      RECT 4.565 4.040 4.775 5.050 ;
+      RECT 6.225 4.040 6.435 6.795 ;
+      RECT 1.455 5.050 6.225 5.310 ;
+      RECT 2.905 5.310 3.115 6.795 ;
+      RECT 4.565 5.310 4.775 6.795 ;
+      RECT 0.415 5.855 0.625 6.990 ;
+      RECT 2.075 5.855 2.285 6.990 ;
+      RECT 3.735 5.855 3.945 6.990 ;
+      RECT 5.395 5.855 5.605 6.990 ;
+      RECT 7.055 5.855 7.265 6.990 ;
+  END
+END tl_hv_inv_16
+
+MACRO tl_hv_buf_4
+  CLASS CORE ;
+  FOREIGN tl_hv_buf_4 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 3.840 BY 7.560 ;
+  SYMMETRY X Y ;
+  SITE tl_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.340 4.630 0.670 4.930 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.485 4.040 2.695 6.795 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 7.340 3.840 7.780 ;
+    END
+  END VDD
+  PIN VDDH
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.000 6.500 3.840 6.940 ;
+    END
+  END VDDH
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 3.840 0.220 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.315 0.220 0.525 4.450 ;
+      RECT 1.655 0.220 1.865 4.300 ;
+      RECT 3.315 0.220 3.525 4.300 ;
+      RECT 1.145 4.190 1.355 6.140 ;
+      RECT 1.355 4.570 2.010 4.870 ;
+      RECT 1.655 5.855 1.865 6.990 ;
+      RECT 3.315 5.855 3.525 6.990 ;
+      RECT 0.315 5.880 0.525 6.990 ;
+  END
+END tl_hv_buf_4
+
+MACRO tl_lv_tiehi
+  CLASS CORE TIEHIGH ;
+  FOREIGN tl_lv_tiehi 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 1.440 BY 7.560 ;
+  SYMMETRY X Y ;
+  SITE tl_site ;
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.895 1.770 1.055 2.370 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 7.340 1.440 7.780 ;
+    END
+  END VDD
+  PIN VDDH
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.000 6.500 1.440 6.940 ;
+    END
+  END VDDH
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 1.440 0.220 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.385 0.220 0.545 1.050 ;
+      RECT 0.895 0.450 1.055 1.560 ;
+      RECT 0.385 1.260 0.895 1.560 ;
+      RECT 0.385 1.770 0.545 7.340 ;
+  END
+END tl_lv_tiehi
+
+MACRO tl_lv_tielo
+  CLASS CORE TIELOW ;
+  FOREIGN tl_lv_tielo 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 1.440 BY 7.560 ;
+  SYMMETRY X Y ;
+  SITE tl_site ;
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.895 0.450 1.055 1.050 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 7.340 1.440 7.780 ;
+    END
+  END VDD
+  PIN VDDH
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.000 6.500 1.440 6.940 ;
+    END
+  END VDDH
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 1.440 0.220 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.385 0.220 0.545 1.050 ;
+      RECT 0.385 1.260 0.895 1.560 ;
+      RECT 0.895 1.260 1.055 2.370 ;
+      RECT 0.385 1.770 0.545 7.340 ;
+  END
+END tl_lv_tielo
+
+MACRO tl_hv_tiehi
+  CLASS CORE TIEHIGH ;
+  FOREIGN tl_hv_tiehi 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 1.920 BY 7.560 ;
+  SYMMETRY X Y ;
+  SITE tl_site ;
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.270 5.760 1.480 6.360 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 7.340 1.920 7.780 ;
+    END
+  END VDD
+  PIN VDDH
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.000 6.500 1.920 6.940 ;
+    END
+  END VDDH
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 1.920 0.220 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.440 0.220 0.650 4.300 ;
+      RECT 1.270 4.040 1.480 4.870 ;
+      RECT 0.465 4.570 1.270 4.870 ;
+      RECT 0.440 5.760 0.650 6.990 ;
+  END
+END tl_hv_tiehi
+
+MACRO tl_hv_tielo
+  CLASS CORE TIELOW ;
+  FOREIGN tl_hv_tielo 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 1.920 BY 7.560 ;
+  SYMMETRY X Y ;
+  SITE tl_site ;
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.270 3.860 1.480 4.300 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 7.340 1.920 7.780 ;
+    END
+  END VDD
+  PIN VDDH
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.000 6.500 1.920 6.940 ;
+    END
+  END VDDH
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 1.920 0.220 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.440 0.220 0.650 4.300 ;
+      RECT 0.465 4.570 1.480 4.870 ;
+      RECT 1.270 4.870 1.480 6.360 ;
+      RECT 0.440 5.760 0.650 6.990 ;
+  END
+END tl_hv_tielo
+
+MACRO tl_tap
+  CLASS CORE WELLTAP ;
+  FOREIGN tl_tap 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 1.920 BY 7.560 ;
+  SYMMETRY X Y ;
+  SITE tl_site ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 7.340 1.920 7.780 ;
+    END
+  END VDD
+  PIN VDDH
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.000 6.500 1.920 6.940 ;
+    END
+  END VDDH
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 1.920 0.220 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.310 0.220 1.610 0.880 ;
+      RECT 1.330 0.880 1.490 4.450 ;
+      RECT 0.430 1.740 0.590 7.340 ;
+      RECT 0.880 5.730 1.040 6.575 ;
+      RECT 0.855 6.575 1.065 6.865 ;
+      RECT 0.880 6.865 1.040 6.920 ;
+  END
+END tl_tap
+
+MACRO tl_fill_1
+  CLASS CORE SPACER ;
+  FOREIGN tl_fill_1 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 0.480 BY 7.560 ;
+  SYMMETRY X Y ;
+  SITE tl_site ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 7.340 0.480 7.780 ;
+    END
+  END VDD
+  PIN VDDH
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.000 6.500 0.480 6.940 ;
+    END
+  END VDDH
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 0.480 0.220 ;
+    END
+  END VSS
+END tl_fill_1
+
+MACRO tl_fill_2
+  CLASS CORE SPACER ;
+  FOREIGN tl_fill_2 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 0.960 BY 7.560 ;
+  SYMMETRY X Y ;
+  SITE tl_site ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 7.340 0.960 7.780 ;
+    END
+  END VDD
+  PIN VDDH
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.000 6.500 0.960 6.940 ;
+    END
+  END VDDH
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 0.960 0.220 ;
+    END
+  END VSS
+END tl_fill_2
+
+MACRO tl_fill_4
+  CLASS CORE SPACER ;
+  FOREIGN tl_fill_4 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 1.920 BY 7.560 ;
+  SYMMETRY X Y ;
+  SITE tl_site ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 7.340 1.920 7.780 ;
+    END
+  END VDD
+  PIN VDDH
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.000 6.500 1.920 6.940 ;
+    END
+  END VDDH
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 1.920 0.220 ;
+    END
+  END VSS
+END tl_fill_4
+
+MACRO tl_lv_decap_4
+  CLASS CORE ;
+  FOREIGN tl_lv_decap_4 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 1.920 BY 7.560 ;
+  SYMMETRY X Y ;
+  SITE tl_site ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 7.340 1.920 7.780 ;
+    END
+  END VDD
+  PIN VDDH
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.000 6.500 1.920 6.940 ;
+    END
+  END VDDH
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 1.920 0.220 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.250 0.220 0.410 1.000 ;
+      RECT 1.510 0.220 1.670 1.000 ;
+      RECT 0.250 1.260 0.580 7.340 ;
+  END
+END tl_lv_decap_4
+
+MACRO tl_hv_decap_4
+  CLASS CORE ;
+  FOREIGN tl_hv_decap_4 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 1.920 BY 7.560 ;
+  SYMMETRY X Y ;
+  SITE tl_site ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 7.340 1.920 7.780 ;
+    END
+  END VDD
+  PIN VDDH
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.000 6.500 1.920 6.940 ;
+    END
+  END VDDH
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 1.920 0.220 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.225 0.220 0.435 4.300 ;
+      RECT 1.485 0.220 1.695 4.300 ;
+      RECT 0.250 4.570 0.580 6.940 ;
+  END
+END tl_hv_decap_4
+
+END LIBRARY

@@ -1,0 +1,85 @@
+"""Running ngspice on a deck: the kit's .spiceinit beside it, PDK set, .meas parsed.
+
+Results are cached under build/sim/ keyed by the deck's text (which holds the netlist),
+so a rerun with the same inputs does not simulate again.
+"""
+from __future__ import annotations
+
+import hashlib
+import json
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from ..tech import kit_root
+
+ROOT = Path(__file__).resolve().parents[2]
+SIM = ROOT / "build" / "sim"
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
+TEMPS = (-40, 27, 125)
+SIM_VERSION = "1"          # bump when the parsing changes
+
+
+def model_lines(corner: str) -> str:
+    if corner not in CORNERS:
+        raise ValueError(f"unknown corner {corner!r}; known: {', '.join(CORNERS)}")
+    return f".lib cornerMOSlv.lib mos_{corner}\n.lib cornerMOShv.lib mos_{corner}\n"
+
+
+def temp_tag(t: float) -> str:
+    return f"m{-int(t)}C" if t < 0 else f"{int(t)}C"
+
+
+_MEAS = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", re.I)
+_FAIL = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*failed", re.I)
+
+
+def parse_meas(text: str) -> dict:
+    out = {}
+    for line in text.splitlines():
+        m = _MEAS.match(line)
+        if m:
+            try:
+                out[m.group(1).lower()] = float(m.group(2))
+            except ValueError:
+                pass
+            continue
+        m = _FAIL.match(line)
+        if m:
+            out[m.group(1).lower()] = None
+    return out
+
+
+def _key(deck: str) -> str:
+    return hashlib.sha256((SIM_VERSION + deck).encode()).hexdigest()[:20]
+
+
+def run_deck(deck: str, cache: bool = True, timeout: int = 900) -> dict:
+    """Run one deck (full text, ending in .end); returns {meas name: value or None}."""
+    key = _key(deck)
+    d = SIM / key
+    res = d / "result.json"
+    if cache and res.exists():
+        return json.loads(res.read_text())
+    d.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit_root() / "libs.tech/ngspice/.spiceinit", d / ".spiceinit")
+    (d / "deck.sp").write_text(deck)
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, env=env, capture_output=True, text=True,
+                       timeout=timeout)
+    (d / "ngspice.log").write_text(p.stdout + p.stderr)
+    if p.returncode != 0 or "error" in p.stderr.lower() and "meas" not in p.stderr.lower():
+        if p.returncode != 0:
+            raise RuntimeError(f"ngspice failed ({p.returncode}) on {d / 'deck.sp'}: {p.stderr[-800:]}")
+    out = parse_meas(p.stdout)
+    res.write_text(json.dumps(out))
+    return out
+
+
+def run_many(decks: list[str], jobs: int | None = None, cache: bool = True) -> list[dict]:
+    jobs = jobs or os.cpu_count() or 2
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
+        return list(ex.map(lambda s: run_deck(s, cache), decks))
