@@ -22,6 +22,7 @@ class CellDef:
     cell: kdb.Cell | None = None
     note: str = ""
     layout: kdb.Layout | None = field(default=None, repr=False)   # keeps the cell alive
+    links: list = field(default_factory=list, repr=False)         # inner-net straps (x0,y0,x1,y1)
 
     @property
     def pins(self) -> tuple:

@@ -26,15 +26,17 @@ def _chain(layout, name: str, domain: str, stages: list[Stage], family: str, fun
     draw_rails(b, width)
     anchors = place_stages(b, stages, width)
     # inner nets: the previous stage's output column meets the next stage's gate pad
+    links = []
     for prev, nxt in zip(anchors, anchors[1:]):
         o, p = prev["out"], nxt["pad"]
-        b.box("Metal1", o[0], p[1], p[2], p[3])
+        links.append((o[0], p[1], p[2], p[3]))
+        b.box("Metal1", *links[-1])
     b.pin("Metal1", "A", *anchors[0]["pad"])
     b.pin("Metal1", "Y", *anchors[-1]["out"])
     devs = []
     for i, s in enumerate(stages):
         devs += s.devices(str(i))
-    return CellDef(name, family, domain, ("A",), ("Y",), function, devs, width, b.cell)
+    return CellDef(name, family, domain, ("A",), ("Y",), function, devs, width, b.cell, links=links)
 
 
 def inverter(layout, domain: str, drive: int) -> CellDef:

@@ -20,7 +20,7 @@ ROOT = Path(__file__).resolve().parents[2]
 SIM = ROOT / "build" / "sim"
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 TEMPS = (-40, 27, 125)
-SIM_VERSION = "1"          # bump when the parsing changes
+SIM_VERSION = "2"          # bump when the parsing changes
 
 
 def model_lines(corner: str) -> str:
@@ -65,7 +65,10 @@ def run_deck(deck: str, cache: bool = True, timeout: int = 900) -> dict:
     if cache and res.exists():
         return json.loads(res.read_text())
     d.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit_root() / "libs.tech/ngspice/.spiceinit", d / ".spiceinit")
+    # the kit's .spiceinit, plus one thread per ngspice: decks run in parallel processes, and
+    # OpenMP threads of 8 decks at once on 8 cores made each deck 15-40x slower (measured)
+    init = (kit_root() / "libs.tech/ngspice/.spiceinit").read_text()
+    (d / ".spiceinit").write_text(init + "\nset num_threads=1\n")
     (d / "deck.sp").write_text(deck)
     env = dict(os.environ, PDK="ihp-sg13g2")
     p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, env=env, capture_output=True, text=True,

@@ -1,0 +1,104 @@
+"""Whole-library characterisation: Liberty per corner and temperature, functional checks,
+DC tests.  All simulations run in parallel processes and are cached under build/sim/."""
+from __future__ import annotations
+
+import os
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from .cells import CELL_NAMES, build
+from .extract import extract_cell
+from .spice import func
+from .spice.char import GRIDS, LIB_CORNERS, LIB_TEMPS, characterise
+from .spice.ngspice import run_deck, temp_tag
+from .tech import DOMAINS
+from .views import liberty
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def logic_cells() -> list[str]:
+    return [n for n in CELL_NAMES if build(n).family in ("inv", "buf")]
+
+
+def device_cells() -> list[str]:
+    return [n for n in CELL_NAMES if build(n).devices]
+
+
+def lib_name(corner: str, temp: float) -> str:
+    return f"tl_{corner}_{temp_tag(temp)}"
+
+
+def _pool(fn, items, jobs=None):
+    jobs = jobs or os.cpu_count() or 2
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
+        return list(ex.map(fn, items))
+
+
+def extract_all(names, engine="kpex", jobs=None) -> None:
+    _pool(lambda n: extract_cell(n, engine), names, jobs)
+
+
+def dc_test(name: str, corner: str, temp: float, engine: str = "kpex") -> dict:
+    c = build(name)
+    sub, ports = extract_cell(name, engine)
+    m = run_deck(func.dc_deck(sub, ports, f"{name}_x", corner, temp))
+    return dict(cell=name, corner=corner, temp=temp, i_vdd=-m["i_vdd"], i_vddh=-m["i_vddh"],
+                c_vdd=-m["q_vdd"] / 0.1, c_vddh=-m["q_vddh"] / 0.1,
+                levels={o: m.get(f"v_{o.lower()}") for o in c.outputs})
+
+
+def functional(name: str, corner: str, temp: float, engine: str = "kpex",
+               sub_ports: tuple | None = None) -> list[str]:
+    """Failures of the extracted cell against its Verilog model ([] = pass)."""
+    c = build(name)
+    sub, ports = sub_ports or extract_cell(name, engine)
+    step = 4 * func.STATED_DELAY[c.domain] + 2e-9
+    deck, checks = func.func_deck(sub, ports, f"{name}_x", c, corner, temp, step)
+    return func.judge(run_deck(deck), checks, DOMAINS[c.domain].vdd)
+
+
+def static_leak_nw(name: str, corner: str, temp: float) -> tuple[float, str | None]:
+    c = build(name)
+    if not c.devices:
+        return 0.0, None
+    r = dc_test(name, corner, temp)
+    leak = (r["i_vdd"] * 1.2 + r["i_vddh"] * 3.3) * 1e9
+    tie = None
+    if c.family == "tie":
+        tie = "1" if "tiehi" in name else "0"
+    return leak, tie
+
+
+def write_libs(out: Path = ROOT / "lib", corners=LIB_CORNERS, temps=LIB_TEMPS, jobs=None,
+               progress=print) -> list[Path]:
+    t0 = time.time()
+    extract_all(device_cells(), jobs=jobs)
+    progress(f"extracted {len(device_cells())} cells in {time.time() - t0:.1f} s")
+    tasks = [(n, c, t) for c in corners for t in temps for n in logic_cells()]
+    tables = dict(zip(tasks, _pool(lambda x: characterise(*x), tasks, jobs)))
+    progress(f"characterised {len(tasks)} cell/corner/temperature points in {time.time() - t0:.1f} s")
+    stat = [(n, c, t) for c in corners for t in temps for n in CELL_NAMES if n not in logic_cells()]
+    statics = dict(zip(stat, _pool(lambda x: static_leak_nw(*x), stat, jobs)))
+    files = []
+    for c in corners:
+        for t in temps:
+            templates = {f"tl_{d}": (g["slews"], g["loads"]) for d, g in GRIDS.items()}
+            text = liberty.header(lib_name(c, t), c, t, templates)
+            for n in CELL_NAMES:
+                cd = build(n)
+                if n in logic_cells():
+                    g = GRIDS[cd.domain]
+                    text += liberty.logic_cell(cd, tables[(n, c, t)], g["slews"], g["loads"], f"tl_{cd.domain}")
+                else:
+                    leak, tie = statics[(n, c, t)]
+                    text += liberty.static_cell(cd, leak, tie)
+            text += "}\n"
+            liberty.parse(text)                      # our own reader must accept what we write
+            f = out / f"{lib_name(c, t)}.lib"
+            out.mkdir(parents=True, exist_ok=True)
+            f.write_text(text)
+            files.append(f)
+    progress(f"wrote {len(files)} Liberty files in {time.time() - t0:.1f} s")
+    return files

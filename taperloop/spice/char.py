@@ -1,0 +1,71 @@
+"""Characterisation of the row cells from their extracted netlists: NLDM tables per
+(corner, temperature), leakage, pin capacitance; DC tests for cells without logic."""
+from __future__ import annotations
+
+import itertools
+import os
+from concurrent.futures import ThreadPoolExecutor
+
+from ..cells import build
+from ..extract import extract_cell
+from .bench import Arc, char_deck, char_results, window
+from .ngspice import model_lines, run_deck
+
+# index grids (ns, pF): cover a front end (lv) and a back end driving up to 5 pF (hv)
+GRIDS = {
+    "lv": dict(slews=[0.01, 0.04, 0.15, 0.5, 1.5], loads=[0.001, 0.005, 0.02, 0.05, 0.1, 0.25]),
+    "hv": dict(slews=[0.02, 0.1, 0.4, 1.5, 5.0], loads=[0.002, 0.02, 0.1, 0.5, 1.5, 5.0]),
+}
+LIB_CORNERS = ("tt", "ss")
+LIB_TEMPS = (-40, 27, 125)
+
+
+def logic_arc(c) -> Arc:
+    (pin,), (out,) = c.inputs, c.outputs
+    return Arc(pin, out, positive=not c.function[out].startswith("~"))
+
+
+def output_width(c) -> float:
+    """Smallest per-finger-summed width of the output stage (for the time window)."""
+    last = [d for d in c.devices if d["d"] in c.outputs]
+    return min(d["w"] for d in last)
+
+
+def characterise(name: str, corner: str, temp: float, engine: str = "kpex",
+                 slews=None, loads=None) -> list[dict]:
+    """Table points for a single-input logic cell (list over slews x loads, row-major)."""
+    c = build(name)
+    if c.family not in ("inv", "buf"):
+        raise ValueError(f"{name} has no timing arc")
+    g = GRIDS[c.domain]
+    slews = slews or g["slews"]
+    loads = loads or g["loads"]
+    pts = [(s * 1e-9, l * 1e-12) for s, l in itertools.product(slews, loads)]
+    sub, ports = extract_cell(name, engine)
+    arc = logic_arc(c)
+    half = window(c.domain, output_width(c), [p[0] for p in pts], [p[1] for p in pts])
+    for _ in range(4):
+        deck = char_deck(sub, ports, f"{name}_x", c.domain, arc, pts, corner, temp, half)
+        res = char_results(run_deck(deck), pts, c.domain, arc, half)
+        if res is not None:
+            for r in res:
+                r["slew"], r["load"] = r["slew"] * 1e9, r["load"] * 1e12
+            return res
+        half *= 3
+    raise RuntimeError(f"{name} {corner} {temp}C: outputs did not settle in {half * 1e9:.0f} ns")
+
+
+def dc_deck(sub: str, ports: list[str], name: str, corner: str, temp: float, extra: str = "") -> str:
+    nets = {p: p.lower() for p in ports}
+    nets["VSS"] = "0"
+    lines = [f"* DC test of {name} {corner} {temp}C", model_lines(corner), f".temp {temp}", sub,
+             f"X0 {' '.join(nets[p] for p in ports)} {name}",
+             "Vdd vdd 0 1.2", "Vddh vddh 0 3.3", extra, ".op",
+             ".control", "op", "print all", "print i(vdd) i(vddh)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_grid(tasks, jobs=None):
+    jobs = jobs or os.cpu_count() or 2
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
+        return list(ex.map(lambda t: t[0](*t[1:]), tasks))

@@ -1,0 +1,98 @@
+"""Functional check of extracted cells against their Verilog models, and DC tests of the
+cells without logic (tie levels, decap capacitance and leakage, no shorts)."""
+from __future__ import annotations
+
+import itertools
+import re
+
+from ..cells.base import CellDef
+from ..tech import DOMAINS
+from .ngspice import model_lines
+
+STATED_DELAY = {"lv": 0.5e-9, "hv": 2.0e-9}      # at 10 fF and 50 ps input slew
+FUNC_LOAD = 10e-15
+FUNC_SLEW = 50e-12
+
+
+def eval_function(expr: str, env: dict) -> int:
+    """Evaluate a Verilog expression of ~ & | ^ ( ) 1'b0 1'b1 and pin names."""
+    py = expr.replace("1'b1", " 1 ").replace("1'b0", " 0 ")
+    py = re.sub(r"~\s*", " 1^", py)
+    for k, v in env.items():
+        py = re.sub(rf"\b{k}\b", str(int(v)), py)
+    if not re.fullmatch(r"[\s01&|^()]*", py):
+        raise ValueError(f"cannot evaluate {expr!r}")
+    return int(eval(py)) & 1
+
+
+def vectors(c: CellDef) -> list[dict]:
+    """Every input combination, each visited from every other (a Gray-like walk)."""
+    combos = [dict(zip(c.inputs, bits)) for bits in itertools.product((0, 1), repeat=len(c.inputs))]
+    return combos + combos[::-1][1:]
+
+
+def func_deck(sub: str, ports: list[str], name: str, c: CellDef, corner: str, temp: float,
+              step: float) -> tuple[str, list[tuple]]:
+    """Apply the vectors one per ``step``; returns the deck and the checks (t, net, level)."""
+    vin = DOMAINS[c.domain].vdd
+    vecs = vectors(c)
+    nets = {p: p.lower() for p in ports}
+    nets["VSS"] = "0"
+    lines = [f"* functional check of {name} {corner} {temp}C", model_lines(corner), f".temp {temp}",
+             ".option reltol=1e-4", sub, f"X0 {' '.join(nets[p] for p in ports)} {name}",
+             "Vdd vdd 0 1.2", "Vddh vddh 0 3.3"]
+    ramp = FUNC_SLEW / 0.8
+    for pin in c.inputs:
+        pts, last = [], None
+        for i, v in enumerate(vecs):
+            t = i * step + 0.1e-9
+            if last is None:
+                pts.append((0, v[pin] * vin))
+            elif v[pin] != last:
+                pts += [(t, last * vin), (t + ramp, v[pin] * vin)]
+            last = v[pin]
+        lines.append(f"V{pin} {nets[pin]} 0 PWL(" + " ".join(f"{a:.6g} {b:.4g}" for a, b in pts) + ")")
+    for o in c.outputs:
+        lines.append(f"Cl_{o} {nets[o]} 0 {FUNC_LOAD}")
+    checks = []
+    delay = STATED_DELAY[c.domain]
+    for i, v in enumerate(vecs):
+        t_edge = i * step + 0.1e-9 + ramp / 2
+        for o in c.outputs:
+            want = eval_function(c.function[o], v)
+            for tag, t in (("d", t_edge + delay), ("s", (i + 1) * step)):
+                if i == 0 and tag == "d":
+                    continue
+                m = f"v_{o.lower()}_{i}_{tag}"
+                lines.append(f".meas tran {m} FIND v({nets[o]}) AT={t:.6g}")
+                checks.append((m, o, want, i, tag))
+    lines += [f".tran {step / 500:.4g} {len(vecs) * step:.6g}", ".end"]
+    return "\n".join(lines) + "\n", checks
+
+
+def judge(meas: dict, checks: list[tuple], vsup: float) -> list[str]:
+    """Failures: an output not within 10 % of the rail its Verilog model asks for."""
+    bad = []
+    for m, o, want, i, tag in checks:
+        v = meas.get(m)
+        ok = v is not None and ((v > 0.9 * vsup) if want else (v < 0.1 * vsup))
+        if not ok:
+            when = "after the stated delay" if tag == "d" else "at the end of the vector"
+            bad.append(f"vector {i}: {o}={v if v is None else round(v, 3)} V, want {want} {when}")
+    return bad
+
+
+def dc_deck(sub: str, ports: list[str], name: str, corner: str, temp: float) -> str:
+    """Supplies held, then VDD and VDDH each stepped by 0.1 V: leakage, capacitance, levels."""
+    nets = {p: p.lower() for p in ports}
+    nets["VSS"] = "0"
+    out = [p for p in ports if p not in ("VDD", "VDDH", "VSS")]
+    lines = [f"* DC test of {name} {corner} {temp}C", model_lines(corner), f".temp {temp}", sub,
+             f"X0 {' '.join(nets[p] for p in ports)} {name}",
+             "Vdd vdd 0 PWL(0 1.2 20n 1.2 21n 1.3)", "Vddh vddh 0 PWL(0 3.3 40n 3.3 41n 3.4)",
+             ".meas tran i_vdd AVG i(Vdd) FROM=10n TO=19n", ".meas tran i_vddh AVG i(Vddh) FROM=10n TO=19n",
+             ".meas tran q_vdd INTEG i(Vdd) FROM=20n TO=21n", ".meas tran q_vddh INTEG i(Vddh) FROM=40n TO=41n"]
+    for o in out:
+        lines.append(f".meas tran v_{o.lower()} FIND v({nets[o]}) AT=15n")
+    lines += [".tran 0.05n 45n", ".end"]
+    return "\n".join(lines) + "\n"

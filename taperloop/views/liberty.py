@@ -1,0 +1,234 @@
+"""Liberty (NLDM) writer and a small reader for our own checks.
+
+Units: time ns, capacitance pF, voltage V, energy (internal power) pJ, leakage nW.
+Thresholds: delay at 50 % of the swing, transitions 10-90 %.
+"""
+from __future__ import annotations
+
+import re
+
+from ..cells.base import CellDef
+from ..tech import DOMAINS, T
+
+
+def _num(x: float) -> str:
+    s = f"{x:.4g}"
+    return "0" if s in ("-0", "0") else s
+
+
+def _vec(xs) -> str:
+    return '"' + ", ".join(_num(x) for x in xs) + '"'
+
+
+def table(kind: str, tmpl: str, slews, loads, grid: list[list[float]], ind: str) -> str:
+    rows = ", \\\n".join(f"{ind}    " + _vec(r) for r in grid)
+    return (f"{ind}{kind} ({tmpl}) {{\n{ind}  index_1 ({_vec(slews)});\n{ind}  index_2 ({_vec(loads)});\n"
+            f"{ind}  values ( \\\n{rows} \\\n{ind}  );\n{ind}}}\n")
+
+
+def header(name: str, corner: str, temp: float, templates: dict) -> str:
+    h = [f"library ({name}) {{",
+         '  comment : "ig-taperloop row library, characterised from extracted netlists (klayout-pex 2.5D) with ngspice";',
+         "  delay_model : table_lookup;", '  time_unit : "1ns";', '  voltage_unit : "1V";',
+         '  current_unit : "1mA";', '  leakage_power_unit : "1nW";', "  capacitive_load_unit (1, pf);",
+         '  pulling_resistance_unit : "1kohm";',
+         "  input_threshold_pct_rise : 50;", "  input_threshold_pct_fall : 50;",
+         "  output_threshold_pct_rise : 50;", "  output_threshold_pct_fall : 50;",
+         "  slew_lower_threshold_pct_rise : 10;", "  slew_upper_threshold_pct_rise : 90;",
+         "  slew_lower_threshold_pct_fall : 10;", "  slew_upper_threshold_pct_fall : 90;",
+         "  slew_derate_from_library : 1;",
+         "  nom_process : 1;", f"  nom_temperature : {_num(temp)};", "  nom_voltage : 1.2;",
+         "  voltage_map (VDD, 1.2);", "  voltage_map (VDDH, 3.3);", "  voltage_map (VSS, 0);",
+         f"  operating_conditions ({corner}_{_num(temp)}C) {{", "    process : 1;",
+         f"    temperature : {_num(temp)};", "    voltage : 1.2;", "  }",
+         f"  default_operating_conditions : {corner}_{_num(temp)}C;",
+         "  default_cell_leakage_power : 0;", "  default_fanout_load : 1;",
+         "  default_inout_pin_cap : 0;", "  default_input_pin_cap : 0;", "  default_output_pin_cap : 0;",
+         "  default_leakage_power_density : 0;", "  default_max_transition : 5;"]
+    for t, (slews, loads) in templates.items():
+        for kind in ("lu_table_template", "power_lut_template"):
+            pre = "" if kind == "lu_table_template" else "p_"
+            h += [f"  {kind} ({pre}{t}) {{", "    variable_1 : input_transition_time;" if pre else
+                  "    variable_1 : input_net_transition;", "    variable_2 : total_output_net_capacitance;",
+                  f"    index_1 ({_vec(slews)});", f"    index_2 ({_vec(loads)});", "  }"]
+    return "\n".join(h) + "\n"
+
+
+def pg_pins(c: CellDef) -> str:
+    out = []
+    for p, t in (("VDD", "primary_power"), ("VDDH", "primary_power"), ("VSS", "primary_ground")):
+        out.append(f"    pg_pin ({p}) {{\n      pg_type : {t};\n      voltage_name : {p};\n    }}\n")
+    return "".join(out)
+
+
+def logic_cell(c: CellDef, pts: list[dict], slews, loads, tmpl: str) -> str:
+    sup = DOMAINS[c.domain].supply
+    (a,), (y,) = c.inputs, c.outputs
+    grid = lambda key, scale=1.0: [[p[key] * scale for p in pts[i * len(loads):(i + 1) * len(loads)]]
+                                   for i in range(len(slews))]
+    vsup = DOMAINS[c.domain].vdd
+    loadsq = [[l * vsup ** 2 for l in loads] for _ in slews]
+    e_rise = [[e - q for e, q in zip(er, lq)] for er, lq in zip(grid("e_rise", 1e12), loadsq)]
+    e_fall = grid("e_fall", 1e12)
+    cin = sum(p["cin"] for p in pts) / len(pts) * 1e12
+    l_low = sum(p["leak_in_low"] for p in pts) / len(pts) * 1e9
+    l_high = sum(p["leak_in_high"] for p in pts) / len(pts) * 1e9
+    pos = not c.function[y].startswith("~")
+    fn = a if pos else f"!{a}"
+    s = [f"  cell ({c.name}) {{", f"    area : {_num(c.area)};",
+         f"    cell_leakage_power : {_num((l_low + l_high) / 2)};", pg_pins(c).rstrip("\n"),
+         f'    leakage_power () {{\n      when : "!{a}";\n      value : {_num(l_low)};\n      related_pg_pin : {sup};\n    }}',
+         f'    leakage_power () {{\n      when : "{a}";\n      value : {_num(l_high)};\n      related_pg_pin : {sup};\n    }}',
+         f"    pin ({a}) {{", "      direction : input;", f"      capacitance : {_num(cin)};",
+         f"      rise_capacitance : {_num(cin)};", f"      fall_capacitance : {_num(cin)};",
+         f"      max_transition : {_num(max(slews))};",
+         f"      related_power_pin : {sup};", "      related_ground_pin : VSS;", "    }",
+         f"    pin ({y}) {{", "      direction : output;", f'      function : "{fn}";',
+         f"      max_capacitance : {_num(max(loads))};",
+         f"      related_power_pin : {sup};", "      related_ground_pin : VSS;",
+         "      timing () {", f'        related_pin : "{a}";',
+         f"        timing_sense : {'positive_unate' if pos else 'negative_unate'};",
+         "        timing_type : combinational;"]
+    ind = "        "
+    body = "\n".join(s) + "\n"
+    body += table("cell_rise", tmpl, slews, loads, grid("cell_rise", 1e9), ind)
+    body += table("rise_transition", tmpl, slews, loads, grid("rise_transition", 1e9), ind)
+    body += table("cell_fall", tmpl, slews, loads, grid("cell_fall", 1e9), ind)
+    body += table("fall_transition", tmpl, slews, loads, grid("fall_transition", 1e9), ind)
+    body += "      }\n      internal_power () {\n" + f'        related_pin : "{a}";\n' + \
+        f"        related_pg_pin : {sup};\n"
+    body += table("rise_power", "p_" + tmpl, slews, loads, e_rise, ind)
+    body += table("fall_power", "p_" + tmpl, slews, loads, e_fall, ind)
+    body += "      }\n    }\n  }\n"
+    return body
+
+
+def static_cell(c: CellDef, leak_nw: float, tie_level: str | None = None) -> str:
+    s = [f"  cell ({c.name}) {{", f"    area : {_num(c.area)};"]
+    if c.family == "fill":
+        s.append("    is_filler_cell : true;")
+    elif c.family == "tap":
+        s.append("    is_tap_cell : true;")
+    elif c.family == "decap":
+        s.append("    is_decap_cell : true;")
+    s.append(f"    cell_leakage_power : {_num(leak_nw)};")
+    s.append(pg_pins(c).rstrip("\n"))
+    if tie_level is not None:
+        sup = DOMAINS[c.domain].supply
+        s += ["    pin (Y) {", "      direction : output;", f'      function : "{tie_level}";',
+              f"      related_power_pin : {sup};", "      related_ground_pin : VSS;", "    }"]
+    s.append("  }")
+    return "\n".join(s) + "\n"
+
+
+# ---- a small reader ------------------------------------------------------------------
+_TOKEN = re.compile(r'\s*(?:(/\*.*?\*/)|("(?:[^"\\]|\\.)*")|([{}();:,])|(\\\n)|([^\s{}();:,"]+))', re.S)
+
+
+class Group:
+    def __init__(self, kind: str, args: list[str]):
+        self.kind, self.args, self.attrs, self.groups = kind, args, {}, []
+
+    def find(self, kind: str, arg: str | None = None) -> list["Group"]:
+        return [g for g in self.groups if g.kind == kind and (arg is None or (g.args and g.args[0] == arg))]
+
+    def __repr__(self):
+        return f"Group({self.kind} {self.args})"
+
+
+def _tokens(text: str):
+    pos = 0
+    while pos < len(text):
+        m = _TOKEN.match(text, pos)
+        if not m or m.end() == pos:
+            if text[pos:].strip() == "":
+                return
+            raise ValueError(f"liberty: cannot read at offset {pos}: {text[pos:pos + 40]!r}")
+        pos = m.end()
+        if m.group(1) or m.group(4):
+            continue
+        tok = m.group(2) or m.group(3) or m.group(5)
+        if tok:
+            yield tok
+
+
+def parse(text: str) -> Group:
+    """Parse Liberty text into groups and attributes; raises ValueError on syntax faults."""
+    toks = list(_tokens(text))
+    i = 0
+
+    def expect(t):
+        nonlocal i
+        if i >= len(toks) or toks[i] != t:
+            got = toks[i] if i < len(toks) else "end of file"
+            raise ValueError(f"liberty: expected {t!r}, got {got!r} (token {i})")
+        i += 1
+
+    def statement(parent: Group):
+        nonlocal i
+        name = toks[i]
+        i += 1
+        if toks[i] == ":":
+            i += 1
+            val = toks[i]
+            i += 1
+            expect(";")
+            parent.attrs[name] = val.strip('"')
+            return
+        expect("(")
+        args = []
+        while toks[i] != ")":
+            if toks[i] != ",":
+                args.append(toks[i].strip('"'))
+            i += 1
+        expect(")")
+        if i < len(toks) and toks[i] == "{":
+            i += 1
+            g = Group(name, args)
+            while toks[i] != "}":
+                statement(g)
+            expect("}")
+            parent.groups.append(g)
+        else:
+            expect(";")
+            parent.attrs.setdefault(name, [])
+            if isinstance(parent.attrs[name], list):
+                parent.attrs[name].append(args)
+            else:
+                parent.attrs[name] = [args]
+
+    root = Group("root", [])
+    while i < len(toks):
+        statement(root)
+    libs = root.find("library")
+    if len(libs) != 1:
+        raise ValueError("liberty: expected exactly one library group")
+    return libs[0]
+
+
+def floats(args: list[str]) -> list[float]:
+    return [float(x) for a in args for x in a.replace(",", " ").split()]
+
+
+def table_of(g: Group) -> tuple[list[float], list[float], list[list[float]]]:
+    i1 = floats(g.attrs["index_1"][0])
+    i2 = floats(g.attrs["index_2"][0])
+    rows = [floats([r]) for r in g.attrs["values"][0]]
+    if len(rows) != len(i1) or any(len(r) != len(i2) for r in rows):
+        raise ValueError(f"liberty: table {g.kind} shape {len(rows)} x ? does not match its indices")
+    return i1, i2, rows
+
+
+def interpolate(i1, i2, rows, x: float, y: float) -> float:
+    """Bilinear interpolation (extrapolating linearly from the edge segments), as STA tools do."""
+    def seg(ix, v):
+        for k in range(len(ix) - 2):
+            if v < ix[k + 1]:
+                return k
+        return len(ix) - 2
+    a, b = seg(i1, x), seg(i2, y)
+    x0, x1, y0, y1 = i1[a], i1[a + 1], i2[b], i2[b + 1]
+    tx, ty = (x - x0) / (x1 - x0), (y - y0) / (y1 - y0)
+    q = rows
+    return (q[a][b] * (1 - tx) * (1 - ty) + q[a + 1][b] * tx * (1 - ty) +
+            q[a][b + 1] * (1 - tx) * ty + q[a + 1][b + 1] * tx * ty)
