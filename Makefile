@@ -3,8 +3,13 @@ PY      ?= python3
 VENV    := .venv
 BIN     := $(VENV)/bin
 STAMP   := $(VENV)/.installed
+# klayout-pex wants Python 3.12: pyenv's, as this kind of machine has it
+PY312   ?= $(firstword $(wildcard $(shell pyenv root 2>/dev/null)/versions/3.12*/bin/python) $(shell command -v python3.12))
+PEX     := .venv-pex
+PEXSTAMP:= $(PEX)/.installed
+KPEX_VERSION ?= 0.6.12
 
-.PHONY: cells test template venv clean
+.PHONY: cells lib compare test template venv clean
 
 $(STAMP): pyproject.toml
 	$(PY) -m venv $(VENV)
@@ -12,15 +17,28 @@ $(STAMP): pyproject.toml
 	$(BIN)/pip install -q -e '.[test]'
 	touch $(STAMP)
 
-venv: $(STAMP)
+$(PEXSTAMP):
+	@test -n "$(PY312)" || { echo "no Python 3.12 found for klayout-pex (set PY312=...)"; exit 1; }
+	$(PY312) -m venv $(PEX)
+	$(PEX)/bin/pip install -q --upgrade pip
+	$(PEX)/bin/pip install -q klayout-pex==$(KPEX_VERSION)
+	touch $(PEXSTAMP)
 
-cells: $(STAMP)
+venv: $(STAMP) $(PEXSTAMP)
+
+cells: venv
 	$(BIN)/taperloop cells
+
+lib: venv
+	$(BIN)/taperloop lib
+
+compare: venv
+	$(BIN)/taperloop compare
 
 template: $(STAMP)
 	$(BIN)/taperloop template
 
-test: $(STAMP)
+test: venv
 	$(BIN)/pytest -q -rs tests
 
 clean:

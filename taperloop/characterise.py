@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .cells import CELL_NAMES, build
-from .extract import extract_cell
+from .extract import extract_cell, subckt_name
 from .spice import func
 from .spice.char import GRIDS, LIB_CORNERS, LIB_TEMPS, characterise
 from .spice.ngspice import run_deck, temp_tag
@@ -46,7 +46,7 @@ def dc_test(name: str, corner: str, temp: float, engine: str = "kpex") -> dict:
     m = run_deck(func.dc_deck(sub, ports, f"{name}_x", corner, temp))
     return dict(cell=name, corner=corner, temp=temp, i_vdd=-m["i_vdd"], i_vddh=-m["i_vddh"],
                 c_vdd=-m["q_vdd"] / 0.1, c_vddh=-m["q_vddh"] / 0.1,
-                levels={o: m.get(f"v_{o.lower()}") for o in c.outputs})
+                levels={k[2:].upper(): v for k, v in m.items() if k.startswith("v_")})
 
 
 def functional(name: str, corner: str, temp: float, engine: str = "kpex",
@@ -55,16 +55,17 @@ def functional(name: str, corner: str, temp: float, engine: str = "kpex",
     c = build(name)
     sub, ports = sub_ports or extract_cell(name, engine)
     step = 4 * func.STATED_DELAY[c.domain] + 2e-9
-    deck, checks = func.func_deck(sub, ports, f"{name}_x", c, corner, temp, step)
+    deck, checks = func.func_deck(sub, ports, subckt_name(sub), c, corner, temp, step)
     return func.judge(run_deck(deck), checks, DOMAINS[c.domain].vdd)
 
 
 def static_leak_nw(name: str, corner: str, temp: float) -> tuple[float, str | None]:
     c = build(name)
     if not c.devices:
-        return 0.0, None
+        return 0.0, None            # no devices of its own; its bench is DC-tested for shorts
     r = dc_test(name, corner, temp)
-    leak = (r["i_vdd"] * 1.2 + r["i_vddh"] * 3.3) * 1e9
+    # a few fA of either sign are the solver's floor, not leakage: no negative leakage
+    leak = max(0.0, (r["i_vdd"] * 1.2 + r["i_vddh"] * 3.3) * 1e9)
     tie = None
     if c.family == "tie":
         tie = "1" if "tiehi" in name else "0"

@@ -69,6 +69,22 @@ def cmd_template(a) -> int:
     return 0
 
 
+def cmd_lib(a) -> int:
+    from .characterise import write_libs
+    from .build import ROOT
+    from .views.lef import write_lef
+    write_lef(ROOT / "lib" / "tl.lef")
+    print(f"wrote {ROOT / 'lib' / 'tl.lef'}")
+    write_libs(ROOT / "lib", jobs=a.jobs or None)
+    return 0
+
+
+def cmd_compare(a) -> int:
+    from .compare import report
+    print(f"wrote {report()}")
+    return 0
+
+
 def main(argv=None) -> int:
     p = argparse.ArgumentParser(prog="taperloop", description=__doc__)
     sub = p.add_subparsers(dest="cmd", required=True)
@@ -77,6 +93,11 @@ def main(argv=None) -> int:
     c.add_argument("--no-signoff", action="store_true", help="build GDS and views only")
     c.add_argument("--jobs", type=int, default=0, help="parallel checks (default: nproc)")
     c.set_defaults(fn=cmd_cells)
+    lb = sub.add_parser("lib", help="extract, characterise and write lib/tl.lef and lib/tl_<corner>_<T>.lib")
+    lb.add_argument("--jobs", type=int, default=0, help="parallel simulations (default: nproc)")
+    lb.set_defaults(fn=cmd_lib)
+    cp = sub.add_parser("compare", help="reports/kit_compare.md: our lv cells against the kit's")
+    cp.set_defaults(fn=cmd_compare)
     t = sub.add_parser("template", help="write docs/template.md from tech.py")
     t.set_defaults(fn=cmd_template)
     a = p.parse_args(argv)

@@ -41,6 +41,13 @@ def rename_subckt(text: str, new: str) -> tuple[str, list[str]]:
     return text, ports
 
 
+def subckt_name(text: str) -> str:
+    m = re.search(r"^\.SUBCKT\s+(\S+)", text, re.M | re.I)
+    if not m:
+        raise RuntimeError("netlist has no .SUBCKT")
+    return m.group(1)
+
+
 def kpex_extract(gds: Path, schematic: Path, top: str, out: Path, mode: str = "CC") -> Path:
     if not KPEX.exists():
         raise RuntimeError(f"{KPEX} missing: `make` installs klayout-pex into .venv-pex")

@@ -95,3 +95,20 @@ def hv_well_on_lv_rail(gds: Path, out: Path) -> Path:
         top.shapes(m1).insert(kdb.Box(xc - um(0.08), b.bottom + um(0.1), xc + um(0.08),
                                       um(T.height)))
     return _save(ly, out)
+
+
+def cut_link(gds: Path, out: Path, cell) -> Path:
+    """Cut the Metal1 strap of a multi-stage cell's inner net (e.g. a buffer's middle node),
+    in its bench (the cell sits right of the first tl_tap)."""
+    if not cell.links:
+        raise ValueError(f"{cell.name} has no inner-net strap")
+    ly, top = _load(gds)
+    m1 = _li(ly, "Metal1")
+    x0, y0, x1, y1 = cell.links[0]
+    dx = um(T.site_w * 4)                 # tl_tap width
+    xm = (um(x0) + um(x1)) // 2 + dx
+    cut = kdb.Region(kdb.Box(xm - um(0.1), um(y0) - um(0.05), xm + um(0.1), um(y1) + um(0.05)))
+    r = kdb.Region(top.shapes(m1)) - cut
+    top.shapes(m1).clear()
+    top.shapes(m1).insert(r)
+    return _save(ly, out)

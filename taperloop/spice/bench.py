@@ -55,7 +55,8 @@ def char_deck(sub: str, ports: list[str], name: str, domain: str, arc: Arc, poin
         nets["VSS"] = "0"
         lines.append(f"X{k} " + " ".join(nets[p] for p in ports) + f" {name}")
         lines.append(f"Vdd_{k} {nets['VDD']} 0 {vdd}")
-        lines.append(f"Vddh_{k} {nets['VDDH']} 0 {vddh}")
+        if "VDDH" in nets:                          # kit cells have no VDDH
+            lines.append(f"Vddh_{k} {nets['VDDH']} 0 {vddh}")
         lines.append(f"Vin_{k} {nets[arc.pin]} 0 {pwl(t0, slew, half, vin)}")
         lines.append(f"Cl_{k} {nets[arc.out]} 0 {load:.6g}")
         a, y = nets[arc.pin], nets[arc.out]

@@ -13,8 +13,10 @@ from .ngspice import model_lines, run_deck
 
 # index grids (ns, pF): cover a front end (lv) and a back end driving up to 5 pF (hv)
 GRIDS = {
-    "lv": dict(slews=[0.01, 0.04, 0.15, 0.5, 1.5], loads=[0.001, 0.005, 0.02, 0.05, 0.1, 0.25]),
-    "hv": dict(slews=[0.02, 0.1, 0.4, 1.5, 5.0], loads=[0.002, 0.02, 0.1, 0.5, 1.5, 5.0]),
+    "lv": dict(slews=[0.01, 0.03, 0.08, 0.2, 0.5, 1.2, 3.0],
+               loads=[0.001, 0.004, 0.012, 0.03, 0.07, 0.15, 0.3]),
+    "hv": dict(slews=[0.02, 0.06, 0.15, 0.4, 1.0, 2.5, 6.0],
+               loads=[0.002, 0.01, 0.04, 0.15, 0.5, 1.5, 5.0]),
 }
 LIB_CORNERS = ("tt", "ss")
 LIB_TEMPS = (-40, 27, 125)

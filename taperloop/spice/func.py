@@ -86,12 +86,16 @@ def dc_deck(sub: str, ports: list[str], name: str, corner: str, temp: float) -> 
     """Supplies held, then VDD and VDDH each stepped by 0.1 V: leakage, capacitance, levels."""
     nets = {p: p.lower() for p in ports}
     nets["VSS"] = "0"
-    out = [p for p in ports if p not in ("VDD", "VDDH", "VSS")]
+    # inputs (of the inverters beside a cell without devices) held low; the rest observed
+    ins = [p for p in ports if re.fullmatch(r"A(_\d+)?", p)]
+    out = [p for p in ports if p not in ("VDD", "VDDH", "VSS") and p not in ins]
     lines = [f"* DC test of {name} {corner} {temp}C", model_lines(corner), f".temp {temp}", sub,
              f"X0 {' '.join(nets[p] for p in ports)} {name}",
              "Vdd vdd 0 PWL(0 1.2 20n 1.2 21n 1.3)", "Vddh vddh 0 PWL(0 3.3 40n 3.3 41n 3.4)",
              ".meas tran i_vdd AVG i(Vdd) FROM=10n TO=19n", ".meas tran i_vddh AVG i(Vddh) FROM=10n TO=19n",
              ".meas tran q_vdd INTEG i(Vdd) FROM=20n TO=21n", ".meas tran q_vddh INTEG i(Vddh) FROM=40n TO=41n"]
+    for i in ins:
+        lines.append(f"V{i} {nets[i]} 0 0")
     for o in out:
         lines.append(f".meas tran v_{o.lower()} FIND v({nets[o]}) AT=15n")
     lines += [".tran 0.05n 45n", ".end"]

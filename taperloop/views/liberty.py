@@ -232,3 +232,42 @@ def interpolate(i1, i2, rows, x: float, y: float) -> float:
     q = rows
     return (q[a][b] * (1 - tx) * (1 - ty) + q[a + 1][b] * tx * (1 - ty) +
             q[a][b + 1] * (1 - tx) * ty + q[a + 1][b + 1] * tx * ty)
+
+
+# ---- checks over parsed libraries -------------------------------------------------------
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def arc_tables(lib: Group, cell: str) -> dict:
+    """{table kind: (index_1, index_2, values)} of the cell's single timing arc."""
+    c = lib.find("cell", cell)
+    if not c:
+        raise KeyError(f"{cell} not in library {lib.args}")
+    out = {}
+    for pin in c[0].find("pin"):
+        for t in pin.find("timing"):
+            for kind in TABLES:
+                g = t.find(kind)
+                if g:
+                    out[kind] = table_of(g[0])
+    return out
+
+
+def diff_libs(a: str, b: str) -> list[str]:
+    """Differences between two Liberty texts, by cell and table (for readable failures)."""
+    la, lb = parse(a), parse(b)
+    out = []
+    ca = {g.args[0]: g for g in la.find("cell")}
+    cb = {g.args[0]: g for g in lb.find("cell")}
+    for n in sorted(set(ca) ^ set(cb)):
+        out.append(f"cell {n} only in one library")
+    for n in sorted(set(ca) & set(cb)):
+        ta, tb = arc_tables(la, n), arc_tables(lb, n)
+        for k in sorted(set(ta) | set(tb)):
+            if ta.get(k) != tb.get(k):
+                out.append(f"{n} {k} differs")
+        if ca[n].attrs != cb[n].attrs:
+            out.append(f"{n} attributes differ")
+    if not out and a != b:
+        out.append("texts differ outside the timing tables")
+    return out

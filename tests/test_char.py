@@ -1,0 +1,155 @@
+"""Extraction, corner simulation, functional checks and the Liberty views (issue 3)."""
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from taperloop.build import BUILD, ROOT, sandwich
+from taperloop.cells import CELL_NAMES, build
+from taperloop.characterise import dc_test, functional, logic_cells, write_libs
+from taperloop.extract import extract_cell, extract_gds
+from taperloop.signoff import damage as D
+from taperloop.spice.char import GRIDS, LIB_CORNERS, LIB_TEMPS, characterise
+from taperloop.views import liberty
+
+pytestmark = pytest.mark.kit
+LIBS = sorted((ROOT / "lib").glob("tl_*_*.lib"))
+
+
+@pytest.fixture(scope="module")
+def regenerated(tmp_path_factory):
+    out = tmp_path_factory.mktemp("lib")
+    write_libs(out, progress=lambda s: None)
+    return out
+
+
+def test_six_liberty_files_committed():
+    names = {p.name for p in LIBS}
+    assert names == {f"tl_{c}_{t}.lib" for c in ("tt", "ss") for t in ("m40C", "27C", "125C")}
+
+
+def test_committed_liberty_equals_regenerated(regenerated):
+    for f in LIBS:
+        new = (regenerated / f.name).read_text()
+        old = f.read_text()
+        assert old == new, f"{f.name} is stale: {liberty.diff_libs(old, new)[:5]}"
+
+
+def test_halved_delay_is_caught_by_the_comparison(regenerated):
+    text = (ROOT / "lib" / "tl_tt_27C.lib").read_text()
+    damaged = halve_cell_rise(text, "tl_lv_inv_4")
+    assert damaged != text
+    assert "tl_lv_inv_4 cell_rise differs" in liberty.diff_libs(damaged, text)
+
+
+def halve_cell_rise(text: str, cell: str) -> str:
+    start = text.index(f"cell ({cell})")
+    i = text.index("cell_rise", start)
+    j = text.index("}", i)
+    block = text[i:j]
+    vals = block[block.index("values"):]
+    new = re.sub(r"\d+\.?\d*(e-?\d+)?", lambda m: f"{float(m.group(0)) / 2:.4g}", vals)
+    return text[:i] + block[:block.index("values")] + new + text[j:]
+
+
+def test_our_reader_and_opensta_accept_every_library():
+    for f in LIBS:
+        lib = liberty.parse(f.read_text())
+        assert {g.args[0] for g in lib.find("cell")} == set(CELL_NAMES)
+    if not shutil.which("sta"):
+        pytest.skip("OpenSTA not on PATH")
+    tcl = "\n".join(f"read_liberty {f}" for f in LIBS) + "\nputs TL_READ_OK\n"
+    p = subprocess.run(["sta", "-no_init", "-exit"], input=tcl, capture_output=True, text=True, timeout=120)
+    out = p.stdout + p.stderr
+    assert p.returncode == 0 and "TL_READ_OK" in out, out[-2000:]
+    assert "Warning" not in out and "Error" not in out, out[-2000:]
+
+
+def test_our_reader_catches_a_syntax_fault():
+    text = (ROOT / "lib" / "tl_tt_27C.lib").read_text()
+    with pytest.raises(ValueError):
+        liberty.parse(text.replace("timing_type : combinational;", "timing_type : combinational", 1))
+
+
+def off_grid(domain):
+    g = GRIDS[domain]
+    s = math.sqrt(g["slews"][2] * g["slews"][3])
+    l = math.sqrt(g["loads"][2] * g["loads"][3])
+    return s, l
+
+
+@pytest.mark.parametrize("name", logic_cells())
+def test_arc_off_grid_within_10_percent(name):
+    c = build(name)
+    s, l = off_grid(c.domain)
+    (p,) = characterise(name, "tt", 27, slews=[s], loads=[l])
+    lib = liberty.parse((ROOT / "lib" / "tl_tt_27C.lib").read_text())
+    tabs = liberty.arc_tables(lib, name)
+    for kind in liberty.TABLES:
+        want = liberty.interpolate(*tabs[kind], s, l)
+        got = p[kind] * 1e9                       # s -> ns, the library's unit
+        assert abs(got - want) <= 0.10 * got, f"{kind}: simulated {got:.4g} ns, table {want:.4g} ns"
+
+
+def test_arc_check_catches_a_halved_delay():
+    name = "tl_lv_inv_4"
+    s, l = off_grid("lv")
+    (p,) = characterise(name, "tt", 27, slews=[s], loads=[l])
+    lib = liberty.parse(halve_cell_rise((ROOT / "lib" / "tl_tt_27C.lib").read_text(), name))
+    want = liberty.interpolate(*liberty.arc_tables(lib, name)["cell_rise"], s, l)
+    got = p["cell_rise"] * 1e9
+    assert abs(got - want) > 0.10 * got
+
+
+@pytest.mark.parametrize("corner", LIB_CORNERS)
+@pytest.mark.parametrize("temp", LIB_TEMPS)
+def test_functional_after_extraction(corner, temp):
+    bad = {n: functional(n, corner, temp) for n in logic_cells()}
+    assert not any(bad.values()), {k: v for k, v in bad.items() if v}
+
+
+@pytest.mark.parametrize("corner", LIB_CORNERS)
+def test_tie_levels(corner):
+    for n, want in (("tl_lv_tiehi", 1.2), ("tl_lv_tielo", 0.0), ("tl_hv_tiehi", 3.3), ("tl_hv_tielo", 0.0)):
+        r = dc_test(n, corner, 27)
+        assert abs(r["levels"]["Y"] - want) < 0.01, (n, r["levels"])
+        assert r["i_vdd"] < 1e-9 and r["i_vddh"] < 1e-9, (n, r)
+
+
+def test_decap_capacitance_and_leakage():
+    lv, hv = dc_test("tl_lv_decap_4", "tt", 27), dc_test("tl_hv_decap_4", "tt", 27)
+    assert lv["c_vdd"] > 8e-15 and lv["i_vdd"] < 1e-9, lv       # 0.80 x 0.88 um thin-oxide gate
+    assert hv["c_vddh"] > 3e-15 and hv["i_vddh"] < 1e-9, hv     # 0.60 x 0.88 um thick-oxide gate
+
+
+@pytest.mark.parametrize("name", ["tl_tap", "tl_fill_1", "tl_fill_2", "tl_fill_4"])
+def test_cells_without_devices_short_nothing(name):
+    r = dc_test(name, "tt", 27)
+    assert r["i_vdd"] < 1e-9 and r["i_vddh"] < 1e-9, r          # no path between rails
+    assert abs(r["levels"]["Y"] - 1.2) < 0.01 and abs(r["levels"]["Y_1"] - 3.3) < 0.01, r
+
+
+def test_buffer_inner_node_cut_fails_the_functional_check(tmp_path):
+    c = build("tl_lv_buf_2")
+    gds, cdl, top = sandwich("tl_lv_buf_2", tmp_path / "ok")
+    bad = D.cut_link(gds, tmp_path / "cut.gds", c)
+    sub_ports = extract_gds(bad, cdl, top, "tl_lv_buf_2_cut")
+    assert functional("tl_lv_buf_2", "tt", 27, sub_ports=sub_ports)
+    assert functional("tl_lv_buf_2", "tt", 27) == []
+
+
+def test_magic_engine_gives_a_working_netlist():
+    sub, ports = extract_cell("tl_hv_buf_4", engine="magic")
+    assert set(ports) >= {"A", "Y", "VDD", "VDDH", "VSS"}
+    assert functional("tl_hv_buf_4", "ss", 125, sub_ports=(sub, ports)) == []
+
+
+def test_extraction_is_cached():
+    import time
+    extract_cell("tl_lv_inv_1")
+    t = time.time()
+    extract_cell("tl_lv_inv_1")
+    assert time.time() - t < 1.0
