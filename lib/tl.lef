@@ -841,10 +841,10 @@ MACRO tl_tap
     LAYER Metal1 ;
       RECT 0.310 0.220 1.610 0.880 ;
       RECT 1.330 0.880 1.490 4.450 ;
-      RECT 0.430 1.740 0.590 7.340 ;
-      RECT 0.880 5.730 1.040 6.575 ;
-      RECT 0.855 6.575 1.065 6.865 ;
-      RECT 0.880 6.865 1.040 6.920 ;
+      RECT 0.690 1.740 0.850 7.340 ;
+      RECT 1.070 5.730 1.230 6.575 ;
+      RECT 1.045 6.575 1.255 6.865 ;
+      RECT 1.070 6.865 1.230 6.920 ;
   END
 END tl_tap
 
@@ -1034,5 +1034,161 @@ MACRO tl_hv_decap_4
       RECT 0.250 4.570 0.580 6.940 ;
   END
 END tl_hv_decap_4
+
+MACRO tl_ls_up_cc
+  CLASS CORE ;
+  FOREIGN tl_ls_up_cc 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 10.560 BY 7.560 ;
+  SYMMETRY X Y ;
+  SITE tl_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.250 1.260 0.580 1.560 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 9.735 4.040 9.945 6.795 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 7.340 10.560 7.780 ;
+    END
+  END VDD
+  PIN VDDH
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.000 6.500 10.560 6.940 ;
+    END
+  END VDDH
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 10.560 0.220 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.250 0.220 0.410 0.955 ;
+      RECT 1.245 0.220 1.455 4.300 ;
+      RECT 2.905 0.220 3.115 4.300 ;
+      RECT 4.565 0.220 4.775 4.300 ;
+      RECT 5.075 0.220 5.285 4.300 ;
+      RECT 6.735 0.220 6.945 4.300 ;
+      RECT 8.395 0.220 8.605 4.300 ;
+      RECT 8.905 0.220 9.115 4.300 ;
+      RECT 0.760 0.695 0.920 4.570 ;
+      RECT 0.250 1.820 0.410 7.340 ;
+      RECT 2.075 4.040 2.285 4.570 ;
+      RECT 3.735 4.040 3.945 4.870 ;
+      RECT 5.905 4.040 6.115 4.570 ;
+      RECT 7.565 4.040 7.775 4.570 ;
+      RECT 0.760 4.570 1.600 4.870 ;
+      RECT 2.075 4.570 2.285 5.990 ;
+      RECT 2.285 4.570 3.735 4.870 ;
+      RECT 5.100 4.570 5.430 4.870 ;
+      RECT 5.905 4.570 6.115 5.990 ;
+      RECT 6.115 4.570 9.260 4.870 ;
+      RECT 3.310 5.050 5.905 5.350 ;
+      RECT 7.140 5.050 7.470 5.350 ;
+      RECT 3.455 5.730 3.665 6.990 ;
+      RECT 7.285 5.730 7.495 6.990 ;
+      RECT 8.905 5.855 9.115 6.990 ;
+    LAYER Metal2 ;
+      RECT 0.270 1.265 0.560 3.695 ;
+      RECT 0.560 3.405 5.120 3.695 ;
+      RECT 5.120 3.405 5.410 4.865 ;
+      RECT 2.035 5.055 2.325 5.305 ;
+      RECT 7.160 5.055 7.450 5.595 ;
+      RECT 2.035 5.305 7.160 5.595 ;
+  END
+END tl_ls_up_cc
+
+MACRO tl_ls_dn
+  CLASS CORE ;
+  FOREIGN tl_ls_dn 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 4.800 BY 7.560 ;
+  SYMMETRY X Y ;
+  SITE tl_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.840 4.570 3.170 4.870 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.030 0.695 4.190 2.420 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 7.340 4.800 7.780 ;
+    END
+  END VDD
+  PIN VDDH
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.000 6.500 4.800 6.940 ;
+    END
+  END VDDH
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 4.800 0.220 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 2.985 0.220 3.195 4.300 ;
+      RECT 3.520 0.220 3.680 0.955 ;
+      RECT 3.520 1.260 3.850 1.560 ;
+      RECT 0.840 1.550 1.170 1.850 ;
+      RECT 3.520 1.820 3.680 7.340 ;
+      RECT 0.815 2.200 1.025 7.340 ;
+      RECT 1.645 2.200 1.855 3.345 ;
+      RECT 2.155 3.305 2.365 4.300 ;
+      RECT 1.645 3.345 2.155 3.555 ;
+    LAYER Metal2 ;
+      RECT 2.115 0.855 3.540 1.145 ;
+      RECT 3.540 0.855 3.830 1.555 ;
+      RECT 2.115 1.145 2.405 3.595 ;
+      RECT 0.860 1.555 1.150 4.145 ;
+      RECT 1.150 3.855 2.860 4.145 ;
+      RECT 2.860 3.855 3.150 4.865 ;
+  END
+END tl_ls_dn
 
 END LIBRARY

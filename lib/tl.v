@@ -218,3 +218,27 @@ module tl_hv_decap_4 (
 `endif
 );
 endmodule
+
+module tl_ls_up_cc (
+`ifdef USE_POWER_PINS
+  inout VDD,
+  inout VDDH,
+  inout VSS,
+`endif
+  input A,
+  output Y
+);
+  assign Y = A;
+endmodule
+
+module tl_ls_dn (
+`ifdef USE_POWER_PINS
+  inout VDD,
+  inout VDDH,
+  inout VSS,
+`endif
+  input A,
+  output Y
+);
+  assign Y = A;
+endmodule

@@ -10,7 +10,7 @@ from pathlib import Path
 from .cells import CELL_NAMES, build
 from .extract import extract_cell, subckt_name
 from .spice import func
-from .spice.char import GRIDS, LIB_CORNERS, LIB_TEMPS, characterise
+from .spice.char import ARC_FAMILIES, GRIDS, LIB_CORNERS, LIB_TEMPS, cell_domains, characterise, template_name
 from .spice.ngspice import run_deck, temp_tag
 from .tech import DOMAINS
 from .views import liberty
@@ -19,7 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 def logic_cells() -> list[str]:
-    return [n for n in CELL_NAMES if build(n).family in ("inv", "buf")]
+    return [n for n in CELL_NAMES if build(n).family in ARC_FAMILIES]
 
 
 def device_cells() -> list[str]:
@@ -50,13 +50,13 @@ def dc_test(name: str, corner: str, temp: float, engine: str = "kpex") -> dict:
 
 
 def functional(name: str, corner: str, temp: float, engine: str = "kpex",
-               sub_ports: tuple | None = None) -> list[str]:
+               sub_ports: tuple | None = None, vdd: float = 1.2, vddh: float = 3.3) -> list[str]:
     """Failures of the extracted cell against its Verilog model ([] = pass)."""
     c = build(name)
     sub, ports = sub_ports or extract_cell(name, engine)
-    step = 4 * func.STATED_DELAY[c.domain] + 2e-9
-    deck, checks = func.func_deck(sub, ports, subckt_name(sub), c, corner, temp, step)
-    return func.judge(run_deck(deck), checks, DOMAINS[c.domain].vdd)
+    step = 4 * func.stated_delay(c) + 2e-9
+    deck, checks = func.func_deck(sub, ports, subckt_name(sub), c, corner, temp, step, vdd, vddh)
+    return func.judge(run_deck(deck), checks)
 
 
 def static_leak_nw(name: str, corner: str, temp: float) -> tuple[float, str | None]:
@@ -85,13 +85,15 @@ def write_libs(out: Path = ROOT / "lib", corners=LIB_CORNERS, temps=LIB_TEMPS, j
     files = []
     for c in corners:
         for t in temps:
-            templates = {f"tl_{d}": (g["slews"], g["loads"]) for d, g in GRIDS.items()}
+            templates = {template_name((i, o)): (GRIDS[i]["slews"], GRIDS[o]["loads"])
+                         for i in GRIDS for o in GRIDS}
             text = liberty.header(lib_name(c, t), c, t, templates)
             for n in CELL_NAMES:
                 cd = build(n)
                 if n in logic_cells():
-                    g = GRIDS[cd.domain]
-                    text += liberty.logic_cell(cd, tables[(n, c, t)], g["slews"], g["loads"], f"tl_{cd.domain}")
+                    doms = cell_domains(cd)
+                    text += liberty.logic_cell(cd, tables[(n, c, t)], GRIDS[doms[0]]["slews"],
+                                               GRIDS[doms[1]]["loads"], template_name(doms))
                 else:
                     leak, tie = statics[(n, c, t)]
                     text += liberty.static_cell(cd, leak, tie)

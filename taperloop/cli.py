@@ -57,6 +57,8 @@ def write_views(defs: dict, lib: Path) -> None:
     cells = list(defs.values())
     (lib / "tl.cdl").write_text(netlist.library(cells, "cdl"))
     (lib / "tl.v").write_text(verilog.library(cells))
+    from .views.lef import write_lef
+    write_lef(lib / "tl.lef")
 
 
 def cmd_template(a) -> int:

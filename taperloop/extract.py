@@ -9,6 +9,7 @@ from __future__ import annotations
 
 import hashlib
 import os
+import threading
 import re
 import shutil
 import subprocess
@@ -110,7 +111,17 @@ def extract_gds(gds: Path, schematic: Path, top: str, name: str, engine: str = "
     return text, ports
 
 
+_LOCKS: dict = {}
+_LOCKS_GUARD = threading.Lock()
+
+
+def _lock(name: str) -> threading.Lock:
+    with _LOCKS_GUARD:
+        return _LOCKS.setdefault(name, threading.Lock())
+
+
 def extract_cell(name: str, engine: str = "kpex", mode: str = "CC") -> tuple[str, list[str]]:
-    """Extract one of our cells in its bench row."""
-    gds, cdl, top = sandwich(name, BUILD / "pex_bench" / name)
-    return extract_gds(gds, cdl, top, f"{name}_x", engine, mode)
+    """Extract one of our cells in its bench row (one extraction per cell at a time)."""
+    with _lock(f"{name}/{engine}/{mode}"):
+        gds, cdl, top = sandwich(name, BUILD / "pex_bench" / engine / name)
+        return extract_gds(gds, cdl, top, f"{name}_x", engine, mode)

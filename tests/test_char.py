@@ -12,7 +12,7 @@ from taperloop.cells import CELL_NAMES, build
 from taperloop.characterise import dc_test, functional, logic_cells, write_libs
 from taperloop.extract import extract_cell, extract_gds
 from taperloop.signoff import damage as D
-from taperloop.spice.char import GRIDS, LIB_CORNERS, LIB_TEMPS, characterise
+from taperloop.spice.char import GRIDS, LIB_CORNERS, LIB_TEMPS, cell_domains, characterise
 from taperloop.views import liberty
 
 pytestmark = pytest.mark.kit
@@ -74,17 +74,16 @@ def test_our_reader_catches_a_syntax_fault():
         liberty.parse(text.replace("timing_type : combinational;", "timing_type : combinational", 1))
 
 
-def off_grid(domain):
-    g = GRIDS[domain]
-    s = math.sqrt(g["slews"][2] * g["slews"][3])
-    l = math.sqrt(g["loads"][2] * g["loads"][3])
-    return s, l
+def off_grid(c):
+    din, dout = cell_domains(c)
+    sl, ld = GRIDS[din]["slews"], GRIDS[dout]["loads"]
+    return math.sqrt(sl[2] * sl[3]), math.sqrt(ld[2] * ld[3])
 
 
 @pytest.mark.parametrize("name", logic_cells())
 def test_arc_off_grid_within_10_percent(name):
     c = build(name)
-    s, l = off_grid(c.domain)
+    s, l = off_grid(c)
     (p,) = characterise(name, "tt", 27, slews=[s], loads=[l])
     lib = liberty.parse((ROOT / "lib" / "tl_tt_27C.lib").read_text())
     tabs = liberty.arc_tables(lib, name)
@@ -96,7 +95,7 @@ def test_arc_off_grid_within_10_percent(name):
 
 def test_arc_check_catches_a_halved_delay():
     name = "tl_lv_inv_4"
-    s, l = off_grid("lv")
+    s, l = off_grid(build(name))
     (p,) = characterise(name, "tt", 27, slews=[s], loads=[l])
     lib = liberty.parse(halve_cell_rise((ROOT / "lib" / "tl_tt_27C.lib").read_text(), name))
     want = liberty.interpolate(*liberty.arc_tables(lib, name)["cell_rise"], s, l)

@@ -6,6 +6,7 @@ import klayout.db as kdb
 from .base import CellDef, POWER
 from .logic import buffer, inverter
 from .phys import decap, fill, tap
+from .shifters import level_dn, level_up_cc
 from .ties import tie
 
 BUILDERS = {
@@ -29,6 +30,8 @@ BUILDERS = {
     "tl_fill_4": lambda ly: fill(ly, 4),
     "tl_lv_decap_4": lambda ly: decap(ly, "lv"),
     "tl_hv_decap_4": lambda ly: decap(ly, "hv"),
+    "tl_ls_up_cc": level_up_cc,
+    "tl_ls_dn": level_dn,
 }
 
 CELL_NAMES = list(BUILDERS)

@@ -23,6 +23,13 @@ class CellDef:
     note: str = ""
     layout: kdb.Layout | None = field(default=None, repr=False)   # keeps the cell alive
     links: list = field(default_factory=list, repr=False)         # inner-net straps (x0,y0,x1,y1)
+    in_domain: str | None = None      # level shifters: the input's and the output's domain
+    out_domain: str | None = None
+
+    def domain_of(self, pin: str) -> str:
+        if pin in self.inputs:
+            return self.in_domain or self.domain
+        return self.out_domain or self.domain
 
     @property
     def pins(self) -> tuple:

@@ -36,14 +36,14 @@ def cont_square(b: Builder, x: float, y: float) -> None:
 PAD_M1_W = 0.33      # Metal1 landing of a gate contact: 0.33 x 0.30 clears M1.d (0.09 um2)
 
 
-def poly_contact(b: Builder, x: float, y: float) -> tuple:
+def poly_contact(b: Builder, x: float, y: float, left: bool = False) -> tuple:
     """GatPoly pad with one contact and its Metal1 landing (reaching right of the contact);
     returns the Metal1 box (x0,y0,x1,y1)."""
     h = R["Cnt_a"] / 2
     e = R["Cnt_d"]
     b.box("GatPoly", x - h - e, y - h - e, x + h + e, y + h + e)
     cont_square(b, x, y)
-    m = (x - h, y - h - e, x - h + PAD_M1_W, y + h + e)
+    m = (x + h - PAD_M1_W, y - h - e, x + h, y + h + e) if left else (x - h, y - h - e, x - h + PAD_M1_W, y + h + e)
     b.box("Metal1", *m)
     return m
 
@@ -53,4 +53,4 @@ def via1(b: Builder, x: float, y: float) -> None:
     h = R["V1_a"] / 2
     b.box("Via1", x - h, y - h, x + h, y + h)
     b.box("Metal1", x - h - 0.01, y - h - R["V1_c1"], x + h + 0.01, y + h + R["V1_c1"])
-    b.box("Metal2", x - h - R["V1_c1"], y - h - 0.01, x + h + R["V1_c1"], y + h + 0.01)
+    b.box("Metal2", x - h - R["V1_c1"], y - h - R["V1_c1"], x + h + R["V1_c1"], y + h + R["V1_c1"])

@@ -33,6 +33,13 @@ class Stage:
     l: float | None = None      # drawn gate length (default: the domain's minimum)
     drains: str = "join"        # join | n2gate | p2gate | rail
     gate: str | None = None     # net name of the gate (for the schematic)
+    pad_y: float | None = None  # gate contact height in the gap (default: just above the NMOS)
+    mirror: bool = False        # columns right to left (source and gate contact at the right)
+    bar_at_pad: bool = False    # NMOS-only stage: drain bar level with the gate contact (right of it)
+    p_window: tuple | None = None  # PMOS Activ window other than the domain's (hv PMOS in the
+                                   # 1.2 V NWell of a down-shifter, under its own ThickGateOx)
+    p_source: str | None = None # PMOS source net: the domain's supply (default) or "VDD" for an
+                                # hv PMOS run from the 1.2 V rail (down-shifter)
     out: str | None = None      # net name of the joined drains / output
     mid: str | None = None      # net of the drain shorted to the gate (ties)
     # filled in by draw():
@@ -47,7 +54,7 @@ class Stage:
             raise ValueError(f"{self.domain} gate length {self.l} below minimum {d.lmin}")
         for w, kind in ((self.wn, "n"), (self.wp, "p")):
             if w is not None:
-                lo, hi = T.window(self.domain, kind)
+                lo, hi = self.p_window if (kind == "p" and self.p_window) else T.window(self.domain, kind)
                 if w > hi - lo + 1e-9:
                     raise ValueError(f"{self.domain} {kind}mos W={w} exceeds the template window {hi - lo:.2f}")
                 if w < 2 * R["Cnt_c"] + R["Cnt_a"] - 1e-9:
@@ -61,20 +68,25 @@ class Stage:
         return 2 * SD_END + self.nf * self.l + (self.nf - 1) * SD_MID
 
     def gate_x(self, k: int) -> float:
-        return self.x0 + SD_END + k * (self.l + SD_MID)
+        """Left edge of gate finger k."""
+        g = SD_END + k * (self.l + SD_MID)
+        return self.x0 + (self.active_w - g - self.l if self.mirror else g)
 
     def col_x(self, i: int) -> float:
         """Centre of source/drain column i (0..nf)."""
         if i == 0:
-            return self.x0 + R["Cnt_c"] + R["Cnt_a"] / 2
-        return self.gate_x(i - 1) + self.l + R["Cnt_f"] + R["Cnt_a"] / 2
+            c = R["Cnt_c"] + R["Cnt_a"] / 2
+        else:
+            c = SD_END + (i - 1) * (self.l + SD_MID) + self.l + R["Cnt_f"] + R["Cnt_a"] / 2
+        return self.x0 + (self.active_w - c if self.mirror else c)
 
     def is_source(self, i: int) -> bool:
         return i % 2 == 0
 
     # -- schematic ---------------------------------------------------------------------
     def devices(self, prefix: str, vss: str = "VSS") -> list[dict]:
-        sup = DOMAINS[self.domain].supply
+        sup = self.p_source or DOMAINS[self.domain].supply
+        body = DOMAINS[self.domain].supply
         devs = []
         gate = self.gate
         if self.wn is not None:
@@ -84,14 +96,14 @@ class Stage:
         if self.wp is not None:
             d = {"join": self.out, "n2gate": self.out, "p2gate": gate, "rail": sup}[self.drains]
             devs.append(dict(name=f"MP{prefix}", model=device_name(self.domain, "p"), d=d, g=gate,
-                             s=sup, b=sup, w=round(self.wp * self.nf, 3), l=self.l, nf=self.nf))
+                             s=sup, b=body, w=round(self.wp * self.nf, 3), l=self.l, nf=self.nf))
         return devs
 
     # -- layout ------------------------------------------------------------------------
     def draw(self, b: Builder, x0: float) -> dict:
         self.x0 = x0
         dom = self.domain
-        ln, lp = T.window(dom, "n"), T.window(dom, "p")
+        ln, lp = T.window(dom, "n"), self.p_window or T.window(dom, "p")
         gap = (ln[1], lp[0])
         # diffusion windows: NMOS hugs the gap from below, PMOS from above
         yn = (ln[1] - self.wn, ln[1]) if self.wn is not None else None
@@ -110,13 +122,18 @@ class Stage:
             n_top = cont_positions(*yn)[-1] + R["Cnt_a"] / 2 + R["M1_c1"]
             pad_y = max(pad_y, n_top + R["M1_b"] + R["Cnt_a"] / 2 + R["Cnt_d"])
             pad_y = round(pad_y / 0.005) * 0.005
+        if self.pad_y is not None:
+            if yn and self.pad_y < pad_y - 1e-9:
+                raise ValueError(f"gate contact at y={self.pad_y} is too close to the NMOS (>= {pad_y})")
+            pad_y = self.pad_y
         for k in range(self.nf):
             gx = self.gate_x(k)
             b.box("GatPoly", gx, g_lo if yn else pad_y, gx + self.l, g_hi if yp else pad_y)
         pad_x = self.col_x(0)
         ph = R["Cnt_a"] / 2 + R["Cnt_d"]
-        b.box("GatPoly", pad_x - ph, pad_y - ph, self.gate_x(self.nf - 1) + self.l, pad_y + ph)
-        pad = poly_contact(b, pad_x, pad_y)
+        far = self.gate_x(self.nf - 1) + (0 if self.mirror else self.l)
+        b.box("GatPoly", pad_x - ph, pad_y - ph, far, pad_y + ph)
+        pad = poly_contact(b, pad_x, pad_y, left=self.mirror)
         # source/drain columns
         cw = COL_W[dom] / 2
         rail_lo = T.rail_w / 2
@@ -131,8 +148,12 @@ class Stage:
         drain_bar = None
         if self.drains == "join" and self.nf > 1:
             y0 = pad[3] + R["M1_b"]
-            drain_bar = (self.col_x(1) - cw, y0, self.col_x(self.nf if self.nf % 2 else self.nf - 1) + cw,
-                         y0 + 0.26)
+            if self.bar_at_pad:
+                if yp:
+                    raise ValueError("bar_at_pad is for NMOS-only stages")
+                y0 = pad[1]
+            xs = [self.col_x(1), self.col_x(self.nf if self.nf % 2 else self.nf - 1)]
+            drain_bar = (min(xs) - cw, y0, max(xs) + cw, y0 + (pad[3] - pad[1] if self.bar_at_pad else 0.26))
             if dom == "lv":
                 raise ValueError("lv stages are single-finger (the lv gap holds no drain bar)")
             b.box("Metal1", *drain_bar)
@@ -165,7 +186,7 @@ class Stage:
                 c0, c1 = p_cols[i]
                 bot = c0 - R["M1_c1"]
                 if src:
-                    if dom == "lv":
+                    if dom == "lv" or self.p_source == "VDD":
                         b.box("Metal1", x - cw, bot, x + cw, rail_hi + rail_lo - 0.01)
                     else:
                         top = T.vddh_y1 + 0.05
@@ -182,6 +203,8 @@ class Stage:
             via1(b, x, (T.vddh_y0 + T.vddh_y1) / 2)
         # tie cells: strap from the gate pad to the shorted drain column
         if self.drains in ("n2gate", "p2gate"):
+            if self.mirror:
+                raise ValueError("tie stages are drawn unmirrored")
             b.box("Metal1", pad[0], pad[1], self.col_x(1) + cw, pad[3])
         # remember where the nets can be reached
         out_col = None
@@ -192,7 +215,7 @@ class Stage:
             out_col = cols[("p", 1)]
         elif self.drains == "p2gate":
             out_col = cols[("n", 1)]
-        self.anchors = dict(pad=pad, out=out_col, drain_bar=drain_bar, active=(xa0, xa1))
+        self.anchors = dict(pad=pad, out=out_col, drain_bar=drain_bar, active=(xa0, xa1), cols=cols)
         return self.anchors
 
 

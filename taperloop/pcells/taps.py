@@ -13,8 +13,7 @@ def tie_diffusion(b: Builder, x0: float, x1: float, y0: float, y1: float, p_plus
     b.box("Activ", x0, y0, x1, y1)
     if p_plus:
         e = R["pSD_c"]
-        lo = 0.0 if y0 - e < R["pSD_b"] else y0 - e     # meet a mirrored row's tap at VSS
-        b.box("pSD", 0, lo, width, y1 + e)
+        b.box("pSD", 0, y0 - e, width, y1 + e)
     x = round((x0 + x1) / 2, 3)
     cont_column(b, x, y0, y1)
     return x

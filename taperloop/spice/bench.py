@@ -38,14 +38,18 @@ def pwl(t0: float, slew: float, half: float, v: float) -> str:
     return "PWL(" + " ".join(f"{t:.6g} {x:.6g}" for t, x in pts) + ")"
 
 
-def char_deck(sub: str, ports: list[str], name: str, domain: str, arc: Arc, points: list[tuple],
-              corner: str, temp: float, half: float, vdd: float | None = None,
-              vddh: float | None = None) -> str:
-    """One deck, one copy per (slew s, load F) point; .meas names end in _<k>."""
-    vdd = 1.2 if vdd is None else vdd
-    vddh = 3.3 if vddh is None else vddh
-    vsup = vdd if domain == "lv" else vddh
-    vin = vsup
+def _doms(domain) -> tuple[str, str]:
+    """(input domain, output domain) from "lv", "hv" or a pair (level shifters)."""
+    return (domain, domain) if isinstance(domain, str) else tuple(domain)
+
+
+def char_deck(sub: str, ports: list[str], name: str, domain, arc: Arc, points: list[tuple],
+              corner: str, temp: float, half: float, vdd: float = 1.2, vddh: float = 3.3) -> str:
+    """One deck, one copy per (slew s, load F) point; .meas names end in _<k>.  Energy and
+    leakage are measured on both supplies (a level shifter draws from both)."""
+    din, dout = _doms(domain)
+    volts = {"lv": vdd, "hv": vddh}
+    vin, vout = volts[din], volts[dout]
     t0 = 0.2e-9 + max(s for s, _ in points)
     lines = [f"* characterisation of {name} ({arc.pin}->{arc.out}) {corner} {temp}C", model_lines(corner),
              f".temp {temp}", ".option reltol=1e-4 method=gear", sub]
@@ -54,53 +58,64 @@ def char_deck(sub: str, ports: list[str], name: str, domain: str, arc: Arc, poin
         nets = {p: f"{p.lower()}_{k}" for p in ports}
         nets["VSS"] = "0"
         lines.append(f"X{k} " + " ".join(nets[p] for p in ports) + f" {name}")
-        lines.append(f"Vdd_{k} {nets['VDD']} 0 {vdd}")
-        if "VDDH" in nets:                          # kit cells have no VDDH
-            lines.append(f"Vddh_{k} {nets['VDDH']} 0 {vddh}")
+        sources = [(f"Vdd_{k}", "VDD", vdd), (f"Vddh_{k}", "VDDH", vddh)]
+        sources = [x for x in sources if x[1] in nets]            # kit cells have no VDDH
+        for sname, pin, v in sources:
+            lines.append(f"{sname} {nets[pin]} 0 {v}")
         lines.append(f"Vin_{k} {nets[arc.pin]} 0 {pwl(t0, slew, half, vin)}")
         lines.append(f"Cl_{k} {nets[arc.out]} 0 {load:.6g}")
         a, y = nets[arc.pin], nets[arc.out]
-        src = f"Vdd_{k}" if domain == "lv" else f"Vddh_{k}"
         ramp = slew / 0.8
         e1, e2 = t0, t0 + half
         oe_r = "RISE" if arc.positive else "FALL"     # output edge for the input's rising edge
         oe_f = "FALL" if arc.positive else "RISE"
         for tag, ie, oe, ts in (("a", "RISE", oe_r, e1), ("b", "FALL", oe_f, e2)):
-            lines.append(f".meas tran d{tag}_{k} TRIG v({a}) VAL={vin / 2} {ie}=1 TARG v({y}) VAL={vsup / 2} {oe}=1")
-            lo, hi = (0.1 * vsup, 0.9 * vsup) if oe == "RISE" else (0.9 * vsup, 0.1 * vsup)
+            lines.append(f".meas tran d{tag}_{k} TRIG v({a}) VAL={vin / 2} {ie}=1 TARG v({y}) VAL={vout / 2} {oe}=1")
+            lo, hi = (0.1 * vout, 0.9 * vout) if oe == "RISE" else (0.9 * vout, 0.1 * vout)
             lines.append(f".meas tran t{tag}_{k} TRIG v({y}) VAL={lo} {oe}=1 TARG v({y}) VAL={hi} {oe}=1")
-            lines.append(f".meas tran q{tag}_{k} INTEG i({src}) FROM={ts:.6g} TO={ts + 0.95 * half:.6g}")
+            for sname, pin, _ in sources:
+                lines.append(f".meas tran q{tag}{pin.lower()}_{k} INTEG i({sname}) FROM={ts:.6g} "
+                             f"TO={ts + 0.95 * half:.6g}")
             lines.append(f".meas tran y{tag}_{k} FIND v({y}) AT={ts + 0.95 * half:.6g}")
         lines.append(f".meas tran qin_{k} INTEG i(Vin_{k}) FROM={e1:.6g} TO={e1 + ramp + 0.5 * half:.6g}")
-        lines.append(f".meas tran l0_{k} AVG i({src}) FROM={0.2 * t0:.6g} TO={0.9 * t0:.6g}")
-        lines.append(f".meas tran l1_{k} AVG i({src}) FROM={e1 + 0.9 * half - 0.2 * half:.6g} TO={e1 + 0.9 * half:.6g}")
+        for sname, pin, _ in sources:
+            lines.append(f".meas tran l0{pin.lower()}_{k} AVG i({sname}) FROM={0.2 * t0:.6g} TO={0.9 * t0:.6g}")
+            lines.append(f".meas tran l1{pin.lower()}_{k} AVG i({sname}) FROM={e1 + 0.7 * half:.6g} "
+                         f"TO={e1 + 0.9 * half:.6g}")
     lines.append(f".tran {tstop / 4000:.4g} {tstop:.6g}")
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
 
-def char_results(meas: dict, points: list[tuple], domain: str, arc: Arc, half: float,
+def char_results(meas: dict, points: list[tuple], domain, arc: Arc, half: float,
                  vdd: float = 1.2, vddh: float = 3.3) -> list[dict] | None:
-    """Per point: delays, transitions, energies, input cap, leakage; None if any failed."""
-    vsup = vdd if domain == "lv" else vddh
+    """Per point: delays, transitions, energies (both supplies), input cap, leakage (power,
+    W) and each state's supply currents; None if any measurement failed."""
+    din, dout = _doms(domain)
+    volts = {"vdd": vdd, "vddh": vddh}
+    vin, vout = (vdd if din == "lv" else vddh), (vdd if dout == "lv" else vddh)
+    sups = [s for s in ("vdd", "vddh") if f"l0{s}_0" in meas]
     out = []
+    win = 0.95 * half
     for k, (slew, load) in enumerate(points):
         g = lambda n: meas.get(f"{n}_{k}")
-        vals = {n: g(n) for n in ("da", "db", "ta", "tb", "qa", "qb", "qin", "l0", "l1", "ya", "yb")}
+        names = ["da", "db", "ta", "tb", "qin", "ya", "yb"] + \
+            [f"{x}{s}" for s in sups for x in ("qa", "qb", "l0", "l1")]
+        vals = {n: g(n) for n in names}
         if any(v is None for v in vals.values()):
             return None
-        # output must have settled at the end of each half period
-        ya_ok = vals["ya"] > 0.95 * vsup if arc.positive else vals["ya"] < 0.05 * vsup
-        yb_ok = vals["yb"] < 0.05 * vsup if arc.positive else vals["yb"] > 0.95 * vsup
+        ya_ok = vals["ya"] > 0.95 * vout if arc.positive else vals["ya"] < 0.05 * vout
+        yb_ok = vals["yb"] < 0.05 * vout if arc.positive else vals["yb"] > 0.95 * vout
         if not (ya_ok and yb_ok):
             return None
-        i_low, i_high = -vals["l0"], -vals["l1"]        # supply current, input low / high (A)
-        win = 0.95 * half
-        ea = (-vals["qa"] - i_high * win) * vsup        # input rose: the window ends input-high
-        eb = (-vals["qb"] - i_low * win) * vsup
-        # output edges: a = input rising, b = input falling
-        r = dict(slew=slew, load=load, cin=abs(vals["qin"]) / vsup,
-                 leak_in_low=i_low * vsup, leak_in_high=i_high * vsup)
+        # supply currents are negative when delivering; the window after an edge holds the new state
+        cur = {(s, st): -vals[f"l{st}{s}"] for s in sups for st in (0, 1)}
+        ea = sum((-vals[f"qa{s}"] - cur[(s, 1)] * win) * volts[s] for s in sups)
+        eb = sum((-vals[f"qb{s}"] - cur[(s, 0)] * win) * volts[s] for s in sups)
+        r = dict(slew=slew, load=load, cin=abs(vals["qin"]) / vin,
+                 leak_in_low=sum(cur[(s, 0)] * volts[s] for s in sups),
+                 leak_in_high=sum(cur[(s, 1)] * volts[s] for s in sups),
+                 i_low={s: cur[(s, 0)] for s in sups}, i_high={s: cur[(s, 1)] for s in sups})
         rise, fall = ("a", "b") if arc.positive else ("b", "a")
         r.update(cell_rise=vals[f"d{rise}"], cell_fall=vals[f"d{fall}"],
                  rise_transition=vals[f"t{rise}"], fall_transition=vals[f"t{fall}"],

@@ -22,6 +22,18 @@ LIB_CORNERS = ("tt", "ss")
 LIB_TEMPS = (-40, 27, 125)
 
 
+ARC_FAMILIES = ("inv", "buf", "ls")
+
+
+def cell_domains(c) -> tuple[str, str]:
+    """(input domain, output domain)."""
+    return c.domain_of(c.inputs[0]), c.domain_of(c.outputs[0])
+
+
+def template_name(doms: tuple[str, str]) -> str:
+    return f"tl_{doms[0]}" if doms[0] == doms[1] else f"tl_{doms[0]}_{doms[1]}"
+
+
 def logic_arc(c) -> Arc:
     (pin,), (out,) = c.inputs, c.outputs
     return Arc(pin, out, positive=not c.function[out].startswith("~"))
@@ -37,18 +49,18 @@ def characterise(name: str, corner: str, temp: float, engine: str = "kpex",
                  slews=None, loads=None) -> list[dict]:
     """Table points for a single-input logic cell (list over slews x loads, row-major)."""
     c = build(name)
-    if c.family not in ("inv", "buf"):
+    if c.family not in ARC_FAMILIES:
         raise ValueError(f"{name} has no timing arc")
-    g = GRIDS[c.domain]
-    slews = slews or g["slews"]
-    loads = loads or g["loads"]
+    doms = cell_domains(c)
+    slews = slews or GRIDS[doms[0]]["slews"]
+    loads = loads or GRIDS[doms[1]]["loads"]
     pts = [(s * 1e-9, l * 1e-12) for s, l in itertools.product(slews, loads)]
     sub, ports = extract_cell(name, engine)
     arc = logic_arc(c)
-    half = window(c.domain, output_width(c), [p[0] for p in pts], [p[1] for p in pts])
+    half = window(doms[1], output_width(c), [p[0] for p in pts], [p[1] for p in pts])
     for _ in range(4):
-        deck = char_deck(sub, ports, f"{name}_x", c.domain, arc, pts, corner, temp, half)
-        res = char_results(run_deck(deck), pts, c.domain, arc, half)
+        deck = char_deck(sub, ports, f"{name}_x", doms, arc, pts, corner, temp, half)
+        res = char_results(run_deck(deck), pts, doms, arc, half)
         if res is not None:
             for r in res:
                 r["slew"], r["load"] = r["slew"] * 1e9, r["load"] * 1e12

@@ -31,18 +31,26 @@ def vectors(c: CellDef) -> list[dict]:
     return combos + combos[::-1][1:]
 
 
+def supply_volts(domain: str, vdd: float, vddh: float) -> float:
+    return vdd if domain == "lv" else vddh
+
+
+def stated_delay(c: CellDef) -> float:
+    return max(STATED_DELAY[c.domain_of(p)] for p in c.inputs + c.outputs)
+
+
 def func_deck(sub: str, ports: list[str], name: str, c: CellDef, corner: str, temp: float,
-              step: float) -> tuple[str, list[tuple]]:
+              step: float, vdd: float = 1.2, vddh: float = 3.3) -> tuple[str, list[tuple]]:
     """Apply the vectors one per ``step``; returns the deck and the checks (t, net, level)."""
-    vin = DOMAINS[c.domain].vdd
     vecs = vectors(c)
     nets = {p: p.lower() for p in ports}
     nets["VSS"] = "0"
     lines = [f"* functional check of {name} {corner} {temp}C", model_lines(corner), f".temp {temp}",
              ".option reltol=1e-4", sub, f"X0 {' '.join(nets[p] for p in ports)} {name}",
-             "Vdd vdd 0 1.2", "Vddh vddh 0 3.3"]
+             f"Vdd vdd 0 {vdd}", f"Vddh vddh 0 {vddh}"]
     ramp = FUNC_SLEW / 0.8
     for pin in c.inputs:
+        vin = supply_volts(c.domain_of(pin), vdd, vddh)
         pts, last = [], None
         for i, v in enumerate(vecs):
             t = i * step + 0.1e-9
@@ -55,7 +63,7 @@ def func_deck(sub: str, ports: list[str], name: str, c: CellDef, corner: str, te
     for o in c.outputs:
         lines.append(f"Cl_{o} {nets[o]} 0 {FUNC_LOAD}")
     checks = []
-    delay = STATED_DELAY[c.domain]
+    delay = stated_delay(c)
     for i, v in enumerate(vecs):
         t_edge = i * step + 0.1e-9 + ramp / 2
         for o in c.outputs:
@@ -65,15 +73,15 @@ def func_deck(sub: str, ports: list[str], name: str, c: CellDef, corner: str, te
                     continue
                 m = f"v_{o.lower()}_{i}_{tag}"
                 lines.append(f".meas tran {m} FIND v({nets[o]}) AT={t:.6g}")
-                checks.append((m, o, want, i, tag))
+                checks.append((m, o, want, i, tag, supply_volts(c.domain_of(o), vdd, vddh)))
     lines += [f".tran {step / 500:.4g} {len(vecs) * step:.6g}", ".end"]
     return "\n".join(lines) + "\n", checks
 
 
-def judge(meas: dict, checks: list[tuple], vsup: float) -> list[str]:
+def judge(meas: dict, checks: list[tuple]) -> list[str]:
     """Failures: an output not within 10 % of the rail its Verilog model asks for."""
     bad = []
-    for m, o, want, i, tag in checks:
+    for m, o, want, i, tag, vsup in checks:
         v = meas.get(m)
         ok = v is not None and ((v > 0.9 * vsup) if want else (v < 0.1 * vsup))
         if not ok:

@@ -61,12 +61,32 @@ def pg_pins(c: CellDef) -> str:
     return "".join(out)
 
 
+LS_RANGES = {"lv": (1.08, 1.32), "hv": (3.0, 3.6)}
+
+
+def _leakage_groups(c: CellDef, a: str, pts: list[dict], sup: str) -> list[str]:
+    """One group per input state; a level shifter's per supply."""
+    out = []
+    for when, key, ikey in ((f"!{a}", "leak_in_low", "i_low"), (a, "leak_in_high", "i_high")):
+        if c.family == "ls":
+            for s, v in (("VDD", 1.2), ("VDDH", 3.3)):
+                val = sum(p[ikey].get(s.lower(), 0.0) for p in pts) / len(pts) * v * 1e9
+                out.append(f'    leakage_power () {{\n      when : "{when}";\n      value : {_num(max(val, 0.0))};\n'
+                           f'      related_pg_pin : {s};\n    }}')
+        else:
+            val = sum(p[key] for p in pts) / len(pts) * 1e9
+            out.append(f'    leakage_power () {{\n      when : "{when}";\n      value : {_num(max(val, 0.0))};\n'
+                       f'      related_pg_pin : {sup};\n    }}')
+    return out
+
+
 def logic_cell(c: CellDef, pts: list[dict], slews, loads, tmpl: str) -> str:
-    sup = DOMAINS[c.domain].supply
     (a,), (y,) = c.inputs, c.outputs
+    din, dout = c.domain_of(a), c.domain_of(y)
+    sup, sup_in = DOMAINS[dout].supply, DOMAINS[din].supply
     grid = lambda key, scale=1.0: [[p[key] * scale for p in pts[i * len(loads):(i + 1) * len(loads)]]
                                    for i in range(len(slews))]
-    vsup = DOMAINS[c.domain].vdd
+    vsup = DOMAINS[dout].vdd
     loadsq = [[l * vsup ** 2 for l in loads] for _ in slews]
     e_rise = [[e - q for e, q in zip(er, lq)] for er, lq in zip(grid("e_rise", 1e12), loadsq)]
     e_fall = grid("e_fall", 1e12)
@@ -75,16 +95,26 @@ def logic_cell(c: CellDef, pts: list[dict], slews, loads, tmpl: str) -> str:
     l_high = sum(p["leak_in_high"] for p in pts) / len(pts) * 1e9
     pos = not c.function[y].startswith("~")
     fn = a if pos else f"!{a}"
-    s = [f"  cell ({c.name}) {{", f"    area : {_num(c.area)};",
-         f"    cell_leakage_power : {_num((l_low + l_high) / 2)};", pg_pins(c).rstrip("\n"),
-         f'    leakage_power () {{\n      when : "!{a}";\n      value : {_num(l_low)};\n      related_pg_pin : {sup};\n    }}',
-         f'    leakage_power () {{\n      when : "{a}";\n      value : {_num(l_high)};\n      related_pg_pin : {sup};\n    }}',
+    ls = []
+    if c.family == "ls":
+        ls = ["    is_level_shifter : true;",
+              f"    level_shifter_type : {'LH' if DOMAINS[dout].vdd > DOMAINS[din].vdd else 'HL'};",
+              f"    input_voltage_range ({_num(LS_RANGES[din][0])}, {_num(LS_RANGES[din][1])});",
+              f"    output_voltage_range ({_num(LS_RANGES[dout][0])}, {_num(LS_RANGES[dout][1])});"]
+    s = [f"  cell ({c.name}) {{", f"    area : {_num(c.area)};"] + ls + [
+         f"    cell_leakage_power : {_num(max(0.0, (l_low + l_high) / 2))};", pg_pins(c).rstrip("\n")] + \
+        _leakage_groups(c, a, pts, sup) + [
          f"    pin ({a}) {{", "      direction : input;", f"      capacitance : {_num(cin)};",
          f"      rise_capacitance : {_num(cin)};", f"      fall_capacitance : {_num(cin)};",
-         f"      max_transition : {_num(max(slews))};",
-         f"      related_power_pin : {sup};", "      related_ground_pin : VSS;", "    }",
+         f"      max_transition : {_num(max(slews))};"] + \
+        (["      level_shifter_data_pin : true;",
+          f"      input_voltage_range ({_num(LS_RANGES[din][0])}, {_num(LS_RANGES[din][1])});"]
+         if c.family == "ls" else []) + [
+         f"      related_power_pin : {sup_in};", "      related_ground_pin : VSS;", "    }",
          f"    pin ({y}) {{", "      direction : output;", f'      function : "{fn}";',
-         f"      max_capacitance : {_num(max(loads))};",
+         f"      max_capacitance : {_num(max(loads))};"] + \
+        ([f"      output_voltage_range ({_num(LS_RANGES[dout][0])}, {_num(LS_RANGES[dout][1])});"]
+         if c.family == "ls" else []) + [
          f"      related_power_pin : {sup};", "      related_ground_pin : VSS;",
          "      timing () {", f'        related_pin : "{a}";',
          f"        timing_sense : {'positive_unate' if pos else 'negative_unate'};",

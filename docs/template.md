@@ -14,12 +14,12 @@ either edge meets a copy of itself.
 | 1.2 V NMOS window (Activ) | y=0.3..1.1 | p-substrate next to VSS |
 | 1.2 V NWell (VDD) | y=1.41..3.25 | band across every cell |
 | 1.2 V PMOS window (Activ) | y=1.72..2.94 |  |
-| pSD over 1.2 V PMOS | y=1.42..3.24 | band; absent in tl_tap |
+| pSD over 1.2 V PMOS | y=1.42..3.24 | band; opened over tl_tap's N+ tie |
 | ThickGateOx | y=3.28..7.56 | band; meets the mirrored row's at the VDD edge |
 | 3.3 V NMOS window (Activ) | y=3.87..4.47 | p-substrate between the NWells |
 | 3.3 V NWell (VDDH) | y=5.09..7.56 | band; meets the mirrored row's at the VDD edge |
 | 3.3 V PMOS window (Activ) | y=5.71..6.94 |  |
-| pSD over 3.3 V PMOS | y=5.31..7.56 | band; absent in tl_tap |
+| pSD over 3.3 V PMOS | y=5.31..7.56 | band; opened over tl_tap's N+ tie, closed along the VDD edge |
 | left/right edges | Activ >= 0.18 from the cell edge | NWell, ThickGateOx, pSD bands run edge to edge |
 | tap spacing | <= 30.0 um of cells between two tl_tap | rows start and end with tl_tap |
 
@@ -54,5 +54,11 @@ Values from the kit deck (`sg13g2_tech_default.json`; a test compares them):
   and a row with a 64 um run is shown to fire LU.a / LU.b (tests/test_abut.py).
 - The 3.3 V PMOS window ends 0.62 um below the VDD edge (NW.c1), so a row may end at VDD
   without a mirrored neighbour.
-- The pSD bands stop at `tl_tap`, so every cell keeps its P+ diffusion 0.18 um (pSD.c) from
-  its side edges.
+- The pSD bands run edge to edge in every cell, `tl_tap` included (opened over its N+ ties,
+  the 3.3 V band closed by a strip along the VDD edge), so two rows never meet with pSD
+  touching only at a corner (pSD.a), wherever their taps fall. The tap's substrate-tie pSD
+  next to VSS stops 0.16 um short of the edge: 0.32 um (pSD.b) to a mirrored row's.
+- Every cell keeps its diffusion 0.18 um from its side edges (more than Act.b / 2).
+- Level shifters may draw their own ThickGateOx box (a thick-oxide PMOS in the 1.2 V NWell
+  of `tl_ls_dn`); such a box stops at least TGO.e / 2 = 0.43 um inside the cell's side edges
+  and merges with the ThickGateOx band.
