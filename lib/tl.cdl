@@ -146,6 +146,19 @@ MN5 Y n2 VSS VSS sg13_hv_nmos W=0.600u L=0.450u ng=1 m=1
 MP5 Y n2 VDDH VDDH sg13_hv_pmos W=1.230u L=0.450u ng=1 m=1
 .ENDS
 
+* tl_ls_up_cm: ls
+.SUBCKT tl_ls_up_cm A Y VDD VDDH VSS
+*.PININFO A:I Y:O VDD:B VDDH:B VSS:B
+MN0 Ab A VSS VSS sg13_lv_nmos W=0.550u L=0.130u ng=1 m=1
+MP0 Ab A VDD VDD sg13_lv_pmos W=0.800u L=0.130u ng=1 m=1
+MN1 n1 Ab VSS VSS sg13_hv_nmos W=1.200u L=0.450u ng=2 m=1
+MP2 n1 n1 VDDH VDDH sg13_hv_pmos W=0.600u L=0.450u ng=1 m=1
+MN3 n2 A VSS VSS sg13_hv_nmos W=1.200u L=0.450u ng=2 m=1
+MP4 n2 n1 VDDH VDDH sg13_hv_pmos W=0.600u L=0.450u ng=1 m=1
+MN5 Y n2 VSS VSS sg13_hv_nmos W=0.600u L=0.450u ng=1 m=1
+MP5 Y n2 VDDH VDDH sg13_hv_pmos W=1.230u L=0.450u ng=1 m=1
+.ENDS
+
 * tl_ls_dn: ls
 .SUBCKT tl_ls_dn A Y VDD VDDH VSS
 *.PININFO A:I Y:O VDD:B VDDH:B VSS:B

@@ -1121,6 +1121,85 @@ MACRO tl_ls_up_cc
   END
 END tl_ls_up_cc
 
+MACRO tl_ls_up_cm
+  CLASS CORE ;
+  FOREIGN tl_ls_up_cm 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 7.200 BY 7.560 ;
+  SYMMETRY X Y ;
+  SITE tl_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.250 1.260 0.580 1.560 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 6.415 4.040 6.625 6.795 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 7.340 7.200 7.780 ;
+    END
+  END VDD
+  PIN VDDH
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.000 6.500 7.200 6.940 ;
+    END
+  END VDDH
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 7.200 0.220 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.250 0.220 0.410 0.955 ;
+      RECT 1.245 0.220 1.455 4.300 ;
+      RECT 2.905 0.220 3.115 4.300 ;
+      RECT 3.415 0.220 3.625 4.300 ;
+      RECT 5.075 0.220 5.285 4.300 ;
+      RECT 5.585 0.220 5.795 4.300 ;
+      RECT 0.760 0.695 0.920 4.570 ;
+      RECT 0.250 1.820 0.410 7.340 ;
+      RECT 2.075 4.040 2.285 6.140 ;
+      RECT 4.245 4.040 4.455 6.140 ;
+      RECT 0.760 4.570 1.600 4.870 ;
+      RECT 3.440 4.570 3.770 4.870 ;
+      RECT 4.455 4.570 5.940 4.870 ;
+      RECT 2.285 5.050 3.090 5.350 ;
+      RECT 4.930 5.050 5.260 5.350 ;
+      RECT 5.585 5.855 5.795 6.990 ;
+      RECT 2.905 5.880 3.115 6.990 ;
+      RECT 5.075 5.880 5.285 6.990 ;
+    LAYER Metal2 ;
+      RECT 0.270 1.265 0.560 3.695 ;
+      RECT 0.560 3.405 3.460 3.695 ;
+      RECT 3.460 3.405 3.750 4.865 ;
+      RECT 2.035 5.055 2.325 5.305 ;
+      RECT 4.950 5.055 5.240 5.595 ;
+      RECT 2.035 5.305 4.950 5.595 ;
+  END
+END tl_ls_up_cm
+
 MACRO tl_ls_dn
   CLASS CORE ;
   FOREIGN tl_ls_dn 0 0 ;

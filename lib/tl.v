@@ -231,6 +231,18 @@ module tl_ls_up_cc (
   assign Y = A;
 endmodule
 
+module tl_ls_up_cm (
+`ifdef USE_POWER_PINS
+  inout VDD,
+  inout VDDH,
+  inout VSS,
+`endif
+  input A,
+  output Y
+);
+  assign Y = A;
+endmodule
+
 module tl_ls_dn (
 `ifdef USE_POWER_PINS
   inout VDD,

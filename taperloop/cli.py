@@ -81,6 +81,12 @@ def cmd_lib(a) -> int:
     return 0
 
 
+def cmd_shifters(a) -> int:
+    from .shifter_report import report
+    print(f"wrote {report()}")
+    return 0
+
+
 def cmd_compare(a) -> int:
     from .compare import report
     print(f"wrote {report()}")
@@ -100,6 +106,8 @@ def main(argv=None) -> int:
     lb.set_defaults(fn=cmd_lib)
     cp = sub.add_parser("compare", help="reports/kit_compare.md: our lv cells against the kit's")
     cp.set_defaults(fn=cmd_compare)
+    sh = sub.add_parser("shifters", help="reports/shifters.md: level shifters at 15 corner/temperature points")
+    sh.set_defaults(fn=cmd_shifters)
     t = sub.add_parser("template", help="write docs/template.md from tech.py")
     t.set_defaults(fn=cmd_template)
     a = p.parse_args(argv)

@@ -30,11 +30,12 @@ def _hash(*parts: bytes) -> str:
     return h.hexdigest()[:16]
 
 
-def rename_subckt(text: str, new: str) -> tuple[str, list[str]]:
-    """Rename the (single) top subcircuit; returns the text and its port list."""
-    m = re.search(r"^\.SUBCKT\s+(\S+)\s+(.*)$", text, re.M | re.I)
+def rename_subckt(text: str, new: str, old: str | None = None) -> tuple[str, list[str]]:
+    """Rename the top subcircuit (``old``, else the first); returns the text and its ports."""
+    pat = rf"^\.SUBCKT\s+({re.escape(old)})\s+(.*)$" if old else r"^\.SUBCKT\s+(\S+)\s+(.*)$"
+    m = re.search(pat, text, re.M | re.I)
     if not m:
-        raise RuntimeError("extracted netlist has no .SUBCKT")
+        raise RuntimeError(f"extracted netlist has no .SUBCKT {old or ''}")
     old = m.group(1)
     ports = m.group(2).split()
     text = re.sub(rf"^(\.SUBCKT\s+){re.escape(old)}\b", rf"\g<1>{new}", text, flags=re.M | re.I)
@@ -100,13 +101,13 @@ def extract_gds(gds: Path, schematic: Path, top: str, name: str, engine: str = "
     cached = d / "extracted.spice"
     if cached.exists():
         text = cached.read_text()
-        return text, rename_subckt(text, name)[1]
+        return text, rename_subckt(text, name, name)[1]
     if d.exists():
         shutil.rmtree(d)
     d.mkdir(parents=True)
     raw = kpex_extract(gds, schematic, top, d / "run", mode) if engine == "kpex" else \
         magic_extract(gds, top, d / "run")
-    text, ports = rename_subckt(raw.read_text(), name)
+    text, ports = rename_subckt(raw.read_text(), name, top if engine == "magic" else None)
     cached.write_text(text)
     return text, ports
 

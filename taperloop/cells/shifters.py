@@ -28,11 +28,28 @@ def _width(x_end: float) -> float:
     return round(math.ceil((x_end + T.edge_keep) / T.site_w - 1e-9) * T.site_w, 3)
 
 
+CM_SIZES = dict(lv=(0.55, 0.80), wn=0.60, nfn=2, wp=0.60, lp=0.45, out=(0.60, 1.23))
+
+
 def level_up_cc(layout) -> CellDef:
-    s = CC_SIZES
+    return _level_up(layout, "cc")
+
+
+def level_up_cm(layout) -> CellDef:
+    return _level_up(layout, "cm")
+
+
+def _level_up(layout, kind: str) -> CellDef:
+    """Both 1.2 V -> 3.3 V shifters share a floor plan: NMOS pull-downs in the hv NMOS window,
+    each with its PMOS right above it, drains on one vertical Metal1 line.  ``cc``: PMOS gates
+    cross-coupled.  ``cm``: the left PMOS is diode-connected and mirrors into the right one
+    (static current while A is low)."""
+    s = CC_SIZES if kind == "cc" else CM_SIZES
+    name = f"tl_ls_up_{kind}"
     inv = Stage("lv", *s["lv"], gate="A", out="Ab")
     n1 = Stage("hv", s["wn"], None, nf=s["nfn"], gate="Ab", out="n1", pad_y=HV_PAD_N, bar_at_pad=True)
-    p1 = Stage("hv", None, s["wp"], l=s["lp"], gate="n2", out="n1", pad_y=HV_PAD_P, mirror=True)
+    p1 = Stage("hv", None, s["wp"], l=s["lp"], gate="n2" if kind == "cc" else "n1", out="n1",
+               pad_y=HV_PAD_P, mirror=True)
     n2 = Stage("hv", s["wn"], None, nf=s["nfn"], gate="A", out="n2", pad_y=HV_PAD_N, bar_at_pad=True)
     p2 = Stage("hv", None, s["wp"], l=s["lp"], gate="n1", out="n2", pad_y=HV_PAD_P, mirror=True)
     out = Stage("hv", *s["out"], gate="n2", out="Y", pad_y=HV_PAD_N)
@@ -49,7 +66,7 @@ def level_up_cc(layout) -> CellDef:
     x_p2 = n2.col_x(1) - (R["Cnt_c"] + R["Cnt_a"] / 2)
     x_out = max(x_n2 + n2.active_w, x_p2 + p2.active_w) + ab
     width = _width(x_out + out.active_w)
-    b = Builder(layout, "tl_ls_up_cc")
+    b = Builder(layout, name)
     draw_bands(b, width)
     draw_rails(b, width)
     a_inv = inv.draw(b, x_inv)
@@ -63,9 +80,13 @@ def level_up_cc(layout) -> CellDef:
         x = st.col_x(1)
         b.box("Metal1", x - cw, an["drain_bar"][1] if an["drain_bar"] else _col(st, "n", 1)[3] - 0.1,
               x + cw, ap["cols"][("p", 1)][1] + 0.1)
-    # P1 gate <- n2 (Metal1, to the right); P2 gate <- n1 (Metal2 over n2)
+    # P1 gate <- n2 (cc, Metal1 to the right) or its own drain n1 (cm, Metal1 to the left);
+    # P2 gate <- n1 (Metal2 over n2)
     pad1 = a_p1["pad"]
-    b.box("Metal1", pad1[0], pad1[1], n2.col_x(1) + cw, pad1[3])
+    if kind == "cc":
+        b.box("Metal1", pad1[0], pad1[1], n2.col_x(1) + cw, pad1[3])
+    else:
+        b.box("Metal1", n1.col_x(1) - cw, pad1[1], pad1[2], pad1[3])
     pad2 = a_p2["pad"]
     yv = (pad2[1] + pad2[3]) / 2
     x2 = (pad2[0] + pad2[2]) / 2
@@ -87,8 +108,9 @@ def level_up_cc(layout) -> CellDef:
     b.pin("Metal1", "Y", *a_out["out"])
     devs = inv.devices("0") + n1.devices("1") + p1.devices("2") + n2.devices("3") + p2.devices("4") + \
         out.devices("5")
-    return CellDef("tl_ls_up_cc", "ls", None, ("A",), ("Y",), {"Y": "A"}, devs, width, b.cell,
-                   note="cross-coupled 1.2 V -> 3.3 V", in_domain="lv", out_domain="hv")
+    note = "cross-coupled 1.2 V -> 3.3 V" if kind == "cc" else "current-mirror 1.2 V -> 3.3 V"
+    return CellDef(name, "ls", None, ("A",), ("Y",), {"Y": "A"}, devs, width, b.cell,
+                   note=note, in_domain="lv", out_domain="hv")
 
 
 DN_P_WINDOW = (T.nw_lv[0] + 0.62, T.nw_lv[1] - 0.62)     # NW.c1 inside the 1.2 V NWell
