@@ -87,6 +87,16 @@ def cmd_shifters(a) -> int:
     return 0
 
 
+def cmd_fit_ls(a) -> int:
+    from .build import ROOT
+    from .characterise import _pool
+    from .models import ls_fit
+    for f in ls_fit.fit_all(_pool):
+        print(f"wrote {f}")
+    print(f"wrote {ls_fit.plot(ROOT / 'reports' / 'ls_fits.png')}")
+    return 0
+
+
 def cmd_compare(a) -> int:
     from .compare import report
     print(f"wrote {report()}")
@@ -108,6 +118,8 @@ def main(argv=None) -> int:
     cp.set_defaults(fn=cmd_compare)
     sh = sub.add_parser("shifters", help="reports/shifters.md: level shifters at 15 corner/temperature points")
     sh.set_defaults(fn=cmd_shifters)
+    fl = sub.add_parser("fit-ls", help="refit the level shifter's beta and E_sc models from extracted variants")
+    fl.set_defaults(fn=cmd_fit_ls)
     t = sub.add_parser("template", help="write docs/template.md from tech.py")
     t.set_defaults(fn=cmd_template)
     a = p.parse_args(argv)

@@ -39,13 +39,13 @@ def level_up_cm(layout) -> CellDef:
     return _level_up(layout, "cm")
 
 
-def _level_up(layout, kind: str) -> CellDef:
+def _level_up(layout, kind: str, sizes: dict | None = None, name: str | None = None) -> CellDef:
     """Both 1.2 V -> 3.3 V shifters share a floor plan: NMOS pull-downs in the hv NMOS window,
     each with its PMOS right above it, drains on one vertical Metal1 line.  ``cc``: PMOS gates
     cross-coupled.  ``cm``: the left PMOS is diode-connected and mirrors into the right one
     (static current while A is low)."""
-    s = CC_SIZES if kind == "cc" else CM_SIZES
-    name = f"tl_ls_up_{kind}"
+    s = sizes or (CC_SIZES if kind == "cc" else CM_SIZES)
+    name = name or f"tl_ls_up_{kind}"
     inv = Stage("lv", *s["lv"], gate="A", out="Ab")
     n1 = Stage("hv", s["wn"], None, nf=s["nfn"], gate="Ab", out="n1", pad_y=HV_PAD_N, bar_at_pad=True)
     p1 = Stage("hv", None, s["wp"], l=s["lp"], gate="n2" if kind == "cc" else "n1", out="n1",
