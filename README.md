@@ -25,15 +25,24 @@ Python `$PYTHON_EXE` (for `run_drc.py` / `run_lvs.py`), as set on this kind of m
 | path | what |
 |---|---|
 | `taperloop/tech.py` | layers by the kit's names, rule values (checked against the kit's json by a test), the row template |
-| `taperloop/pcells/` | our PCells: MOS stages (lv/hv, N/P, W, L, fingers), contacts, vias, rails, well/implant/oxide bands |
-| `taperloop/cells/` | the cell families: `logic.py` (inverters, buffers), `ties.py`, `phys.py` (tap, fill, decap) |
-| `taperloop/views/` | CDL/SPICE schematics written from topology and sizes; Verilog models |
+| `taperloop/pcells/` | our PCells: MOS stages (lv/hv, N/P, W, L, fingers, mirrored, split), contacts, vias, taps, rails, well/implant/oxide bands, Metal1/Metal2 routes |
+| `taperloop/cells/` | the cell families: `logic.py` (inverters, buffers), `ties.py`, `phys.py` (tap, fill, decap), `shifters.py` |
+| `taperloop/views/` | CDL/SPICE schematics written from topology and sizes; Verilog; LEF (+ checker); Liberty (+ reader) |
+| `taperloop/extract.py` | parasitic extraction of a cell in its tap bench row: klayout-pex 2.5D CC (default) or Magic |
+| `taperloop/spice/` | ngspice benches (characterisation, functional, DC), corner/temperature runner, `.meas` parsing, cache |
+| `taperloop/characterise.py` | Liberty per corner and temperature, functional checks, DC tests |
+| `taperloop/models/` | the paper's level-shifter model (beta, E_sc,ls) refitted from our extracted shifter; fit files in `models/fits/` |
 | `taperloop/signoff/` | kit DRC, kit LVS (verdict from the lvsdb), abutment array, XOR against kit cells, damaged copies |
 | `docs/template.md` | the row template's figures, generated from `tech.py` (`make template`) |
-| `reports/cells.md` | per cell: size, area, DRC markers, LVS status, check times |
-| `lib/` | committed views: `tl.cdl`, `tl.v` (LEF and Liberty follow with characterisation) |
+| `reports/` | `cells.md` (size, area, DRC, LVS, check times), `kit_compare.md`, `shifters.md`, `ls_fits.png` |
+| `lib/` | committed views: `tl.lef`, `tl_{tt,ss}_{m40C,27C,125C}.lib`, `tl.cdl`, `tl.v` |
 
-`build/` holds everything generated (GDS, benches, run directories) and is never committed.
+`build/` holds everything generated (GDS, benches, run directories, extraction and simulation
+caches) and is never committed.
+
+Other commands (all through `.venv/bin/taperloop`): `lib` (extract, characterise, write LEF and
+the six Liberty files), `compare` (reports/kit_compare.md), `shifters` (reports/shifters.md),
+`fit-ls` (level-shifter fits and plot), `template` (docs/template.md).
 
 ## The row template in one paragraph
 
@@ -58,10 +67,52 @@ cells apart; rows start and end with a tap. Details and the rules behind each fi
 - Benches and the abutment array are checked flat: the kit's maximal deck (KLayout 0.30.8, deep
   mode) crashed with signal 11 on the hierarchical array; it never finished, so it would have
   counted as a failure, not a pass.
+- The abutment array (every ordered pair of the 23 cells adjacent, rows R0 / MX / R0) found a
+  real fault on its own: pSD bands of two rows meeting only at a corner where a tap (then
+  without bands) sat diagonally to another; the tap now carries the bands, opened over its ties.
 - Damage caught by tests: Metal1 and poly spacing cut (M1.b, Gat.b), the only gate contact
   removed, an hv stage without ThickGateOx, the 3.3 V NWell tied to VDD, a too-long run between
-  taps (LU.a, LU.b), a kit cell copied into ours (XOR), a lost pair in the abutment walk.
+  taps (LU.a, LU.b), a kit cell copied into ours (XOR), a lost pair in the abutment walk, a LEF pin
+  moved or deleted, a Liberty delay halved (comparison and off-grid arc check), a buffer's inner
+  node cut (functional check after extraction), a shifter's gate contact removed (flip check),
+  a level-shifter fit with s2 halved (balance check).
 
-## Figures measured (8-core machine)
+## Extraction and simulation
 
-See `reports/cells.md` for per-cell figures.
+- Default extractor: **klayout-pex 2.5D, CC mode** (PyPI `klayout-pex` 0.6.12 in `.venv-pex/`, on
+  pyenv's Python 3.12, installed by the Makefile). Why: it reads the same KLayout technology as the
+  kit's LVS, runs its own LVS against our schematic, and lands within a few % of the kit Liberty on
+  the kit's cells (see `shared/NOTES-kit.md`); Magic's caps run 5-10 % higher and its installed
+  version is older than klayout-pex's Magic engine wants. `extract_cell(name, engine="magic")`
+  gives the Magic netlist (a test runs the functional check on it).
+- Extraction is cached by the hash of the bench GDS (written without timestamps) and its
+  schematic; simulations by the hash of the deck text (which holds the netlist).
+- ngspice runs one thread per deck (`set num_threads=1` added to our copy of the kit's
+  `.spiceinit`), decks in parallel over the cores: with the kit's default OpenMP threads, eight
+  decks at once ran 15-40x slower each (measured: one deck 1.75 s alone, 40 s in a batch of 8).
+
+## Figures measured (this 8-core machine, 2026-12-16)
+
+- Whole-library DRC + LVS (23 cells) plus the abutment array: 103 s wall (`make cells`).
+- `lv_inv_4`: 10.89 um2 = 1.00 x sg13g2_inv_4. Its drive is ~1/3 of the kit's (one finger,
+  W 0.80 / 1.20 um): extracted delay at tt 27 C, 1/10/100 fF is 26.7/49.2/256.7 ps against
+  22.8/31.1/88.1 ps for sg13g2_inv_4 (worse), energy per transition 2.47/9.30/74.4 fJ against
+  6.18/13.2/79.8 fJ (better). See `reports/kit_compare.md`.
+- Six Liberty files from scratch (extraction + 72 characterisation decks of 49 points + DC
+  tests): 164-192 s; rerun from cache: 4 s. One off-grid arc per cell within 10 % (worst seen 6.0 %).
+- Level shifters flip at 5 corners x 3 temperatures x {1.2/3.3 V, 1.08/3.0 V}: all 90 runs pass.
+  `tl_ls_up_cc` 79.8 um2 = 0.84 x sg13g2_LevelUp's bounding box (asked: 1/3, not reached); at tt
+  27 C, 50 fF its mean delay is 952 ps against 825 ps for sg13g2_LevelUp (slower; not reached).
+- Level-shifter beta refit: worst fit error 6.6 %; sized by the fit at an unfitted 0.3 ns input
+  transition, rise and fall transitions of Q2 agree within 8.3 % at tt/ss x 3 temperatures.
+- `make test` on a fresh clone: see `.ci/run`'s last line (measured 338 s for the issue-3 state,
+  with the machine busy; the suite has grown since).
+
+## Known gaps (left for the next session)
+
+- `tl_ls_up_iso` (enable-clamped isolation shifter) is not drawn yet; the plan is in the
+  closing notes of issue 4.
+- sg13g2_LevelDown is not compared: klayout-pex stops at its ESD resistor; its Magic netlist
+  aborted in ngspice ("timestep too small") in the shifter bench.
+- The E_sc,ls fit uses a stand-in definition (energy against a 10 ps input edge); it does not yet
+  separate the latch's contention from its switched capacitance and is not fit for sizing.
