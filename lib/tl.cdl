@@ -159,6 +159,24 @@ MN5 Y n2 VSS VSS sg13_hv_nmos W=0.600u L=0.450u ng=1 m=1
 MP5 Y n2 VDDH VDDH sg13_hv_pmos W=1.230u L=0.450u ng=1 m=1
 .ENDS
 
+* tl_ls_up_iso: ls
+.SUBCKT tl_ls_up_iso A EN Y VDD VDDH VSS
+*.PININFO A:I EN:I Y:O VDD:B VDDH:B VSS:B
+MN0 Ab A VSS VSS sg13_lv_nmos W=0.550u L=0.130u ng=1 m=1
+MP0 Ab A VDD VDD sg13_lv_pmos W=0.800u L=0.130u ng=1 m=1
+MN1 n1 Ab VSS VSS sg13_hv_nmos W=2.400u L=0.450u ng=4 m=1
+MP2 n1 n2 VDDH VDDH sg13_hv_pmos W=0.300u L=1.000u ng=1 m=1
+MN3 n2 A ENb VSS sg13_hv_nmos W=2.400u L=0.450u ng=4 m=1
+MP4 n2 n1 VDDH VDDH sg13_hv_pmos W=0.300u L=1.000u ng=1 m=1
+MN5 Y n2 VSS VSS sg13_hv_nmos W=0.600u L=0.450u ng=1 m=1
+MP5 Y n2 VDDH VDDH sg13_hv_pmos W=1.230u L=0.450u ng=1 m=1
+MNC n1 z VSS VSS sg13_hv_nmos W=0.600u L=0.450u ng=1 m=1
+MNZ z EN VSS VSS sg13_hv_nmos W=2.400u L=0.450u ng=4 m=1
+MPW z EN VDDH VDDH sg13_hv_pmos W=0.600u L=2.000u ng=1 m=1
+MNE ENb EN VSS VSS sg13_lv_nmos W=0.550u L=0.130u ng=1 m=1
+MPE ENb EN VDD VDD sg13_lv_pmos W=0.800u L=0.130u ng=1 m=1
+.ENDS
+
 * tl_ls_dn: ls
 .SUBCKT tl_ls_dn A Y VDD VDDH VSS
 *.PININFO A:I Y:O VDD:B VDDH:B VSS:B

@@ -1200,6 +1200,127 @@ MACRO tl_ls_up_cm
   END
 END tl_ls_up_cm
 
+MACRO tl_ls_up_iso
+  CLASS CORE ;
+  FOREIGN tl_ls_up_iso 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 18.240 BY 7.560 ;
+  SYMMETRY X Y ;
+  SITE tl_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.250 1.260 0.580 1.560 ;
+    END
+  END A
+  PIN EN
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 17.330 1.260 17.660 1.560 ;
+    END
+  END EN
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 9.735 4.040 9.945 6.795 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 7.340 18.240 7.780 ;
+    END
+  END VDD
+  PIN VDDH
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0.000 6.500 18.240 6.940 ;
+    END
+  END VDDH
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 18.240 0.220 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.250 0.220 0.410 0.955 ;
+      RECT 1.245 0.220 1.455 4.300 ;
+      RECT 2.905 0.220 3.115 4.300 ;
+      RECT 4.565 0.220 4.775 4.300 ;
+      RECT 8.905 0.220 9.115 4.300 ;
+      RECT 10.245 0.220 10.455 4.300 ;
+      RECT 11.585 0.220 11.795 4.300 ;
+      RECT 13.245 0.220 13.455 4.300 ;
+      RECT 14.905 0.220 15.115 4.300 ;
+      RECT 17.500 0.220 17.660 0.955 ;
+      RECT 0.760 0.695 0.920 4.570 ;
+      RECT 16.990 0.695 17.150 1.855 ;
+      RECT 17.660 1.265 17.685 1.555 ;
+      RECT 0.250 1.820 0.410 7.340 ;
+      RECT 17.500 1.820 17.660 7.340 ;
+      RECT 16.965 1.855 17.175 2.145 ;
+      RECT 16.990 2.145 17.150 2.420 ;
+      RECT 8.395 2.855 8.605 4.300 ;
+      RECT 5.075 2.895 8.395 3.105 ;
+      RECT 5.075 3.105 5.285 4.300 ;
+      RECT 6.735 3.105 6.945 4.300 ;
+      RECT 11.075 3.860 11.285 4.300 ;
+      RECT 2.075 4.040 2.285 4.570 ;
+      RECT 3.735 4.040 3.945 4.870 ;
+      RECT 5.905 4.040 6.115 4.570 ;
+      RECT 7.565 4.040 7.775 4.570 ;
+      RECT 12.415 4.040 12.625 4.570 ;
+      RECT 14.075 4.040 14.285 6.140 ;
+      RECT 0.760 4.570 1.600 4.870 ;
+      RECT 2.075 4.570 2.285 5.990 ;
+      RECT 2.285 4.570 3.735 4.870 ;
+      RECT 5.100 4.570 5.430 4.870 ;
+      RECT 5.905 4.570 6.115 5.990 ;
+      RECT 6.115 4.570 9.260 4.870 ;
+      RECT 10.270 4.570 14.075 4.870 ;
+      RECT 14.760 4.570 15.090 4.870 ;
+      RECT 15.090 4.575 15.115 4.865 ;
+      RECT 3.310 5.050 5.905 5.350 ;
+      RECT 7.140 5.050 7.470 5.350 ;
+      RECT 16.310 5.050 16.640 5.350 ;
+      RECT 16.640 5.055 16.665 5.345 ;
+      RECT 3.455 5.730 3.665 6.990 ;
+      RECT 7.285 5.730 7.495 6.990 ;
+      RECT 8.905 5.855 9.115 6.990 ;
+      RECT 16.455 5.880 16.665 6.990 ;
+    LAYER Metal2 ;
+      RECT 0.270 1.265 0.560 3.695 ;
+      RECT 17.435 1.265 17.725 5.755 ;
+      RECT 8.355 1.855 8.645 3.145 ;
+      RECT 8.645 1.855 17.215 2.145 ;
+      RECT 0.560 3.405 5.120 3.695 ;
+      RECT 5.120 3.405 5.410 4.865 ;
+      RECT 11.035 3.935 11.325 5.595 ;
+      RECT 14.865 4.575 15.155 5.755 ;
+      RECT 2.035 5.055 2.325 5.305 ;
+      RECT 7.160 5.055 7.450 5.305 ;
+      RECT 16.415 5.055 16.705 5.755 ;
+      RECT 2.035 5.305 11.035 5.595 ;
+      RECT 14.865 5.755 17.725 6.045 ;
+  END
+END tl_ls_up_iso
+
 MACRO tl_ls_dn
   CLASS CORE ;
   FOREIGN tl_ls_dn 0 0 ;

@@ -243,6 +243,19 @@ module tl_ls_up_cm (
   assign Y = A;
 endmodule
 
+module tl_ls_up_iso (
+`ifdef USE_POWER_PINS
+  inout VDD,
+  inout VDDH,
+  inout VSS,
+`endif
+  input A,
+  input EN,
+  output Y
+);
+  assign Y = A & EN;
+endmodule
+
 module tl_ls_dn (
 `ifdef USE_POWER_PINS
   inout VDD,

@@ -77,8 +77,8 @@ def write_libs(out: Path = ROOT / "lib", corners=LIB_CORNERS, temps=LIB_TEMPS, j
     t0 = time.time()
     extract_all(device_cells(), jobs=jobs)
     progress(f"extracted {len(device_cells())} cells in {time.time() - t0:.1f} s")
-    tasks = [(n, c, t) for c in corners for t in temps for n in logic_cells()]
-    tables = dict(zip(tasks, _pool(lambda x: characterise(*x), tasks, jobs)))
+    tasks = [(n, c, t, p) for c in corners for t in temps for n in logic_cells() for p in build(n).inputs]
+    tables = dict(zip(tasks, _pool(lambda x: characterise(x[0], x[1], x[2], pin=x[3]), tasks, jobs)))
     progress(f"characterised {len(tasks)} cell/corner/temperature points in {time.time() - t0:.1f} s")
     stat = [(n, c, t) for c in corners for t in temps for n in CELL_NAMES if n not in logic_cells()]
     statics = dict(zip(stat, _pool(lambda x: static_leak_nw(*x), stat, jobs)))
@@ -92,7 +92,8 @@ def write_libs(out: Path = ROOT / "lib", corners=LIB_CORNERS, temps=LIB_TEMPS, j
                 cd = build(n)
                 if n in logic_cells():
                     doms = cell_domains(cd)
-                    text += liberty.logic_cell(cd, tables[(n, c, t)], GRIDS[doms[0]]["slews"],
+                    arcs = {p: tables[(n, c, t, p)] for p in cd.inputs}
+                    text += liberty.logic_cell(cd, arcs, GRIDS[doms[0]]["slews"],
                                                GRIDS[doms[1]]["loads"], template_name(doms))
                 else:
                     leak, tie = statics[(n, c, t)]
@@ -105,3 +106,11 @@ def write_libs(out: Path = ROOT / "lib", corners=LIB_CORNERS, temps=LIB_TEMPS, j
             files.append(f)
     progress(f"wrote {len(files)} Liberty files in {time.time() - t0:.1f} s")
     return files
+
+
+def isolation(name: str, corner: str, temp: float, vdd: float, en: float, a: str,
+              sub_ports: tuple | None = None) -> dict:
+    """Settled Y and supply currents of an isolation cell with EN held and A driven or floating."""
+    sub, ports = sub_ports or extract_cell(name)
+    m = run_deck(func.iso_deck(sub, ports, subckt_name(sub), corner, temp, vdd, en, a))
+    return dict(y=m["v_y"], i_vddh=-m["i_vddh"], i_vdd=-m["i_vdd"])

@@ -19,7 +19,7 @@ from .tech import kit_root
 
 SLEW = {"lv": 0.1e-9, "hv": 0.2e-9}
 LOAD = 50e-15
-OURS = [("tl_ls_up_cc", "kpex"), ("tl_ls_up_cm", "kpex"), ("tl_ls_dn", "kpex")]
+OURS = [("tl_ls_up_cc", "kpex"), ("tl_ls_up_cm", "kpex"), ("tl_ls_up_iso", "kpex"), ("tl_ls_dn", "kpex")]
 # sg13g2_LevelDown is not compared yet: klayout-pex stops at its ESD resistor (no value it can
 # read), and its Magic netlist (secondary protection: rppd + antenna diodes) aborted with
 # "timestep too small" in this bench; see the README's notes
@@ -56,12 +56,14 @@ def kit_io_cell(cell: str, engine: str) -> tuple[str, list[str]]:
 
 
 def measure(sub_ports, name: str, doms, corner: str, temp: float) -> dict:
+    """A -> Y; an EN pin (isolation shifter) is held high."""
     sub, ports = sub_ports
     pts = [(SLEW[doms[0]], LOAD)]
     arc = Arc("A", "Y", True)
+    holds = {"EN": 1.2} if "EN" in ports else None
     half = 5e-9
     for _ in range(4):
-        r = char_results(run_deck(char_deck(sub, ports, name, doms, arc, pts, corner, temp, half)),
+        r = char_results(run_deck(char_deck(sub, ports, name, doms, arc, pts, corner, temp, half, holds=holds)),
                          pts, doms, arc, half)
         if r:
             return r[0]
@@ -106,7 +108,8 @@ def report(path: Path = ROOT / "reports" / "shifters.md") -> Path:
              f"{SLEW['hv'] * 1e12:.0f} ps (3.3 V input), 10-90 %; load {LOAD * 1e15:.0f} fF; VDD 1.2 V, VDDH 3.3 V. "
              "Delay 50 %-50 % (rise / fall of Y), transitions 10-90 %, energy per transition = mean of both "
              "edges, both supplies, load charging included. Static current: supply current with A low / "
-             "A high, settled. Our cells extracted in their tap bench row; the kit's IO cells extracted "
+             "A high, settled (tl_ls_up_iso with EN high: its clamp generator's ratioed current; with EN "
+             "low it draws < 10 nA, tested). Our cells extracted in their tap bench row; the kit's IO cells extracted "
              "alone (it carries its own ties) -- sg13g2_LevelUp with klayout-pex 2.5D like ours. "
              "sg13g2_LevelDown is not compared yet: klayout-pex stops at its ESD resistor, and its Magic "
              "netlist (with the secondary protection) aborted in this bench with 'timestep too small'. "

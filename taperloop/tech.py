@@ -121,7 +121,7 @@ class Template:
     psd_hv: tuple = (5.31, 7.56)    # pSD over the 3.3 V PMOS window (pSD.i1 0.40 around thick gates)
     edge_keep: float = 0.18         # Activ keep-out from the left/right cell edge (pSD.c: the tap
                                     # cell has no pSD band; >= Act_b/2 between any two cells)
-    tap_pitch_max: float = 30.0     # maximum distance between tl_tap cells (see docs/template.md)
+    tap_pitch_max: float = 36.5     # most cells between two tl_tap, um (LU.a fired at 38.4, see docs)
 
     @property
     def gap_lv(self) -> tuple:

@@ -50,3 +50,10 @@ def test_latchup_caught_when_taps_too_far(work):
     top.write(str(gds))
     r = run_drc(gds, "tl_lu_bad", work / "lu" / "drc")
     assert r.full and r.by_rule.get("LU.a", 0) > 0 and r.by_rule.get("LU.b", 0) > 0, r.by_rule
+
+
+def test_a_pair_wider_than_the_tap_spacing_is_refused():
+    ly = new_layout()
+    w = {n: build(n, ly).width for n in ("tl_ls_up_iso", "tl_tap")}
+    with pytest.raises(ValueError):
+        chunk_with_taps(["tl_ls_up_iso", "tl_ls_up_iso"], w, 30.0)

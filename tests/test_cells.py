@@ -12,7 +12,7 @@ from taperloop.views import netlist, verilog
 EXPECTED = ["tl_lv_inv_1", "tl_lv_inv_2", "tl_lv_inv_4", "tl_lv_buf_2", "tl_hv_inv_1", "tl_hv_inv_2",
             "tl_hv_inv_4", "tl_hv_inv_8", "tl_hv_inv_16", "tl_hv_buf_4", "tl_lv_tiehi", "tl_lv_tielo",
             "tl_hv_tiehi", "tl_hv_tielo", "tl_tap", "tl_fill_1", "tl_fill_2", "tl_fill_4",
-            "tl_lv_decap_4", "tl_hv_decap_4", "tl_ls_up_cc", "tl_ls_up_cm", "tl_ls_dn"]
+            "tl_lv_decap_4", "tl_hv_decap_4", "tl_ls_up_cc", "tl_ls_up_cm", "tl_ls_up_iso", "tl_ls_dn"]
 
 
 @pytest.fixture(scope="module")

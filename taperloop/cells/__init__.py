@@ -6,7 +6,7 @@ import klayout.db as kdb
 from .base import CellDef, POWER
 from .logic import buffer, inverter
 from .phys import decap, fill, tap
-from .shifters import level_dn, level_up_cc, level_up_cm
+from .shifters import level_dn, level_up_cc, level_up_cm, level_up_iso
 from .ties import tie
 
 BUILDERS = {
@@ -32,6 +32,7 @@ BUILDERS = {
     "tl_hv_decap_4": lambda ly: decap(ly, "hv"),
     "tl_ls_up_cc": level_up_cc,
     "tl_ls_up_cm": level_up_cm,
+    "tl_ls_up_iso": level_up_iso,
     "tl_ls_dn": level_dn,
 }
 

@@ -36,6 +36,8 @@ class Stage:
     pad_y: float | None = None  # gate contact height in the gap (default: just above the NMOS)
     mirror: bool = False        # columns right to left (source and gate contact at the right)
     bar_at_pad: bool = False    # NMOS-only stage: drain bar level with the gate contact (right of it)
+    n_source: str | None = None  # NMOS source net other than VSS: columns stop at n_source_y
+    n_source_y: float | None = None
     p_window: tuple | None = None  # PMOS Activ window other than the domain's (hv PMOS in the
                                    # 1.2 V NWell of a down-shifter, under its own ThickGateOx)
     p_source: str | None = None # PMOS source net: the domain's supply (default) or "VDD" for an
@@ -92,7 +94,7 @@ class Stage:
         if self.wn is not None:
             d = {"join": self.out, "n2gate": gate, "p2gate": self.out, "rail": vss}[self.drains]
             devs.append(dict(name=f"MN{prefix}", model=device_name(self.domain, "n"), d=d, g=gate,
-                             s=vss, b=vss, w=round(self.wn * self.nf, 3), l=self.l, nf=self.nf))
+                             s=self.n_source or vss, b=vss, w=round(self.wn * self.nf, 3), l=self.l, nf=self.nf))
         if self.wp is not None:
             d = {"join": self.out, "n2gate": self.out, "p2gate": gate, "rail": sup}[self.drains]
             devs.append(dict(name=f"MP{prefix}", model=device_name(self.domain, "p"), d=d, g=gate,
@@ -170,7 +172,9 @@ class Stage:
             if yn:
                 c0, c1 = n_cols[i]
                 top = c1 + R["M1_c1"]
-                if src:       # down to VSS
+                if src and self.n_source and self.drains != "rail":   # a floating source net
+                    col(("n", i), x - cw, self.n_source_y - cw, x + cw, top)
+                elif src:       # down to VSS
                     b.box("Metal1", x - cw, -rail_lo + 0.01, x + cw, top)
                 else:
                     hi = top

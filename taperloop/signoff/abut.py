@@ -27,6 +27,10 @@ def euler_sequence(names: list[str]) -> list[str]:
 def chunk_with_taps(seq: list[str], widths: dict, pitch: float) -> list[str]:
     """Insert taps so that no run of cells between two taps is wider than ``pitch``.  A run
     ends on a cell that also starts the next run, so no neighbour pair is lost."""
+    for a, b in zip(seq, seq[1:]):
+        if widths[a] + widths[b] > pitch:
+            raise ValueError(f"{a} + {b} ({widths[a] + widths[b]:.2f} um) do not fit between two taps "
+                             f"{pitch} um apart")
     row = ["tl_tap"]
     run_w = 0.0
     i = 0

@@ -44,7 +44,8 @@ def _doms(domain) -> tuple[str, str]:
 
 
 def char_deck(sub: str, ports: list[str], name: str, domain, arc: Arc, points: list[tuple],
-              corner: str, temp: float, half: float, vdd: float = 1.2, vddh: float = 3.3) -> str:
+              corner: str, temp: float, half: float, vdd: float = 1.2, vddh: float = 3.3,
+              holds: dict | None = None) -> str:
     """One deck, one copy per (slew s, load F) point; .meas names end in _<k>.  Energy and
     leakage are measured on both supplies (a level shifter draws from both)."""
     din, dout = _doms(domain)
@@ -63,6 +64,8 @@ def char_deck(sub: str, ports: list[str], name: str, domain, arc: Arc, points: l
         for sname, pin, v in sources:
             lines.append(f"{sname} {nets[pin]} 0 {v}")
         lines.append(f"Vin_{k} {nets[arc.pin]} 0 {pwl(t0, slew, half, vin)}")
+        for pin, v in (holds or {}).items():       # the other inputs, held (e.g. EN high)
+            lines.append(f"Vh{pin.lower()}_{k} {nets[pin]} 0 {v}")
         lines.append(f"Cl_{k} {nets[arc.out]} 0 {load:.6g}")
         a, y = nets[arc.pin], nets[arc.out]
         ramp = slew / 0.8

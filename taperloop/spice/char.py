@@ -34,9 +34,9 @@ def template_name(doms: tuple[str, str]) -> str:
     return f"tl_{doms[0]}" if doms[0] == doms[1] else f"tl_{doms[0]}_{doms[1]}"
 
 
-def logic_arc(c) -> Arc:
-    (pin,), (out,) = c.inputs, c.outputs
-    return Arc(pin, out, positive=not c.function[out].startswith("~"))
+def logic_arc(c, pin: str | None = None) -> Arc:
+    (out,) = c.outputs
+    return Arc(pin or c.inputs[0], out, positive=not c.function[out].startswith("~"))
 
 
 def output_width(c) -> float:
@@ -46,8 +46,8 @@ def output_width(c) -> float:
 
 
 def characterise(name: str, corner: str, temp: float, engine: str = "kpex",
-                 slews=None, loads=None) -> list[dict]:
-    """Table points for a single-input logic cell (list over slews x loads, row-major)."""
+                 slews=None, loads=None, pin: str | None = None) -> list[dict]:
+    """Table points of one arc (list over slews x loads, row-major); other inputs held high."""
     c = build(name)
     if c.family not in ARC_FAMILIES:
         raise ValueError(f"{name} has no timing arc")
@@ -56,10 +56,11 @@ def characterise(name: str, corner: str, temp: float, engine: str = "kpex",
     loads = loads or GRIDS[doms[1]]["loads"]
     pts = [(s * 1e-9, l * 1e-12) for s, l in itertools.product(slews, loads)]
     sub, ports = extract_cell(name, engine)
-    arc = logic_arc(c)
+    arc = logic_arc(c, pin)
+    holds = {o: 1.2 if c.domain_of(o) == "lv" else 3.3 for o in c.inputs if o != arc.pin}
     half = window(doms[1], output_width(c), [p[0] for p in pts], [p[1] for p in pts])
     for _ in range(4):
-        deck = char_deck(sub, ports, f"{name}_x", doms, arc, pts, corner, temp, half)
+        deck = char_deck(sub, ports, f"{name}_x", doms, arc, pts, corner, temp, half, holds=holds)
         res = char_results(run_deck(deck), pts, doms, arc, half)
         if res is not None:
             for r in res:

@@ -108,3 +108,19 @@ def dc_deck(sub: str, ports: list[str], name: str, corner: str, temp: float) -> 
         lines.append(f".meas tran v_{o.lower()} FIND v({nets[o]}) AT=15n")
     lines += [".tran 0.05n 45n", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def iso_deck(sub: str, ports: list[str], name: str, corner: str, temp: float, vdd: float,
+             en: float, a: str, vddh: float = 3.3) -> str:
+    """Isolation check: EN held, A driven ("0", "1") or left floating ("float": 1 GOhm to mid
+    supply); VDD may be 0 (unpowered 1.2 V side).  Measures Y and the supply currents."""
+    nets = {p: p.lower() for p in ports}
+    nets["VSS"] = "0"
+    drive = {"0": "Va a 0 0", "1": f"Va a 0 {vdd}",
+             "float": "Ra a amid 1e9\nVamid amid 0 0.6"}[a]
+    lines = [f"* isolation check of {name} {corner} {temp}C VDD={vdd} EN={en} A={a}", model_lines(corner),
+             f".temp {temp}", sub, f"X0 {' '.join(nets[p] for p in ports)} {name}",
+             f"Vdd vdd 0 {vdd}", f"Vddh vddh 0 {vddh}", f"Ven en 0 {en}", drive, "Cl y 0 10f",
+             ".meas tran v_y FIND v(y) AT=190n", ".meas tran i_vddh AVG i(Vddh) FROM=150n TO=190n",
+             ".meas tran i_vdd AVG i(Vdd) FROM=150n TO=190n", ".tran 0.5n 200n", ".end"]
+    return "\n".join(lines) + "\n"

@@ -64,10 +64,15 @@ def pg_pins(c: CellDef) -> str:
 LS_RANGES = {"lv": (1.08, 1.32), "hv": (3.0, 3.6)}
 
 
-def _leakage_groups(c: CellDef, a: str, pts: list[dict], sup: str) -> list[str]:
-    """One group per input state; a level shifter's per supply."""
+def _leakage_groups(c: CellDef, a: str, pts: list[dict], sup: str, held: str = "",
+                    skip_high: bool = False) -> list[str]:
+    """One group per state of input ``a`` (other inputs as ``held``, e.g. " & EN"); a level
+    shifter's per supply."""
     out = []
-    for when, key, ikey in ((f"!{a}", "leak_in_low", "i_low"), (a, "leak_in_high", "i_high")):
+    states = [(f"!{a}{held}", "leak_in_low", "i_low")]
+    if not skip_high:
+        states.append((f"{a}{held}", "leak_in_high", "i_high"))
+    for when, key, ikey in states:
         if c.family == "ls":
             for s, v in (("VDD", 1.2), ("VDDH", 3.3)):
                 val = sum(p[ikey].get(s.lower(), 0.0) for p in pts) / len(pts) * v * 1e9
@@ -80,56 +85,86 @@ def _leakage_groups(c: CellDef, a: str, pts: list[dict], sup: str) -> list[str]:
     return out
 
 
-def logic_cell(c: CellDef, pts: list[dict], slews, loads, tmpl: str) -> str:
-    (a,), (y,) = c.inputs, c.outputs
-    din, dout = c.domain_of(a), c.domain_of(y)
+def liberty_function(expr: str) -> str:
+    return expr.replace("~", "!")
+
+
+def held_condition(c: CellDef, pin: str) -> str:
+    """The other inputs' states while ``pin``'s arc is measured: all held at 1."""
+    return "".join(f" & {o}" for o in c.inputs if o != pin)
+
+
+def logic_cell(c: CellDef, arcs, slews, loads, tmpl: str) -> str:
+    """``arcs``: the table points of the single input, or {input pin: points} (other inputs
+    held high while one switches)."""
+    if not isinstance(arcs, dict):
+        arcs = {c.inputs[0]: arcs}
+    (y,) = c.outputs
+    din, dout = c.domain_of(c.inputs[0]), c.domain_of(y)
     sup, sup_in = DOMAINS[dout].supply, DOMAINS[din].supply
-    grid = lambda key, scale=1.0: [[p[key] * scale for p in pts[i * len(loads):(i + 1) * len(loads)]]
-                                   for i in range(len(slews))]
     vsup = DOMAINS[dout].vdd
-    loadsq = [[l * vsup ** 2 for l in loads] for _ in slews]
-    e_rise = [[e - q for e, q in zip(er, lq)] for er, lq in zip(grid("e_rise", 1e12), loadsq)]
-    e_fall = grid("e_fall", 1e12)
-    cin = sum(p["cin"] for p in pts) / len(pts) * 1e12
-    l_low = sum(p["leak_in_low"] for p in pts) / len(pts) * 1e9
-    l_high = sum(p["leak_in_high"] for p in pts) / len(pts) * 1e9
-    pos = not c.function[y].startswith("~")
-    fn = a if pos else f"!{a}"
+    iso = c.family == "ls" and len(c.inputs) > 1
+    leak_states = []
+    for i, (a, pts) in enumerate(arcs.items()):
+        leak_states += [p["leak_in_low"] for p in pts] if i else \
+            [p["leak_in_low"] for p in pts] + [p["leak_in_high"] for p in pts]
+    leak = sum(leak_states) / len(leak_states) * 1e9 if len(arcs) > 1 else \
+        (sum(p["leak_in_low"] for p in arcs[c.inputs[0]]) + sum(p["leak_in_high"] for p in arcs[c.inputs[0]])) \
+        / len(arcs[c.inputs[0]]) / 2 * 1e9
     ls = []
     if c.family == "ls":
         ls = ["    is_level_shifter : true;",
               f"    level_shifter_type : {'LH' if DOMAINS[dout].vdd > DOMAINS[din].vdd else 'HL'};",
               f"    input_voltage_range ({_num(LS_RANGES[din][0])}, {_num(LS_RANGES[din][1])});",
               f"    output_voltage_range ({_num(LS_RANGES[dout][0])}, {_num(LS_RANGES[dout][1])});"]
-    s = [f"  cell ({c.name}) {{", f"    area : {_num(c.area)};"] + ls + [
-         f"    cell_leakage_power : {_num(max(0.0, (l_low + l_high) / 2))};", pg_pins(c).rstrip("\n")] + \
-        _leakage_groups(c, a, pts, sup) + [
-         f"    pin ({a}) {{", "      direction : input;", f"      capacitance : {_num(cin)};",
-         f"      rise_capacitance : {_num(cin)};", f"      fall_capacitance : {_num(cin)};",
-         f"      max_transition : {_num(max(slews))};"] + \
-        (["      level_shifter_data_pin : true;",
-          f"      input_voltage_range ({_num(LS_RANGES[din][0])}, {_num(LS_RANGES[din][1])});"]
-         if c.family == "ls" else []) + [
-         f"      related_power_pin : {sup_in};", "      related_ground_pin : VSS;", "    }",
-         f"    pin ({y}) {{", "      direction : output;", f'      function : "{fn}";',
-         f"      max_capacitance : {_num(max(loads))};"] + \
-        ([f"      output_voltage_range ({_num(LS_RANGES[dout][0])}, {_num(LS_RANGES[dout][1])});"]
-         if c.family == "ls" else []) + [
-         f"      related_power_pin : {sup};", "      related_ground_pin : VSS;",
-         "      timing () {", f'        related_pin : "{a}";',
-         f"        timing_sense : {'positive_unate' if pos else 'negative_unate'};",
-         "        timing_type : combinational;"]
+    if iso:
+        ls.append("    is_isolation_cell : true;")
+    lines = [f"  cell ({c.name}) {{", f"    area : {_num(c.area)};"] + ls + [
+        f"    cell_leakage_power : {_num(max(0.0, leak))};", pg_pins(c).rstrip("\n")]
+    for i, (a, pts) in enumerate(arcs.items()):
+        lines += _leakage_groups(c, a, pts, sup, held_condition(c, a), skip_high=i > 0)
+    for a, pts in arcs.items():
+        cin = sum(p["cin"] for p in pts) / len(pts) * 1e12
+        lines += [f"    pin ({a}) {{", "      direction : input;", f"      capacitance : {_num(cin)};",
+                  f"      rise_capacitance : {_num(cin)};", f"      fall_capacitance : {_num(cin)};",
+                  f"      max_transition : {_num(max(slews))};"]
+        if c.family == "ls":
+            lines += ["      level_shifter_data_pin : true;",
+                      f"      input_voltage_range ({_num(LS_RANGES[din][0])}, {_num(LS_RANGES[din][1])});"]
+        if iso:
+            lines.append("      isolation_cell_enable_pin : true;" if a == "EN" else "      isolation_cell_data_pin : true;")
+        lines += [f"      related_power_pin : {sup_in};", "      related_ground_pin : VSS;", "    }"]
+    fn = liberty_function(c.function[y])
+    lines += [f"    pin ({y}) {{", "      direction : output;", f'      function : "{fn}";',
+              f"      max_capacitance : {_num(max(loads))};"]
+    if c.family == "ls":
+        lines.append(f"      output_voltage_range ({_num(LS_RANGES[dout][0])}, {_num(LS_RANGES[dout][1])});")
+    lines += [f"      related_power_pin : {sup};", "      related_ground_pin : VSS;"]
+    body = "\n".join(lines) + "\n"
     ind = "        "
-    body = "\n".join(s) + "\n"
-    body += table("cell_rise", tmpl, slews, loads, grid("cell_rise", 1e9), ind)
-    body += table("rise_transition", tmpl, slews, loads, grid("rise_transition", 1e9), ind)
-    body += table("cell_fall", tmpl, slews, loads, grid("cell_fall", 1e9), ind)
-    body += table("fall_transition", tmpl, slews, loads, grid("fall_transition", 1e9), ind)
-    body += "      }\n      internal_power () {\n" + f'        related_pin : "{a}";\n' + \
-        f"        related_pg_pin : {sup};\n"
-    body += table("rise_power", "p_" + tmpl, slews, loads, e_rise, ind)
-    body += table("fall_power", "p_" + tmpl, slews, loads, e_fall, ind)
-    body += "      }\n    }\n  }\n"
+    pos_all = not c.function[y].startswith("~")
+    for a, pts in arcs.items():
+        grid = lambda key, scale=1.0: [[p[key] * scale for p in pts[i * len(loads):(i + 1) * len(loads)]]
+                                       for i in range(len(slews))]
+        body += "      timing () {\n" + f'        related_pin : "{a}";\n' + \
+            f"        timing_sense : {'positive_unate' if pos_all else 'negative_unate'};\n" + \
+            "        timing_type : combinational;\n"
+        body += table("cell_rise", tmpl, slews, loads, grid("cell_rise", 1e9), ind)
+        body += table("rise_transition", tmpl, slews, loads, grid("rise_transition", 1e9), ind)
+        body += table("cell_fall", tmpl, slews, loads, grid("cell_fall", 1e9), ind)
+        body += table("fall_transition", tmpl, slews, loads, grid("fall_transition", 1e9), ind)
+        body += "      }\n"
+    for a, pts in arcs.items():
+        grid = lambda key, scale=1.0: [[p[key] * scale for p in pts[i * len(loads):(i + 1) * len(loads)]]
+                                       for i in range(len(slews))]
+        loadsq = [[l * vsup ** 2 for l in loads] for _ in slews]
+        e_rise = [[e - q for e, q in zip(er, lq)] for er, lq in zip(grid("e_rise", 1e12), loadsq)]
+        body += "      internal_power () {\n" + f'        related_pin : "{a}";\n' + \
+            f"        related_pg_pin : {sup};\n"
+        body += table("rise_power", "p_" + tmpl, slews, loads, e_rise, ind)
+        body += table("fall_power", "p_" + tmpl, slews, loads, grid("e_fall", 1e12), ind)
+        body += "      }\n"
+    body += "    }\n  }\n"
     return body
 
 
@@ -268,17 +303,20 @@ def interpolate(i1, i2, rows, x: float, y: float) -> float:
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
-def arc_tables(lib: Group, cell: str) -> dict:
-    """{table kind: (index_1, index_2, values)} of the cell's single timing arc."""
+def arc_tables(lib: Group, cell: str, related: str | None = None) -> dict:
+    """{table kind: (index_1, index_2, values)} of the cell's timing arc from ``related``
+    (default: the first arc)."""
     c = lib.find("cell", cell)
     if not c:
         raise KeyError(f"{cell} not in library {lib.args}")
     out = {}
     for pin in c[0].find("pin"):
         for t in pin.find("timing"):
+            if related is not None and t.attrs.get("related_pin") != related:
+                continue
             for kind in TABLES:
                 g = t.find(kind)
-                if g:
+                if g and kind not in out:
                     out[kind] = table_of(g[0])
     return out
 

@@ -51,7 +51,7 @@ rail (Metal1), the 1.2 V NMOS window, the 1.2 V NWell with the 1.2 V PMOS window
 ThickGateOx band holding the 3.3 V NMOS window (between the two NWells, 1.84 um apart where
 NW.b1 asks 1.80) and the 3.3 V NWell with the 3.3 V PMOS window, the VDDH Metal2 track over it,
 and the VDD rail (Metal1) on the top edge. All bands run edge to edge in every cell, so any cell
-abuts any other; rows mirror about either edge. Taps live only in `tl_tap`, at most 30 um of
+abuts any other; rows mirror about either edge. Taps live only in `tl_tap`, at most 36.5 um of
 cells apart; rows start and end with a tap. Details and the rules behind each figure:
 `docs/template.md`.
 

@@ -21,7 +21,7 @@ either edge meets a copy of itself.
 | 3.3 V PMOS window (Activ) | y=5.71..6.94 |  |
 | pSD over 3.3 V PMOS | y=5.31..7.56 | band; opened over tl_tap's N+ tie, closed along the VDD edge |
 | left/right edges | Activ >= 0.18 from the cell edge | NWell, ThickGateOx, pSD bands run edge to edge |
-| tap spacing | <= 30.0 um of cells between two tl_tap | rows start and end with tl_tap |
+| tap spacing | <= 36.5 um of cells between two tl_tap | rows start and end with tl_tap |
 
 ## Rules that set the heights
 
@@ -49,9 +49,11 @@ Values from the kit deck (`sg13g2_tech_default.json`; a test compares them):
   relaxed NW.c1.dig), so nothing depends on a marker layer.
 - Taps only in `tl_tap`: substrate ties next to VSS and between the NWells, the 1.2 V NWell
   tied to VDD, the 3.3 V NWell tied to VDDH through Via1. LU.a / LU.b (20 um to a tie) hold
-  with at most 30.0 um of cells between taps: every device is then within 15 um
-  horizontally and 7.6 um vertically of a tie. The abutment array is checked at that spacing
-  and a row with a 64 um run is shown to fire LU.a / LU.b (tests/test_abut.py).
+  with at most 36.5 um of cells between taps: every device is then within
+  18.2 um horizontally and 7.6 um vertically of a tie. Measured with the kit
+  deck: runs of 30.7, 35.0, 36.5, 37.0 and 37.4 um between two taps are clean, a 38.4 um run
+  of tl_hv_inv_16 fires LU.a. The abutment array is checked at the stated spacing and a row
+  with a 70 um run is shown to fire LU.a / LU.b (tests/test_abut.py).
 - The 3.3 V PMOS window ends 0.62 um below the VDD edge (NW.c1), so a row may end at VDD
   without a mirrored neighbour.
 - The pSD bands run edge to edge in every cell, `tl_tap` included (opened over its N+ ties,
