@@ -100,19 +100,24 @@ cells apart; rows start and end with a tap. Details and the rules behind each fi
   6.18/13.2/79.8 fJ (better). See `reports/kit_compare.md`.
 - Six Liberty files from scratch (extraction + 72 characterisation decks of 49 points + DC
   tests): 164-192 s; rerun from cache: 4 s. One off-grid arc per cell within 10 % (worst seen 6.0 %).
-- Level shifters flip at 5 corners x 3 temperatures x {1.2/3.3 V, 1.08/3.0 V}: all 90 runs pass.
+- Level shifters (cc, cm, iso, dn) flip at 5 corners x 3 temperatures x {1.2/3.3 V, 1.08/3.0 V}:
+  all 120 runs pass. `tl_ls_up_iso` holds Y at VSS (< 1 uV) with EN low and A low, high or
+  floating, with VDD at 1.2 V or 0 V, at all 15 corner/temperature points; with EN high its clamp
+  generator draws 5-13 uA from VDDH (EN low: < 1.3 nA).
   `tl_ls_up_cc` 79.8 um2 = 0.84 x sg13g2_LevelUp's bounding box (asked: 1/3, not reached); at tt
   27 C, 50 fF its mean delay is 952 ps against 825 ps for sg13g2_LevelUp (slower; not reached).
 - Level-shifter beta refit: worst fit error 6.6 %; sized by the fit at an unfitted 0.3 ns input
   transition, rise and fall transitions of Q2 agree within 8.3 % at tt/ss x 3 temperatures.
+- Tap spacing: runs of 36.5-37.4 um between taps are clean in the kit deck, 38.4 um fires LU.a;
+  stated: 36.5 um.
 - `make test` on a fresh clone: see `.ci/run`'s last line (measured 338 s for the issue-3 state,
   with the machine busy; the suite has grown since).
 
 ## Known gaps (left for the next session)
 
-- `tl_ls_up_iso` (enable-clamped isolation shifter) is not drawn yet; the plan is in the
-  closing notes of issue 4.
 - sg13g2_LevelDown is not compared: klayout-pex stops at its ESD resistor; its Magic netlist
   aborted in ngspice ("timestep too small") in the shifter bench.
 - The E_sc,ls fit uses a stand-in definition (energy against a 10 ps input edge); it does not yet
   separate the latch's contention from its switched capacitance and is not fit for sizing.
+- Figures not reached: `tl_lv_inv_4` delay against sg13g2_inv_4 (the 3-site area cap leaves one
+  lv finger in this row template), `tl_ls_up_cc` area (1/3 of sg13g2_LevelUp) and speed.
