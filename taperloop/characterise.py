@@ -12,7 +12,6 @@ from .extract import extract_cell, subckt_name
 from .spice import func
 from .spice.char import ARC_FAMILIES, GRIDS, LIB_CORNERS, LIB_TEMPS, cell_domains, characterise, template_name
 from .spice.ngspice import run_deck, temp_tag
-from .tech import DOMAINS
 from .views import liberty
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -41,7 +40,6 @@ def extract_all(names, engine="kpex", jobs=None) -> None:
 
 
 def dc_test(name: str, corner: str, temp: float, engine: str = "kpex") -> dict:
-    c = build(name)
     sub, ports = extract_cell(name, engine)
     m = run_deck(func.dc_deck(sub, ports, f"{name}_x", corner, temp))
     return dict(cell=name, corner=corner, temp=temp, i_vdd=-m["i_vdd"], i_vddh=-m["i_vddh"],

@@ -8,7 +8,6 @@ hash of the GDS, the engine and its mode.
 from __future__ import annotations
 
 import hashlib
-import os
 import threading
 import re
 import shutil

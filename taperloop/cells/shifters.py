@@ -8,7 +8,6 @@ inverter restores the edge.
 from __future__ import annotations
 
 from ..pcells import Builder, Stage, draw_bands, draw_rails
-from ..pcells.mos import stages_width
 from ..pcells.route import m2_link, path
 from ..tech import RULES as R, T
 from .base import CellDef

@@ -4,7 +4,6 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from ..tech import DOMAINS
 from .ngspice import model_lines
 
 # rough on-resistance x um of width, only to size the simulated time window
@@ -16,14 +15,6 @@ class Arc:
     pin: str          # input pin
     out: str          # output pin
     positive: bool    # positive unate (buffer) or negative (inverter)
-
-
-def vdd_of(domain: str) -> float:
-    return DOMAINS[domain].vdd
-
-
-def supply_of(domain: str) -> str:
-    return DOMAINS[domain].supply
 
 
 def window(domain: str, w_out: float, slews: list[float], loads: list[float]) -> float:

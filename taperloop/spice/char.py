@@ -3,13 +3,11 @@
 from __future__ import annotations
 
 import itertools
-import os
-from concurrent.futures import ThreadPoolExecutor
 
 from ..cells import build
 from ..extract import extract_cell
 from .bench import Arc, char_deck, char_results, window
-from .ngspice import model_lines, run_deck
+from .ngspice import run_deck
 
 # index grids (ns, pF): cover a front end (lv) and a back end driving up to 5 pF (hv)
 GRIDS = {
@@ -68,19 +66,3 @@ def characterise(name: str, corner: str, temp: float, engine: str = "kpex",
             return res
         half *= 3
     raise RuntimeError(f"{name} {corner} {temp}C: outputs did not settle in {half * 1e9:.0f} ns")
-
-
-def dc_deck(sub: str, ports: list[str], name: str, corner: str, temp: float, extra: str = "") -> str:
-    nets = {p: p.lower() for p in ports}
-    nets["VSS"] = "0"
-    lines = [f"* DC test of {name} {corner} {temp}C", model_lines(corner), f".temp {temp}", sub,
-             f"X0 {' '.join(nets[p] for p in ports)} {name}",
-             "Vdd vdd 0 1.2", "Vddh vddh 0 3.3", extra, ".op",
-             ".control", "op", "print all", "print i(vdd) i(vddh)", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def run_grid(tasks, jobs=None):
-    jobs = jobs or os.cpu_count() or 2
-    with ThreadPoolExecutor(max_workers=jobs) as ex:
-        return list(ex.map(lambda t: t[0](*t[1:]), tasks))

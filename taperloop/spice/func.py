@@ -6,7 +6,6 @@ import itertools
 import re
 
 from ..cells.base import CellDef
-from ..tech import DOMAINS
 from .ngspice import model_lines
 
 STATED_DELAY = {"lv": 0.5e-9, "hv": 2.0e-9}      # at 10 fF and 50 ps input slew

@@ -8,7 +8,7 @@ from __future__ import annotations
 import re
 
 from ..cells.base import CellDef
-from ..tech import DOMAINS, T
+from ..tech import DOMAINS
 
 
 def _num(x: float) -> str:
