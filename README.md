@@ -110,8 +110,10 @@ cells apart; rows start and end with a tap. Details and the rules behind each fi
   transition, rise and fall transitions of Q2 agree within 8.3 % at tt/ss x 3 temperatures.
 - Tap spacing: runs of 36.5-37.4 um between taps are clean in the kit deck, 38.4 um fires LU.a;
   stated: 36.5 um.
-- `make test` on a fresh clone: see `.ci/run`'s last line (measured 338 s for the issue-3 state,
-  with the machine busy; the suite has grown since).
+- `make test` on a fresh clone (`.ci/run`, installs included): 135 passed, 640 s on 8 cores
+  (the machine also running another test session); most of it is characterisation from scratch
+  (Liberty regeneration, shifter grids, fits), which runs in parallel over `nproc` and, judging
+  by per-deck times, should stay within about 30 minutes on 2 cores.
 
 ## Known gaps (left for the next session)
 
