@@ -60,19 +60,6 @@ def half_period(d: Design, spec: Spec) -> float:
     return max(5e-9, 3e-9 * (src + sum(taus)) + 2 * spec.tau)
 
 
-def size_guarded(sizer, spec: Spec, models: Models, guard: float | None) -> Design:
-    """Aim ``guard`` inside the window; if nothing fits, half of it, then the window itself."""
-    if guard is None:
-        return sizer(spec, models)
-    for g in (guard, guard / 2, 0.0):
-        try:
-            return sizer(spec, models, guard=g)
-        except SpecError:
-            if g == 0.0:
-                raise
-    raise AssertionError("unreachable")
-
-
 def output_miss(d: Design, sims: list[dict]) -> float:
     """How far the model missed the extracted output transition (worst relative, any point, any
     edge), bounded to 1-10 %: the next sizing aims that far inside the window."""
@@ -210,26 +197,34 @@ def loop(spec: Spec, out: Path, pool, max_iter: int = MAX_ITER, fits: Path = FIT
         # the first sizing is the global traversal; after a refit the structure found stays and
         # the widths move near the present ones (the models were refitted where the design
         # stands, not elsewhere); only if that cannot meet the spec is the traversal run again
-        d, kept = None, False
+        d = None
         if prev_design is not None and prev_ok:
             # sizes whose layout met every window stay as they are while the refitted models
             # still say so (the loop then ends: same sizes, in window)
             d = evaluate(prev_design, models)
-        if d is None and prev_design is not None:
-            for g in (guard, guard / 2, 0.0):
-                d = resize_local(prev_design, models, g)
-                if d is not None:
-                    break
-        kept = d is not None
-        if d is None:
-            try:
-                d = size_guarded(sizer, spec, models, guard)
-            except SpecError as e:
-                if prev_design is None:
-                    raise
-                # what the layout showed leaves no design on the grid inside the window
-                status = f"no design meets the spec under the models refitted at iteration {it - 1}: {e}"
+        # otherwise: widths near the present ones, aimed inside the window by what the model
+        # missed last time; then the whole traversal, so aimed; only then an edge design
+        steps = [] if prev_design is None else [("local", guard), ("local", guard / 2)]
+        steps += [("global", guard), ("local", 0.0), ("global", 0.0)]
+        err = None
+        for how, g in steps if d is None else ():
+            if how == "local":
+                if prev_design is not None:
+                    d = resize_local(prev_design, models, g)
+            else:
+                try:
+                    d = sizer(spec, models, guard=g) if g is not None else sizer(spec, models)
+                except SpecError as e:
+                    err = e
+            if d is not None:
                 break
+        kept = d is not None and prev_design is not None and signature(d) == prev
+        if d is None:
+            if prev_design is None:
+                raise err
+            # what the layout showed leaves no design on the grid inside the window
+            status = f"no design meets the spec under the models refitted at iteration {it - 1}: {err}"
+            break
         sig = signature(d)
         drvcell.generate(d, name)
         cell = build(name)

@@ -228,11 +228,15 @@ def stage_eval(tab: OptTable, o: np.ndarray, tr_in: np.ndarray, tf_in: np.ndarra
     valid &= (np.minimum(tr_in.min(1), tf_in.min(1)) >= lo) & (np.maximum(tr_in.max(1), tf_in.max(1)) <= hi)
     valid &= tab.models[NOMINAL].in_range(tab.arr[NOMINAL], o, tr_in[:, NOMINAL], c_l[:, NOMINAL], x)
     valid &= np.isfinite(tr_out).all(1) & np.isfinite(tf_out).all(1) & (tr_out > 0).all(1) & (tf_out > 0).all(1)
-    mn = tab.models[NOMINAL]
-    t_mean = (tr_in[:, NOMINAL] + tf_in[:, NOMINAL]) / 2
-    e = 0.5 * (c_l[:, NOMINAL] + tab.cdyn[NOMINAL, o]) * tab.v ** 2 * 1e-3 + \
-        mn.esc_v(tab.arr[NOMINAL], o, t_mean, c_l[:, NOMINAL], x)
+    e = stage_energy(tab, o, tr_in[:, NOMINAL], tf_in[:, NOMINAL], c_l[:, NOMINAL])
     return tr_out, tf_out, np.where(valid, e, np.inf), valid
+
+
+def stage_energy(tab: OptTable, o: np.ndarray, tr_in: np.ndarray, tf_in: np.ndarray, c_l: np.ndarray):
+    """Energy per transition (pJ, tt 27 C) of stages ``o`` with nominal input edges and load [N]."""
+    mn = tab.models[NOMINAL]
+    return 0.5 * (c_l + tab.cdyn[NOMINAL, o]) * tab.v ** 2 * 1e-3 + \
+        mn.esc_v(tab.arr[NOMINAL], o, (tr_in + tf_in) / 2, c_l, tab.x[o])
 
 
 def _bin(t: np.ndarray) -> np.ndarray:
@@ -300,6 +304,11 @@ def size_chain(tab: OptTable, source, c_out: np.ndarray, band: tuple[float, floa
         nxt = fine if depth == max_stages else np.union1d(fine, coarse)
         so = np.repeat(np.arange(S), len(nxt))
         no = np.tile(nxt, S)
+        if np.isfinite(bound[0]):
+            # the bound first, on the nominal energy alone (cheap): the six points only for the rest
+            e = stage_energy(tab, st_o[so], st_tr[so, NOMINAL], st_tf[so, NOMINAL], tab.cin[NOMINAL, no])
+            pre = st_e[so] + e + e_load < bound[0] * (1 + SLACK)
+            so, no = so[pre], no[pre]
         tr, tf, e, ok = stage_eval(tab, st_o[so], st_tr[so], st_tf[so], tab.cin[:, no].T)
         etot = st_e[so] + e
         # branch and bound: energies only grow along a chain, and whatever drives the load
@@ -617,6 +626,7 @@ def size_cv(spec: Spec, models: Models, progress=None, guard: float = 0.03) -> D
 def _size_cv(spec: Spec, models: Models, progress, guard: float) -> Design:
     cv = CvParts(spec, models)
     best: Design | None = None
+    fronts = []
     for k in K_LS:
         for tau_ls in TAU_LS:
             try:
@@ -624,18 +634,20 @@ def _size_cv(spec: Spec, models: Models, progress, guard: float) -> Design:
             except OutOfScope:
                 continue
             fe = size_chain(cv.lv, cv.fe_source, sh.c_in, cv.fe_band(sh), MAX_STAGES["lv"])
-            if not fe:
-                continue
-            # the back end only matters if it can beat the best design so far
-            e_bound = np.inf if best is None else (best.energy - fe[0].energy) * (1 + SLACK)
-            be = size_chain(cv.hv, cv.be_source(sh), cv.c_out, spec.band, MAX_STAGES["hv"], guard=guard,
-                            e_bound=e_bound)
-            if not be:
-                continue
-            if best is None or fe[0].energy + be[0].energy < best.energy:
-                best = cv.design(sh, fe[0], be[0])
-            if progress:
-                progress(k, tau_ls, best)
+            if fe:
+                fronts.append((sh, fe[0]))
+    # back ends after the cheapest front ends first: a good design early bounds the rest
+    for sh, fe in sorted(fronts, key=lambda f: f[1].energy):
+        # the back end only matters if it can beat the best design so far
+        e_bound = np.inf if best is None else (best.energy - fe.energy) * (1 + SLACK)
+        be = size_chain(cv.hv, cv.be_source(sh), cv.c_out, spec.band, MAX_STAGES["hv"], guard=guard,
+                        e_bound=e_bound)
+        if not be:
+            continue
+        if best is None or fe.energy + be[0].energy < best.energy:
+            best = cv.design(sh, fe, be[0])
+        if progress:
+            progress(sh.k, sh.tau_in, best)
     if best is None:
         raise SpecError(f"no cross-domain driver meets {spec.tau_ns:g} ns +-{spec.window * 100:.0f} % at "
                         f"{spec.cl_ff:g} fF from {spec.rs:g} ohm within the characterised range")

@@ -44,6 +44,7 @@ CORNERS = ("tt", "ss")
 TEMPS = (-40, 27, 125)
 VOLTS = {"lv": 1.2, "hv": 3.3}
 TAU_FEATURES = ("a_step", "a_slope", "t0", "a_sqrt")
+_DECADE_EDGES = np.array([lo for lo, _ in DECADES[1:]])
 
 
 def _lsq(A, y, w):
@@ -304,13 +305,14 @@ class InvModel:
 
     @staticmethod
     def decade(tau_in: np.ndarray) -> np.ndarray:
-        edges = np.array([lo for lo, _ in DECADES[1:]])
-        return np.searchsorted(edges, tau_in, side="right")
+        return _DECADE_EDGES.searchsorted(tau_in, side="right")
 
     def tau_v(self, arr: dict, o, edge: str, tau_in, c_l, x):
-        """Stages ``o`` (indices into ``arr``'s stages), vectorised."""
+        """Stages ``o`` (indices into ``arr``'s stages), vectorised: tau_features() @ p, written
+        out (the traversal's inner loop)."""
         p = arr[edge][o, self.decade(tau_in)]
-        return np.einsum("nk,nk->n", tau_features(tau_in, c_l, x), p)
+        eff = c_l / x
+        return p[:, 0] * eff + p[:, 1] * tau_in + p[:, 2] + p[:, 3] * np.sqrt(tau_in * eff)
 
     def esc_v(self, arr: dict, o, tau_in, c_l, x):
         k = arr["k"][o, self.decade(tau_in)]
