@@ -199,9 +199,10 @@ def loop(spec: Spec, out: Path, pool, max_iter: int = MAX_ITER, fits: Path = FIT
         # stands, not elsewhere); only if that cannot meet the spec is the traversal run again
         d = None
         if prev_design is not None and prev_ok:
-            # sizes whose layout met every window stay as they are while the refitted models
-            # still say so (the loop then ends: same sizes, in window)
-            d = evaluate(prev_design, models)
+            # sizes whose layout met every window stay as they are: the measurement outranks the
+            # models refitted from it (their figures are taken where they still meet the spec);
+            # the next simulation confirms them and the loop ends: same sizes, in window
+            d = evaluate(prev_design, models) or prev_design
         # otherwise: widths near the present ones, aimed inside the window by what the model
         # missed last time; then the whole traversal, so aimed; only then an edge design
         steps = [] if prev_design is None else [("local", guard), ("local", guard / 2)]

@@ -158,19 +158,20 @@ class Opt:
 
 
 LV_WN = (0.30, 0.40, 0.50, 0.58)
-HV_NF = (1, 2, 3, 4, 6, 8, 11, 16, 22, 32, 45, 64, 80)
+HV_NF = (1, 2, 3, 4, 6, 8, 11, 16, 22, 32, 45, 64, 80, 100, 128)
 # the last stage sets the output transition: it is chosen from a finer grid
 LV_WN_FINE = tuple(round(0.30 + 0.02 * i, 2) for i in range(15))
 HV_WN_FINE = (0.30, 0.34, 0.38, 0.44)
 # ... and polished on the 5 nm grid (each width of the widths above, +-15 %)
 LV_WN_ULTRA = tuple(round(0.30 + 0.005 * i, 3) for i in range(57))
 HV_WN_ULTRA = tuple(round(0.30 + 0.005 * i, 3) for i in range(29))
-HV_NF_FINE = (1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 12, 14, 16, 18, 20, 23, 26, 30, 34, 39, 45, 52, 60, 68, 76, 80)
+HV_NF_FINE = (1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 12, 14, 16, 18, 20, 23, 26, 30, 34, 39, 45, 52, 60, 68, 76, 80, 88,
+              96, 104, 112, 120, 128)
 
 
 def options(domain: str, lengths, fine: bool = False, ultra: bool = False) -> list[Opt]:
     """Stage sizes on the grid: every characterised L; lv single-finger (W 0.30-0.58 um), hv
-    one 0.30 um finger or 1-80 fingers of 0.44 um (fine: more widths and finger counts).  The
+    one 0.30 um finger or 1-128 fingers of 0.44 um (fine: more widths and finger counts).  The
     fit's W/L range per L prunes the rest."""
     if domain == "lv":
         return [Opt("lv", wn, 1, l) for wn in (LV_WN_ULTRA if ultra else LV_WN_FINE if fine else LV_WN)

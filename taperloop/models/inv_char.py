@@ -60,7 +60,7 @@ VARIANTS = (
     [Variant("hv", 0.30, 1, l) for l in (0.45, 0.9, 2.0)] +
     [Variant("hv", 0.44, 4, l) for l in (0.45, 0.9, 2.0)] +
     [Variant("hv", 0.44, 16, l) for l in (0.45, 0.9)] +
-    [Variant("hv", 0.44, 80, 0.45)]
+    [Variant("hv", 0.44, 80, 0.45), Variant("hv", 0.44, 128, 0.45)]
 )
 TAUS = (0.003, 0.006, 0.01, 0.03, 0.1, 0.3, 1, 3, 10, 30, 100, 300, 1000, 3000, 10000)   # ns
 EFFORTS = (0.3, 1.0, 4.0, 15.0, 60.0, 250.0, 1000.0)   # external load per unit W/L, fF

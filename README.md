@@ -41,7 +41,7 @@ sign-off run.
 - **Models** (`taperloop/models/`, fits in `taperloop/models/fits/`, one file per device domain,
   corner and temperature, each naming its devices, data range and fit error; using one outside
   its range or temperature raises, e.g. a 27 C fit at 125 C):
-  - Inverters, refitted from 19 extracted inverters (W, fingers and L drawn by the Stage PCell
+  - Inverters, refitted from 20 extracted inverters (W, fingers and L drawn by the Stage PCell
     that draws the drivers) x 15 input transitions (3 ps .. 10 us) x 7 loads, at tt and ss,
     -40/27/125 C: the paper's sub-models per decade of input transition, one table per drawn L.
     Two departures from the paper, both measured (reports/models.md): its eq. 5 joins the step
@@ -62,8 +62,8 @@ sign-off run.
   corner/temperature points, rise and fall apart; the output must lie in the window at all six
   and is aimed 3 % inside it where the grid allows (centred: the spread over the six points is
   most of a +-30 % window). Energy is the tt 27 C figure, per output transition, both supplies.
-  The same traversal sizes the single-3.3 V driver. Sizing takes 2-7 s per case (measured,
-  this machine; the test asserts < 10 s).
+  The same traversal sizes the single-3.3 V driver. Sizing takes 1.7-7.5 s per case, 9.4 s to
+  prove 200 fF at 10 ns infeasible (measured, this machine; the test asserts < 10 s).
 - **Cell** (`taperloop/cells/driver.py`): lv stages sit under the hv back end, the shifter's latch
   and the hv stages in the hv windows; wide stages get a gate contact every second finger,
   Metal2 gate and drain straps; drivers wider than the tap pitch carry their own taps.
@@ -72,10 +72,11 @@ sign-off run.
   every stage, and refits: every stage's measured rise, fall and short-circuit energy (at its
   measured input edge and load) enter its sub-model with a heavy weight; measured node loads
   give a wiring factor, the input edge a source factor, Q2 its measured pull-up and fall/rise
-  ratio. The next iteration keeps the sizes if they still meet the spec under the refitted
-  models, else moves the widths locally, else traverses again. Done = same sizes twice and every
+  ratio. Sizes whose extracted driver met every window are kept (the measurement outranks the
+  models refitted from it) and the next iteration confirms them; otherwise the widths move
+  locally, aimed inside the window by what the model missed, else the traversal runs again. Done = same sizes twice and every
   extracted stage (against what the sizing assumed) and the output in the window at all six
-  points. The limit (`MAX_ITER` = 8) ends it as a failure.
+  points. The limit (`MAX_ITER` = 10) ends it as a failure.
 
 ## Measured figures (this 8-core machine, 2026-12-16)
 
@@ -88,15 +89,16 @@ See `reports/models.md`, `reports/drivers.md`, `reports/shifters.md`, `reports/c
   sized by the fit at an unfitted 0.3 ns input has rise and fall within 10 % at all six points
   (k = 1 and 2, tested). Characterising the inverter grid from scratch: 1,710 decks, about 45 min
   on 8 cores; the shifter core: 1,296 decks, about 8 min.
-- **Sizing** (model, tt 27 C): 2-7 s per case (cross-domain + single-3.3 V together up to 10 s).
+- **Sizing** (model, tt 27 C): 1.7-7.5 s per cross-domain case.
   Energy 1.02-1.46 x the floor C_L V_DDH^2/2. With a 100 MOhm source the cross-domain driver
   needs 0.28 x (1 pF, 1 ns) and 0.61 x (5 pF, 2 ns) the single-3.3 V driver's energy; with a
   1 kOhm source the single-3.3 V driver is the cheaper one (no shifter to pay for), as the paper's
   argument predicts.
-- **Closed loop, 16 cases** (reports/drivers.md, `taperloop drivers`, 26 min on 8 cores for all 32
-  loops): 13 of 16 cross-domain drivers converge with every extracted stage and the output in
-  window at tt/ss x -40/27/125 C, in 2-7 iterations; extracted energy within 0.1-3.3 % of the
-  model's at convergence, 1.02-1.44 x floor. Single-3.3 V: 14 of 16.
+- **Closed loop, 16 cases** (reports/drivers.md, `taperloop drivers`: 22 min on 8 cores for all 32
+  loops with the characterisation cached and the loops' simulations not, 11 min when those are
+  cached too): 14 of 16 cross-domain drivers converge with every extracted stage and the output
+  in window at tt/ss x -40/27/125 C, in 3-8 iterations; extracted energy within 0.1-2.5 % of the
+  model's at convergence, 1.02-1.43 x floor. Single-3.3 V: 15 of 16.
 - **Generated cells**: every sized case's cell 0 kit-DRC markers and LVS match (test); e.g.
   `make size` (100 MOhm, 1 pF, 2 ns): 4 lv + shifter + 2 hv, 141.5 um2, 1.24 x floor (model), sized
   in 6.4 s, cell + views + sign-off + Liberty in 100 s.
@@ -159,14 +161,14 @@ than the pitch), at most 36.5 um of cells apart. Details: `docs/template.md`.
   cross-domain driver the slow edge can only come from another stage, which spreads too. The
   single-3.3 V driver meets it from a large R_s (an R C does not spread). The sizer says so with
   an error; the test states the case.
-- **Closed loop: 5 of 16 cross-domain cases do not converge** (issue 6). Two 1 ns cases end out of
-  window by < 1 % (ss 125 C rise 1.307 / 1.309 ns against 1.300): their spread over the six points
-  is 1.77 x of the window's 1.86 x, so the widths have about +-2 % to land in, and the rise/fall
-  ratio at ss 125 C can only move with W_p/W_n, which the models fix (2.1 lv, 2.8 hv). 5 pF at 2 ns
-  reached the window at the former limit of 8 (now 10, not rerun). 200 fF at 5 ns: after the first
-  refit no design on the grid stays in window (the layout showed the output 5 % faster at tt -40 C
-  than the model). 200 fF at 10 ns: see above. So the full 16-case acceptance does not run in CI
-  as a passing check; CI runs one case through the loop (and every case through sizing and DRC/LVS).
+- **Closed loop: 2 of 16 cross-domain cases do not converge** (issue 6), both 200 fF: at 10 ns no
+  design exists (above); at 5 ns the first extracted driver (three minimum hv stages, the last
+  0.30/0.84 um at L 0.45 um) came out 3.32-5.89 ns against 3.50-6.50: its spread over the six
+  points, 1.77 x, is nearly the window's 1.86 x, and under the models refitted from it no design on
+  the grid stays inside (anything weaker spreads more). The single-3.3 V driver at 200 fF, 10 ns
+  (a single hv stage) oscillates between two sizes at the limit. The full 16-case loop (22 min)
+  does not fit in CI beside the rest (45 min): CI runs one case through the loop and every case
+  through sizing and DRC/LVS.
 - **Level shifter figures of issue 4 not reached**: `tl_ls_up_cc` is 79.8 um2 = 0.84 x
   `sg13g2_LevelUp`'s bounding box, asked <= 1/3 (31.7 um2); the kit cell's hv devices alone
   (N 3 x 1.9 um, P 3.9 um at L 0.45 um) need about 5.7 um of NMOS width, i.e. about 8 um of a row
