@@ -47,6 +47,11 @@ TAU_FEATURES = ("a_step", "a_slope", "t0", "a_sqrt")
 _DECADE_EDGES = np.array([lo for lo, _ in DECADES[1:]])
 
 
+def _gather(a: np.ndarray, o: np.ndarray, dec: np.ndarray) -> np.ndarray:
+    """a[o, dec] for a [stages, decades, k] table; np.take on the flat rows is ~3x faster."""
+    return np.take(a.reshape(-1, a.shape[-1]), o * a.shape[1] + dec, axis=0)
+
+
 def _lsq(A, y, w):
     A = np.asarray(A, float)
     y = np.asarray(y, float)
@@ -310,12 +315,12 @@ class InvModel:
     def tau_v(self, arr: dict, o, edge: str, tau_in, c_l, x):
         """Stages ``o`` (indices into ``arr``'s stages), vectorised: tau_features() @ p, written
         out (the traversal's inner loop)."""
-        p = arr[edge][o, self.decade(tau_in)]
+        p = _gather(arr[edge], o, self.decade(tau_in))
         eff = c_l / x
         return p[:, 0] * eff + p[:, 1] * tau_in + p[:, 2] + p[:, 3] * np.sqrt(tau_in * eff)
 
     def esc_v(self, arr: dict, o, tau_in, c_l, x):
-        k = arr["k"][o, self.decade(tau_in)]
+        k = _gather(arr["k"], o, self.decade(tau_in))
         return esc_model(k[:, 0], k[:, 1], tau_in, c_l, x)
 
     def in_range(self, arr: dict, o, tau_in, c_l, x):

@@ -62,7 +62,7 @@ sign-off run.
   corner/temperature points, rise and fall apart; the output must lie in the window at all six
   and is aimed 3 % inside it where the grid allows (centred: the spread over the six points is
   most of a +-30 % window). Energy is the tt 27 C figure, per output transition, both supplies.
-  The same traversal sizes the single-3.3 V driver. Sizing takes 1.7-7.5 s per case, 9.4 s to
+  The same traversal sizes the single-3.3 V driver. Sizing takes 1.8-6.7 s per case, 8.6 s to
   prove 200 fF at 10 ns infeasible (measured, this machine; the test asserts < 10 s).
 - **Cell** (`taperloop/cells/driver.py`): lv stages sit under the hv back end, the shifter's latch
   and the hv stages in the hv windows; wide stages get a gate contact every second finger,
@@ -89,7 +89,7 @@ See `reports/models.md`, `reports/drivers.md`, `reports/shifters.md`, `reports/c
   sized by the fit at an unfitted 0.3 ns input has rise and fall within 10 % at all six points
   (k = 1 and 2, tested). Characterising the inverter grid from scratch: 1,710 decks, about 45 min
   on 8 cores; the shifter core: 1,296 decks, about 8 min.
-- **Sizing** (model, tt 27 C): 1.7-7.5 s per cross-domain case.
+- **Sizing** (model, tt 27 C): 1.8-6.7 s per cross-domain case.
   Energy 1.02-1.46 x the floor C_L V_DDH^2/2. With a 100 MOhm source the cross-domain driver
   needs 0.28 x (1 pF, 1 ns) and 0.61 x (5 pF, 2 ns) the single-3.3 V driver's energy; with a
   1 kOhm source the single-3.3 V driver is the cheaper one (no shifter to pay for), as the paper's
@@ -101,7 +101,7 @@ See `reports/models.md`, `reports/drivers.md`, `reports/shifters.md`, `reports/c
   model's at convergence, 1.02-1.43 x floor. Single-3.3 V: 15 of 16.
 - **Generated cells**: every sized case's cell 0 kit-DRC markers and LVS match (test); e.g.
   `make size` (100 MOhm, 1 pF, 2 ns): 4 lv + shifter + 2 hv, 141.5 um2, 1.24 x floor (model), sized
-  in 6.4 s, cell + views + sign-off + Liberty in 100 s.
+  in 3.5 s, cell + views + sign-off + Liberty in 100 s.
 - **Block**: 322 instances (the 27 logic cells and shifters, a generated driver, 34 taps, decaps,
   fillers) on 9 rows of 7.56 um in a 130 x 130 um die; kit DRC 0 markers, kit LVS match, routed
   worst slack +2.5 ns at a 5 ns virtual clock (tt 27 C); flow 93-200 s.
@@ -109,7 +109,10 @@ See `reports/models.md`, `reports/drivers.md`, `reports/shifters.md`, `reports/c
   the abutment array clean; `tl_lv_inv_4` = 1.00 x `sg13g2_inv_4` area. `tl_ls_dn` 36.3 um2 =
   0.16 x `sg13g2_LevelDown` (now compared whole, extracted, at 15 points); at tt 27 C, 50 fF: delay
   251 / 844 ps against 96 / 528 ps, energy 41.5 against 62.0 fJ per transition.
-- **Tests**: 240 pass; 13 min with warm caches on 8 cores; CI_TIME.
+- **Tests**: 240 pass; 11 min with warm caches on 8 cores; `.ci/run` on a clean clone: 1708 s
+  (28.5 min) on this 8-core machine (the landing run of the previous commit took 2693 s). The
+  longest checks: committed Liberty equal to regenerated (666 s, the whole library at six
+  points), the routed block (178 s). On 2 cores expect roughly three times as long.
 
 ## The row template in one paragraph
 
