@@ -2,7 +2,6 @@
 DC tests.  All simulations run in parallel processes and are cached under build/sim/."""
 from __future__ import annotations
 
-import os
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -13,6 +12,7 @@ from .spice import func
 from .spice.char import ARC_FAMILIES, GRIDS, LIB_CORNERS, LIB_TEMPS, cell_domains, characterise, template_name
 from .spice.ngspice import run_deck, temp_tag
 from .views import liberty
+from .cores import nproc
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -30,7 +30,7 @@ def lib_name(corner: str, temp: float) -> str:
 
 
 def _pool(fn, items, jobs=None):
-    jobs = jobs or os.cpu_count() or 2
+    jobs = jobs or nproc()
     with ThreadPoolExecutor(max_workers=jobs) as ex:
         return list(ex.map(fn, items))
 

@@ -3,10 +3,10 @@ from __future__ import annotations
 
 import argparse
 import json
-import os
 import sys
 import time
 from pathlib import Path
+from .cores import nproc
 
 
 def cmd_cells(a) -> int:
@@ -26,7 +26,7 @@ def cmd_cells(a) -> int:
     from .signoff.abut import build_array
     from .signoff.drc import run_drc
     from .report import cells_md
-    jobs = a.jobs or os.cpu_count() or 2
+    jobs = a.jobs or nproc()
     t0 = time.time()
     results = check_all(names, jobs)
     abut = None

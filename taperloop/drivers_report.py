@@ -5,13 +5,13 @@ from __future__ import annotations
 
 import csv
 import json
-import os
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .build import BUILD, ROOT
 from .size import Spec, parse_value, parse_window
+from .cores import nproc
 
 CASES = ROOT / "tests" / "cases" / "drivers.csv"
 
@@ -76,7 +76,7 @@ def run_all(jobs: int | None = None, max_iter: int | None = None, out: Path = RO
             cases: list[Spec] | None = None) -> tuple[Path, bool]:
     from .loop import MAX_ITER
     max_iter = max_iter or MAX_ITER
-    jobs = jobs or os.cpu_count() or 2
+    jobs = jobs or nproc()
     cases = cases or read_cases()
     t0 = time.time()
     root = BUILD / "loops"

@@ -38,6 +38,7 @@ from ..tech import T
 from .drc import DrcResult, count_markers
 from .kit import deck_dir, fresh_dir, kit_python, run
 from .lvs import LvsResult, run_lvs
+from ..cores import nproc
 
 CASE = ROOT / "tests" / "cases" / "block"
 BLOCK = BUILD / "block"
@@ -58,8 +59,6 @@ CORNERS = {"tt_27C": ("tt", 27), "ss_125C": ("ss", 125), "tt_m40C": ("tt", -40)}
 FLOW_CELLS = {"tl_tap", "tl_fill_1", "tl_fill_2", "tl_fill_4", "tl_lv_decap_4", "tl_hv_decap_4"}
 
 
-def nproc() -> int:
-    return len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else (os.cpu_count() or 2)
 
 
 def flow_home() -> Path:

@@ -1,7 +1,6 @@
 """DRC + LVS of every cell in its tap sandwich, in parallel over the machine's cores."""
 from __future__ import annotations
 
-import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -9,6 +8,7 @@ from ..build import BUILD, sandwich
 from ..cells import CELL_NAMES
 from .drc import run_drc
 from .lvs import run_lvs
+from ..cores import nproc
 
 
 def check_cell(name: str, root: Path = BUILD / "signoff") -> dict:
@@ -21,7 +21,7 @@ def check_cell(name: str, root: Path = BUILD / "signoff") -> dict:
 
 def check_all(names=None, jobs: int | None = None, progress=print) -> list[dict]:
     names = list(names or CELL_NAMES)
-    jobs = jobs or os.cpu_count() or 2
+    jobs = jobs or nproc()
     out = []
     with ThreadPoolExecutor(max_workers=jobs) as ex:      # each check is its own kit process
         for r in ex.map(check_cell, names):

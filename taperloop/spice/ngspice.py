@@ -15,6 +15,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from ..tech import kit_root
+from ..cores import nproc
 
 ROOT = Path(__file__).resolve().parents[2]
 SIM = ROOT / "build" / "sim"
@@ -22,7 +23,7 @@ CORNERS = ("tt", "ss", "ff", "sf", "fs")
 TEMPS = (-40, 27, 125)
 SIM_VERSION = "2"          # bump when the parsing changes
 # at most one ngspice per core, however many threads ask (loops of several drivers run at once)
-SLOTS = threading.BoundedSemaphore(os.cpu_count() or 2)
+SLOTS = threading.BoundedSemaphore(nproc())
 
 
 def model_lines(corner: str) -> str:
@@ -86,6 +87,6 @@ def run_deck(deck: str, cache: bool = True, timeout: int = 900) -> dict:
 
 
 def run_many(decks: list[str], jobs: int | None = None, cache: bool = True) -> list[dict]:
-    jobs = jobs or os.cpu_count() or 2
+    jobs = jobs or nproc()
     with ThreadPoolExecutor(max_workers=jobs) as ex:
         return list(ex.map(lambda s: run_deck(s, cache), decks))

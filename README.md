@@ -109,10 +109,10 @@ See `reports/models.md`, `reports/drivers.md`, `reports/shifters.md`, `reports/c
   the abutment array clean; `tl_lv_inv_4` = 1.00 x `sg13g2_inv_4` area. `tl_ls_dn` 36.3 um2 =
   0.16 x `sg13g2_LevelDown` (now compared whole, extracted, at 15 points); at tt 27 C, 50 fF: delay
   251 / 844 ps against 96 / 528 ps, energy 41.5 against 62.0 fJ per transition.
-- **Tests**: 240 pass; 11 min with warm caches on 8 cores; `.ci/run` on a clean clone: 1708 s
+- **Tests**: 242 pass; 11 min with warm caches on 8 cores; `.ci/run` on a clean clone: 1708 s
   (28.5 min) on this 8-core machine (the landing run of the previous commit took 2693 s). The
   longest checks: committed Liberty equal to regenerated (666 s, the whole library at six
-  points), the routed block (178 s). On 2 cores expect roughly three times as long.
+  points), the routed block (178 s). Parallel work follows `nproc` (CPU affinity and a cgroup CPU quota).
 
 ## The row template in one paragraph
 
