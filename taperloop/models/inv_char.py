@@ -57,8 +57,8 @@ class Variant:
 
 VARIANTS = (
     [Variant("lv", wn, 1, l) for wn in (0.30, 0.58) for l in (0.13, 0.25, 0.5, 1.0, 2.0)] +
-    [Variant("hv", 0.30, 1, l) for l in (0.45, 0.9, 2.0)] +
-    [Variant("hv", 0.44, 4, l) for l in (0.45, 0.9, 2.0)] +
+    [Variant("hv", 0.30, 1, l) for l in (0.45, 0.6, 0.9, 2.0)] +
+    [Variant("hv", 0.44, 4, l) for l in (0.45, 0.6, 0.9, 2.0)] +
     [Variant("hv", 0.44, 16, l) for l in (0.45, 0.9)] +
     [Variant("hv", 0.44, 80, 0.45), Variant("hv", 0.44, 128, 0.45)]
 )

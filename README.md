@@ -41,7 +41,7 @@ sign-off run.
 - **Models** (`taperloop/models/`, fits in `taperloop/models/fits/`, one file per device domain,
   corner and temperature, each naming its devices, data range and fit error; using one outside
   its range or temperature raises, e.g. a 27 C fit at 125 C):
-  - Inverters, refitted from 20 extracted inverters (W, fingers and L drawn by the Stage PCell
+  - Inverters, refitted from 22 extracted inverters (W, fingers and L drawn by the Stage PCell
     that draws the drivers) x 15 input transitions (3 ps .. 10 us) x 7 loads, at tt and ss,
     -40/27/125 C: the paper's sub-models per decade of input transition, one table per drawn L.
     Two departures from the paper, both measured (reports/models.md): its eq. 5 joins the step
@@ -49,7 +49,7 @@ sign-off run.
     ~200 % on average; the same two limits added, plus the stage's intrinsic transition and the
     slow-input square-root term, fit within 3-5 % on average. And current does not scale with 1/L
     at these lengths, so the sizer picks L from the characterised lengths (lv 0.13-2 um, hv
-    0.45-2 um) and W freely. E_sc is the paper's eq. 9.
+    0.45, 0.6, 0.9 and 2 um) and W freely. E_sc is the paper's eq. 9.
   - Level shifter core, refitted per k from extracted variants: beta = s1 tau_in + s2 (two
     sub-ranges), E_sc,ls = r1 k tau_in + r2 with E_sc,ls *measured* (0 V probes on the latch
     PMOS: the charge through the PMOS whose drain is falling), Q2's pull-up 2.2 R C, input and
@@ -82,26 +82,27 @@ sign-off run.
 
 See `reports/models.md`, `reports/drivers.md`, `reports/shifters.md`, `reports/cells.md`.
 
-- **Models** (reports/models.md): inverter tau_out within 2.9-4.8 % on average per fit file (worst single
-  point 18-66 %, at the extremes of load and input edge), E_sc within 3.0-7.3 % of the stage energy
-  on average; the paper's eq. 5 fitted to the same points: 203-264 % on average. Shifter: beta
+- **Models** (reports/models.md): inverter tau_out within 2.9-4.9 % on average per fit file (worst single
+  point 18-85 %, at the extremes of load and input edge: the hv 10-100 ns sub-model at L 0.45 um
+  since the 128-finger variant joined it), E_sc within 3.0-7.2 % of the stage energy on average;
+  the paper's eq. 5 fitted to the same points: 215-294 % on average. Shifter: beta
   within 10.4 % worst, E_sc,ls within 10 % worst, at every k, corner and temperature; a shifter
   sized by the fit at an unfitted 0.3 ns input has rise and fall within 10 % at all six points
-  (k = 1 and 2, tested). Characterising the inverter grid from scratch: 1,710 decks, about 45 min
-  on 8 cores; the shifter core: 1,296 decks, about 8 min.
+  (k = 1 and 2, tested). Characterising the inverter grid from scratch: 1,980 decks, about 85 min
+  on 8 cores (the 128-finger variant alone 38 min); the shifter core: 1,296 decks, about 8 min.
 - **Sizing** (model, tt 27 C): 1.8-6.7 s per cross-domain case.
   Energy 1.02-1.46 x the floor C_L V_DDH^2/2. With a 100 MOhm source the cross-domain driver
   needs 0.28 x (1 pF, 1 ns) and 0.61 x (5 pF, 2 ns) the single-3.3 V driver's energy; with a
   1 kOhm source the single-3.3 V driver is the cheaper one (no shifter to pay for), as the paper's
   argument predicts.
-- **Closed loop, 16 cases** (reports/drivers.md, `taperloop drivers`: 22 min on 8 cores for all 32
-  loops with the characterisation cached and the loops' simulations not, 11 min when those are
-  cached too): 14 of 16 cross-domain drivers converge with every extracted stage and the output
-  in window at tt/ss x -40/27/125 C, in 3-8 iterations; extracted energy within 0.1-2.5 % of the
-  model's at convergence, 1.02-1.43 x floor. Single-3.3 V: 15 of 16.
+- **Closed loop, 16 cases** (reports/drivers.md, `taperloop drivers`: 20 min on 8 cores for all 32
+  loops with the characterisation cached and the loops' simulations not): 15 of 16 cross-domain
+  drivers converge with every extracted stage and the output in window at tt/ss x -40/27/125 C,
+  in 3-5 iterations; extracted energy within 0.1-2.5 % of the model's at convergence, 1.02-1.46 x
+  floor. Single-3.3 V: 14 of 16.
 - **Generated cells**: every sized case's cell 0 kit-DRC markers and LVS match (test); e.g.
   `make size` (100 MOhm, 1 pF, 2 ns): 4 lv + shifter + 2 hv, 141.5 um2, 1.24 x floor (model), sized
-  in 3.5 s, cell + views + sign-off + Liberty in 100 s.
+  in 4.2 s, cell + views + sign-off + Liberty in 100 s.
 - **Block**: 322 instances (the 27 logic cells and shifters, a generated driver, 34 taps, decaps,
   fillers) on 9 rows of 7.56 um in a 130 x 130 um die; kit DRC 0 markers, kit LVS match, routed
   worst slack +2.5 ns at a 5 ns virtual clock (tt 27 C); flow 93-200 s.
@@ -164,14 +165,14 @@ than the pitch), at most 36.5 um of cells apart. Details: `docs/template.md`.
   cross-domain driver the slow edge can only come from another stage, which spreads too. The
   single-3.3 V driver meets it from a large R_s (an R C does not spread). The sizer says so with
   an error; the test states the case.
-- **Closed loop: 2 of 16 cross-domain cases do not converge** (issue 6), both 200 fF: at 10 ns no
-  design exists (above); at 5 ns the first extracted driver (three minimum hv stages, the last
-  0.30/0.84 um at L 0.45 um) came out 3.32-5.89 ns against 3.50-6.50: its spread over the six
-  points, 1.77 x, is nearly the window's 1.86 x, and under the models refitted from it no design on
-  the grid stays inside (anything weaker spreads more). The single-3.3 V driver at 200 fF, 10 ns
-  (a single hv stage) oscillates between two sizes at the limit. The full 16-case loop (22 min)
-  does not fit in CI beside the rest (45 min): CI runs one case through the loop and every case
-  through sizing and DRC/LVS.
+- **Closed loop: 1 of 16 cross-domain cases has no driver** (issue 6): 200 fF at 10 ns (above).
+  200 fF at 5 ns converged only once an hv length between 0.45 and 0.9 um was characterised
+  (0.6 um): the least stage at 0.45 um came out 3.32-5.89 ns against 3.50-6.50 and nothing on the
+  grid was between it and the half-strength 0.9 um stage. Two single-3.3 V loops end at the limit
+  (200 fF at 10 ns and 5 pF at 1 ns), each moving between nearby sizes with its extracted output
+  a few % out at one end. The full 16-case loop (20 min) does not fit in CI beside the rest
+  (28.5 min here, 45 min in the landing run of the previous commit): CI runs one case through
+  the loop and every case through sizing and DRC/LVS.
 - **Level shifter figures of issue 4 not reached**: `tl_ls_up_cc` is 79.8 um2 = 0.84 x
   `sg13g2_LevelUp`'s bounding box, asked <= 1/3 (31.7 um2); the kit cell's hv devices alone
   (N 3 x 1.9 um, P 3.9 um at L 0.45 um) need about 5.7 um of NMOS width, i.e. about 8 um of a row
@@ -180,7 +181,7 @@ than the pitch), at most 36.5 um of cells apart. Details: `docs/template.md`.
 - `tl_lv_inv_4` delay against `sg13g2_inv_4` (issue 3): the 3-site area cap leaves one lv finger
   under the row's 3.3 V half (see reports/kit_compare.md).
 - The inverter models are fitted at fixed W_p/W_n (lv 2.1, hv 2.8) and at the characterised gate
-  lengths only; the grid's characterisation (45 min on 8 cores) is not rerun in CI: CI checks the
+  lengths only; the grid's characterisation (about 85 min on 8 cores) is not rerun in CI: CI checks the
   committed fits against fresh extracted simulations of cells that were not in the grid.
 - In the routed block the resizer's buffering and timing repair are off (it does not know the two
   supply domains); our fillers' widths let `tl_hv_decap_4` and `tl_fill_4` go unplaced.
