@@ -62,7 +62,7 @@ sign-off run.
   corner/temperature points, rise and fall apart; the output must lie in the window at all six
   and is aimed 3 % inside it where the grid allows (centred: the spread over the six points is
   most of a +-30 % window). Energy is the tt 27 C figure, per output transition, both supplies.
-  The same traversal sizes the single-3.3 V driver. Sizing takes 1.8-6.7 s per case, 8.6 s to
+  The same traversal sizes the single-3.3 V driver. Sizing takes 2.1-7.0 s per case, 8.8 s to
   prove 200 fF at 10 ns infeasible (measured, this machine; the test asserts < 10 s).
 - **Cell** (`taperloop/cells/driver.py`): lv stages sit under the hv back end, the shifter's latch
   and the hv stages in the hv windows; wide stages get a gate contact every second finger,
@@ -90,7 +90,7 @@ See `reports/models.md`, `reports/drivers.md`, `reports/shifters.md`, `reports/c
   sized by the fit at an unfitted 0.3 ns input has rise and fall within 10 % at all six points
   (k = 1 and 2, tested). Characterising the inverter grid from scratch: 1,980 decks, about 85 min
   on 8 cores (the 128-finger variant alone 38 min); the shifter core: 1,296 decks, about 8 min.
-- **Sizing** (model, tt 27 C): 1.8-6.7 s per cross-domain case.
+- **Sizing** (model, tt 27 C): 2.1-7.0 s per cross-domain case.
   Energy 1.02-1.46 x the floor C_L V_DDH^2/2. With a 100 MOhm source the cross-domain driver
   needs 0.28 x (1 pF, 1 ns) and 0.61 x (5 pF, 2 ns) the single-3.3 V driver's energy; with a
   1 kOhm source the single-3.3 V driver is the cheaper one (no shifter to pay for), as the paper's
@@ -110,10 +110,11 @@ See `reports/models.md`, `reports/drivers.md`, `reports/shifters.md`, `reports/c
   the abutment array clean; `tl_lv_inv_4` = 1.00 x `sg13g2_inv_4` area. `tl_ls_dn` 36.3 um2 =
   0.16 x `sg13g2_LevelDown` (now compared whole, extracted, at 15 points); at tt 27 C, 50 fF: delay
   251 / 844 ps against 96 / 528 ps, energy 41.5 against 62.0 fJ per transition.
-- **Tests**: 242 pass; 11 min with warm caches on 8 cores; `.ci/run` on a clean clone: 1708 s
-  (28.5 min) on this 8-core machine (the landing run of the previous commit took 2693 s). The
-  longest checks: committed Liberty equal to regenerated (666 s, the whole library at six
-  points), the routed block (178 s). Parallel work follows `nproc` (CPU affinity and a cgroup CPU quota).
+- **Tests**: 242 pass; 11 min with warm caches on 8 cores; `.ci/run` on a clean clone: 1313 s
+  (21.9 min) on this 8-core machine for this commit, 1708 s for an earlier one this session (the
+  landing run of the session before took 2693 s). The
+  longest checks: committed Liberty equal to regenerated (the whole library at six
+  points; 501-666 s), the routed block (146-178 s). Parallel work follows `nproc` (CPU affinity and a cgroup CPU quota).
 
 ## The row template in one paragraph
 
@@ -171,7 +172,7 @@ than the pitch), at most 36.5 um of cells apart. Details: `docs/template.md`.
   grid was between it and the half-strength 0.9 um stage. Two single-3.3 V loops end at the limit
   (200 fF at 10 ns and 5 pF at 1 ns), each moving between nearby sizes with its extracted output
   a few % out at one end. The full 16-case loop (20 min) does not fit in CI beside the rest
-  (28.5 min here, 45 min in the landing run of the previous commit): CI runs one case through
+  (22-28.5 min here, 45 min in the last landing run): CI runs one case through
   the loop and every case through sizing and DRC/LVS.
 - **Level shifter figures of issue 4 not reached**: `tl_ls_up_cc` is 79.8 um2 = 0.84 x
   `sg13g2_LevelUp`'s bounding box, asked <= 1/3 (31.7 um2); the kit cell's hv devices alone
