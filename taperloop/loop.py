@@ -205,13 +205,13 @@ def loop(spec: Spec, out: Path, pool, max_iter: int = MAX_ITER, fits: Path = FIT
             d = evaluate(prev_design, models) or prev_design
         # otherwise: widths near the present ones, aimed inside the window by what the model
         # missed last time; then the whole traversal, so aimed; only then an edge design
-        steps = [] if prev_design is None else [("local", guard), ("local", guard / 2)]
-        steps += [("global", guard), ("local", 0.0), ("global", 0.0)]
+        local = prev_design is not None
+        steps = ([("local", guard), ("local", guard / 2)] if local else []) + [("global", guard)] + \
+            ([("local", 0.0)] if local else []) + [("global", 0.0)]
         err = None
         for how, g in steps if d is None else ():
             if how == "local":
-                if prev_design is not None:
-                    d = resize_local(prev_design, models, g)
+                d = resize_local(prev_design, models, g)
             else:
                 try:
                     d = sizer(spec, models, guard=g) if g is not None else sizer(spec, models)
@@ -219,7 +219,6 @@ def loop(spec: Spec, out: Path, pool, max_iter: int = MAX_ITER, fits: Path = FIT
                     err = e
             if d is not None:
                 break
-        kept = d is not None and prev_design is not None and signature(d) == prev
         if d is None:
             if prev_design is None:
                 raise err
@@ -235,7 +234,7 @@ def loop(spec: Spec, out: Path, pool, max_iter: int = MAX_ITER, fits: Path = FIT
         row = dict(iteration=it, area_um2=cell.area, width_um=cell.width, energy_model_pj=d.energy,
                    energy_extracted_pj=nom["energy_pj"], delay_ns=nom["delay"],
                    out_rise_ns=[s["tau_rise"] for s in sims], out_fall_ns=[s["tau_fall"] for s in sims],
-                   in_window=chk.ok, problems=chk.out_of_window[:8], same_sizes=sig == prev, kept=kept,
+                   in_window=chk.ok, problems=chk.out_of_window[:8], same_sizes=sig == prev,
                    stages=[dict(kind=k, **(o.as_dict() if k == "inv" else dict(o.geom, k=o.k, tau_in=o.tau_in)))
                            for k, o in stage_list(d)],
                    stage_tau_extracted=[[(st.get("out_rise"), st.get("out_fall")) for st in s["stages"]] for s in sims],
