@@ -110,9 +110,9 @@ See `reports/models.md`, `reports/drivers.md`, `reports/shifters.md`, `reports/c
   the abutment array clean; `tl_lv_inv_4` = 1.00 x `sg13g2_inv_4` area. `tl_ls_dn` 36.3 um2 =
   0.16 x `sg13g2_LevelDown` (now compared whole, extracted, at 15 points); at tt 27 C, 50 fF: delay
   251 / 844 ps against 96 / 528 ps, energy 41.5 against 62.0 fJ per transition.
-- **Tests**: 242 pass; 11 min with warm caches on 8 cores; `.ci/run` on a clean clone: 1313 s
-  (21.9 min) on this 8-core machine for this commit, 1708 s for an earlier one this session (the
-  landing run of the session before took 2693 s). The
+- **Tests**: 242 pass; 11 min with warm caches on 8 cores; `.ci/run` on a clean clone: 1313-1861 s
+  (22-31 min) on this 8-core machine over three runs this session (the landing run of the session
+  before took 2693 s). The
   longest checks: committed Liberty equal to regenerated (the whole library at six
   points; 501-666 s), the routed block (146-178 s). Parallel work follows `nproc` (CPU affinity and a cgroup CPU quota).
 
@@ -172,7 +172,7 @@ than the pitch), at most 36.5 um of cells apart. Details: `docs/template.md`.
   grid was between it and the half-strength 0.9 um stage. Two single-3.3 V loops end at the limit
   (200 fF at 10 ns and 5 pF at 1 ns), each moving between nearby sizes with its extracted output
   a few % out at one end. The full 16-case loop (20 min) does not fit in CI beside the rest
-  (22-28.5 min here, 45 min in the last landing run): CI runs one case through
+  (22-31 min here, 45 min in the last landing run): CI runs one case through
   the loop and every case through sizing and DRC/LVS.
 - **Level shifter figures of issue 4 not reached**: `tl_ls_up_cc` is 79.8 um2 = 0.84 x
   `sg13g2_LevelUp`'s bounding box, asked <= 1/3 (31.7 um2); the kit cell's hv devices alone
