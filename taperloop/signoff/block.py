@@ -59,8 +59,6 @@ CORNERS = {"tt_27C": ("tt", 27), "ss_125C": ("ss", 125), "tt_m40C": ("tt", -40)}
 FLOW_CELLS = {"tl_tap", "tl_fill_1", "tl_fill_2", "tl_fill_4", "tl_lv_decap_4", "tl_hv_decap_4"}
 
 
-
-
 def flow_home() -> Path:
     p = os.environ.get("FLOW_HOME")
     if not p or not Path(p, "Makefile").is_file():
