@@ -302,11 +302,18 @@ def report(path: Path = ROOT / "reports" / "shifters.md") -> Path:
     d_cc, d_kit = _mean_delay(cc[1][("tt", 27)]), _mean_delay(kit[1][("tt", 27)])
     rd, rk = dn[1][("tt", 27)], kdn[1][("tt", 27)]
     e = lambda r: (r["e_rise"] + r["e_fall"]) / 2 * 1e15
+    bound, bound_delay = bound_core_fails(), bound_core_delay()
     lines += ["", "## The figures asked for", "",
               f"- tl_ls_up_cc area {cc[0]:.1f} um2 = {cc[0] / kit[0]:.2f} x the kit's sg13g2_LevelUp bounding box "
               f"({kit[0]:.1f} um2); asked: at most 1/3.",
               f"- tt 27 C, {LOAD * 1e15:.0f} fF: tl_ls_up_cc mean delay {d_cc * 1e12:.0f} ps, sg13g2_LevelUp "
               f"{d_kit * 1e12:.0f} ps ({'faster' if d_cc < d_kit else 'slower'}).",
+              f"- Both cannot hold in this template: a third of the kit cell is {kit[0] / 3:.1f} um2, 8 sites "
+              f"({EIGHT_SITES_UM2:.1f} um2), whose 3.3 V NMOS window takes one 0.60 um finger per pull-down. "
+              f"tl_ls_up_cc's schematic with that core (and pull-ups W 0.30 / L 1.0 um, longer than fit) "
+              f"{'flips' if not bound else 'does not flip'} at ss -40 C, 1.08 V / 3.0 V "
+              f"({bound[0] if bound else 'no failure'}), and its mean delay at tt 27 C, {LOAD * 1e15:.0f} fF is "
+              f"{bound_delay * 1e12:.0f} ps (no wiring) against the kit's {d_kit * 1e12:.0f} ps.",
               f"- tt 27 C, {LOAD * 1e15:.0f} fF, down: tl_ls_dn {dn[0]:.1f} um2 = {dn[0] / kdn[0]:.2f} x "
               f"sg13g2_LevelDown ({kdn[0]:.1f} um2, ESD resistor and diodes included); delay r / f "
               f"{rd['cell_rise'] * 1e12:.0f} / {rd['cell_fall'] * 1e12:.0f} ps against "
@@ -318,3 +325,43 @@ def report(path: Path = ROOT / "reports" / "shifters.md") -> Path:
     path.parent.mkdir(exist_ok=True)
     path.write_text("\n".join(lines))
     return path
+
+
+# --- the area figure of issue 4 against the template ---------------------------------------
+# A third of sg13g2_LevelUp's bounding box (95.2 um2) is 31.7 um2: 8 sites of a 7.56 um row
+# (29.0 um2; 9 sites are 32.7).  Usable width 8 x 0.48 - 2 x 0.18 (edge keep) = 3.48 um.  The
+# 3.3 V NMOS window is 0.60 um tall, so an hv NMOS finger has W <= 0.60 um and takes
+# 0.34 + 0.45 + 0.34 um of a row alone, 0.38 um less beside a shared diffusion: the two
+# pull-downs sharing VSS (1.96 um) and the output NMOS (1.13 um) fill the window with one finger
+# each, W 0.60 um.  BOUND_CORE gives the core that and more: pull-ups as long as the cell's own
+# (W 0.30, L 1.0 um; 2 x 1.68 um of the PMOS row where about 2 x 1.2 um is left beside the output
+# PMOS).  As a schematic (no wiring) it still does not flip within the stated delay at ss -40 C on
+# 1.08 V / 3.0 V, where issue 4 asks every shifter to flip (longer pull-ups, to L 3 um, neither),
+# and at tt 27 C it is slower than the kit cell.  So no tl_ls_up_cc of the cross-coupled type
+# fits a third of the kit cell in this template.
+EIGHT_SITES_UM2 = 8 * 0.48 * 7.56
+BOUND_CORE = {"MN1": dict(w=0.6, nf=1), "MN3": dict(w=0.6, nf=1), "MP2": dict(w=0.3, l=1.0),
+              "MP4": dict(w=0.3, l=1.0)}
+
+
+def _core_schematic(core: dict) -> tuple[str, list[str]]:
+    """tl_ls_up_cc's schematic (SPICE subckt, ports) with its core devices resized by ``core``."""
+    import dataclasses
+    from .views.netlist import subckt
+    cc = build("tl_ls_up_cc")
+    assert {d["name"] for d in cc.devices} >= set(core), "core device names changed"
+    devs = [dict(d, **core.get(d["name"], {})) for d in cc.devices]
+    return subckt(dataclasses.replace(cc, name="tl_ls_up_cc_8site", devices=devs), "spice"), list(cc.pins)
+
+
+def bound_core_fails(corner: str = "ss", temp: float = -40, vdd: float = 1.08, vddh: float = 3.0,
+                     core: dict = BOUND_CORE) -> list[str]:
+    """Functional failures of tl_ls_up_cc's schematic with its core devices replaced by ``core``
+    (the most an 8-site cell could hold, and more), at one point ([] = it flips)."""
+    from .characterise import functional
+    return functional("tl_ls_up_cc", corner, temp, sub_ports=_core_schematic(core), vdd=vdd, vddh=vddh)
+
+
+def bound_core_delay(corner: str = "tt", temp: float = 27, core: dict = BOUND_CORE) -> float:
+    """Mean A->Y delay (s) of the bound core's schematic on the report's bench (50 fF)."""
+    return _mean_delay(measure(_core_schematic(core), "tl_ls_up_cc_8site", ("lv", "hv"), corner, temp))

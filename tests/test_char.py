@@ -152,3 +152,32 @@ def test_extraction_is_cached():
     t = time.time()
     extract_cell("tl_lv_inv_1")
     assert time.time() - t < 1.0
+
+
+STEP_PROBE = ("tl_lv_inv_1", [0.01], [0.001, 0.004, 0.012])       # the fastest edges, lightest loads
+TIMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def _step_error(monkeypatch=None, old=False) -> dict:
+    """Worst relative difference per figure between the characterisation bench as it runs and the
+    same deck with a 10 ps maximum step; ``old`` puts back the settings this project used before
+    (no truncation-error tightening, maximum step 1/4000 of the run)."""
+    from taperloop.spice import bench, ngspice
+    name, sl, ld = STEP_PROBE
+    if old:
+        monkeypatch.setattr(bench, "TRAN_OPTIONS", ".option reltol=1e-4 method=gear")
+        monkeypatch.setattr(ngspice, "TMAX_DIV", 4000)
+    got = characterise(name, "tt", 27, slews=sl, loads=ld)
+    ref = characterise(name, "tt", 27, slews=sl, loads=ld, tmax=10e-12)
+    return {k: max(abs(g[k] / r[k] - 1) for g, r in zip(got, ref)) for k in TIMES + ("e_rise", "e_fall")}
+
+
+def test_bench_steps_agree_with_a_10ps_reference():
+    err = _step_error()
+    assert all(err[k] < 0.01 for k in TIMES), err
+    assert err["e_rise"] < 0.02 and err["e_fall"] < 0.02, err
+
+
+def test_step_check_catches_the_coarse_fixed_step(monkeypatch):
+    err = _step_error(monkeypatch, old=True)
+    assert any(err[k] >= 0.01 for k in TIMES), err

@@ -175,3 +175,16 @@ def test_kit_device_check_catches_a_shorted_esd_resistor(tmp_path):
     (tmp_path / f"{cell}.cdl").write_text(_kit_cdl_for_kpex(body))
     sub, _ = extract_gds(gds, tmp_path / f"{cell}.cdl", cell, f"{cell}_unmarked")
     assert any("rppd" in b for b in check_kit_devices(sub, body))
+
+
+def test_a_third_of_the_kit_level_up_cannot_hold_a_cross_coupled_shifter_that_flips():
+    """Issue 4's area figure against the template: the core that 8 sites could hold (and longer
+    pull-ups) does not flip at ss -40 C on 1.08 V / 3.0 V and is slower than the kit cell at tt
+    27 C; the same check passes the cell's own core, so it is the size that fails, not the check."""
+    from taperloop.shifter_report import EIGHT_SITES_UM2, bound_core_delay, bound_core_fails
+    assert EIGHT_SITES_UM2 <= 95.2 / 3 < EIGHT_SITES_UM2 + 0.48 * 7.56
+    assert bound_core_fails()
+    assert bound_core_fails(core={}) == []
+    kit_tt27 = [r for r in _report_rows("sg13g2_LevelUp") if r[1] == "tt 27"][0]
+    kit_mean = sum(float(x) for x in kit_tt27[3].split("/")) / 2 * 1e-12
+    assert bound_core_delay() > kit_mean

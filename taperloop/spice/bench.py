@@ -4,7 +4,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from .ngspice import model_lines
+from .ngspice import TRAN_OPTIONS, model_lines, tran_card
 
 # rough on-resistance x um of width, only to size the simulated time window
 R_UM = {"lv": 4.0e3, "hv": 12.0e3}
@@ -36,7 +36,7 @@ def _doms(domain) -> tuple[str, str]:
 
 def char_deck(sub: str, ports: list[str], name: str, domain, arc: Arc, points: list[tuple],
               corner: str, temp: float, half: float, vdd: float = 1.2, vddh: float = 3.3,
-              holds: dict | None = None) -> str:
+              holds: dict | None = None, tmax: float | None = None) -> str:
     """One deck, one copy per (slew s, load F) point; .meas names end in _<k>.  Energy and
     leakage are measured on both supplies (a level shifter draws from both)."""
     din, dout = _doms(domain)
@@ -44,7 +44,7 @@ def char_deck(sub: str, ports: list[str], name: str, domain, arc: Arc, points: l
     vin, vout = volts[din], volts[dout]
     t0 = 0.2e-9 + max(s for s, _ in points)
     lines = [f"* characterisation of {name} ({arc.pin}->{arc.out}) {corner} {temp}C", model_lines(corner),
-             f".temp {temp}", ".option reltol=1e-4 method=gear", sub]
+             f".temp {temp}", TRAN_OPTIONS, sub]
     tstop = t0 + 2 * half + 0.1e-9
     for k, (slew, load) in enumerate(points):
         nets = {p: f"{p.lower()}_{k}" for p in ports}
@@ -76,7 +76,7 @@ def char_deck(sub: str, ports: list[str], name: str, domain, arc: Arc, points: l
             lines.append(f".meas tran l0{pin.lower()}_{k} AVG i({sname}) FROM={0.2 * t0:.6g} TO={0.9 * t0:.6g}")
             lines.append(f".meas tran l1{pin.lower()}_{k} AVG i({sname}) FROM={e1 + 0.7 * half:.6g} "
                          f"TO={e1 + 0.9 * half:.6g}")
-    lines.append(f".tran {tstop / 4000:.4g} {tstop:.6g}")
+    lines.append(tran_card(tstop, tmax))
     lines.append(".end")
     return "\n".join(lines) + "\n"
 

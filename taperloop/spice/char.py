@@ -44,21 +44,31 @@ def output_width(c) -> float:
 
 
 def characterise(name: str, corner: str, temp: float, engine: str = "kpex",
-                 slews=None, loads=None, pin: str | None = None) -> list[dict]:
-    """Table points of one arc (list over slews x loads, row-major); other inputs held high."""
+                 slews=None, loads=None, pin: str | None = None, tmax: float | None = None) -> list[dict]:
+    """Table points of one arc (list over slews x loads, row-major); other inputs held high.
+    One deck per input slew (its loads side by side): the copies in a deck share their input
+    edge, so ngspice's steps near it serve them all, and no deck waits on another slew's edges."""
     c = build(name)
     if c.family not in ARC_FAMILIES:
         raise ValueError(f"{name} has no timing arc")
     doms = cell_domains(c)
     slews = slews or GRIDS[doms[0]]["slews"]
     loads = loads or GRIDS[doms[1]]["loads"]
-    pts = [(s * 1e-9, l * 1e-12) for s, l in itertools.product(slews, loads)]
     sub, ports = extract_cell(name, engine)
     arc = logic_arc(c, pin)
     holds = {o: 1.2 if c.domain_of(o) == "lv" else 3.3 for o in c.inputs if o != arc.pin}
+    out = []
+    for s in slews:
+        pts = [(s * 1e-9, l * 1e-12) for l in loads]
+        out += _points(sub, ports, name, c, doms, arc, pts, corner, temp, holds, tmax)
+    return out
+
+
+def _points(sub, ports, name, c, doms, arc, pts, corner, temp, holds, tmax) -> list[dict]:
+    """One deck of ``pts``; its window tripled until every output settles (at most 3 times)."""
     half = window(doms[1], output_width(c), [p[0] for p in pts], [p[1] for p in pts])
     for _ in range(4):
-        deck = char_deck(sub, ports, f"{name}_x", doms, arc, pts, corner, temp, half, holds=holds)
+        deck = char_deck(sub, ports, f"{name}_x", doms, arc, pts, corner, temp, half, holds=holds, tmax=tmax)
         res = char_results(run_deck(deck), pts, doms, arc, half)
         if res is not None:
             for r in res:

@@ -10,7 +10,7 @@ import re
 from collections import defaultdict
 
 from .bench import pwl
-from .ngspice import model_lines, run_deck
+from .ngspice import TRAN_OPTIONS, model_lines, run_deck, tran_card
 from .probe import add_probes, devices
 
 RAILS = ("VSS", "VDD", "VDDH")
@@ -123,7 +123,7 @@ def deck(sub: str, ports: list[str], stages: list[dict], name: str, corner: str,
     nets = {p: p.lower() for p in ports}
     nets["VSS"] = "0"
     lines = [f"* extracted driver {name} {corner} {temp}C Rs {rs:g} CL {cl:g}", model_lines(corner), f".temp {temp}",
-             ".option reltol=1e-4 method=gear", sub, f"X0 {' '.join(nets[p] for p in ports)} {name}",
+             TRAN_OPTIONS, sub, f"X0 {' '.join(nets[p] for p in ports)} {name}",
              "Vdd vdd 0 1.2", "Vddh vddh 0 3.3",
              f"Vsrc src 0 {pwl(t0, 10e-12, half, vin)}", f"Rs src a {rs:.6g}", f"Cl y 0 {cl:.6g}"]
     for p in ports:
@@ -157,7 +157,7 @@ def deck(sub: str, ports: list[str], stages: list[dict], name: str, corner: str,
         for g in ([f"s{i}n", f"s{i}p"] if s["kind"] == "inv" else [f"s{i}p1", f"s{i}p2"]):
             for w, (a, b) in (("1", (e1, e2)), ("2", (e2, e3))):
                 lines.append(f".meas tran q{g}{w} INTEG i(V{g}) FROM={a:.6g} TO={b:.6g}")
-    lines += [f".tran {(e3 + 0.2e-9) / 5000:.4g} {e3:.6g}", ".end"]
+    lines += [tran_card(e3), ".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -26,6 +26,21 @@ SIM_VERSION = "2"          # bump when the parsing changes
 SLOTS = threading.BoundedSemaphore(nproc())
 
 
+# Transient settings of the characterisation benches.  The step is left to ngspice's truncation
+# error control, made strict (trtol 1 for 7, chgtol 1e-16 for 1e-14), with a maximum step of
+# 1/100 of the run: against a reference with a 10 ps maximum step this is closer than a
+# maximum step of 1/4000 of the run (tests/test_char.py) and takes a sixth of the time, because
+# the flat stretches between edges no longer cost thousands of steps.
+TRAN_OPTIONS = ".option reltol=1e-4 trtol=1 chgtol=1e-16 method=gear"
+TMAX_DIV = 100
+
+
+def tran_card(tstop: float, tmax: float | None = None) -> str:
+    """``.tran`` of a characterisation run: print step tstop/4000, maximum step ``tmax``
+    (default tstop/TMAX_DIV)."""
+    return f".tran {tstop / 4000:.4g} {tstop:.6g} 0 {(tmax or tstop / TMAX_DIV):.4g}"
+
+
 def model_lines(corner: str) -> str:
     if corner not in CORNERS:
         raise ValueError(f"unknown corner {corner!r}; known: {', '.join(CORNERS)}")
