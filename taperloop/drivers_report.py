@@ -72,18 +72,26 @@ def markdown(results: list[tuple[Spec, dict, dict]], seconds: float, jobs: int) 
     return "\n".join(L) + "\n"
 
 
-def run_all(jobs: int | None = None, max_iter: int | None = None, out: Path = ROOT / "reports" / "drivers.md",
-            cases: list[Spec] | None = None) -> tuple[Path, bool]:
+def run_loops(cases: list[Spec], kinds=("cv", "hv"), max_iter: int | None = None, out_root: Path | None = None,
+              jobs: int | None = None) -> dict:
+    """Every (case, kind) through the loop at once (the simulations are throttled to the cores);
+    returns {cell name: loop record}."""
     from .loop import MAX_ITER
     max_iter = max_iter or MAX_ITER
     jobs = jobs or nproc()
+    root = out_root or BUILD / "loops"
+    work = [(s, k) for s in cases for k in kinds]
+    with ThreadPoolExecutor(max_workers=max(2, min(jobs, len(work)))) as ex:
+        res = list(ex.map(lambda j: run_case(j[0], j[1], max_iter, root), work))
+    return {r["cell"]: r for r in res}
+
+
+def run_all(jobs: int | None = None, max_iter: int | None = None, out: Path = ROOT / "reports" / "drivers.md",
+            cases: list[Spec] | None = None) -> tuple[Path, bool]:
+    jobs = jobs or nproc()
     cases = cases or read_cases()
     t0 = time.time()
-    root = BUILD / "loops"
-    work = [(s, k) for s in cases for k in ("cv", "hv")]
-    with ThreadPoolExecutor(max_workers=max(2, jobs)) as ex:        # simulations are throttled to nproc
-        res = list(ex.map(lambda j: run_case(j[0], j[1], max_iter, root), work))
-    by = {(r["cell"]): r for r in res}
+    by = run_loops(cases, max_iter=max_iter, jobs=jobs)
     results = [(s, by[s.cell_name()], by[s.cell_name(single=True)]) for s in cases]
     out.write_text(markdown(results, time.time() - t0, jobs))
     (BUILD / "loops" / "summary.json").write_text(json.dumps([dict(cv=cv, hv=hv) for _, cv, hv in results],

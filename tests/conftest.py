@@ -29,3 +29,11 @@ def signoff(work):
 def pool():
     with ThreadPoolExecutor(max_workers=os.cpu_count() or 2) as ex:
         yield ex
+
+
+@pytest.fixture(scope="session")
+def driver_loops(work):
+    """Every cross-domain case of tests/cases/drivers.csv through the closed loop (issue 6), all
+    at once; {cell name: loop record}, each run's files under build/test/loops/<cell>/."""
+    from taperloop.drivers_report import read_cases, run_loops
+    return run_loops(read_cases(), kinds=("cv",), out_root=work / "loops")

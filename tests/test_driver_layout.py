@@ -25,8 +25,9 @@ SPECS = {
     # 1 + shifter + 1
     "tl_drv_t_tiny": DriverSpec("tl_drv_t_tiny", (), ShifterSize(LV(0.55, 0.80, 1, 0.13), 0.60, 4, 0.30, 0.45),
                                 (HV(0.60, 1.23, 1, 0.45),)),
-    # two lv front stages (L 0.5, L 1.0 with two fingers); latch k < 1 (L 1.5, wp 0.3)
-    "tl_drv_t_front": DriverSpec("tl_drv_t_front", (LV(0.40, 0.60, 1, 0.5), LV(0.80, 1.20, 2, 1.0)),
+    # two lv front stages (L 2.0 with the widest PMOS, 1.22 um: its drain column under the VDD
+    # strap; L 1.0 with two fingers); latch k < 1 (L 1.5, wp 0.3)
+    "tl_drv_t_front": DriverSpec("tl_drv_t_front", (LV(0.58, 1.22, 1, 2.0), LV(0.80, 1.20, 2, 1.0)),
                                  ShifterSize(LV(0.55, 0.80, 2, 0.13), 0.60, 6, 0.30, 1.5),
                                  (HV(0.30, 0.60, 1, 0.45), HV(0.60, 1.23, 3, 0.45))),
     # latch k > 1 (L 0.45, wp 1.2); four hv stages, L 0.45..0.9, one inner tap

@@ -20,10 +20,10 @@ SPEC = Spec(1e6, 0.5e-12, 10e-9, 0.3)          # a case of tests/cases/drivers.c
 
 
 @pytest.fixture(scope="module")
-def run(work):
-    out = work / "loop_case"
-    shutil.rmtree(out, ignore_errors=True)
-    return out, loop(SPEC, out, _pool, progress=lambda s: None)
+def run(work, driver_loops):
+    """This case's run among all 16 (tests/test_drivers.py)."""
+    name = SPEC.cell_name()
+    return work / "loops" / name, driver_loops[name]
 
 
 def test_converges_with_every_stage_and_the_output_in_window(run):

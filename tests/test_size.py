@@ -1,6 +1,7 @@
 """The sizer (issue 5) on the 16 cases of tests/cases/drivers.csv: every case sizes in under
-10 s on the fitted models, lands in its window at the six points (model), and its generated cell
-passes the kit DRC and LVS -- all but one: 200 fF at 10 ns +-30 % has no cross-domain driver.
+10 s on the fitted models and lands in its window at the six points (model) -- all but one: 200 fF
+at 10 ns +-30 % has no cross-domain driver.  (The generated cells, as the closed loop leaves them,
+pass the kit DRC and LVS in tests/test_drivers.py.)
 A 10 ns edge on 200 fF needs a weak last stage (long L, or a slow input edge); every such stage's
 output spreads more than 1.86x over tt/ss x -40..125 C (a 0.3 um L 0.9 um stage: 5.5-11.4 ns),
 and in the cross-domain driver the slow edge can only come from another stage, which spreads
@@ -100,18 +101,3 @@ def test_cross_domain_saves_energy_where_the_source_is_weak(designs):
     for s, d, t, h in designs.values():
         if s.rs >= 1e8:
             assert d.energy < 0.7 * h.energy, (s, d.energy, h.energy)
-
-
-@pytest.mark.kit
-def test_generated_cells_pass_drc_and_lvs(designs, work):
-    from taperloop import drvcell
-    from taperloop.characterise import _pool
-    from taperloop.signoff.cellcheck import check_cell
-    names = []
-    for n, (s, d, t, h) in designs.items():
-        drvcell.generate(d, n)
-        names.append(n)
-    res = _pool(lambda n: check_cell(n, work / "drivers"), names)
-    bad = {r["cell"]: (r["drc"].markers, r["lvs"].problems[:3]) for r in res
-           if not (r["drc"].clean and r["lvs"].match)}
-    assert not bad, bad

@@ -79,7 +79,8 @@ L_MAX = 10.0               # the hv model's validity; the lv one is wider
 LV_PAD = round((T.lvn[1] + T.lvp[0]) / 2, 3)   # lv gate contacts (1.41)
 LV_VIA = 1.90              # Via1 on an lv drain column: over its PMOS, M1.b above the gate contact
 F_LINK = 0.80              # Metal2: last front stage -> shifter inverter gate, under the lv stages
-VDD_STRAP = (2.97, 3.17)   # Metal1 joining the lv PMOS sources (M1.b above their drain columns)
+VDD_STRAP = (2.98, 3.16)   # Metal1 joining the lv PMOS sources (M1.b above their drain columns,
+                           # which reach 2.80 at the widest PMOS, W 1.22; M1.b below VSS_STRAP)
 VSS_STRAP = (3.35, 3.60)   # Metal1 joining the hv NMOS sources over the lv stages
 RISER = (0.09, 0.25)       # Metal1 VDD riser at the left edge (0.09 from it: M1.b to any neighbour)
 Y_X, Y_AB = 3.20, 3.70     # Metal2 rows: X up to N2's gate, !X up to N1's gate
