@@ -95,26 +95,31 @@ See `reports/models.md`, `reports/drivers.md`, `reports/shifters.md`, `reports/c
   needs 0.28 x (1 pF, 1 ns) and 0.61 x (5 pF, 2 ns) the single-3.3 V driver's energy; with a
   1 kOhm source the single-3.3 V driver is the cheaper one (no shifter to pay for), as the paper's
   argument predicts.
-- **Closed loop, 16 cases** (reports/drivers.md, `taperloop drivers`: 20 min on 8 cores for all 32
-  loops with the characterisation cached and the loops' simulations not): 15 of 16 cross-domain
-  drivers converge with every extracted stage and the output in window at tt/ss x -40/27/125 C,
-  in 3-5 iterations; extracted energy within 0.1-2.5 % of the model's at convergence, 1.02-1.46 x
-  floor. Single-3.3 V: 14 of 16.
-- **Generated cells**: every sized case's cell 0 kit-DRC markers and LVS match (test); e.g.
-  `make size` (100 MOhm, 1 pF, 2 ns): 4 lv + shifter + 2 hv, 141.5 um2, 1.24 x floor (model), sized
-  in 4.2 s, cell + views + sign-off + Liberty in 100 s.
+- **Closed loop, 16 cases** (reports/drivers.md, `taperloop drivers`: 8.6 min on 6 cores for all 32
+  loops, extractions cached and simulations not; CI runs the 16 cross-domain loops from scratch,
+  `tests/test_drivers.py`, 6-7 min on 8 cores with the kit DRC/LVS of the 15 converged cells):
+  15 of 16 cross-domain drivers converge with every extracted stage and the output in window at
+  tt/ss x -40/27/125 C, in 3-7 iterations; extracted energy within 0.2-3.5 % of the model's at
+  convergence, 1.02-1.45 x floor. Single-3.3 V: 15 of 16 (1.01-4.68 x floor).
+- **Generated cells**: every converged case's cell 0 kit-DRC markers and LVS match (test; the
+  loop's cells found a Metal1 spacing fault under the driver's VDD strap at the widest lv PMOS,
+  fixed); e.g. `make size` (100 MOhm, 1 pF, 2 ns): 4 lv + shifter + 2 hv, 141.5 um2, 1.24 x floor
+  (model), sized in 3.9 s, cell + views + sign-off + Liberty in 52 s.
 - **Block**: 322 instances (the 27 logic cells and shifters, a generated driver, 34 taps, decaps,
   fillers) on 9 rows of 7.56 um in a 130 x 130 um die; kit DRC 0 markers, kit LVS match, routed
   worst slack +2.5 ns at a 5 ns virtual clock (tt 27 C); flow 93-200 s.
-- **Row library** (unchanged this session): every cell 0 markers and LVS match in its bench,
-  the abutment array clean; `tl_lv_inv_4` = 1.00 x `sg13g2_inv_4` area. `tl_ls_dn` 36.3 um2 =
-  0.16 x `sg13g2_LevelDown` (now compared whole, extracted, at 15 points); at tt 27 C, 50 fF: delay
-  251 / 844 ps against 96 / 528 ps, energy 41.5 against 62.0 fJ per transition.
-- **Tests**: 242 pass; 11 min with warm caches on 8 cores; `.ci/run` on a clean clone: 1313-1861 s
-  (22-31 min) on this 8-core machine over three runs this session (the landing run of the session
-  before took 2693 s). The
-  longest checks: committed Liberty equal to regenerated (the whole library at six
-  points; 501-666 s), the routed block (146-178 s). Parallel work follows `nproc` (CPU affinity and a cgroup CPU quota).
+- **Row library** (cells unchanged this session; Liberty and reports regenerated on the new step
+  settings, table values moved by 0-2 %, up to 12 % at the fastest edges where the old step was
+  off): every cell 0 markers and LVS match in its bench, the abutment array clean;
+  `tl_lv_inv_4` = 1.00 x `sg13g2_inv_4` area. `tl_ls_dn` 36.3 um2 = 0.16 x `sg13g2_LevelDown`
+  (compared whole, extracted, at 15 points); at tt 27 C, 50 fF: delay 251 / 845 ps against
+  96 / 528 ps, energy 41.5 against 62.0 fJ per transition.
+- **Tests**: 250 pass. `.ci/run` on a clean clone, all 16 loop cases included: 1409 s (23.5 min)
+  on this 8-core machine; 2537 s (42.3 min) pinned to 2 of its cores (`taskset -c 0,1`; `nproc`
+  follows the affinity). The longest checks (8 cores / 2 cores): the 16 closed loops with the
+  DRC/LVS of their cells (426 / 916 s), committed Liberty equal to regenerated (the whole library
+  at six points, 217 / 673 s), the routed block (127 / 126 s). Parallel work follows `nproc`
+  (CPU affinity and a cgroup CPU quota).
 
 ## The row template in one paragraph
 
@@ -152,6 +157,14 @@ than the pitch), at most 36.5 um of cells apart. Details: `docs/template.md`.
 - klayout-pex 2.5D CC is the extractor (reads the kit's KLayout technology, runs its own LVS
   against our schematic); Magic is available (`extract_cell(name, engine="magic")`).
 - Extraction is cached by the bench GDS hash, simulations by the deck text, under `build/`.
+- Characterisation benches (Liberty, driver loops, shifter and kit comparisons) leave the time
+  step to ngspice's truncation-error control, made strict (`trtol=1`, `chgtol=1e-16`), with a
+  maximum step of 1/100 of the run, and put one input slew per deck: against the same deck with a
+  10 ps maximum step this agrees within 0.2 % in delay and transition and 0.6 % in energy, where
+  the fixed step of 1/4000 of the run we used before missed by 10 % and 22 % at the fastest edges
+  (test, which also catches the old settings); the whole Liberty set regenerates in 137 s
+  instead of 602 s (8 cores). The inverter grid and shifter fits keep the benches they were
+  fitted with.
 - ngspice runs one thread per deck (`set num_threads=1` in our copy of the kit's `.spiceinit`) and
   at most one deck per core however many threads ask; with the kit's OpenMP default, eight decks
   at once ran 15-40x slower each.
@@ -160,25 +173,24 @@ than the pitch), at most 36.5 um of cells apart. Details: `docs/template.md`.
 
 ## Known gaps
 
-- **200 fF at 10 ns +-30 % has no cross-domain driver** (issue 5, one of the 16 cases). A 10 ns edge
-  on 200 fF needs a weak last stage (long L) or a slow input edge; every such stage's output spreads
-  more than the window's 1.86 x over tt/ss x -40..125 C (0.3 um, L 0.9 um: 5.5-11.4 ns), and in a
-  cross-domain driver the slow edge can only come from another stage, which spreads too. The
-  single-3.3 V driver meets it from a large R_s (an R C does not spread). The sizer says so with
-  an error; the test states the case.
-- **Closed loop: 1 of 16 cross-domain cases has no driver** (issue 6): 200 fF at 10 ns (above).
-  200 fF at 5 ns converged only once an hv length between 0.45 and 0.9 um was characterised
-  (0.6 um): the least stage at 0.45 um came out 3.32-5.89 ns against 3.50-6.50 and nothing on the
-  grid was between it and the half-strength 0.9 um stage. Two single-3.3 V loops end at the limit
-  (200 fF at 10 ns and 5 pF at 1 ns), each moving between nearby sizes with its extracted output
-  a few % out at one end. The full 16-case loop (20 min) does not fit in CI beside the rest
-  (22-31 min here, 45 min in the last landing run): CI runs one case through
-  the loop and every case through sizing and DRC/LVS.
-- **Level shifter figures of issue 4 not reached**: `tl_ls_up_cc` is 79.8 um2 = 0.84 x
-  `sg13g2_LevelUp`'s bounding box, asked <= 1/3 (31.7 um2); the kit cell's hv devices alone
-  (N 3 x 1.9 um, P 3.9 um at L 0.45 um) need about 5.7 um of NMOS width, i.e. about 8 um of a row
-  whose 3.3 V NMOS window is 0.6 um tall, before the output inverter: "a third of the area and
-  faster" cannot both hold in this template. Left as it was (slower: 952 vs 825 ps mean delay, 50 fF).
+- **200 fF at 10 ns +-30 % has no cross-domain driver** (issues 5 and 6: blocked on this one case
+  of 16). A 10 ns edge on 200 fF needs a weak last stage, and a longer L makes a stage weaker but
+  spreads its transition more over tt/ss x -40..125 C (a minimum hv stage, measured: L 0.6 um
+  1.82 x, 0.9 um 2.0 x, 1.2 um 2.15 x; the window allows 1.86 x). The stage before it cannot slow
+  its input enough to pull the spread back: a simulated sweep of two-stage hv tails (stage A
+  0.30 um at L 0.45-8 um driving stage B 0.30 um at L 0.6-1.2 um on 200 fF) finds none whose rise
+  and fall lie in 7-13 ns at all six points; the closest (L 8 / 0.9 um) spans 6.2-11.6 ns
+  (`tests/test_size.py`, with a positive control on a 4-8 ns band). The sizer refuses the case
+  with an error. The single-3.3 V driver's sizing meets it from the 100 MOhm source (an R C edge
+  does not spread), but its loop ends at the limit, its extracted output a few % out at one end.
+- **Level shifter figures of issue 4 not reached (blocked by the template)**: `tl_ls_up_cc` is
+  79.8 um2 = 0.84 x `sg13g2_LevelUp`'s bounding box, asked <= 1/3 (31.7 um2, i.e. 8 sites), and
+  slower (952 vs 825 ps mean delay, 50 fF, tt 27 C). In 8 sites the 3.3 V NMOS window (0.60 um
+  tall) holds one finger per pull-down; that core, as a schematic without wiring and even with
+  pull-ups longer than would fit (W 0.30, L 1.0 um), does not flip at ss -40 C on 1.08 V / 3.0 V,
+  where the issue asks every shifter to flip, and takes 1.79 ns at tt 27 C against the kit's
+  0.83 ns (`reports/shifters.md`; test). "A third of the area and faster" cannot both hold in this
+  template.
 - `tl_lv_inv_4` delay against `sg13g2_inv_4` (issue 3): the 3-site area cap leaves one lv finger
   under the row's 3.3 V half (see reports/kit_compare.md).
 - The inverter models are fitted at fixed W_p/W_n (lv 2.1, hv 2.8) and at the characterised gate
