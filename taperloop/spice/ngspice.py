@@ -29,8 +29,9 @@ SLOTS = threading.BoundedSemaphore(nproc())
 # Transient settings of the characterisation benches.  The step is left to ngspice's truncation
 # error control, made strict (trtol 1 for 7, chgtol 1e-16 for 1e-14), with a maximum step of
 # 1/100 of the run: against a reference with a 10 ps maximum step this is closer than a
-# maximum step of 1/4000 of the run (tests/test_char.py) and takes a sixth of the time, because
-# the flat stretches between edges no longer cost thousands of steps.
+# maximum step of 1/4000 of the run (tests/test_char.py), and the flat stretches between edges
+# no longer cost thousands of steps (with one input slew per deck, the Liberty set takes a
+# quarter of the CPU time it took).
 TRAN_OPTIONS = ".option reltol=1e-4 trtol=1 chgtol=1e-16 method=gear"
 TMAX_DIV = 100
 
