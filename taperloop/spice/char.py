@@ -2,7 +2,6 @@
 (corner, temperature), leakage, pin capacitance; DC tests for cells without logic."""
 from __future__ import annotations
 
-
 from ..cells import build
 from ..extract import extract_cell
 from .bench import Arc, char_deck, char_results, window
