@@ -104,28 +104,32 @@ def test_cross_domain_saves_energy_where_the_source_is_weak(designs):
 
 
 # --- why 200 fF at 10 ns has no cross-domain driver, by simulation -----------------------------
-def _tail_taus(la: float, wb: float, lb: float, corner: str, temp: float) -> list[float]:
-    """Output rise and fall (ns) of a two-stage hv tail -- a minimum stage A (W 0.30/0.84 um, L la)
-    driving stage B (W wb / 2.8 wb, L lb) on 200 fF -- from a 1.25 ns 3.3 V edge."""
+def _tail_taus(stages: tuple, corner: str, temp: float) -> list[float]:
+    """Output rise and fall (ns) of a chain of hv inverters, ``stages`` = ((W_n, L), ...) with
+    W_p = 2.8 W_n, the last one on 200 fF, from a 1.25 ns 3.3 V edge."""
     from taperloop.spice.ngspice import TRAN_OPTIONS, model_lines, run_deck, tran_card
-    deck = "\n".join([
-        "* two-stage hv tail", model_lines(corner), f".temp {temp}", TRAN_OPTIONS, "VDDH vddh 0 3.3",
-        "VA a 0 PWL(0 0 2n 0 3.25n 3.3 400n 3.3 401.25n 0)",
-        f"XNA m a 0 0 sg13_hv_nmos w=0.30u l={la}u", f"XPA m a vddh vddh sg13_hv_pmos w=0.84u l={la}u",
-        f"XNB y m 0 0 sg13_hv_nmos w={wb}u l={lb}u", f"XPB y m vddh vddh sg13_hv_pmos w={2.8 * wb:.3f}u l={lb}u",
-        "CL y 0 200f", ".meas tran tr TRIG v(y) VAL=0.33 RISE=1 TARG v(y) VAL=2.97 RISE=1",
-        ".meas tran tf TRIG v(y) VAL=2.97 FALL=1 TARG v(y) VAL=0.33 FALL=1", tran_card(800e-9), ".end", ""])
-    m = run_deck(deck)
+    lines = ["* hv tail", model_lines(corner), f".temp {temp}", TRAN_OPTIONS, "VDDH vddh 0 3.3",
+             "VA n0 0 PWL(0 0 2n 0 3.25n 3.3 400n 3.3 401.25n 0)"]
+    for k, (wn, l) in enumerate(stages):
+        a, y = f"n{k}", "y" if k == len(stages) - 1 else f"n{k + 1}"
+        lines += [f"XN{k} {y} {a} 0 0 sg13_hv_nmos w={wn}u l={l}u",
+                  f"XP{k} {y} {a} vddh vddh sg13_hv_pmos w={2.8 * wn:.3f}u l={l}u"]
+    lines += ["CL y 0 200f", ".meas tran tr TRIG v(y) VAL=0.33 RISE=1 TARG v(y) VAL=2.97 RISE=1",
+              ".meas tran tf TRIG v(y) VAL=2.97 FALL=1 TARG v(y) VAL=0.33 FALL=1", tran_card(800e-9), ".end", ""]
+    m = run_deck("\n".join(lines))
     return [m["tr"] * 1e9, m["tf"] * 1e9]
 
 
-TAILS = [(la, 0.30, lb) for la in (0.45, 2.0, 8.0) for lb in (0.6, 0.7, 0.8, 0.9, 1.0, 1.2)]
+# two-stage tails: A (0.30 um, L 0.45-8 um) -> B (0.30 um, L 0.6-1.2 um); three-stage: a 10 um
+# long middle stage slows B's input further
+TAILS = [((0.30, la), (0.30, lb)) for la in (0.45, 2.0, 8.0) for lb in (0.6, 0.7, 0.8, 0.9, 1.0, 1.2)] + \
+    [((0.30, la), (0.30, 10.0), (0.30, lc)) for la in (0.45, 10.0) for lc in (0.75, 0.9, 1.0)]
 
 
 def _tails_in_band(lo: float, hi: float) -> list[tuple]:
     from taperloop.characterise import _pool
     jobs = [(t, p) for t in TAILS for p in POINTS]
-    taus = dict(zip(jobs, _pool(lambda j: _tail_taus(*j[0], *j[1]), jobs)))
+    taus = dict(zip(jobs, _pool(lambda j: _tail_taus(j[0], *j[1]), jobs)))
     return [t for t in TAILS if all(lo <= v <= hi for p in POINTS for v in taus[(t, p)])]
 
 
@@ -133,7 +137,7 @@ def _tails_in_band(lo: float, hi: float) -> list[tuple]:
 def test_no_hv_tail_lands_10ns_on_200fF_at_all_six_points():
     """The slow edge 200 fF at 10 ns +-30 % asks for needs a weak last stage; a longer L makes it
     weaker but spreads it more over tt/ss x -40..125 C (L 0.6: 1.82x, 0.9: 2.0x, 1.2: 2.15x), and
-    the stage before it, however long, cannot slow its input enough to pull the spread under the
+    the stages before it, however long, cannot slow its input enough to pull the spread under the
     window's 1.86x where the output is 7-13 ns.  Positive control: the same search finds tails for
     a 4-8 ns band."""
     assert _tails_in_band(7.0, 13.0) == []

@@ -179,8 +179,10 @@ than the pitch), at most 36.5 um of cells apart. Details: `docs/template.md`.
   1.82 x, 0.9 um 2.0 x, 1.2 um 2.15 x; the window allows 1.86 x). The stage before it cannot slow
   its input enough to pull the spread back: a simulated sweep of two-stage hv tails (stage A
   0.30 um at L 0.45-8 um driving stage B 0.30 um at L 0.6-1.2 um on 200 fF) finds none whose rise
-  and fall lie in 7-13 ns at all six points; the closest (L 8 / 0.9 um) spans 6.2-11.6 ns
-  (`tests/test_size.py`, with a positive control on a 4-8 ns band). The sizer refuses the case
+  and fall lie in 7-13 ns at all six points; the closest (L 8 / 0.9 um) spans 6.2-11.6 ns (1.86 x).
+  Three-stage tails with a 10 um long middle stage come no closer: 7.05-13.16 ns (1.87 x) at
+  L 0.45 / 10 / 1.0 um (`tests/test_size.py`, with a positive control on a 4-8 ns band). A design
+  with zero margin to the window's edges would still have to survive extraction and the loop. The sizer refuses the case
   with an error. The single-3.3 V driver's sizing meets it from the 100 MOhm source (an R C edge
   does not spread), but its loop ends at the limit, its extracted output a few % out at one end.
 - **Level shifter figures of issue 4 not reached (blocked by the template)**: `tl_ls_up_cc` is
