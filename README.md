@@ -114,8 +114,8 @@ See `reports/models.md`, `reports/drivers.md`, `reports/shifters.md`, `reports/c
   `tl_lv_inv_4` = 1.00 x `sg13g2_inv_4` area. `tl_ls_dn` 36.3 um2 = 0.16 x `sg13g2_LevelDown`
   (compared whole, extracted, at 15 points); at tt 27 C, 50 fF: delay 251 / 845 ps against
   96 / 528 ps, energy 41.5 against 62.0 fJ per transition.
-- **Tests**: 250 pass. `.ci/run` on a clean clone, all 16 loop cases included: 1409 s (23.5 min)
-  on this 8-core machine; 2537 s (42.3 min) pinned to 2 of its cores (`taskset -c 0,1`; `nproc`
+- **Tests**: 250 pass. `.ci/run` on a clean clone, all 16 loop cases included: 1095-1409 s
+  (18-23.5 min, two runs) on this 8-core machine; 2537 s (42.3 min) pinned to 2 of its cores (`taskset -c 0,1`; `nproc`
   follows the affinity). The longest checks (8 cores / 2 cores): the 16 closed loops with the
   DRC/LVS of their cells (426 / 916 s), committed Liberty equal to regenerated (the whole library
   at six points, 217 / 673 s), the routed block (127 / 126 s). Parallel work follows `nproc`
