@@ -15,7 +15,7 @@ TAU    ?= 2n
 WINDOW ?= 30%
 OUT    ?= build/runs/size
 
-.PHONY: size loop cells lib compare fit drivers test template venv clean
+.PHONY: size loop cells lib compare fit drivers test template venv clean release bench
 
 $(STAMP): pyproject.toml
 	$(PY) -m venv $(VENV)
@@ -59,5 +59,20 @@ template: $(STAMP)
 test: venv
 	$(BIN)/pytest -q -rs --junitxml=build/junit.xml tests
 
+# timings (sizing per case, Liberty from scratch and from cache, one closed loop): reports/bench.md
+bench: venv
+	$(BIN)/python -m taperloop.bench
+
 clean:
 	rm -rf build
+
+# The only way a release is cut: refused while UNMET.md holds a row (naming the rows), then the
+# version into pyproject.toml and taperloop/__init__.py, a commit and an annotated tag.
+release:
+	@$(PY) -m taperloop.unmet --release-check
+	@test -n "$(VERSION)" || { echo "release: say which, e.g. make release VERSION=0.2.0" >&2; exit 2; }
+	@test -z "$$(git status --porcelain --untracked-files=no)" || { echo "release refused: uncommitted changes" >&2; exit 1; }
+	sed -i 's/^version = ".*"/version = "$(VERSION)"/' pyproject.toml
+	sed -i 's/^__version__ = ".*"/__version__ = "$(VERSION)"/' taperloop/__init__.py
+	git commit -q -am "Release $(VERSION)"
+	git tag -a v$(VERSION) -m "taperloop $(VERSION)"

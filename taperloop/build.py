@@ -1,7 +1,14 @@
 """Build cells from source into build/: GDS per cell, a library GDS, schematics, Verilog,
-and the tap-sandwich test benches used by DRC and LVS."""
+and the tap-sandwich test benches used by DRC and LVS.
+
+``BUILD`` is ``build/`` in the checkout unless the environment variable ``TAPERLOOP_BUILD``
+names another folder (read once, at import): a process started with it keeps its caches
+(build/pex, ...) and runs apart from a shared build/, e.g. ``make bench`` from empty caches.
+(Not ``TL_BUILD``: that names the block's views folder in the OpenROAD flow's make call.)  The
+simulation cache, ``spice.ngspice.SIM``, is set on its own (``build/sim`` of the checkout)."""
 from __future__ import annotations
 
+import os
 from pathlib import Path
 
 import klayout.db as kdb
@@ -11,7 +18,8 @@ from .tech import T, um
 from .views import netlist, verilog
 
 ROOT = Path(__file__).resolve().parent.parent
-BUILD = ROOT / "build"
+BUILD_ENV = "TAPERLOOP_BUILD"
+BUILD = Path(os.environ[BUILD_ENV]).absolute() if os.environ.get(BUILD_ENV) else ROOT / "build"
 
 
 def gds_options() -> kdb.SaveLayoutOptions:

@@ -62,26 +62,63 @@ def write_views(defs: dict, lib: Path) -> None:
 
 
 def read_spec(a):
+    """The spec of ``size`` / ``loop``; SpecError on a bad value or one no cell name can hold."""
     from .size import Spec, parse_value, parse_window
-    return Spec(parse_value(a.rs, "source resistance"), parse_value(a.cl, "load capacitance"),
+    spec = Spec(parse_value(a.rs, "source resistance"), parse_value(a.cl, "load capacitance"),
                 parse_value(a.tau, "output transition"), parse_window(a.window))
+    spec.cell_name()
+    return spec
+
+
+class OutError(ValueError):
+    """An --out folder that cannot be written: the message is one line naming the path."""
+
+
+def check_out(out: Path) -> Path:
+    """Refuse, before any work, an output folder that is a file or cannot be written or created
+    (nothing is created here: the first existing ancestor must be a writable folder)."""
+    import os
+    if out.exists() or out.is_symlink():
+        if not out.is_dir():
+            raise OutError(f"--out {out} is a file, not a folder" if out.is_file() else
+                           f"--out {out} is not a folder")
+        if not os.access(out, os.W_OK | os.X_OK):
+            raise OutError(f"--out {out} is a folder that cannot be written")
+        return out
+    up = out.absolute()
+    while not (up.exists() or up.is_symlink()):
+        up = up.parent
+    if not up.is_dir():
+        raise OutError(f"--out {out} cannot be created: {up} is not a folder")
+    if not os.access(up, os.W_OK | os.X_OK):
+        raise OutError(f"--out {out} cannot be created: {up} cannot be written")
+    return out
+
+
+def read_models(a):
+    from .size import Models
+    from .models.fitfile import FITS
+    fits = Path(a.fits) if a.fits else FITS
+    if not fits.is_dir():
+        raise FileNotFoundError(f"--fits {fits} is not a folder of fit files")
+    return fits, Models(fits)
 
 
 def cmd_size(a) -> int:
     """Size a cross-domain driver (and the single-3.3 V one for comparison), generate its cell,
     sign it off, write the views and the report.  Bad input: an error, exit 2, nothing written."""
     from .build import BUILD
-    from .size import Models, check_spec, size_cv, size_hv
+    from .size import check_spec, size_cv, size_hv
     from . import drvcell, drvreport
     spec = read_spec(a)
-    models = Models(Path(a.fits)) if a.fits else Models()
+    name = spec.cell_name()
+    out = check_out(Path(a.out) if a.out else BUILD / "runs" / name)
+    _, models = read_models(a)
     check_spec(spec, models)
     t0 = time.time()
     d = size_cv(spec, models)
     single = size_hv(spec, models)
     t_size = time.time() - t0
-    name = spec.cell_name()
-    out = Path(a.out) if a.out else BUILD / "runs" / name
     print(f"sized {name} in {t_size:.2f} s: {len(d.front)} lv + shifter + {len(d.back)} hv stages, "
           f"{d.energy * 1e3:.1f} fJ per transition (model, tt 27 C)")
     drvcell.generate(d, name)
@@ -108,12 +145,15 @@ def cmd_loop(a) -> int:
     from .build import BUILD
     from .characterise import _pool
     from .loop import loop
-    from .models.fitfile import FITS
+    from .size import SpecError, check_spec
     spec = read_spec(a)
     name = spec.cell_name(single=a.single)
-    out = Path(a.out) if a.out else BUILD / "loops" / name
-    rec = loop(spec, out, _pool, max_iter=a.max_iter, fits=Path(a.fits) if a.fits else FITS,
-               kind="hv" if a.single else "cv")
+    if a.max_iter < 1:
+        raise SpecError(f"--max-iter must be at least 1, got {a.max_iter}")
+    out = check_out(Path(a.out) if a.out else BUILD / "loops" / name)
+    fits, models = read_models(a)
+    check_spec(spec, models)               # refused here, before the loop writes its folder
+    rec = loop(spec, out, _pool, max_iter=a.max_iter, fits=fits, kind="hv" if a.single else "cv")
     print(f"{name}: {rec['status']} after {rec['iterations']} iteration(s), {rec['seconds']:.0f} s; "
           f"log {out / 'loop.csv'}, plot {out / 'loop.png'}")
     for p in rec["problems"][:10]:
@@ -194,44 +234,55 @@ def cmd_compare(a) -> int:
 
 
 def main(argv=None) -> int:
+    from .tech import KIT, check_kit
+    kit_help = f"the kit under $PDK_ROOT (default {KIT}, the only one supported)"
     p = argparse.ArgumentParser(prog="taperloop", description=__doc__)
+    p.add_argument("--kit", default=KIT, help=kit_help)
+    # --kit also after the command; given there, it wins
+    common = argparse.ArgumentParser(add_help=False)
+    common.add_argument("--kit", default=argparse.SUPPRESS, help=kit_help)
     sub = p.add_subparsers(dest="cmd", required=True)
-    c = sub.add_parser("cells", help="build every row cell and sign it off with the kit's DRC and LVS")
+
+    def command(name, **k):
+        return sub.add_parser(name, parents=[common], **k)
+
+    c = command("cells", help="build every row cell and sign it off with the kit's DRC and LVS")
     c.add_argument("cells", nargs="*", help="only these cells (default: all, plus the abutment array)")
     c.add_argument("--no-signoff", action="store_true", help="build GDS and views only")
     c.add_argument("--jobs", type=int, default=0, help="parallel checks (default: nproc)")
     c.set_defaults(fn=cmd_cells)
-    lb = sub.add_parser("lib", help="extract, characterise and write lib/tl.lef and lib/tl_<corner>_<T>.lib")
+    lb = command("lib", help="extract, characterise and write lib/tl.lef and lib/tl_<corner>_<T>.lib")
     lb.add_argument("--jobs", type=int, default=0, help="parallel simulations (default: nproc)")
     lb.set_defaults(fn=cmd_lib)
-    cp = sub.add_parser("compare", help="reports/kit_compare.md: our lv cells against the kit's")
+    cp = command("compare", help="reports/kit_compare.md: our lv cells against the kit's")
     cp.set_defaults(fn=cmd_compare)
-    sh = sub.add_parser("shifters", help="reports/shifters.md: level shifters at 15 corner/temperature points")
+    sh = command("shifters", help="reports/shifters.md: level shifters at 15 corner/temperature points")
     sh.set_defaults(fn=cmd_shifters)
-    fl = sub.add_parser("fit-ls", help="refit the level shifter's beta and E_sc models from extracted variants")
+    fl = command("fit-ls", help="refit the level shifter's beta and E_sc models from extracted variants")
     fl.set_defaults(fn=cmd_fit_ls)
-    ft = sub.add_parser("fit", help="refit the inverter (and shifter) models from extracted cells; reports/models.md")
+    ft = command("fit", help="refit the inverter (and shifter) models from extracted cells; reports/models.md")
     ft.add_argument("--inverters-only", action="store_true")
     ft.set_defaults(fn=cmd_fit)
-    sz = sub.add_parser("size", help="size a cross-domain driver, generate and sign off its cell, write views + report")
+    sz = command("size", help="size a cross-domain driver, generate and sign off its cell, write views + report")
     size_args(sz)
     sz.add_argument("--no-lib", action="store_true", help="skip the Liberty characterisation")
     sz.add_argument("--no-signoff", action="store_true", help="skip kit DRC/LVS of the generated cell")
     sz.set_defaults(fn=cmd_size)
-    lp = sub.add_parser("loop", help="closed loop: size, generate, extract, simulate, refit until sizes settle")
+    lp = command("loop", help="closed loop: size, generate, extract, simulate, refit until sizes settle")
     size_args(lp)
     from .loop import MAX_ITER
     lp.add_argument("--max-iter", type=int, default=MAX_ITER, help=f"iteration limit (default {MAX_ITER})")
     lp.add_argument("--single", action="store_true", help="the single-3.3 V driver instead")
     lp.set_defaults(fn=cmd_loop)
-    dv = sub.add_parser("drivers", help="every case of tests/cases/drivers.csv through the loop; reports/drivers.md")
+    dv = command("drivers", help="every case of tests/cases/drivers.csv through the loop; reports/drivers.md")
     dv.add_argument("--max-iter", type=int, default=MAX_ITER)
     dv.add_argument("--jobs", type=int, default=0)
     dv.set_defaults(fn=cmd_drivers)
-    t = sub.add_parser("template", help="write docs/template.md from tech.py")
+    t = command("template", help="write docs/template.md from tech.py")
     t.set_defaults(fn=cmd_template)
     a = p.parse_args(argv)
     try:
+        check_kit(a.kit)                    # before any work
         return a.fn(a)
     except (RuntimeError, ValueError, KeyError, FileNotFoundError) as e:
         print(f"error: {e}", file=sys.stderr)

@@ -10,16 +10,25 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .build import BUILD, ROOT
-from .size import Spec, parse_value, parse_window
+from .size import Spec, check_unique, parse_value, parse_window
 from .cores import nproc
 
 CASES = ROOT / "tests" / "cases" / "drivers.csv"
 
 
 def read_cases(path: Path = CASES) -> list[Spec]:
-    rows = csv.DictReader(l for l in path.open() if not l.startswith("#"))
-    return [Spec(parse_value(r["rs"], "source resistance"), parse_value(r["cl"], "load"),
-                 parse_value(r["tau"], "transition"), parse_window(r["window"])) for r in rows]
+    """The cases of a CSV (rs, cl, tau, window); two rows that would share a cell name (a repeated
+    row, or values equal but for float noise) raise SpecError naming both lines."""
+    lines = [(i, l) for i, l in enumerate(Path(path).read_text().splitlines(), 1)
+             if l.strip() and not l.startswith("#")]
+    rows = csv.DictReader(l for _, l in lines)
+    specs, labels = [], []
+    for (i, line), r in zip(lines[1:], rows):
+        specs.append(Spec(parse_value(r["rs"], "source resistance"), parse_value(r["cl"], "load"),
+                          parse_value(r["tau"], "transition"), parse_window(r["window"])))
+        labels.append(f"{Path(path).name} line {i} ({line.strip()})")
+    check_unique(specs, labels)
+    return specs
 
 
 def run_case(spec: Spec, kind: str, max_iter: int, out_root: Path) -> dict:
@@ -77,6 +86,7 @@ def run_loops(cases: list[Spec], kinds=("cv", "hv"), max_iter: int | None = None
     """Every (case, kind) through the loop at once (the simulations are throttled to the cores);
     returns {cell name: loop record}."""
     from .loop import MAX_ITER
+    check_unique(cases)                 # the records are keyed by cell name: none may be shared
     max_iter = max_iter or MAX_ITER
     jobs = jobs or nproc()
     root = out_root or BUILD / "loops"

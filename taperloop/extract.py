@@ -3,23 +3,46 @@
 The cell is extracted as it sits in a row (``tl_tap | cell | tl_tap``), so that its wells
 and substrate are tied the way a placed cell's are.  The result is a SPICE subcircuit named
 after the cell with ports by name (A, Y, VDD, VDDH, VSS ...).  Cached under build/pex/ by the
-hash of the GDS, the engine and its mode.
+hash of the GDS, the schematic, the engine and its mode; ``extractions_run()`` counts the
+extractions actually run.
+
+Determinism: the same bench must give the same bytes, since simulation results are cached by
+the deck text and the netlist's order moves the last digits of ngspice's results (fW leakage
+first).  Every tool runs with PYTHONHASHSEED fixed (guards.tool_env), and klayout-pex's netlist
+is put in a canonical form (``canonical_kpex``): its ``Date:`` line dropped and its internal
+nets renumbered in the order the devices name them.  The second is needed because the internal
+net numbers come out of KLayout's LVS step (Ruby / C++, run by kpex) and change from run to run
+whatever the hash seed (measured: 8 runs with PYTHONHASHSEED=0 gave 3 different numberings of the
+same three internal nets of tl_ls_up_cm's bench; kpex on one fixed LVS database gave the same
+netlist at 6 different seeds).
 """
 from __future__ import annotations
 
 import hashlib
-import threading
+import os
 import re
 import shutil
-import subprocess
+import threading
 from pathlib import Path
 
+from . import guards
 from .build import BUILD, ROOT, sandwich
-from .tech import kit_root
+from .tech import kit_root, kpex_pdk, magicrc
 
 ENGINES = ("kpex", "magic")
 KPEX = ROOT / ".venv-pex" / "bin" / "kpex"
 PEX = BUILD / "pex"
+PEX_VERSION = "3"         # bump when what is cached changes (2: kpex nets renumbered; 3: devices and ports in canonical order too)
+
+_RUN = 0                  # extractions actually run in this process (cache hits not counted)
+_RUN_LOCK = threading.Lock()
+
+
+def extractions_run() -> int:
+    """How many extractions (kpex or Magic) have actually run in this process; one served from
+    the cache is not counted.  Tests count runs with it instead of timing them."""
+    with _RUN_LOCK:
+        return _RUN
 
 
 def _hash(*parts: bytes) -> str:
@@ -49,19 +72,130 @@ def subckt_name(text: str) -> str:
     return m.group(1)
 
 
-def kpex_extract(gds: Path, schematic: Path, top: str, out: Path, mode: str = "CC") -> Path:
+def kpex_extract(gds: Path, schematic: Path, top: str, out: Path, mode: str = "CC",
+                 seed: int | str = guards.HASH_SEED) -> Path:
     if not KPEX.exists():
         raise RuntimeError(f"{KPEX} missing: `make` installs klayout-pex into .venv-pex")
-    args = [str(KPEX), "extract", "--pdk", "ihp_sg13g2", "--gds", str(gds), "--schematic", str(schematic),
+    args = [str(KPEX), "extract", "--pdk", kpex_pdk(), "--gds", str(gds), "--schematic", str(schematic),
             "--cell", top, "--2.5D", "--mode", mode, "--out-dir", str(out)]
+    out.mkdir(parents=True, exist_ok=True)
+    log = out / "kpex.log"
     from .spice.ngspice import SLOTS
     with SLOTS:
-        p = subprocess.run(args, capture_output=True, text=True, timeout=600)
-    (out / "kpex.log").write_text(p.stdout + p.stderr)
+        p = guards.run(args, guard=guards.EXTRACT, run_dir=out, log=log, what="klayout-pex", seed=seed,
+                       capture_output=True, text=True)
+    log.write_text(p.stdout + p.stderr)
     hits = list(out.glob(f"**/{top}_k25d_pex_netlist.spice"))
-    if p.returncode != 0 or not hits:
-        raise RuntimeError(f"klayout-pex failed on {gds} (see {out / 'kpex.log'})")
+    if p.returncode != 0 or len(hits) != 1:
+        raise RuntimeError(f"klayout-pex failed on {gds} (see {log})")
     return hits[0]
+
+
+_DATE = re.compile(r"^\*+\s*Date:.*\n?", re.M)          # kpex's header: ***     Date: 2026-12-17 01:08:17
+_NET = re.compile(r"(?<!\S)\\\$(\d+)\b")                 # an unnamed net: \$12 (also \$12.<suffix>)
+_ELEMENT = re.compile(r"^([CR]\S*?)(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")  # Cext_7 n1 n2 0.1f
+
+
+def _net_key(n: str):
+    m = re.fullmatch(r"\\\$(\d+)", n)
+    return (0, int(m.group(1)), "") if m else (1, 0, n)
+
+
+def canonical_kpex(text: str) -> str:
+    """klayout-pex's netlist in a form that depends only on the extracted circuit.
+
+    kpex numbers the unnamed internal nets (``\\$<n>``), orders the devices and the subcircuit's
+    ports differently from run to run (measured on a generated driver: the same devices in
+    another order, the nets renumbered, ``A VDD VDDH Y VSS`` against ``A VDD Y VDDH VSS``).  So: the
+    ``Date:`` line is dropped; the ports are sorted by name (every bench connects them by name);
+    every net gets a colour by refinement
+    (named nets keep their names, unnamed ones start alike; each round a net's colour takes in
+    the devices and two-terminal elements on it: model, parameters, terminal and the colours of
+    their other nets) until the number of colours stops growing; the devices are sorted by their
+    final colour and renamed ``X$1, X$2 ...`` in that order; the unnamed nets are numbered 1, 2,
+    ... in the order the sorted devices name them (then nets on no device, by colour); every
+    two-terminal element (``Cext_*``) is written with its nodes in order, the elements sorted by
+    nodes and value and numbered.  Devices, ports, values and connections stay as extracted (a
+    changed value or connection still changes the text).  Devices that refinement cannot tell
+    apart are interchangeable (e.g. parallel fingers), so their order does not show."""
+    import hashlib
+    text = _DATE.sub("", text)
+    cards: list[str] = []
+    for line in text.splitlines():
+        if line.startswith("+") and cards:
+            cards[-1] += " " + line[1:].strip()
+        else:
+            cards.append(line)
+    devices, elements, out, at = [], [], [], None       # devices: [name, nodes, model, params]
+    for card in cards:
+        t = card.split()
+        m = _ELEMENT.match(card)
+        if t and t[0][:1].upper() in "XM":
+            k = next((i for i, x in enumerate(t) if "=" in x), len(t))
+            devices.append((t[1:k - 1], t[k - 1], " ".join(t[k:]), t[0][:1]))
+            if at is None:
+                at = len(out)
+                out.append(None)
+        elif m and card[:1].upper() in "CR":
+            elements.append((m.group(1), m.group(3), m.group(4), m.group(5)))
+            if at is None:
+                at = len(out)
+                out.append(None)
+        elif t and t[0].upper() == ".SUBCKT":           # ports by name (kpex orders them differently too)
+            out.append(" ".join(t[:2] + sorted(t[2:])))
+        else:
+            out.append(card)
+    unnamed = lambda n: bool(_NET.fullmatch(n))                       # noqa: E731
+    nets = sorted({n for d in devices for n in d[0]} | {n for e in elements for n in e[1:3]})
+    h = lambda x: hashlib.sha1(repr(x).encode()).hexdigest()[:16]     # noqa: E731
+    colour = {n: ("?" if unnamed(n) else "=" + n) for n in nets}
+    count = len(set(colour.values()))
+    for _ in range(len(nets) + 1):
+        incid: dict[str, list] = {n: [] for n in nets}
+        for nodes, model, params, _x in devices:
+            sig = (model, params, tuple(colour[n] for n in nodes))
+            for term, n in enumerate(nodes):
+                incid[n].append(("d", sig, term))
+        for prefix, a, b, v in elements:
+            incid[a].append(("e", prefix, v, colour[b]))
+            incid[b].append(("e", prefix, v, colour[a]))
+        new = {n: (colour[n] if not unnamed(n) else h((colour[n], sorted(incid[n])))) for n in nets}
+        new_count = len(set(new.values()))
+        colour = new
+        if new_count <= count:
+            break
+        count = new_count
+    order = sorted(range(len(devices)), key=lambda i: h((devices[i][1], devices[i][2],
+                                                          tuple(colour[n] for n in devices[i][0]))))
+    names: dict[str, str] = {}
+    for i in order:
+        for n in devices[i][0]:
+            if unnamed(n) and n not in names:
+                names[n] = f"\\${len(names) + 1}"
+    for n in sorted((n for n in nets if unnamed(n) and n not in names), key=lambda n: colour[n]):
+        names[n] = f"\\${len(names) + 1}"
+    rn = lambda n: names.get(n, n)                                    # noqa: E731
+    body = []
+    for k, i in enumerate(order, 1):
+        nodes, model, params, x = devices[i]
+        body.append(" ".join([f"{x}${k}", *map(rn, nodes), model] + ([params] if params else [])))
+    ecards, seen = [], {}
+    for prefix, a, b, v in sorted(((p, *sorted((rn(a), rn(b)), key=_net_key), v) for p, a, b, v in elements),
+                                  key=lambda e: (e[0], _net_key(e[1]), _net_key(e[2]), _value(e[3]), e[3])):
+        seen[prefix] = seen.get(prefix, 0) + 1
+        ecards.append(f"{prefix}{seen[prefix]} {a} {b} {v}")
+    if at is not None:
+        out[at:at + 1] = body + ecards
+    return "\n".join(out) + "\n"
+
+
+def _value(v: str) -> float:
+    mult = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+    v = v.lower()
+    try:
+        return float(v[:-1]) * mult[v[-1]] if v[-1:] in mult else float(v)
+    except ValueError:
+        return float("nan")
 
 
 MAGIC_TCL = """
@@ -79,51 +213,68 @@ quit -noprompt
 """
 
 
-def magic_extract(gds: Path, top: str, out: Path) -> Path:
-    rc = kit_root() / "libs.tech/magic/ihp-sg13g2.magicrc"
+def magic_extract(gds: Path, top: str, out: Path, seed: int | str = guards.HASH_SEED) -> Path:
+    rc = kit_root() / "libs.tech/magic" / magicrc()
     out.mkdir(parents=True, exist_ok=True)
     spice = out / f"{top}_magic.spice"
+    log = out / "magic.log"
     (out / "ext.tcl").write_text(MAGIC_TCL.format(gds=gds, top=top, out=spice))
-    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), "ext.tcl"], cwd=out,
-                       capture_output=True, text=True, timeout=600)
-    (out / "magic.log").write_text(p.stdout + p.stderr)
+    p = guards.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), "ext.tcl"], guard=guards.EXTRACT,
+                   run_dir=out, log=log, what="magic", seed=seed, cwd=out, capture_output=True, text=True)
+    log.write_text(p.stdout + p.stderr)
     if not spice.exists():
-        raise RuntimeError(f"magic extraction failed on {gds} (see {out / 'magic.log'})")
+        raise RuntimeError(f"magic extraction failed on {gds} (see {log})")
     return spice
+
+
+def extract_run(gds: Path, schematic: Path, top: str, name: str, out: Path, engine: str = "kpex",
+                mode: str = "CC", seed: int | str = guards.HASH_SEED, raw: bool = False) -> tuple[str, list[str]]:
+    """One extraction, no cache, run in ``out/run`` (made afresh; the caller holds ``out``):
+    returns (subckt text named ``name``, ports).  ``seed`` is the tools' PYTHONHASHSEED;
+    ``raw`` keeps kpex's netlist as written (no canonical form: for tests that show why)."""
+    global _RUN
+    if engine not in ENGINES:
+        raise ValueError(f"unknown extraction engine {engine!r}; use one of {ENGINES}")
+    run = Path(out) / "run"
+    if run.exists():
+        shutil.rmtree(run)
+    with _RUN_LOCK:
+        _RUN += 1
+    if engine == "kpex":
+        text = kpex_extract(gds, schematic, top, run, mode, seed).read_text()
+        text = text if raw else canonical_kpex(text)
+    else:
+        text = magic_extract(gds, top, run, seed).read_text()
+    return rename_subckt(text, name, top if engine == "magic" else None)
 
 
 def extract_gds(gds: Path, schematic: Path, top: str, name: str, engine: str = "kpex",
                 mode: str = "CC") -> tuple[str, list[str]]:
-    """Extract ``top`` of ``gds``; returns (subckt text named ``name``, ports)."""
+    """Extract ``top`` of ``gds``; returns (subckt text named ``name``, ports).  Cached under
+    build/pex/<name>/<key>/; the folder is held by one worker at a time (guards.own_folder), so
+    a second worker asking for the same extraction waits and takes the cached result."""
     if engine not in ENGINES:
         raise ValueError(f"unknown extraction engine {engine!r}; use one of {ENGINES}")
-    key = _hash(gds.read_bytes(), schematic.read_bytes(), engine.encode(), mode.encode())
+    key = _hash(PEX_VERSION.encode(), gds.read_bytes(), schematic.read_bytes(), engine.encode(), mode.encode())
     d = PEX / name / key
     cached = d / "extracted.spice"
     if cached.exists():
         text = cached.read_text()
         return text, rename_subckt(text, name, name)[1]
-    if d.exists():
-        shutil.rmtree(d)
-    d.mkdir(parents=True)
-    raw = kpex_extract(gds, schematic, top, d / "run", mode) if engine == "kpex" else \
-        magic_extract(gds, top, d / "run")
-    text, ports = rename_subckt(raw.read_text(), name, top if engine == "magic" else None)
-    cached.write_text(text)
-    return text, ports
-
-
-_LOCKS: dict = {}
-_LOCKS_GUARD = threading.Lock()
-
-
-def _lock(name: str) -> threading.Lock:
-    with _LOCKS_GUARD:
-        return _LOCKS.setdefault(name, threading.Lock())
+    with guards.own_folder(d):
+        if cached.exists():                               # extracted by another worker meanwhile
+            text = cached.read_text()
+            return text, rename_subckt(text, name, name)[1]
+        text, ports = extract_run(gds, schematic, top, name, d, engine, mode)
+        tmp = d / "extracted.spice.tmp"
+        tmp.write_text(text)
+        os.replace(tmp, cached)            # a reader without the lock never sees half a file
+        return text, ports
 
 
 def extract_cell(name: str, engine: str = "kpex", mode: str = "CC") -> tuple[str, list[str]]:
-    """Extract one of our cells in its bench row (one extraction per cell at a time)."""
-    with _lock(f"{name}/{engine}/{mode}"):
-        gds, cdl, top = sandwich(name, BUILD / "pex_bench" / engine / name)
+    """Extract one of our cells in its bench row.  The bench folder (per cell and engine) is held
+    for the call (guards.own_folder): one worker writes and reads a bench at a time."""
+    with guards.own_folder(BUILD / "pex_bench" / engine / name) as bench:
+        gds, cdl, top = sandwich(name, bench)
         return extract_gds(gds, cdl, top, f"{name}_x", engine, mode)

@@ -98,12 +98,76 @@ class Spec:
         return lo * (1 + guard), hi * (1 - guard)
 
     def cell_name(self, single: bool = False) -> str:
-        def tag(v, unit):
-            s = f"{v:.1f}".replace(".", unit)
-            return s
-        c = tag(self.cl * 1e12, "p")
-        t = tag(self.tau * 1e9, "n")
-        return f"tl_drv{'_hv' if single else ''}_c{c}_t{t}"
+        """The generated driver's cell name: R_s, C_L, tau and the window, each exact, e.g.
+        ``tl_drv_r100meg_c750f_t2n_w30`` (``tl_drv_hv_...`` for the single-3.3 V driver).  Distinct
+        specs give distinct names; a value the name cannot hold exactly raises SpecError."""
+        fields = (("r", self.rs, "source resistance", True), ("c", self.cl, "load capacitance", True),
+                  ("t", self.tau, "output transition", True), ("w", self.window * 100, "window (%)", False))
+        parts = [k + name_value(v, what, prefix) for k, v, what, prefix in fields]
+        name = f"tl_drv{'_hv' if single else ''}_{'_'.join(parts)}"
+        if not _CELL_NAME.fullmatch(name):          # a legal Verilog / Liberty / LEF / GDS / SPICE name
+            raise SpecError(f"cell name {name!r} is not a legal cell name")
+        return name
+
+    def describe(self) -> str:
+        return (f"R_s {self.rs:.12g} ohm, C_L {self.cl:.12g} F, tau {self.tau:.12g} s, "
+                f"window {self.window * 100:.12g} %")
+
+
+# ---------------------------------------------------------------------------------------------
+# exact, injective cell names
+
+NAME_DIGITS = 6            # significant digits a name field holds
+NAME_MANTISSA = 8          # characters of a field's number (before its prefix)
+NAME_NOISE = 1e-12         # relative: closer values are the same value (float noise of the parse)
+_PREFIX = {12: "t", 9: "g", 6: "meg", 3: "k", 0: "", -3: "m", -6: "u", -9: "n", -12: "p", -15: "f", -18: "a"}
+_CELL_NAME = re.compile(r"[a-z][a-z0-9_]*")
+
+
+def name_value(v: float, what: str = "value", prefix: bool = True) -> str:
+    """``v`` exactly, for a cell name: the largest SI prefix (SPICE letters, ``meg`` for 1e6) that
+    leaves an integer mantissa (1.5e-12 -> ``1500f``, 1e8 -> ``100meg``); ``p`` stands for a decimal
+    point only where no prefix makes the mantissa an integer (12.5 -> ``12p5`` without prefixes).
+    The text reads back as one decimal number, and ``v`` must lie within NAME_NOISE (relative: the
+    float noise of a parsed ``1p`` against ``1e-12`` or ``1000f``) of it: so two values get the same
+    text only if they differ by float noise; a value that needs more than NAME_DIGITS significant
+    digits (or a mantissa longer than NAME_MANTISSA) raises SpecError instead of being rounded."""
+    from decimal import Decimal
+    if not (math.isfinite(v) and v > 0):
+        raise SpecError(f"{what} {v!r} cannot be named: it must be a positive number")
+    d = Decimal(f"{v:.{NAME_DIGITS - 1}e}")
+    if abs(float(d) - v) > NAME_NOISE * v:
+        raise SpecError(f"{what} {v:.12g} cannot be named exactly: a driver's cell name holds at most "
+                        f"{NAME_DIGITS} significant digits (round the spec)")
+    _, digits, exp = d.normalize().as_tuple()
+    n = int("".join(map(str, digits)))
+    if prefix:
+        p = max([e for e in _PREFIX if e <= exp], default=min(_PREFIX))
+    else:
+        p = 0
+    if exp >= p:
+        text = str(n * 10 ** (exp - p))
+    else:
+        q = f"{Decimal(n).scaleb(exp - p):f}"
+        text = q.replace(".", "p")
+    if len(text) > NAME_MANTISSA:
+        raise SpecError(f"{what} {v:.12g} cannot be named exactly within a cell name "
+                        f"({text}{_PREFIX[p] if prefix else ''}: more than {NAME_MANTISSA} characters)")
+    return text + (_PREFIX[p] if prefix else "")
+
+
+def check_unique(specs, labels=None) -> dict[str, Spec]:
+    """{cell name: spec} of a set of specs (cross-domain and single-3.3 V names); two specs that
+    would share a cell name raise SpecError naming both."""
+    labels = list(labels) if labels is not None else [s.describe() for s in specs]
+    seen: dict[str, tuple] = {}
+    for s, lab in zip(specs, labels):
+        for single in (False, True):
+            n = s.cell_name(single)
+            if n in seen:
+                raise SpecError(f"two specs share the cell name {n}: {seen[n][1]} and {lab}")
+            seen[n] = (s, lab)
+    return {n: s for n, (s, _) in seen.items()}
 
 
 # ---------------------------------------------------------------------------------------------
@@ -183,10 +247,64 @@ def options(domain: str, lengths, fine: bool = False, ultra: bool = False) -> li
     return [Opt("hv", 0.30, 1, l) for l in lengths] + [Opt("hv", 0.44, nf, l) for nf in HV_NF for l in lengths]
 
 
-class OptTable:
-    """Per-option arrays at every point: x, C_in, C_dyn, model parameters by the option's L."""
+# ---------------------------------------------------------------------------------------------
+# model evaluations: counted per sizing call and bounded (issue 12: limits by count)
 
-    def __init__(self, models: Models, domain: str):
+# The limits of one sizing call, set from measurement.  The 16 cases of tests/cases/drivers.csv
+# on the committed fits (default guard) take at most 5,856,323 (cross-domain: 1 kOhm, 5 pF,
+# 10 ns; proving 200 fF at 10 ns infeasible takes 4,753,752) and 581,389 (single-3.3 V, the same
+# case); guards of 0-15 % move these by under 0.2 %.  The closed loop sizes on refitted models,
+# which took more: on the refitted models of every iteration of the 16 cross-domain loops (CI run
+# of 2026-12-17) up to 1.73x a case's own count, 7,633,126 at most (5 pF, 10 ns), and the
+# single-3.3 V sizing of any case on them 656,196 at most.  Each limit is 2x the largest count on
+# the committed fits, rounded up to 0.1 M (1.55x and 1.83x over the loops' largest).
+# tests/test_size.py asserts every case within them, and sizes a case with the limit at its own
+# count (passes) and at one below (raises).
+MAX_EVALUATIONS_CV = 11_800_000
+MAX_EVALUATIONS_HV = 1_200_000
+
+
+class EvaluationLimit(SpecError):
+    """A sizing call needed more model evaluations than its limit: the message names both."""
+
+
+class Evaluations:
+    """The model evaluations of one sizing call, checked against ``limit`` (None: counted only).
+
+    One evaluation is one candidate through a model:
+      - ``inverter``: one inverter stage option, with its input rise and fall and its load, through
+        the inverter fits at all six corner/temperature points (output rise and fall at each,
+        energy at tt 27 C) -- one row of ``stage_eval``;
+      - ``screen``: one such candidate through the tt 27 C energy alone (the branch-and-bound
+        screen that lets only candidates under the energy bound on to ``stage_eval``);
+      - ``shifter``: the level shifter's fit at the six points for one shifter (sized for one
+        (k, tau_in,ls)) or for one load on its Q2 (one back-end first stage: Q2's rise and fall
+        at six points and the shifter's energy).
+    A vectorised call counts the candidates it covers (an array of N options counts N).  The
+    count is taken before the models run: a call that would go over the limit raises
+    EvaluationLimit instead of running."""
+
+    def __init__(self, limit: int | None = None, what: str = "sizing"):
+        self.limit, self.what = limit, what
+        self.count = 0
+        self.parts = {"inverter": 0, "screen": 0, "shifter": 0}
+
+    def spend(self, n: int, kind: str) -> None:
+        n = int(n)
+        if self.limit is not None and self.count + n > self.limit:
+            raise EvaluationLimit(
+                f"{self.what}: {self.count + n:,} model evaluations would exceed the limit of {self.limit:,} "
+                f"({self.count:,} done, {n:,} {kind} evaluations next)")
+        self.count += n
+        self.parts[kind] += n
+
+
+class OptTable:
+    """Per-option arrays at every point: x, C_in, C_dyn, model parameters by the option's L;
+    ``evals`` counts the model evaluations made with it (see Evaluations)."""
+
+    def __init__(self, models: Models, domain: str, evals: Evaluations | None = None):
+        self.evals = evals if evals is not None else Evaluations()
         self.domain = domain
         ms = models.inv[domain]
         self.models = ms
@@ -215,7 +333,9 @@ class OptTable:
 
 def stage_eval(tab: OptTable, o: np.ndarray, tr_in: np.ndarray, tf_in: np.ndarray, c_l: np.ndarray):
     """Outputs of stages with options ``o`` [N], input transitions [N, P] (rise, fall) and
-    external load [N, P].  Returns (tau_rise_out, tau_fall_out, e_nominal, valid)."""
+    external load [N, P].  Returns (tau_rise_out, tau_fall_out, e_nominal, valid).  Counts N
+    inverter evaluations."""
+    tab.evals.spend(len(o), "inverter")
     x = tab.x[o]
     tr_out = np.empty_like(tr_in)
     tf_out = np.empty_like(tf_in)
@@ -307,6 +427,7 @@ def size_chain(tab: OptTable, source, c_out: np.ndarray, band: tuple[float, floa
         no = np.tile(nxt, S)
         if np.isfinite(bound[0]):
             # the bound first, on the nominal energy alone (cheap): the six points only for the rest
+            tab.evals.spend(len(so), "screen")
             e = stage_energy(tab, st_o[so], st_tr[so, NOMINAL], st_tf[so, NOMINAL], tab.cin[NOMINAL, no])
             pre = st_e[so] + e + e_load < bound[0] * (1 + SLACK)
             so, no = so[pre], no[pre]
@@ -457,7 +578,7 @@ class Shifter:
         return tr, tr * self.fall_ratio
 
 
-def make_shifter(models: Models, k: float, tau_in: float) -> Shifter:
+def make_shifter(models: Models, k: float, tau_in: float, evals: Evaluations | None = None) -> Shifter:
     """The shifter sized for input transition tau_in (tt 27 C fit) at sizing factor k."""
     nom = models.ls[NOMINAL]
     tb = table(nom, k)
@@ -466,11 +587,14 @@ def make_shifter(models: Models, k: float, tau_in: float) -> Shifter:
         lo, hi = tb[name]
         if not lo * 0.999 <= v <= hi * 1.001:
             raise OutOfScope(f"level-shifter fit, k = {k}: {name} {v:.3g} outside {lo:.3g} .. {hi:.3g}")
-    return shifter_with(models, k, tau_in, ls_geometry(k, beta))
+    return shifter_with(models, k, tau_in, ls_geometry(k, beta), evals)
 
 
-def shifter_with(models: Models, k: float, tau_in: float, g: dict) -> Shifter:
-    """A shifter of given latch geometry, evaluated with ``models`` at every point."""
+def shifter_with(models: Models, k: float, tau_in: float, g: dict, evals: Evaluations | None = None) -> Shifter:
+    """A shifter of given latch geometry, evaluated with ``models`` at every point (one shifter
+    evaluation, counted in ``evals`` if given)."""
+    if evals is not None:
+        evals.spend(1, "shifter")
     hv = models.inv["hv"]
     c_in, req, cq, fr = [], [], [], []
     for p, fit in enumerate(models.ls):
@@ -515,6 +639,8 @@ class Design:
     tau_front: tuple | None = None   # (rise [n+1, P], fall [n+1, P])
     tau_back: tuple | None = None
     e_stages: dict = field(default_factory=dict)   # pJ per stage: {"front": [...], "back": [...]}
+    evaluations: int = 0           # model evaluations the sizing call made (see Evaluations)
+    evaluation_parts: dict = field(default_factory=dict)     # the same by kind
 
     @property
     def stages(self) -> int:
@@ -573,30 +699,49 @@ def hv_source(spec: Spec, tab: OptTable):
     return source
 
 
-def size_hv(spec: Spec, models: Models, guard: float = 0.03) -> Design:
-    """The single-3.3 V driver: hv inverters only, the input a 3.3 V step through R_s."""
-    tab = OptTable(models, "hv")
+def counted(d: Design, evals: Evaluations) -> Design:
+    d.evaluations, d.evaluation_parts = evals.count, dict(evals.parts)
+    return d
+
+
+def no_driver(msg: str, evals: Evaluations) -> SpecError:
+    """The error of a spec no driver meets, carrying the evaluations that proved it."""
+    e = SpecError(msg)
+    e.evaluations, e.evaluation_parts = evals.count, dict(evals.parts)
+    return e
+
+
+def size_hv(spec: Spec, models: Models, guard: float = 0.03,
+            max_evaluations: int | None = MAX_EVALUATIONS_HV) -> Design:
+    """The single-3.3 V driver: hv inverters only, the input a 3.3 V step through R_s.  At most
+    ``max_evaluations`` model evaluations (None: no limit), else EvaluationLimit; the design
+    records how many it took (``evaluations``)."""
+    evals = Evaluations(max_evaluations, f"single-3.3 V sizing of {spec.tau_ns:g} ns at {spec.cl_ff:g} fF "
+                                         f"from {spec.rs:g} ohm")
+    tab = OptTable(models, "hv", evals)
     source = hv_source(spec, tab)
     c_out = np.full(len(POINTS), spec.cl_ff)
     res = size_chain(tab, source, c_out, spec.band, MAX_STAGES["hv"], guard=guard)
     if not res:
-        raise SpecError(f"no single-3.3 V driver meets {spec.tau_ns:g} ns +-{spec.window * 100:.0f} % at "
-                        f"{spec.cl_ff:g} fF from {spec.rs:g} ohm within the characterised range")
+        raise no_driver(f"no single-3.3 V driver meets {spec.tau_ns:g} ns +-{spec.window * 100:.0f} % at "
+                        f"{spec.cl_ff:g} fF from {spec.rs:g} ohm within the characterised range", evals)
     r = res[0]
-    return Design(spec, "hv", back=r.stages, energy=r.energy, e_parts=dict(back=r.energy),
-                  tau_back=(r.tau_r, r.tau_f))
+    return counted(Design(spec, "hv", back=r.stages, energy=r.energy, e_parts=dict(back=r.energy),
+                          tau_back=(r.tau_r, r.tau_f)), evals)
 
 
 class CvParts:
     """The two chains of a cross-domain driver around a given shifter."""
 
-    def __init__(self, spec: Spec, models: Models):
+    def __init__(self, spec: Spec, models: Models, evals: Evaluations | None = None):
         self.spec, self.models = spec, models
-        self.lv, self.hv = OptTable(models, "lv"), OptTable(models, "hv")
+        self.evals = evals if evals is not None else Evaluations()
+        self.lv, self.hv = OptTable(models, "lv", self.evals), OptTable(models, "hv", self.evals)
         self.c_out = np.full(len(POINTS), spec.cl_ff)
 
     def be_source(self, sh: Shifter):
         def src(o):
+            self.evals.spend(len(o), "shifter")
             tr, tf = sh.tau_out(self.hv.cin[:, o].T)
             e = np.array([shifter_energy(self.models, sh, self.hv.cin[NOMINAL, i]) for i in o])
             return tr, tf, e
@@ -617,21 +762,26 @@ class CvParts:
                       e_stages=dict(front=fe.e_stage, back=be.e_stage))
 
 
-def size_cv(spec: Spec, models: Models, progress=None, guard: float = 0.03) -> Design:
+def size_cv(spec: Spec, models: Models, progress=None, guard: float = 0.03,
+            max_evaluations: int | None = MAX_EVALUATIONS_CV) -> Design:
     """The cross-domain driver: the paper's (tau_in,ls, k) traversal around two chain sizings;
     the output aimed ``guard`` inside the window where the grid allows (centred: the spread over
-    the six points is most of the window), else anywhere inside."""
-    return _size_cv(spec, models, progress, guard)
+    the six points is most of the window), else anywhere inside.  At most ``max_evaluations``
+    model evaluations (None: no limit), else EvaluationLimit; the design records how many it took
+    (``evaluations``), as does the SpecError of a spec no driver meets."""
+    evals = Evaluations(max_evaluations, f"cross-domain sizing of {spec.tau_ns:g} ns at {spec.cl_ff:g} fF "
+                                         f"from {spec.rs:g} ohm")
+    return counted(_size_cv(spec, models, progress, guard, evals), evals)
 
 
-def _size_cv(spec: Spec, models: Models, progress, guard: float) -> Design:
-    cv = CvParts(spec, models)
+def _size_cv(spec: Spec, models: Models, progress, guard: float, evals: Evaluations) -> Design:
+    cv = CvParts(spec, models, evals)
     best: Design | None = None
     fronts = []
     for k in K_LS:
         for tau_ls in TAU_LS:
             try:
-                sh = make_shifter(models, k, tau_ls)
+                sh = make_shifter(models, k, tau_ls, evals)
             except OutOfScope:
                 continue
             fe = size_chain(cv.lv, cv.fe_source, sh.c_in, cv.fe_band(sh), MAX_STAGES["lv"])
@@ -650,8 +800,8 @@ def _size_cv(spec: Spec, models: Models, progress, guard: float) -> Design:
         if progress:
             progress(sh.k, sh.tau_in, best)
     if best is None:
-        raise SpecError(f"no cross-domain driver meets {spec.tau_ns:g} ns +-{spec.window * 100:.0f} % at "
-                        f"{spec.cl_ff:g} fF from {spec.rs:g} ohm within the characterised range")
+        raise no_driver(f"no cross-domain driver meets {spec.tau_ns:g} ns +-{spec.window * 100:.0f} % at "
+                        f"{spec.cl_ff:g} fF from {spec.rs:g} ohm within the characterised range", evals)
     return best
 
 

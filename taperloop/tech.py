@@ -58,13 +58,46 @@ RULES = {
 }
 
 
-def kit_root() -> Path:
+# --- the kit: its name in one place ------------------------------------------------
+KIT = "ihp-sg13g2"          # the only kit taperloop draws for: $PDK_ROOT/<KIT>
+
+
+class KitError(RuntimeError):
+    """The kit cannot be found (or is not one taperloop supports); the message is one line."""
+
+
+def kpex_pdk(kit: str = KIT) -> str:
+    """klayout-pex's ``--pdk`` id of the kit (its underscore spelling)."""
+    return kit.replace("-", "_")
+
+
+def magicrc(kit: str = KIT) -> str:
+    """The kit's Magic start-up file, under ``libs.tech/magic/``."""
+    return f"{kit}.magicrc"
+
+
+def orfs_platform(kit: str = KIT) -> str:
+    """OpenROAD-flow-scripts' platform name of the kit (``$FLOW_HOME/platforms/<it>``)."""
+    return kit
+
+
+def kit_root(kit: str = KIT) -> Path:
+    """``$PDK_ROOT/<kit>``; KitError (one line naming the kit and PDK_ROOT) if it is not there."""
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise RuntimeError("PDK_ROOT is not set: it must point at the directory holding ihp-sg13g2")
-    p = Path(root) / "ihp-sg13g2"
-    if not p.is_dir():
-        raise RuntimeError(f"{p} does not exist: PDK_ROOT must hold ihp-sg13g2")
+        raise KitError(f"PDK_ROOT is not set: it must point at the directory holding kit {kit!r}")
+    p = Path(root) / kit
+    if not kit or "/" in kit or kit in (".", "..") or not p.is_dir():
+        raise KitError(f"kit {kit!r} not found under PDK_ROOT={root}")
+    return p
+
+
+def check_kit(kit: str) -> Path:
+    """A kit the CLI may run with: found under $PDK_ROOT and the one taperloop supports."""
+    p = kit_root(kit)
+    if kit != KIT:
+        raise KitError(f"kit {kit!r} (found under PDK_ROOT={os.environ['PDK_ROOT']}) is not supported: "
+                       f"taperloop's cells, rules and models are for {KIT} only")
     return p
 
 

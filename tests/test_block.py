@@ -8,7 +8,6 @@ The flow runs once for the module (taperloop.signoff.block.run_block): about 4-5
 8 cores (flow 1.5-3.5 min depending on load, DRC ~75 s in parallel with LVS ~13 s)."""
 import math
 import re
-import shutil
 import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -20,6 +19,8 @@ from taperloop.cells import CELL_NAMES
 from taperloop.signoff import block as B
 from taperloop.signoff.lvs import run_lvs
 from taperloop.tech import T
+from taperloop.tools import require
+from taperloop.unmet import check_row
 from taperloop.views import liberty
 
 pytestmark = pytest.mark.kit
@@ -79,6 +80,12 @@ def test_every_master_placed(block):
     assert logic == written
 
 
+def test_unmet_row_block_fillers(block):
+    """UNMET.md's row: filler masters the flow leaves unplaced."""
+    unplaced = sorted(set(NOT_PLACED) & set(block.missing))
+    check_row("block-fillers", not unplaced, f"unplaced: {', '.join(unplaced) or 'none'}")
+
+
 def test_tap_runs_within_pitch(block):
     assert block.max_tap_run <= T.tap_pitch_max + 1e-6, block.max_tap_run
 
@@ -104,6 +111,7 @@ def test_damaged_block_fails_lvs(block):
 
 # --- Liberty: OpenSTA and our reader --------------------------------------------------------
 def _sta(script: str, cwd: Path) -> tuple[int, str]:
+    require("sta")
     cwd.mkdir(parents=True, exist_ok=True)
     (cwd / "run.tcl").write_text(script)
     p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "run.tcl"], cwd=cwd,
@@ -115,10 +123,6 @@ def _complaints(text: str) -> list[str]:
     return [l for l in text.splitlines() if re.match(r"\s*(Warning|Error)\b", l)]
 
 
-needs_sta = pytest.mark.skipif(shutil.which("sta") is None, reason="OpenSTA (sta) not on PATH")
-
-
-@needs_sta
 def test_sta_reads_every_committed_liberty_and_links_the_block(block):
     assert len(LIBS) == 6, LIBS
     drv = B.BLOCK / "views" / f"{B.DRIVER.name}_tt_27C.lib"
@@ -155,7 +159,6 @@ def _damage(text: str, kind: str) -> str:
     raise KeyError(kind)
 
 
-@needs_sta
 @pytest.mark.parametrize("kind", ["missing_semicolon", "related_pin", "table_values"])
 def test_reader_catches_what_sta_lets_through(tmp_path, kind):
     good = (ROOT / "lib" / "tl_tt_27C.lib").read_text()

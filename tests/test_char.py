@@ -1,7 +1,6 @@
 """Extraction, corner simulation, functional checks and the Liberty views (issue 3)."""
 import math
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -12,6 +11,7 @@ from taperloop.cells import CELL_NAMES, build
 from taperloop.characterise import dc_test, functional, logic_cells, write_libs
 from taperloop.extract import extract_cell, extract_gds
 from taperloop.signoff import damage as D
+from taperloop.tools import require
 from taperloop.spice.char import GRIDS, LIB_CORNERS, LIB_TEMPS, cell_domains, characterise
 from taperloop.views import liberty
 
@@ -59,8 +59,7 @@ def test_our_reader_and_opensta_accept_every_library():
     for f in LIBS:
         lib = liberty.parse(f.read_text())
         assert {g.args[0] for g in lib.find("cell")} == set(CELL_NAMES)
-    if not shutil.which("sta"):
-        pytest.skip("OpenSTA not on PATH")
+    require("sta")
     tcl = "\n".join(f"read_liberty {f}" for f in LIBS) + "\nputs TL_READ_OK\n"
     p = subprocess.run(["sta", "-no_init", "-exit"], input=tcl, capture_output=True, text=True, timeout=120)
     out = p.stdout + p.stderr
@@ -146,12 +145,36 @@ def test_magic_engine_gives_a_working_netlist():
     assert functional("tl_hv_buf_4", "ss", 125, sub_ports=(sub, ports)) == []
 
 
-def test_extraction_is_cached():
-    import time
-    extract_cell("tl_lv_inv_1")
-    t = time.time()
-    extract_cell("tl_lv_inv_1")
-    assert time.time() - t < 1.0
+def test_cached_reruns_run_nothing(tmp_path):
+    """Counted, not timed: a fresh extraction and a fresh deck run exactly once (so the counters
+    see real runs), their cached reruns run none and give the same result; with the cache lost
+    the rerun is counted (what the check exists to catch)."""
+    import shutil
+    from taperloop.extract import PEX, extractions_run
+    from taperloop.spice.ngspice import SIM, _key, decks_simulated, run_deck
+    name = "tl_lv_inv_1_cache_test"                  # a cache entry of this test's own
+    shutil.rmtree(PEX / name, ignore_errors=True)
+    gds, cdl, top = sandwich("tl_lv_inv_1", tmp_path)
+    n0 = extractions_run()
+    first = extract_gds(gds, cdl, top, name)
+    assert extractions_run() == n0 + 1
+    assert extract_gds(gds, cdl, top, name) == first
+    assert extractions_run() == n0 + 1
+    for cached in (PEX / name).glob("*/extracted.spice"):      # damage: the cache lost; caught
+        cached.unlink()
+    assert extract_gds(gds, cdl, top, name) == first
+    assert extractions_run() == n0 + 2
+
+    deck = ("* tests/test_char.py::test_cached_reruns_run_nothing\nV1 in 0 PULSE(0 1 1n 1n 1n 5n 10n)\n"
+            "R1 in out 1k\nC1 out 0 1p\n.tran 10p 20n\n.meas tran vmax MAX v(out)\n.end\n")
+    shutil.rmtree(SIM / _key(deck), ignore_errors=True)
+    m0 = decks_simulated()
+    r = run_deck(deck)
+    assert decks_simulated() == m0 + 1 and r["vmax"] > 0.5
+    assert run_deck(deck) == r
+    assert decks_simulated() == m0 + 1
+    assert run_deck(deck, cache=False) == r                     # damage: no cache; caught
+    assert decks_simulated() == m0 + 2
 
 
 STEP_PROBE = ("tl_lv_inv_1", [0.01], [0.001, 0.004, 0.012])       # the fastest edges, lightest loads

@@ -9,7 +9,7 @@ from taperloop.drivers_report import read_cases
 
 pytestmark = pytest.mark.kit
 CASES = {s.cell_name(): s for s in read_cases()}
-INFEASIBLE = {"tl_drv_c0p2_t10n0"}
+INFEASIBLE = {"tl_drv_r100meg_c200f_t10n_w30"}
 
 
 def test_all_sixteen_cases_ran(driver_loops):

@@ -1,13 +1,12 @@
 """LEF view: written from the layout, checked back against it, and read by OpenROAD."""
-import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
 from taperloop.cells import build_all
+from taperloop.tools import require
 from taperloop.views.lef import check_lef_against_layout, library_lef, read_lef_pins
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -81,7 +80,9 @@ def test_committed_lef_is_current(lef):
 # --- OpenROAD -------------------------------------------------------------------------------
 def _openroad_read(tmp_path: Path, lef_file: Path) -> tuple[int, list[str]]:
     """Runs OpenROAD on tech LEF + ``lef_file``; returns exit code and complaint lines."""
-    tech = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
+    require("openroad")
+    from taperloop.tech import kit_root
+    tech = kit_root() / "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
     script = tmp_path / "read.tcl"
     script.write_text(f"read_lef {{{tech}}}\nread_lef {{{lef_file.resolve()}}}\n")
     p = subprocess.run(["openroad", "-no_init", "-exit", str(script)], cwd=tmp_path,
@@ -92,17 +93,11 @@ def _openroad_read(tmp_path: Path, lef_file: Path) -> tuple[int, list[str]]:
     return p.returncode, [l for l in out if l.startswith(("[ERROR", "[WARNING")) or "Error" in l]
 
 
-needs_openroad = pytest.mark.skipif(shutil.which("openroad") is None or not os.environ.get("PDK_ROOT"),
-                                    reason="openroad not on PATH (or PDK_ROOT unset)")
-
-
-@needs_openroad
 def test_openroad_reads_lef(tmp_path):
     rc, bad = _openroad_read(tmp_path, COMMITTED)
     assert rc == 0 and bad == [], bad
 
 
-@needs_openroad
 @pytest.mark.parametrize("damage", [
     ("RECT 0.385 1.260 0.715 1.560 ;", "RECT 0.385 1.260 0.715 ;"),   # syntax error -> [ERROR
     ("LAYER Metal1 ;", "LAYER Metal9 ;"),                              # only a [WARNING

@@ -14,6 +14,7 @@ from taperloop.models import fitfile
 from taperloop.models.fitfile import FITS
 from taperloop.models.inverter import fit_name
 from taperloop.size import POINTS, Spec
+from taperloop.unmet import check_row
 
 pytestmark = pytest.mark.kit
 SPEC = Spec(1e6, 0.5e-12, 10e-9, 0.3)          # a case of tests/cases/drivers.csv
@@ -33,6 +34,19 @@ def test_converges_with_every_stage_and_the_output_in_window(run):
     for p, v in rec["extracted"].items():
         assert lo <= v["rise"] <= hi and lo <= v["fall"] <= hi, (p, v)
     assert rec["iterations"] >= 2              # done means: the same sizes twice
+
+
+def test_unmet_rows_of_the_loop(run):
+    """UNMET.md's rows on what a loop delivers: the converged cell and its views in its folder,
+    and a verdict under a second extractor."""
+    out, rec = run
+    name = out.name
+    want = [f"{name}{s}" for s in (".gds", ".cdl", ".lef", ".lib", ".v")] + ["report.md"]
+    missing = [f for f in want if not (out / f).exists()]
+    check_row("loop-delivers-cell", not missing, f"missing in the loop's folder: {', '.join(missing) or 'none'}")
+    second = rec.get("extractors", {}).get("magic")
+    check_row("loop-extractor-margin", second is not None,
+              f"judged under {', '.join(rec.get('extractors', {'kpex': 1})) } only" if second is None else "both")
 
 
 def test_log_and_plot_per_iteration(run):

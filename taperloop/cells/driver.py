@@ -63,7 +63,7 @@ class ShifterSize:      # cross-coupled shifter core: lv inverter makes !X (X: i
 
 @dataclass(frozen=True)
 class DriverSpec:
-    name: str                    # e.g. tl_drv_c1p0_t2n0
+    name: str                    # e.g. tl_drv_r100meg_c1p_t2n_w30
     front: tuple = ()            # InvSize (lv) stages, A first
     shifter: ShifterSize | None = None   # None: single-3.3 V driver (then front must be empty)
     back: tuple = ()             # InvSize (hv) stages, the last drives Y

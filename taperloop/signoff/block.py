@@ -31,19 +31,20 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .. import guards
 from ..build import BUILD, ROOT, gds_options
 from ..cells import CELL_NAMES, build, build_all, new_layout
 from ..cells.driver import DriverSpec, InvSize, ShifterSize, register
-from ..tech import T
+from ..tech import T, orfs_platform
 from .drc import DrcResult, count_markers
-from .kit import deck_dir, fresh_dir, kit_python, run
+from .kit import deck_dir, kit_python, own_run_dir, run
 from .lvs import LvsResult, run_lvs
 from ..cores import nproc
 
 CASE = ROOT / "tests" / "cases" / "block"
 BLOCK = BUILD / "block"
 TOP = "tl_block"
-PLATFORM = "ihp-sg13g2"
+PLATFORM = orfs_platform()
 
 # --- the generated driver: 2 lv stages, shifter, 3 hv stages; 17.28 um (fits between taps) ---
 _LV = lambda wn, wp, nf, l: InvSize("lv", wn, wp, nf, l)      # noqa: E731
@@ -115,28 +116,31 @@ def flow_dirs(work: Path) -> tuple[Path, Path, Path]:
 
 
 def run_flow(views: Path = BLOCK / "views", work: Path = BLOCK / "orfs", cores: int | None = None,
-             timeout: int = 3600) -> FlowRun:
-    """ORFS from the netlist to 6_final.gds in a fresh WORK_HOME."""
-    work = fresh_dir(Path(work))
+             guard: float = guards.FLOW) -> FlowRun:
+    """ORFS from the netlist to 6_final.gds in a fresh WORK_HOME of its own (held for the run;
+    the flow's Python scripts with PYTHONHASHSEED fixed, detailed routing with the config's
+    OR_SEED).  ``guard`` is a last-resort guard, not a limit (taperloop.guards)."""
     fh = flow_home()
-    cmd = ["make", "-f", str(fh / "Makefile"), f"DESIGN_CONFIG={CASE / 'config.mk'}",
-           f"WORK_HOME={work}", f"TL_BUILD={views}", f"NUM_CORES={cores or nproc()}",
-           f"TL_TAP_DISTANCE={T.tap_pitch_max / 2}"]   # tapcell: taps 2 x distance apart in a row
-    log = work / "flow.log"
-    t0 = time.time()
-    with open(log, "w") as fh_log:
-        p = subprocess.run(cmd, cwd=fh, stdout=fh_log, stderr=subprocess.STDOUT, timeout=timeout)
-    secs = time.time() - t0
-    res, logs, reps = flow_dirs(work)
-    ok = p.returncode == 0 and (res / "6_final.gds").is_file() and (res / "6_final.odb").is_file()
-    return FlowRun(ok, secs, res, logs, reps, log, p.returncode)
+    with own_run_dir(work) as work:
+        cmd = ["make", "-f", str(fh / "Makefile"), f"DESIGN_CONFIG={CASE / 'config.mk'}",
+               f"WORK_HOME={work}", f"TL_BUILD={views}", f"NUM_CORES={cores or nproc()}",
+               f"TL_TAP_DISTANCE={T.tap_pitch_max / 2}"]   # tapcell: taps 2 x distance apart in a row
+        log = work / "flow.log"
+        t0 = time.time()
+        with open(log, "w") as fh_log:
+            p = guards.run(cmd, guard=guard, run_dir=work, log=log, what="OpenROAD-flow-scripts", cwd=fh,
+                           stdout=fh_log, stderr=subprocess.STDOUT)
+        secs = time.time() - t0
+        res, logs, reps = flow_dirs(work)
+        ok = p.returncode == 0 and (res / "6_final.gds").is_file() and (res / "6_final.odb").is_file()
+        return FlowRun(ok, secs, res, logs, reps, log, p.returncode)
 
 
-def openroad(script: str, cwd: Path, log: Path, timeout: int = 600) -> int:
+def openroad(script: str, cwd: Path, log: Path, guard: float = guards.OPENROAD) -> int:
     (cwd / "_script.tcl").write_text(script)
     with open(log, "w") as fh:
-        p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", "_script.tcl"], cwd=cwd,
-                           stdout=fh, stderr=subprocess.STDOUT, timeout=timeout)
+        p = guards.run(["openroad", "-no_init", "-no_splash", "-exit", "_script.tcl"], guard=guard, run_dir=cwd,
+                       log=log, what="openroad", cwd=cwd, stdout=fh, stderr=subprocess.STDOUT)
     return p.returncode
 
 
@@ -257,13 +261,13 @@ def _cards(text: str) -> list[str]:
 def run_drc_block(gds: Path, top: str, run_dir: Path, flat: bool = False) -> DrcResult:
     """Kit DRC as signoff.drc.run_drc runs it (both decks, --no_density); ``flat`` adds
     --run_mode=flat (the maximal deck crashed on hierarchy before, see the README)."""
-    run_dir = fresh_dir(Path(run_dir))
-    args = [kit_python(), str(deck_dir() / "drc/run_drc.py"), f"--path={gds}", f"--topcell={top}",
-            "--no_density", f"--run_dir={run_dir}"] + (["--run_mode=flat"] if flat else [])
-    code, secs = run(args, run_dir / "drc.log", timeout=3600)
-    n, by_rule, nrep = count_markers(run_dir)
-    full = any(f.name.endswith("_full.lyrdb") for f in run_dir.glob("*.lyrdb"))
-    return DrcResult(top, n, dict(by_rule), secs, code, nrep, full)
+    with own_run_dir(run_dir) as run_dir:
+        args = [kit_python(), str(deck_dir() / "drc/run_drc.py"), f"--path={gds}", f"--topcell={top}",
+                "--no_density", f"--run_dir={run_dir}"] + (["--run_mode=flat"] if flat else [])
+        code, secs = run(args, run_dir / "drc.log", guard=guards.KIT_BLOCK)
+        n, by_rule, nrep = count_markers(run_dir)
+        full = any(f.name.endswith("_full.lyrdb") for f in run_dir.glob("*.lyrdb"))
+        return DrcResult(top, n, dict(sorted(by_rule.items())), secs, code, nrep, full)
 
 
 def drc_block(gds: Path, run_dir: Path) -> tuple[DrcResult, str]:
@@ -347,8 +351,8 @@ def sta_timing(results: Path, views: Path, out_dir: Path) -> Timing:
               'puts "TL_TNS [sta::format_time [sta::total_negative_slack_cmd max] 4]"',
               "report_wns", "report_tns"]
     (out_dir / "sta.tcl").write_text("\n".join(lines) + "\n")
-    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "sta.tcl"], cwd=out_dir,
-                       capture_output=True, text=True, timeout=600)
+    p = guards.run(["sta", "-no_init", "-no_splash", "-exit", "sta.tcl"], guard=guards.OPENROAD, run_dir=out_dir,
+                   log=out_dir / "sta.log", what="sta", cwd=out_dir, capture_output=True, text=True)
     text = p.stdout + p.stderr
     (out_dir / "sta.log").write_text(text)
     t = Timing(spef=spef.is_file(), report=text)
@@ -399,7 +403,13 @@ def _die(def_path: Path) -> tuple:
 
 
 def run_block(out: Path = BLOCK, cores: int | None = None, signoff: bool = True) -> BlockResult:
-    """Prepare, run ORFS, then kit DRC + LVS and OpenSTA on the result (see the module doc)."""
+    """Prepare, run ORFS, then kit DRC + LVS and OpenSTA on the result (see the module doc).
+    ``out`` is held for the whole run (guards.own_folder): one block run per folder at a time."""
+    with guards.own_folder(Path(out)):
+        return _run_block(Path(out), cores, signoff)
+
+
+def _run_block(out: Path, cores: int | None, signoff: bool) -> BlockResult:
     times = {}
     t = time.time()
     views = out / "views"

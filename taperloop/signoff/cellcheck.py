@@ -6,6 +6,7 @@ from pathlib import Path
 
 from ..build import BUILD, sandwich
 from ..cells import CELL_NAMES
+from ..guards import own_folder
 from .drc import run_drc
 from .lvs import run_lvs
 from ..cores import nproc
@@ -13,9 +14,10 @@ from ..cores import nproc
 
 def check_cell(name: str, root: Path = BUILD / "signoff") -> dict:
     d = root / name
-    gds, cdl, top = sandwich(name, d / "tb")
-    drc = run_drc(gds, top, d / "drc")
-    lvs = run_lvs(gds, cdl, top, d / "lvs")
+    with own_folder(d):             # the bench and both runs: one worker per cell folder at a time
+        gds, cdl, top = sandwich(name, d / "tb")
+        drc = run_drc(gds, top, d / "drc")
+        lvs = run_lvs(gds, cdl, top, d / "lvs")
     return dict(cell=name, drc=drc, lvs=lvs)
 
 

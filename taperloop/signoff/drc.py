@@ -7,7 +7,7 @@ from pathlib import Path
 
 import klayout.rdb as rdb
 
-from .kit import deck_dir, fresh_dir, kit_python, run
+from .kit import deck_dir, kit_python, own_run_dir, run
 
 
 @dataclass
@@ -39,10 +39,10 @@ def count_markers(run_dir: Path) -> tuple[int, Counter, int]:
 
 
 def run_drc(gds: Path, top: str, run_dir: Path) -> DrcResult:
-    run_dir = fresh_dir(Path(run_dir))
-    args = [kit_python(), str(deck_dir() / "drc/run_drc.py"), f"--path={gds}", f"--topcell={top}",
-            "--no_density", f"--run_dir={run_dir}"]
-    code, secs = run(args, run_dir / "drc.log")
-    n, by_rule, nrep = count_markers(run_dir)
-    full = any(f.name.endswith("_full.lyrdb") for f in run_dir.glob("*.lyrdb"))
-    return DrcResult(top, n, dict(by_rule), secs, code, nrep, full)
+    with own_run_dir(run_dir) as run_dir:
+        args = [kit_python(), str(deck_dir() / "drc/run_drc.py"), f"--path={gds}", f"--topcell={top}",
+                "--no_density", f"--run_dir={run_dir}"]
+        code, secs = run(args, run_dir / "drc.log")
+        n, by_rule, nrep = count_markers(run_dir)
+        full = any(f.name.endswith("_full.lyrdb") for f in run_dir.glob("*.lyrdb"))
+        return DrcResult(top, n, dict(sorted(by_rule.items())), secs, code, nrep, full)

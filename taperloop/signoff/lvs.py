@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from .kit import deck_dir, fresh_dir, kit_python, run
+from .kit import deck_dir, kit_python, own_run_dir, run
 
 
 @dataclass
@@ -54,12 +54,12 @@ def read_lvsdb(path: Path) -> tuple[bool, list[str]]:
 
 
 def run_lvs(gds: Path, cdl: Path, top: str, run_dir: Path) -> LvsResult:
-    run_dir = fresh_dir(Path(run_dir))
-    args = [kit_python(), str(deck_dir() / "lvs/run_lvs.py"), f"--layout={gds}", f"--netlist={cdl}",
-            f"--topcell={top}", "--run_mode=deep", "--top_lvl_pins", f"--run_dir={run_dir}"]
-    code, secs = run(args, run_dir / "lvs.log")
-    dbs = sorted(run_dir.glob("*.lvsdb"))
-    if not dbs:
-        return LvsResult(top, False, secs, [f"no lvsdb written (exit {code}); see {run_dir / 'lvs.log'}"])
-    ok, problems = read_lvsdb(dbs[0])
-    return LvsResult(top, ok, secs, problems)
+    with own_run_dir(run_dir) as run_dir:
+        args = [kit_python(), str(deck_dir() / "lvs/run_lvs.py"), f"--layout={gds}", f"--netlist={cdl}",
+                f"--topcell={top}", "--run_mode=deep", "--top_lvl_pins", f"--run_dir={run_dir}"]
+        code, secs = run(args, run_dir / "lvs.log")
+        dbs = sorted(run_dir.glob("*.lvsdb"))
+        if not dbs:
+            return LvsResult(top, False, secs, [f"no lvsdb written (exit {code}); see {run_dir / 'lvs.log'}"])
+        ok, problems = read_lvsdb(dbs[0])
+        return LvsResult(top, ok, secs, problems)

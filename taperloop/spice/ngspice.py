@@ -1,7 +1,8 @@
 """Running ngspice on a deck: the kit's .spiceinit beside it, PDK set, .meas parsed.
 
 Results are cached under build/sim/ keyed by the deck's text (which holds the netlist),
-so a rerun with the same inputs does not simulate again.
+so a rerun with the same inputs does not simulate again; ``decks_simulated()`` counts the decks
+actually run.  Each run folder is held by one worker at a time (guards.own_folder).
 """
 from __future__ import annotations
 
@@ -9,16 +10,17 @@ import hashlib
 import json
 import os
 import re
-import subprocess
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from ..tech import kit_root
+from .. import guards
+from ..tech import KIT, kit_root
 from ..cores import nproc
 
-ROOT = Path(__file__).resolve().parents[2]
-SIM = ROOT / "build" / "sim"
+from ..build import BUILD
+
+SIM = BUILD / "sim"             # follows TAPERLOOP_BUILD, as every cache does
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 TEMPS = (-40, 27, 125)
 SIM_VERSION = "2"          # bump when the parsing changes
@@ -76,30 +78,61 @@ def _key(deck: str) -> str:
     return hashlib.sha256((SIM_VERSION + deck).encode()).hexdigest()[:20]
 
 
-def run_deck(deck: str, cache: bool = True, timeout: int = 900) -> dict:
-    """Run one deck (full text, ending in .end); returns {meas name: value or None}."""
+_SIMULATED = 0                 # decks ngspice actually ran in this process (cache hits not counted)
+_SIMULATED_LOCK = threading.Lock()
+
+
+def decks_simulated() -> int:
+    """How many decks ngspice has actually run in this process (served from the cache: not
+    counted).  Tests count runs with it instead of timing them."""
+    with _SIMULATED_LOCK:
+        return _SIMULATED
+
+
+def _cached(res: Path) -> dict | None:
+    try:
+        return json.loads(res.read_text())
+    except FileNotFoundError:
+        return None
+
+
+def run_deck(deck: str, cache: bool = True, guard: float = guards.NGSPICE) -> dict:
+    """Run one deck (full text, ending in .end); returns {meas name: value or None}.
+
+    The run folder is ``build/sim/<key of the deck text>``, held by one worker at a time
+    (guards.own_folder): a second thread or process asking for the same deck waits, then takes
+    the first one's result from the cache.  ``guard`` is a last-resort guard (guards.py), not a
+    limit: if it fires, the error names the run folder."""
+    global _SIMULATED
     key = _key(deck)
     d = SIM / key
     res = d / "result.json"
-    if cache and res.exists():
-        return json.loads(res.read_text())
-    d.mkdir(parents=True, exist_ok=True)
-    # the kit's .spiceinit, plus one thread per ngspice: decks run in parallel processes, and
-    # OpenMP threads of 8 decks at once on 8 cores made each deck 15-40x slower (measured)
-    init = (kit_root() / "libs.tech/ngspice/.spiceinit").read_text()
-    (d / ".spiceinit").write_text(init + "\nset num_threads=1\n")
-    (d / "deck.sp").write_text(deck)
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    with SLOTS:
-        p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, env=env, capture_output=True, text=True,
-                           timeout=timeout)
-    (d / "ngspice.log").write_text(p.stdout + p.stderr)
-    if p.returncode != 0 or "error" in p.stderr.lower() and "meas" not in p.stderr.lower():
+    if cache and (out := _cached(res)) is not None:
+        return out
+    with guards.own_folder(d):
+        if cache and (out := _cached(res)) is not None:       # run by another worker meanwhile
+            return out
+        guards.clear_folder(d)
+        # the kit's .spiceinit, plus one thread per ngspice: decks run in parallel processes, and
+        # OpenMP threads of 8 decks at once on 8 cores made each deck 15-40x slower (measured)
+        init = (kit_root() / "libs.tech/ngspice/.spiceinit").read_text()
+        (d / ".spiceinit").write_text(init + "\nset num_threads=1\n")
+        (d / "deck.sp").write_text(deck)
+        log = d / "ngspice.log"
+        env = dict(os.environ, PDK=KIT)
+        with SLOTS:
+            with _SIMULATED_LOCK:
+                _SIMULATED += 1
+            p = guards.run(["ngspice", "-b", "deck.sp"], guard=guard, run_dir=d, log=log, what="ngspice",
+                           cwd=d, env=env, capture_output=True, text=True)
+        log.write_text(p.stdout + p.stderr)
         if p.returncode != 0:
             raise RuntimeError(f"ngspice failed ({p.returncode}) on {d / 'deck.sp'}: {p.stderr[-800:]}")
-    out = parse_meas(p.stdout)
-    res.write_text(json.dumps(out))
-    return out
+        out = parse_meas(p.stdout)
+        tmp = d / "result.json.tmp"
+        tmp.write_text(json.dumps(out))
+        os.replace(tmp, res)              # a reader without the lock never sees half a file
+        return out
 
 
 def run_many(decks: list[str], jobs: int | None = None, cache: bool = True) -> list[dict]:

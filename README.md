@@ -19,6 +19,13 @@ Run the tests (what `.ci/run` calls):
 
     make test
 
+`.ci/run` (what CI runs) first `apt-get install`s any Debian-packaged tool the project calls that
+is missing (`python3 -m taperloop.tools` lists them: ngspice, netgen-lvs, klayout, opensta,
+yosys; Magic and OpenROAD are not packaged and come with the machine's EDA tools and
+`$FLOW_HOME`), then runs `make test` with `HOME` set to a fresh empty folder, and ends with the
+table of checks and the unmet list (`UNMET.md`) with its row count, pass or fail. A test that
+needs a missing tool fails naming it and how CI installs it; nothing is skipped.
+
 Both create `.venv/` (PyPI: klayout, numpy, scipy, matplotlib, pytest) and `.venv-pex/`
 (klayout-pex 0.6.12 on pyenv's Python 3.12), then run. They use the kit and tools where they lie:
 `$PDK_ROOT/ihp-sg13g2`, `$PYTHON_EXE` (the kit's `run_drc.py` / `run_lvs.py`), `$FLOW_HOME`
@@ -35,6 +42,11 @@ sign-off run.
 | `drivers` | every case of `tests/cases/drivers.csv` through the loop, cross-domain and single-3.3 V: `reports/drivers.md` |
 | `fit` | characterise the inverter grid and the shifter core (extracted), refit all models, `reports/models.md` + plots |
 | `cells`, `lib`, `shifters`, `compare`, `template` | the row library: sign-off, Liberty/LEF, shifter and kit comparisons, template doc |
+| `--kit NAME` (any command) | the kit under `$PDK_ROOT`; only `ihp-sg13g2` is supported, another name is refused in one line (exit 2) before any work |
+
+`--out` that is a file, lies under a file or cannot be written is refused (exit 2) before any
+work. `make bench` times sizing, Liberty (from scratch and from cache) and one loop into
+`reports/bench.md`; `make release VERSION=x.y.z` cuts a release only while `UNMET.md` is empty.
 
 ## How the sizer works
 
@@ -62,8 +74,13 @@ sign-off run.
   corner/temperature points, rise and fall apart; the output must lie in the window at all six
   and is aimed 3 % inside it where the grid allows (centred: the spread over the six points is
   most of a +-30 % window). Energy is the tt 27 C figure, per output transition, both supplies.
-  The same traversal sizes the single-3.3 V driver. Sizing takes 2.1-7.0 s per case, 8.8 s to
-  prove 200 fF at 10 ns infeasible (measured, this machine; the test asserts < 10 s).
+  The same traversal sizes the single-3.3 V driver. Its work is bounded by count: model
+  evaluations (one candidate through a model at the six points; `size.Evaluations`) per sizing
+  call, 1.15-5.86 M per cross-domain case (4.75 M to prove 200 fF at 10 ns infeasible) and
+  0.01-0.58 M per single-3.3 V case, against limits of 11.8 M and 1.2 M (twice the largest; on the
+  loops' refitted models a sizing took up to 7.6 M); past the limit the sizer stops with an error
+  naming both. The tests assert the counts and that a limit one below a case's count stops it.
+  Times are in `reports/bench.md` (`make bench`): 1.0-4.6 s per cross-domain case.
 - **Cell** (`taperloop/cells/driver.py`): lv stages sit under the hv back end, the shifter's latch
   and the hv stages in the hv windows; wide stages get a gate contact every second finger,
   Metal2 gate and drain straps; drivers wider than the tap pitch carry their own taps.
@@ -90,8 +107,8 @@ See `reports/models.md`, `reports/drivers.md`, `reports/shifters.md`, `reports/c
   sized by the fit at an unfitted 0.3 ns input has rise and fall within 10 % at all six points
   (k = 1 and 2, tested). Characterising the inverter grid from scratch: 1,980 decks, about 85 min
   on 8 cores (the 128-finger variant alone 38 min); the shifter core: 1,296 decks, about 8 min.
-- **Sizing** (model, tt 27 C): 2.1-7.0 s per cross-domain case.
-  Energy 1.02-1.46 x the floor C_L V_DDH^2/2. With a 100 MOhm source the cross-domain driver
+- **Sizing** (model, tt 27 C): 1.0-4.6 s per cross-domain case, 0.1-0.4 s single-3.3 V
+  (`reports/bench.md`). Energy 1.02-1.46 x the floor C_L V_DDH^2/2. With a 100 MOhm source the cross-domain driver
   needs 0.28 x (1 pF, 1 ns) and 0.61 x (5 pF, 2 ns) the single-3.3 V driver's energy; with a
   1 kOhm source the single-3.3 V driver is the cheaper one (no shifter to pay for), as the paper's
   argument predicts.
@@ -150,7 +167,35 @@ than the pitch), at most 36.5 um of cells apart. Details: `docs/template.md`.
   table (which OpenSTA only warns about), a buffer's inner node cut, the isolation shifter's A
   and EN swapped, a shifter fit with s2 halved, a fit used at another temperature (27 C at 125 C;
   the loop too), a damaged driver gate strap, a Via1 into the routed driver removed.
-- `.ci/run` prints a table of every test and its time at the end.
+- `.ci/run` prints a table of every test and its time at the end, then the unmet list.
+
+## Reproducibility
+
+- The same source gives byte-identical views on any clone: CI regenerates the six Liberty files
+  and the LEF and compares them with the committed ones byte for byte.
+- klayout-pex numbers a netlist's unnamed internal nets differently from run to run, whatever
+  `PYTHONHASHSEED` is (measured: 8 runs at seed 0 gave 3 netlists; the numbering comes from the
+  KLayout LVS step it runs, not from Python), and ngspice's last digits follow the order. Every
+  extraction is therefore written in a canonical form (`extract.canonical_kpex`: the `Date:`
+  line dropped, internal nets renumbered in the order the devices name them, coupling
+  capacitors sorted): 20 recorded runs with 10 raw variants gave one canonical text
+  (`tests/test_determinism.py`, with three committed raw runs that differ).
+- Every tool subprocess runs with `PYTHONHASHSEED=0`; the block flow with `OR_SEED = 42`.
+- Every parallel worker has a run folder of its own, locked while it runs (ngspice decks,
+  extractions, kit DRC/LVS, the flow); two workers asking for one deck run it once.
+- Limits are counts (model evaluations, loop iterations, decks). Subprocess timeouts remain only
+  as last-resort guards (`taperloop/guards.py`); a guard that fires is an error naming the run
+  folder and its log. Timings go to `make bench` (`reports/bench.md`): sizing of every case,
+  Liberty from scratch (137.8 s, 666 decks, 20 extractions on 8 cores) and from its cache (10.9 s,
+  0 decks), one closed loop (100 MOhm, 1 pF, 2 ns: 6 iterations, 103 s).
+
+## Driver names
+
+A generated driver's name carries R_s, C_L, tau and the window exactly, each with the largest
+SPICE prefix that leaves an integer: `tl_drv_r100meg_c750f_t2n_w30` (`tl_drv_hv_...` for the
+single-3.3 V driver; 12.5 % is `w12p5`). A value the name cannot hold exactly (over six
+significant digits) is refused, and a case list with two specs that would share a name is
+refused naming both.
 
 ## Extraction and simulation
 
@@ -171,32 +216,11 @@ than the pitch), at most 36.5 um of cells apart. Details: `docs/template.md`.
 - A 3 ps edge into a 3.3 V stage can stall ngspice's gear integration ("timestep too small"); the
   characterisation then reruns that deck with trapezoidal integration.
 
-## Known gaps
+## Unmet figures
 
-- **200 fF at 10 ns +-30 % has no cross-domain driver** (issues 5 and 6: blocked on this one case
-  of 16). A 10 ns edge on 200 fF needs a weak last stage, and a longer L makes a stage weaker but
-  spreads its transition more over tt/ss x -40..125 C (a minimum hv stage, measured: L 0.6 um
-  1.82 x, 0.9 um 2.0 x, 1.2 um 2.15 x; the window allows 1.86 x). The stage before it cannot slow
-  its input enough to pull the spread back: a simulated sweep of two-stage hv tails (stage A
-  0.30 um at L 0.45-8 um driving stage B 0.30 um at L 0.6-1.2 um on 200 fF) finds none whose rise
-  and fall lie in 7-13 ns at all six points; the closest (L 8 / 0.9 um) spans 6.2-11.6 ns (1.86 x).
-  Three-stage tails with a 10 um long middle stage come no closer: 7.05-13.16 ns (1.87 x) at
-  L 0.45 / 10 / 1.0 um (`tests/test_size.py`, with a positive control on a 4-8 ns band). A design
-  with zero margin to the window's edges would still have to survive extraction and the loop. The sizer refuses the case
-  with an error. The single-3.3 V driver's sizing meets it from the 100 MOhm source (an R C edge
-  does not spread), but its loop ends at the limit, its extracted output a few % out at one end.
-- **Level shifter figures of issue 4 not reached (blocked by the template)**: `tl_ls_up_cc` is
-  79.8 um2 = 0.84 x `sg13g2_LevelUp`'s bounding box, asked <= 1/3 (31.7 um2, i.e. 8 sites), and
-  slower (952 vs 825 ps mean delay, 50 fF, tt 27 C). In 8 sites the 3.3 V NMOS window (0.60 um
-  tall) holds one finger per pull-down; that core, as a schematic without wiring and even with
-  pull-ups longer than would fit (W 0.30, L 1.0 um), does not flip at ss -40 C on 1.08 V / 3.0 V,
-  where the issue asks every shifter to flip, and takes 1.79 ns at tt 27 C against the kit's
-  0.83 ns (`reports/shifters.md`; test). "A third of the area and faster" cannot both hold in this
-  template.
-- `tl_lv_inv_4` delay against `sg13g2_inv_4` (issue 3): the 3-site area cap leaves one lv finger
-  under the row's 3.3 V half (see reports/kit_compare.md).
-- The inverter models are fitted at fixed W_p/W_n (lv 2.1, hv 2.8) and at the characterised gate
-  lengths only; the grid's characterisation (about 85 min on 8 cores) is not rerun in CI: CI checks the
-  committed fits against fresh extracted simulations of cells that were not in the grid.
-- In the routed block the resizer's buffering and timing repair are off (it does not know the two
-  supply domains); our fillers' widths let `tl_hv_decap_4` and `tl_fill_4` go unplaced.
+Every figure not met and every row, cell and fault of the brief not built yet stands in one list,
+[`UNMET.md`](UNMET.md) (id, what, target, measured now, evidence), which `.ci/run` prints at the end
+of every run with its row count. Each row is held to a probe in the tests: an unmet figure missing
+from the list fails, and so does a met figure still in it. `make release VERSION=x.y.z` (the only
+way a release is cut: version in `pyproject.toml`, a commit and a tag) refuses, naming the rows,
+while the list holds one.

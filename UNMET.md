@@ -1,0 +1,68 @@
+# Unmet figures
+
+Every figure the project has not met and every row, cell and fault of the brief that is not built
+yet: one list, printed by `.ci/run` at the end of every run (`python3 -m taperloop.unmet`).
+`make release` refuses while it holds a row. Each row is held to a probe in the tests
+(`tests/test_unmet.py`; the block's and the loop's in `tests/test_block.py` and
+`tests/test_loop.py`): a row whose figure is unmet must be here, a row whose figure is met must
+not be. A row leaves the list together with the test that shows its figure met.
+
+| id | what | target | measured now | evidence |
+|---|---|---|---|---|
+| drv-200f-10n-cv | 200 fF at 10 ns +-30 % from 100 MOhm (use cases 1 and 3): no cross-domain driver. The sizer holds W_p = 2.8 W_n and one L per stage | a cross-domain driver whose extracted output lies in 7-13 ns at tt/ss x -40/27/125 C | sizer refuses; closest 2-/3-stage hv tails span 7.05-13.16 ns (1.87 x where 1.86 x is allowed) | `tests/test_size.py`, `reports/drivers.md`, issue 14 |
+| drv-200f-10n-hv-loop | the single-3.3 V loop of 200 fF at 10 ns ends at its iteration limit | converged within the limit | iteration limit reached (10), extracted output a few % out at one end | `reports/drivers.md` |
+| io-pad-drivers | drivers sized for `sg13g2_io` pads (next release) | a generated driver sized for and checked against an sg13g2_io pad | not built | `README.md` |
+| ls-monte-carlo | Monte Carlo on the level shifters (next release) | yield at tt/ss/ff x 3 T with fixed seeds, `reports/montecarlo.md` | not built | issue 19 |
+| inv4-delay | `tl_lv_inv_4` slower than `sg13g2_inv_4` after extraction | no slower than the kit cell (50 ps input, 100 fF) | 257 ps against 100 ps (Liberty tt 27 C / typ 25 C); extracted 256.9 against 88.1 ps | `reports/kit_compare.md`, issue 18 |
+| buf2-delay | `tl_lv_buf_2` slower than `sg13g2_buf_2` and `sg13g2_buf_4` | no slower than the kit cell of the same name (50 ps input, 100 fF) | 414 ps against 207 ps (buf_2) and 157 ps (buf_4) | `reports/kit_compare.md`, issue 18 |
+| lv-drives | lv drive strengths that match their names: `tl_lv_inv_8` and `tl_lv_buf_4` not built | both in the library, drive within +-15 % of the kit namesake | not built | issue 18 |
+| kit-compare-same-name | every lv cell beside the kit cell of the same function and drive | `reports/kit_compare.md` compares each lv cell with its kit namesake | tl_lv_inv_1, tl_lv_inv_2 not compared; tl_lv_buf_2 compared with sg13g2_buf_4 | `reports/kit_compare.md`, issue 18 |
+| ls-cc-area | `tl_ls_up_cc` area against `sg13g2_LevelUp` | at most 1/3 of the kit cell's bounding box (31.7 um2) | 79.8 um2 = 0.84 x (95.2 um2); an 8-site core does not flip at ss -40 C 1.08/3.0 V | `reports/shifters.md`, `tests/test_shifters.py` |
+| ls-cc-speed | `tl_ls_up_cc` speed against `sg13g2_LevelUp` | mean delay no slower than the kit cell (tt 27 C, 50 fF) | 952 ps against 824 ps | `reports/shifters.md` |
+| pvt-liberty | no Liberty at the kit's PVT corners (typ 1.2/3.3 V 25 C, slow 1.08/3.0 V 125 C, fast ff 1.32/3.6 V -40 C); `taperloop size` writes a driver's Liberty at tt 27 C only | the three kit-corner files for the library and every generated driver | 6 files (tt/ss x -40/27/125 C at nominal supplies) | issue 17 |
+| block-fast-corner | the block's fast corner is tt -40 C, not a fast corner: its hold check means nothing | ADDITIONAL_FAST_LIBS an ff Liberty | `ADDITIONAL_FAST_LIBS` = tl_tt_m40C.lib | `tests/cases/block/config.mk`, issue 17 |
+| block-repair-off | in the routed block the resizer's buffering and timing repair are off (it does not know the two supply domains) | repair on, with our cells usable and domains respected | SKIP_INCREMENTAL_REPAIR, SKIP_CTS_REPAIR_TIMING, SKIP_LAST_GASP = 1; our cells dont_use | `tests/cases/block/config.mk` |
+| block-fillers | the fillers' widths let `tl_hv_decap_4` and `tl_fill_4` go unplaced in the block | every filler master placed | both unplaced (one master per width: three 1.92 um fillers) | `tests/test_block.py` |
+| liberty-internal-power | internal power written otherwise than the kit writes it: the output-falling edge keeps a negative energy | every internal-power entry >= 0, split as the kit splits it | 370 negative entries in tl_tt_27C.lib (e.g. tl_lv_inv_4 fall_power) | issue 15 |
+| liberty-leak-cm | `tl_ls_up_cm` leakage (A high, VDDH) taken before the cell settled | steady-state value (0.002 nW) | 0.5245 nW at tt 27 C | `lib/tl_tt_27C.lib`, issue 15 |
+| liberty-leak-iso | `tl_ls_up_iso` has no leakage group for A low, EN low | a group for every input state | missing: !A & !EN | `lib/tl_tt_27C.lib`, issue 15 |
+| liberty-leak-resolution | leakage printed below what the simulator resolves: values under ngspice's absolute current tolerance are noise (they moved between two extractions of the same cells, e.g. 5.1e-08 -> 1.8e-08 nW) | every printed leakage above the bench's resolution (tolerances tight enough for the smallest value printed) | 107 of 378 values in lib/ under abstol 1 pA x 3.3 V = 0.0033 nW | `lib/tl_ss_m40C.lib`, issue 15 |
+| liberty-xcheck | every Liberty entry type cross-checked by an independent simulation | each entry type (delays, transitions, powers, pin capacitance, leakage) within a stated tolerance | only one off-grid arc per cell re-simulated (timing tables) | `tests/test_char.py`, issue 15 |
+| gates-registry | every gate shown to bite just past its limit (one registry, a case just past each side) | `taperloop/gates.py` and its just-past cases | limits spread over the checks; most gates shown on gross faults only | issue 16 |
+| block-spec | the block's SDC, derates, limits and corner-RC pairs compared with a stated spec | `tests/cases/block/spec.*` and a test | no spec file | `tests/cases/block/constraint.sdc`, issue 16 |
+| lef-antenna | LEF without antenna data | ANTENNAGATEAREA / ANTENNADIFFAREA on every pin, re-derived by a test | none | `lib/tl.lef`, issue 18 |
+| loop-delivers-cell | `taperloop loop --out` leaves logs but not the converged driver | the converged cell's GDS, CDL, LEF, Liberty, Verilog and report in `--out` | logs, plot and fits only | `tests/test_loop.py`, issue 13 |
+| loop-extractor-margin | the loop judges with one extractor: a converged driver sat 0.5 % inside the window where klayout-pex and Magic disagree by more | output in the window under both extractors (or aimed inside by their measured spread) | klayout-pex only | `tests/test_loop.py`, issue 13 |
+| licence-version | no licence, no `taperloop --version` | LICENSE (compatible with the kit's Apache-2.0), `--version` | neither | issue 20 |
+| progress-quiet | long runs print nothing until done (`taperloop cells` 8 min) | progress lines on stderr, `-q` to silence them | none | issue 20 |
+| report-churn | committed reports hold run times, so every run dirties the tree | reports hold only what changes with the design | `reports/cells.md` and `reports/drivers.md` hold run times | `reports/cells.md`, issue 20 |
+
+## Notes on the rows (the evidence, as measured)
+
+- **200 fF at 10 ns +-30 % has no cross-domain driver** (issues 5 and 6: blocked on this one case
+  of 16). A 10 ns edge on 200 fF needs a weak last stage, and a longer L makes a stage weaker but
+  spreads its transition more over tt/ss x -40..125 C (a minimum hv stage, measured: L 0.6 um
+  1.82 x, 0.9 um 2.0 x, 1.2 um 2.15 x; the window allows 1.86 x). The stage before it cannot slow
+  its input enough to pull the spread back: a simulated sweep of two-stage hv tails (stage A
+  0.30 um at L 0.45-8 um driving stage B 0.30 um at L 0.6-1.2 um on 200 fF) finds none whose rise
+  and fall lie in 7-13 ns at all six points; the closest (L 8 / 0.9 um) spans 6.2-11.6 ns (1.86 x).
+  Three-stage tails with a 10 um long middle stage come no closer: 7.05-13.16 ns (1.87 x) at
+  L 0.45 / 10 / 1.0 um (`tests/test_size.py`, with a positive control on a 4-8 ns band). A design
+  with zero margin to the window's edges would still have to survive extraction and the loop. The sizer refuses the case
+  with an error. The single-3.3 V driver's sizing meets it from the 100 MOhm source (an R C edge
+  does not spread), but its loop ends at the limit, its extracted output a few % out at one end.
+- **Level shifter figures of issue 4 not reached (blocked by the template)**: `tl_ls_up_cc` is
+  79.8 um2 = 0.84 x `sg13g2_LevelUp`'s bounding box, asked <= 1/3 (31.7 um2, i.e. 8 sites), and
+  slower (952 vs 825 ps mean delay, 50 fF, tt 27 C). In 8 sites the 3.3 V NMOS window (0.60 um
+  tall) holds one finger per pull-down; that core, as a schematic without wiring and even with
+  pull-ups longer than would fit (W 0.30, L 1.0 um), does not flip at ss -40 C on 1.08 V / 3.0 V,
+  where the issue asks every shifter to flip, and takes 1.79 ns at tt 27 C against the kit's
+  0.83 ns (`reports/shifters.md`; test). "A third of the area and faster" cannot both hold in this
+  template.
+- `tl_lv_inv_4` delay against `sg13g2_inv_4` (issue 3): the 3-site area cap leaves one lv finger
+  under the row's 3.3 V half (see reports/kit_compare.md).
+- The inverter models are fitted at fixed W_p/W_n (lv 2.1, hv 2.8) and at the characterised gate
+  lengths only; the grid's characterisation (about 85 min on 8 cores) is not rerun in CI: CI checks the
+  committed fits against fresh extracted simulations of cells that were not in the grid.
+- In the routed block the resizer's buffering and timing repair are off (it does not know the two
+  supply domains); our fillers' widths let `tl_hv_decap_4` and `tl_fill_4` go unplaced.
