@@ -4,13 +4,13 @@ naming the kit and PDK_ROOT, before any work."""
 import os
 import re
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
 from taperloop.build import BUILD
 from taperloop.tech import KIT, KitError, kit_root, kpex_pdk, magicrc, orfs_platform
+from cli_helpers import run_cli, snapshot
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC_ARGS = ["--rs", "100meg", "--cl", "1p", "--tau", "2n", "--window", "30%"]
@@ -58,23 +58,6 @@ def test_derived_names_exist_where_the_tools_look():
 
 # --- the CLI's --kit ---------------------------------------------------------------------------
 
-def run_cli(*args, env=None) -> subprocess.CompletedProcess:
-    return subprocess.run([sys.executable, "-m", "taperloop.cli", *args], cwd=ROOT, capture_output=True,
-                          text=True, timeout=300, env=env)
-
-
-def snapshot(*dirs) -> dict:
-    out = {}
-    for d in dirs:
-        d = Path(d)
-        out[str(d)] = d.exists()
-        if d.is_dir():
-            for p in d.rglob("*"):
-                st = p.lstat()
-                out[str(p)] = (st.st_mtime_ns, st.st_size)
-    return out
-
-
 @pytest.mark.parametrize("args", [
     ["--kit", "nokit", "size", *SPEC_ARGS],
     ["size", "--kit", "nokit", *SPEC_ARGS],
@@ -116,6 +99,9 @@ ALLOWED = {
     "tests/cases/block/config.mk": "ORFS reads its platform from the make variable PLATFORM",
 }
 ALLOWED_LINE = {"tests/cases/block/config.mk": re.compile(r"export PLATFORM\s*=")}
+# netlists klayout-pex wrote, recorded as they were (tests/test_determinism.py): its header names
+# the technology it ran with; only that header line is allowed
+RECORDED = (re.compile(r"tests/cases/determinism/[\w.-]+\.spice"), re.compile(r"\*+\s+Technology:"))
 
 
 def kit_literals(root: Path, files) -> list[str]:
@@ -135,6 +121,8 @@ def kit_literals(root: Path, files) -> list[str]:
             if not pat.search(line):
                 continue
             if f in ALLOWED and (f not in ALLOWED_LINE or ALLOWED_LINE[f].match(line.strip())):
+                continue
+            if RECORDED[0].fullmatch(f) and RECORDED[1].match(line.strip()):
                 continue
             hits.append(f"{f}:{i}: {line.strip()}")
     return hits
@@ -164,9 +152,15 @@ def test_the_scan_catches_a_second_copy_of_the_kit_name(tmp_path):
     (tmp_path / "tests" / "cases" / "block").mkdir(parents=True)
     (tmp_path / "tests" / "cases" / "block" / "config.mk").write_text(
         f"export PLATFORM        = {KIT}\nexport OTHER = $(PDK_ROOT)/{KIT}/libs.ref\n")
-    files = ["taperloop/tech.py", "taperloop/extract.py", "taperloop/env.py", "tests/cases/block/config.mk"]
+    (tmp_path / "tests" / "cases" / "determinism").mkdir(parents=True)
+    (tmp_path / "tests" / "cases" / "determinism" / "rec.spice").write_text(
+        f"***     Technology: {kpex_pdk()}\n.lib {KIT}\n")
+    files = ["taperloop/tech.py", "taperloop/extract.py", "taperloop/env.py", "tests/cases/block/config.mk",
+             "tests/cases/determinism/rec.spice"]
     hits = kit_literals(tmp_path, files)
     assert [h.split(":")[0] for h in hits] == ["taperloop/extract.py", "taperloop/env.py",
-                                               "tests/cases/block/config.mk"], hits
-    assert hits[-1].startswith("tests/cases/block/config.mk:2:")
+                                               "tests/cases/block/config.mk",
+                                               "tests/cases/determinism/rec.spice"], hits
+    assert hits[-2].startswith("tests/cases/block/config.mk:2:")
+    assert hits[-1].startswith("tests/cases/determinism/rec.spice:2:")     # only the header is allowed
 

@@ -2,8 +2,6 @@
 nothing written on bad input -- also an --out that is a file or a folder that cannot be created,
 refused before any work."""
 import os
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -11,6 +9,7 @@ import pytest
 from taperloop import cli
 from taperloop.build import BUILD
 from taperloop.size import SpecError, parse_value, parse_window
+from cli_helpers import run_cli, snapshot
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC_ARGS = ["--rs", "100meg", "--cl", "1p", "--tau", "2n", "--window", "30%"]
@@ -75,24 +74,6 @@ def test_other_bad_inputs_exit_2_writing_nothing(tmp_path, capsys, cmd, extra, w
 
 
 # --- --out: a file, or a folder that cannot be created -------------------------------------------
-
-def run_cli(*args) -> subprocess.CompletedProcess:
-    return subprocess.run([sys.executable, "-m", "taperloop.cli", *args], cwd=ROOT, capture_output=True,
-                          text=True, timeout=300)
-
-
-def snapshot(*dirs) -> dict:
-    """Every path under ``dirs`` with its mtime and size (what a call may not change)."""
-    out = {}
-    for d in dirs:
-        d = Path(d)
-        out[str(d)] = d.exists()
-        if d.is_dir():
-            for p in d.rglob("*"):
-                st = p.lstat()
-                out[str(p)] = (st.st_mtime_ns, st.st_size)
-    return out
-
 
 @pytest.mark.parametrize("cmd", ["size", "loop"])
 @pytest.mark.parametrize("where", ["file", "under_file", "deep_under_file"])
