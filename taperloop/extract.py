@@ -32,7 +32,7 @@ from .tech import kit_root, kpex_pdk, magicrc
 ENGINES = ("kpex", "magic")
 KPEX = ROOT / ".venv-pex" / "bin" / "kpex"
 PEX = BUILD / "pex"
-PEX_VERSION = "3"         # bump when what is cached changes (2: kpex nets renumbered; 3: devices and ports in canonical order too)
+PEX_VERSION = "4"         # bump when what is cached changes (2: kpex nets renumbered; 3: devices and ports in canonical order; 4: per subcircuit)
 
 _RUN = 0                  # extractions actually run in this process (cache hits not counted)
 _RUN_LOCK = threading.Lock()
@@ -107,18 +107,12 @@ def canonical_kpex(text: str) -> str:
     kpex numbers the unnamed internal nets (``\\$<n>``), orders the devices and the subcircuit's
     ports differently from run to run (measured on a generated driver: the same devices in
     another order, the nets renumbered, ``A VDD VDDH Y VSS`` against ``A VDD Y VDDH VSS``).  So: the
-    ``Date:`` line is dropped; the ports are sorted by name (every bench connects them by name);
-    every net gets a colour by refinement
-    (named nets keep their names, unnamed ones start alike; each round a net's colour takes in
-    the devices and two-terminal elements on it: model, parameters, terminal and the colours of
-    their other nets) until the number of colours stops growing; the devices are sorted by their
-    final colour and renamed ``X$1, X$2 ...`` in that order; the unnamed nets are numbered 1, 2,
-    ... in the order the sorted devices name them (then nets on no device, by colour); every
-    two-terminal element (``Cext_*``) is written with its nodes in order, the elements sorted by
-    nodes and value and numbered.  Devices, ports, values and connections stay as extracted (a
-    changed value or connection still changes the text).  Devices that refinement cannot tell
-    apart are interchangeable (e.g. parallel fingers), so their order does not show."""
-    import hashlib
+    ``Date:`` line is dropped and every ``.SUBCKT`` body is put in canonical form on its own
+    (``_canonical_body``: its nets are its own); the ports of a subcircuit that no other one in
+    the file instantiates (the extracted cell: every bench connects it by name) are sorted by
+    name (a port kpex named ``\\$<n>`` gets its canonical number first), those of one that is
+    instantiated (a kit cell's sub-block, connected by position) keep their order.  Devices, ports, values and connections stay as extracted (a changed value or
+    connection still changes the text)."""
     text = _DATE.sub("", text)
     cards: list[str] = []
     for line in text.splitlines():
@@ -126,29 +120,54 @@ def canonical_kpex(text: str) -> str:
             cards[-1] += " " + line[1:].strip()
         else:
             cards.append(line)
-    devices, elements, out, at = [], [], [], None       # devices: [name, nodes, model, params]
+    used = {c.split()[-1] for c in cards if c[:1].upper() == "X" and "=" not in c and len(c.split()) > 2}
+    out, body, head = [], None, None
+    for card in cards:
+        t = card.split()
+        if t and t[0].upper() == ".SUBCKT":
+            head, body = t, []
+        elif t and t[0].upper() == ".ENDS" and body is not None:
+            cards_, names = _canonical_body(body, head[2:])
+            ports = [names.get(n, n) for n in head[2:]]
+            out += [" ".join(head[:2] + (ports if head[1] in used else sorted(ports, key=_net_key)))] + cards_ + [card]
+            body = None
+        elif body is not None:
+            body.append(card)
+        else:
+            out.append(card)
+    if body is not None:
+        raise RuntimeError(f"kpex netlist: .SUBCKT {head[1]} has no .ENDS")
+    return "\n".join(out) + "\n"
+
+
+def _canonical_body(cards: list[str], ports: list[str]) -> tuple[list[str], dict[str, str]]:
+    """One subcircuit's cards in canonical form, and the new names of its unnamed nets.  Every
+    net gets a colour by refinement (named nets keep their names, unnamed ones start alike,
+    unnamed ports apart from the rest; each round a net's colour takes in the
+    devices and two-terminal elements on it: model, parameters, terminal and the colours of
+    their other nets) until the number of colours stops growing; the devices are sorted by their
+    final colour and renamed ``X$1, X$2 ...`` (by their letter) in that order; the unnamed nets
+    are numbered 1, 2, ... in the order the sorted devices name them (then nets on no device, by
+    colour); every two-terminal element (``Cext_*``) is written with its nodes in order, the
+    elements sorted by nodes and value and numbered.  Comments and any card of another form keep
+    their place before the devices, their nets renamed.  Devices that refinement cannot tell
+    apart are interchangeable (e.g. parallel fingers), so their order does not show."""
+    import hashlib
+    devices, elements, other = [], [], []           # devices: (nodes, model, params, letter)
     for card in cards:
         t = card.split()
         m = _ELEMENT.match(card)
-        if t and t[0][:1].upper() in "XM":
+        if m and card[:1].upper() in "CR":
+            elements.append((m.group(1), m.group(3), m.group(4), m.group(5)))
+        elif t and t[0][:1].upper() in "XMDRCLQJ" and len(t) >= 3:
             k = next((i for i, x in enumerate(t) if "=" in x), len(t))
             devices.append((t[1:k - 1], t[k - 1], " ".join(t[k:]), t[0][:1]))
-            if at is None:
-                at = len(out)
-                out.append(None)
-        elif m and card[:1].upper() in "CR":
-            elements.append((m.group(1), m.group(3), m.group(4), m.group(5)))
-            if at is None:
-                at = len(out)
-                out.append(None)
-        elif t and t[0].upper() == ".SUBCKT":           # ports by name (kpex orders them differently too)
-            out.append(" ".join(t[:2] + sorted(t[2:])))
         else:
-            out.append(card)
+            other.append(card)
     unnamed = lambda n: bool(_NET.fullmatch(n))                       # noqa: E731
-    nets = sorted({n for d in devices for n in d[0]} | {n for e in elements for n in e[1:3]})
+    nets = sorted({n for d in devices for n in d[0]} | {n for e in elements for n in e[1:3]} | set(ports))
     h = lambda x: hashlib.sha1(repr(x).encode()).hexdigest()[:16]     # noqa: E731
-    colour = {n: ("?" if unnamed(n) else "=" + n) for n in nets}
+    colour = {n: ("=" + n if not unnamed(n) else "port?" if n in ports else "?") for n in nets}
     count = len(set(colour.values()))
     for _ in range(len(nets) + 1):
         incid: dict[str, list] = {n: [] for n in nets}
@@ -165,7 +184,7 @@ def canonical_kpex(text: str) -> str:
         if new_count <= count:
             break
         count = new_count
-    order = sorted(range(len(devices)), key=lambda i: h((devices[i][1], devices[i][2],
+    order = sorted(range(len(devices)), key=lambda i: h((devices[i][3], devices[i][1], devices[i][2],
                                                           tuple(colour[n] for n in devices[i][0]))))
     names: dict[str, str] = {}
     for i in order:
@@ -175,18 +194,20 @@ def canonical_kpex(text: str) -> str:
     for n in sorted((n for n in nets if unnamed(n) and n not in names), key=lambda n: colour[n]):
         names[n] = f"\\${len(names) + 1}"
     rn = lambda n: names.get(n, n)                                    # noqa: E731
-    body = []
-    for k, i in enumerate(order, 1):
+    if any(_NET.search(c) and not all(m.group(0) in names for m in _NET.finditer(c)) for c in other):
+        raise RuntimeError("kpex netlist: a card of an unknown form names a net no device names")
+    body = [_NET.sub(lambda m: names[m.group(0)], c) for c in other]
+    seen: dict[str, int] = {}
+    for i in order:
         nodes, model, params, x = devices[i]
-        body.append(" ".join([f"{x}${k}", *map(rn, nodes), model] + ([params] if params else [])))
-    ecards, seen = [], {}
+        seen[x] = seen.get(x, 0) + 1
+        body.append(" ".join([f"{x}${seen[x]}", *map(rn, nodes), model] + ([params] if params else [])))
+    seen = {}
     for prefix, a, b, v in sorted(((p, *sorted((rn(a), rn(b)), key=_net_key), v) for p, a, b, v in elements),
                                   key=lambda e: (e[0], _net_key(e[1]), _net_key(e[2]), _value(e[3]), e[3])):
         seen[prefix] = seen.get(prefix, 0) + 1
-        ecards.append(f"{prefix}{seen[prefix]} {a} {b} {v}")
-    if at is not None:
-        out[at:at + 1] = body + ecards
-    return "\n".join(out) + "\n"
+        body.append(f"{prefix}{seen[prefix]} {a} {b} {v}")
+    return body, names
 
 
 def _value(v: str) -> float:

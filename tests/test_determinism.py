@@ -254,3 +254,51 @@ def test_the_seed_check_catches_a_tool_started_without_it(monkeypatch):
     monkeypatch.delenv("PYTHONHASHSEED", raising=False)
     runs = {subprocess.run(HASH, capture_output=True, text=True).stdout for _ in range(3)}
     assert len(runs) > 1                     # 3 random 64-bit hashes: equal with odds ~2^-63
+
+
+HIER = """* a kit cell as kpex writes it: a sub-block instantiated by position, an unnamed port
+.SUBCKT top pad vss core vdd sub! \\$10
+X$1 vss \\$10 pad sub! prot
+X$1 vss \\$7 core sub! sg13_lv_nmos w=2.75e-06 l=1.3e-07
+X$2 \\$7 \\$10 vss sub! sg13_hv_nmos w=2.65e-06 l=4.5e-07
+X$3 vdd \\$7 core vdd sg13_lv_pmos w=4.75e-06 l=1.3e-07
+Cext_1 \\$7 \\$10 0.4f
+Cext_2 core \\$7 0.1f
+.ENDS top
+
+.SUBCKT prot vss core pad sub!
+X$1 sub! core dantenna w=3.1e-06 l=6.4e-07 m=1
+X$2 pad core sub! rppd w=1e-06 l=2e-06
+.ENDS prot
+"""
+
+
+def _renumbered_hier() -> str:
+    """HIER as another kpex run could write it: nets renumbered, devices and ports reordered."""
+    t = HIER.replace("\\$10", "\\$X").replace("\\$7", "\\$10").replace("\\$X", "\\$3")
+    t = t.replace(".SUBCKT top pad vss core vdd sub! \\$3", ".SUBCKT top \\$3 core pad vdd sub! vss")
+    lines = t.splitlines()
+    i = lines.index("X$1 vss \\$10 core sub! sg13_lv_nmos w=2.75e-06 l=1.3e-07")
+    lines[i], lines[i + 2] = lines[i + 2], lines[i]
+    return "\n".join(lines) + "\n"
+
+
+def test_canonical_form_keeps_each_subcircuit_whole():
+    """Each .SUBCKT is put in canonical form on its own: the sub-block stays a sub-block with its
+    ports in their order (it is connected by position), the instance keeps its connections, an
+    unnamed port is renumbered in the header as in the body; a renumbered, reordered copy gives
+    the same text.  (The first version merged both bodies into one and broke the kit's
+    LevelDown: its extracted delay went negative.)"""
+    a, b = canonical_kpex(HIER), canonical_kpex(_renumbered_hier())
+    assert a == b
+    assert ".SUBCKT prot vss core pad sub!" in a                     # instantiated: order kept
+    top = a[a.index(".SUBCKT top"):a.index(".ENDS top")]
+    sub = a[a.index(".SUBCKT prot"):a.index(".ENDS prot")]
+    assert "sg13_lv_nmos" in top and "rppd" not in top and "rppd" in sub and "sg13_hv_nmos" not in sub
+    header = top.splitlines()[0].split()
+    port = [p for p in header[2:] if p.startswith("\\$")]
+    assert len(port) == 1                                            # the unnamed port, renumbered ...
+    inst = next(l for l in top.splitlines() if l.endswith(" prot"))
+    assert inst.split()[2] == port[0]                                # ... alike in the body
+    hv = next(l for l in top.splitlines() if "sg13_hv_nmos" in l)
+    assert hv.split()[2] == port[0]                                  # the hv gate on the same net

@@ -26,7 +26,7 @@ not be. A row leaves the list together with the test that shows its figure met.
 | liberty-internal-power | internal power written otherwise than the kit writes it: the output-falling edge keeps a negative energy | every internal-power entry >= 0, split as the kit splits it | 370 negative entries in tl_tt_27C.lib (e.g. tl_lv_inv_4 fall_power) | issue 15 |
 | liberty-leak-cm | `tl_ls_up_cm` leakage (A high, VDDH) taken before the cell settled | steady-state value (0.002 nW) | 0.5245 nW at tt 27 C | `lib/tl_tt_27C.lib`, issue 15 |
 | liberty-leak-iso | `tl_ls_up_iso` has no leakage group for A low, EN low | a group for every input state | missing: !A & !EN | `lib/tl_tt_27C.lib`, issue 15 |
-| liberty-leak-resolution | leakage printed below what the simulator resolves: values under ngspice's absolute current tolerance are noise (they moved between two extractions of the same cells, e.g. 5.1e-08 -> 1.8e-08 nW) | every printed leakage above the bench's resolution (tolerances tight enough for the smallest value printed) | 107 of 378 values in lib/ under abstol 1 pA x 3.3 V = 0.0033 nW | `lib/tl_ss_m40C.lib`, issue 15 |
+| liberty-leak-resolution | leakage printed below what the simulator resolves: values under ngspice's absolute current tolerance are noise (they moved between two extractions of the same cells, e.g. 5.1e-08 -> 1.8e-08 nW) | every printed leakage above the bench's resolution (tolerances tight enough for the smallest value printed) | 110 of 378 values in lib/ under abstol 1 pA x 3.3 V = 0.0033 nW | `lib/tl_ss_m40C.lib`, issue 15 |
 | liberty-xcheck | every Liberty entry type cross-checked by an independent simulation | each entry type (delays, transitions, powers, pin capacitance, leakage) within a stated tolerance | only one off-grid arc per cell re-simulated (timing tables) | `tests/test_char.py`, issue 15 |
 | gates-registry | every gate shown to bite just past its limit (one registry, a case just past each side) | `taperloop/gates.py` and its just-past cases | limits spread over the checks; most gates shown on gross faults only | issue 16 |
 | block-spec | the block's SDC, derates, limits and corner-RC pairs compared with a stated spec | `tests/cases/block/spec.*` and a test | no spec file | `tests/cases/block/constraint.sdc`, issue 16 |
