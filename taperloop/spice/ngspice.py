@@ -15,10 +15,9 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .. import guards
-from ..tech import KIT, kit_root
-from ..cores import nproc
-
 from ..build import BUILD
+from ..cores import nproc
+from ..tech import KIT, kit_root
 
 SIM = BUILD / "sim"             # follows TAPERLOOP_BUILD, as every cache does
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
