@@ -111,15 +111,11 @@ def canonical_kpex(text: str) -> str:
     (``_canonical_body``: its nets are its own); the ports of a subcircuit that no other one in
     the file instantiates (the extracted cell: every bench connects it by name) are sorted by
     name (a port kpex named ``\\$<n>`` gets its canonical number first), those of one that is
-    instantiated (a kit cell's sub-block, connected by position) keep their order.  Devices, ports, values and connections stay as extracted (a changed value or
-    connection still changes the text)."""
-    text = _DATE.sub("", text)
-    cards: list[str] = []
-    for line in text.splitlines():
-        if line.startswith("+") and cards:
-            cards[-1] += " " + line[1:].strip()
-        else:
-            cards.append(line)
+    instantiated (a kit cell's sub-block, connected by position) keep their order.  Devices,
+    ports, values and connections stay as extracted (a changed value or connection still changes
+    the text)."""
+    from .spice.probe import joined_lines
+    cards = joined_lines(_DATE.sub("", text))
     used = {c.split()[-1] for c in cards if c[:1].upper() == "X" and "=" not in c and len(c.split()) > 2}
     out, body, head = [], None, None
     for card in cards:

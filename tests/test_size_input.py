@@ -51,8 +51,13 @@ def test_bad_windows(text):
 ])
 @pytest.mark.parametrize("cmd", ["size", "loop"])
 def test_cli_refuses_and_writes_nothing(tmp_path, capsys, cmd, args, words):
+    _refused_in_one_line(tmp_path, capsys, [cmd, *args], words)
+
+
+def _refused_in_one_line(tmp_path, capsys, argv, words):
+    """The CLI exits 2 with one line holding ``words`` and writes nothing in its --out."""
     out = tmp_path / "run"
-    rc = cli.main([cmd, *args, "--out", str(out)])
+    rc = cli.main([*argv, "--out", str(out)])
     err = capsys.readouterr().err
     assert rc == 2 and words in err and len(err.strip().splitlines()) == 1, err
     assert not out.exists()
@@ -66,11 +71,7 @@ def test_cli_refuses_and_writes_nothing(tmp_path, capsys, cmd, args, words):
     ("loop", [*SPEC_ARGS, "--fits", "/nonexistent/fits"], "not a folder of fit files"),
 ])
 def test_other_bad_inputs_exit_2_writing_nothing(tmp_path, capsys, cmd, extra, words):
-    out = tmp_path / "run"
-    rc = cli.main([cmd, *extra, "--out", str(out)])
-    err = capsys.readouterr().err
-    assert rc == 2 and words in err and len(err.strip().splitlines()) == 1, err
-    assert not out.exists()
+    _refused_in_one_line(tmp_path, capsys, [cmd, *extra], words)
 
 
 # --- --out: a file, or a folder that cannot be created -------------------------------------------
