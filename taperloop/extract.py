@@ -245,10 +245,9 @@ def magic_extract(gds: Path, top: str, out: Path, seed: int | str = guards.HASH_
 
 
 def extract_run(gds: Path, schematic: Path, top: str, name: str, out: Path, engine: str = "kpex",
-                mode: str = "CC", seed: int | str = guards.HASH_SEED, raw: bool = False) -> tuple[str, list[str]]:
+                mode: str = "CC", seed: int | str = guards.HASH_SEED) -> tuple[str, list[str]]:
     """One extraction, no cache, run in ``out/run`` (made afresh; the caller holds ``out``):
-    returns (subckt text named ``name``, ports).  ``seed`` is the tools' PYTHONHASHSEED;
-    ``raw`` keeps kpex's netlist as written (no canonical form: for tests that show why)."""
+    returns (subckt text named ``name``, ports).  ``seed`` is the tools' PYTHONHASHSEED."""
     global _RUN
     if engine not in ENGINES:
         raise ValueError(f"unknown extraction engine {engine!r}; use one of {ENGINES}")
@@ -258,8 +257,7 @@ def extract_run(gds: Path, schematic: Path, top: str, name: str, out: Path, engi
     with _RUN_LOCK:
         _RUN += 1
     if engine == "kpex":
-        text = kpex_extract(gds, schematic, top, run, mode, seed).read_text()
-        text = text if raw else canonical_kpex(text)
+        text = canonical_kpex(kpex_extract(gds, schematic, top, run, mode, seed).read_text())
     else:
         text = magic_extract(gds, top, run, seed).read_text()
     return rename_subckt(text, name, top if engine == "magic" else None)

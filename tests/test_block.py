@@ -14,7 +14,9 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
+from damage import layout
 
+from taperloop.guards import tool_env
 from taperloop.cells import CELL_NAMES
 from taperloop.signoff import block as B
 from taperloop.signoff.lvs import run_lvs
@@ -102,7 +104,7 @@ def test_timing_reported(block):
 def test_damaged_block_fails_lvs(block):
     """The router's Via1 onto the generated driver's input removed: LVS must fail."""
     out = B.BLOCK / "damage"
-    n = B.cut_driver_input(block.gds, out / "cut_driver_input.gds")
+    n = layout.cut_driver_input(block.gds, out / "cut_driver_input.gds", B.TOP, B.DRIVER.name)
     assert n >= 1
     r = run_lvs(out / "cut_driver_input.gds", block.cdl, B.TOP, out / "lvs")
     assert not r.match
@@ -115,7 +117,7 @@ def _sta(script: str, cwd: Path) -> tuple[int, str]:
     cwd.mkdir(parents=True, exist_ok=True)
     (cwd / "run.tcl").write_text(script)
     p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "run.tcl"], cwd=cwd,
-                       capture_output=True, text=True, timeout=300)
+                       capture_output=True, text=True, timeout=300, env=tool_env())
     return p.returncode, p.stdout + p.stderr
 
 

@@ -1,16 +1,16 @@
 """Extraction, corner simulation, functional checks and the Liberty views (issue 3)."""
 import math
-import re
 import subprocess
-from pathlib import Path
 
 import pytest
+from damage import liberty as liberty_damage
+from damage import layout
 
-from taperloop.build import BUILD, ROOT, sandwich
+from taperloop.guards import tool_env
+from taperloop.build import ROOT, sandwich
 from taperloop.cells import CELL_NAMES, build
 from taperloop.characterise import dc_test, functional, logic_cells, write_libs
 from taperloop.extract import extract_cell, extract_gds
-from taperloop.signoff import damage as D
 from taperloop.tools import require
 from taperloop.spice.char import GRIDS, LIB_CORNERS, LIB_TEMPS, cell_domains, characterise
 from taperloop.views import liberty
@@ -40,19 +40,9 @@ def test_committed_liberty_equals_regenerated(regenerated):
 
 def test_halved_delay_is_caught_by_the_comparison(regenerated):
     text = (ROOT / "lib" / "tl_tt_27C.lib").read_text()
-    damaged = halve_cell_rise(text, "tl_lv_inv_4")
+    damaged = liberty_damage.halve_cell_rise(text, "tl_lv_inv_4")
     assert damaged != text
     assert "tl_lv_inv_4 cell_rise differs" in liberty.diff_libs(damaged, text)
-
-
-def halve_cell_rise(text: str, cell: str) -> str:
-    start = text.index(f"cell ({cell})")
-    i = text.index("cell_rise", start)
-    j = text.index("}", i)
-    block = text[i:j]
-    vals = block[block.index("values"):]
-    new = re.sub(r"\d+\.?\d*(e-?\d+)?", lambda m: f"{float(m.group(0)) / 2:.4g}", vals)
-    return text[:i] + block[:block.index("values")] + new + text[j:]
 
 
 def test_our_reader_and_opensta_accept_every_library():
@@ -61,7 +51,8 @@ def test_our_reader_and_opensta_accept_every_library():
         assert {g.args[0] for g in lib.find("cell")} == set(CELL_NAMES)
     require("sta")
     tcl = "\n".join(f"read_liberty {f}" for f in LIBS) + "\nputs TL_READ_OK\n"
-    p = subprocess.run(["sta", "-no_init", "-exit"], input=tcl, capture_output=True, text=True, timeout=120)
+    p = subprocess.run(["sta", "-no_init", "-exit"], input=tcl, capture_output=True, text=True, timeout=120,
+                       env=tool_env())
     out = p.stdout + p.stderr
     assert p.returncode == 0 and "TL_READ_OK" in out, out[-2000:]
     assert "Warning" not in out and "Error" not in out, out[-2000:]
@@ -89,17 +80,17 @@ def test_arc_off_grid_within_10_percent(name):
     for kind in liberty.TABLES:
         want = liberty.interpolate(*tabs[kind], s, l)
         got = p[kind] * 1e9                       # s -> ns, the library's unit
-        assert abs(got - want) <= 0.10 * got, f"{kind}: simulated {got:.4g} ns, table {want:.4g} ns"
+        assert abs(got - want) <= liberty.TABLE_TOLERANCE * got, f"{kind}: simulated {got:.4g} ns, table {want:.4g} ns"
 
 
 def test_arc_check_catches_a_halved_delay():
     name = "tl_lv_inv_4"
     s, l = off_grid(build(name))
     (p,) = characterise(name, "tt", 27, slews=[s], loads=[l])
-    lib = liberty.parse(halve_cell_rise((ROOT / "lib" / "tl_tt_27C.lib").read_text(), name))
+    lib = liberty.parse(liberty_damage.halve_cell_rise((ROOT / "lib" / "tl_tt_27C.lib").read_text(), name))
     want = liberty.interpolate(*liberty.arc_tables(lib, name)["cell_rise"], s, l)
     got = p["cell_rise"] * 1e9
-    assert abs(got - want) > 0.10 * got
+    assert abs(got - want) > liberty.TABLE_TOLERANCE * got
 
 
 @pytest.mark.parametrize("corner", LIB_CORNERS)
@@ -133,7 +124,7 @@ def test_cells_without_devices_short_nothing(name):
 def test_buffer_inner_node_cut_fails_the_functional_check(tmp_path):
     c = build("tl_lv_buf_2")
     gds, cdl, top = sandwich("tl_lv_buf_2", tmp_path / "ok")
-    bad = D.cut_link(gds, tmp_path / "cut.gds", c)
+    bad = layout.cut_link(gds, tmp_path / "cut.gds", c)
     sub_ports = extract_gds(bad, cdl, top, "tl_lv_buf_2_cut")
     assert functional("tl_lv_buf_2", "tt", 27, sub_ports=sub_ports)
     assert functional("tl_lv_buf_2", "tt", 27) == []

@@ -1,20 +1,20 @@
 """Cross-domain gate drivers (taperloop/cells/driver.py): specs spanning the sizer's ranges pass
 the kit DRC (both decks) and LVS in their bench row, the extracted drivers work, and damaged
 copies are caught.  All kit runs of this module go in parallel over the cores."""
-import os
 from concurrent.futures import ThreadPoolExecutor
 
-import klayout.db as kdb
 import pytest
+from damage import layout
 
 from taperloop.build import sandwich
 from taperloop.cells import build, new_layout
 from taperloop.cells.driver import DriverSpec, InvSize, ShifterSize, driver, register, validate
+from taperloop.cores import nproc
 from taperloop.pcells.taps import TAP_W
 from taperloop.signoff.cellcheck import check_cell
 from taperloop.signoff.drc import run_drc
 from taperloop.signoff.lvs import run_lvs
-from taperloop.tech import LAYERS, T, um
+from taperloop.tech import T
 
 pytestmark = pytest.mark.kit
 
@@ -48,42 +48,6 @@ GATE_CUT = ("tl_drv_t_k2", 2)          # (driver, back stage) whose gate Via1s a
 TAP_CUT = "tl_drv_t_big"                # inner taps' ties removed
 
 
-def _li(ly, name):
-    return ly.layer(*LAYERS[name])
-
-
-def _remove_gate_vias(gds, out, vias):
-    """Erase the Via1s at the given cell positions (the cell sits right of a tl_tap)."""
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    top = ly.top_cell()
-    li = _li(ly, "Via1")
-    want = {(um(x + TAP_W), um(y)) for x, y in vias}
-    gone = [s for s in top.shapes(li).each() if (s.bbox().center().x, s.bbox().center().y) in want]
-    for s in gone:
-        top.shapes(li).erase(s)
-    ly.write(str(out))
-    return len(gone)
-
-
-def _remove_inner_taps(gds, out, taps):
-    """Erase the tie diffusions of the driver's inner taps."""
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    top = ly.top_cell()
-    li = _li(ly, "Activ")
-    n = 0
-    for t in taps:
-        x0 = um(t + TAP_W)
-        span = kdb.Box(x0, um(-1), x0 + um(TAP_W), um(T.height + 1))
-        for s in list(top.shapes(li).each_touching(span)):
-            if span.contains(s.bbox().p1) and span.contains(s.bbox().p2):
-                top.shapes(li).erase(s)
-                n += 1
-    ly.write(str(out))
-    return n
-
-
 @pytest.fixture(scope="module")
 def runs(work):
     """Every kit run of this module, in one pool: sign-off of each spec, functional checks,
@@ -99,20 +63,20 @@ def runs(work):
         d = root / "damage_gate"
         gds, cdl, top = sandwich(n, d / "tb")
         bad = d / "cut.gds"
-        removed = _remove_gate_vias(gds, bad, defs[n].gate_vias[k])
+        removed = layout.remove_gate_vias(gds, bad, defs[n].gate_vias[k])
         return removed, run_lvs(bad, cdl, top, d / "lvs")
 
     def tap_cut():
         d = root / "damage_tap"
         gds, cdl, top = sandwich(TAP_CUT, d / "tb")
         bad = d / "no_taps.gds"
-        removed = _remove_inner_taps(gds, bad, defs[TAP_CUT].taps)
+        removed = layout.remove_inner_taps(gds, bad, defs[TAP_CUT].taps)
         return removed, run_drc(bad, top, d / "drc")
 
     jobs = [("check", n, lambda n=n: check_cell(n, root)) for n in SPECS]
     jobs += [("func", n, lambda n=n: functional(n, "tt", 27)) for n in FUNCTIONAL]
     jobs += [("damage", "gate", gate_cut), ("damage", "tap", tap_cut)]
-    with ThreadPoolExecutor(max_workers=os.cpu_count() or 2) as ex:
+    with ThreadPoolExecutor(max_workers=nproc()) as ex:
         futs = {(kind, n): ex.submit(fn) for kind, n, fn in jobs}
         out = {k: f.result() for k, f in futs.items()}
     out["defs"] = defs
@@ -138,8 +102,11 @@ def test_extracted_driver_works(runs, name):
 
 
 def test_floating_back_stage_gate_fails_lvs(runs):
+    n, k = GATE_CUT
+    asked = runs["defs"][n].gate_vias[k]
     removed, r = runs[("damage", "gate")]
-    assert removed >= 3
+    assert asked, f"{n} stage {k} has no gate Via1 to remove"
+    assert removed == len(asked) and removed >= 3
     assert not r.match
 
 
@@ -172,11 +139,19 @@ def test_schematic_from_topology(runs):
     assert last["nf"] == 72 and abs(last["w"] - 72 * 0.60) < 1e-9
 
 
+def _single_gate_contact(c, k: int) -> bool:
+    """The one stage with no gate Via1s: a driver's first stage without a shifter whose single
+    finger's gate contact is the input pin itself (nothing to strap)."""
+    return k == 0 and c.spec.shifter is None and c.spec.back[0].nf == 1
+
+
 def test_hv_gates_contacted_every_second_finger(runs):
     for n, c in runs["defs"].items():
         for k, s in enumerate(c.spec.back):
-            if c.gate_vias[k]:
-                assert len(c.gate_vias[k]) >= s.nf / 2, (n, k)
+            if _single_gate_contact(c, k):
+                assert c.gate_vias[k] == [], (n, k)
+            else:
+                assert c.gate_vias[k] and len(c.gate_vias[k]) >= s.nf / 2, (n, k)
 
 
 def test_lv_stages_sit_under_hv_stages(runs):

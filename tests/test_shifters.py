@@ -27,13 +27,13 @@ def test_flip_check_catches_a_shifter_that_cannot_flip():
     """The same check on a damaged copy: the pull-down's gate contact removed."""
     from taperloop.build import sandwich
     from taperloop.extract import extract_gds
-    from taperloop.signoff import damage as D
+    from damage import layout
     import tempfile
     from pathlib import Path
     d = Path(tempfile.mkdtemp(dir=ROOT / "build"))
     gds, cdl, top = sandwich("tl_ls_up_cc", d / "ok")
     bad = d / "no_contact.gds"
-    D.remove_gate_contact(gds, bad)
+    assert layout.remove_gate_contact(gds, bad) == 1
     sub_ports = extract_gds(bad, cdl, top, "tl_ls_up_cc_damaged")
     assert functional("tl_ls_up_cc", "tt", 27, sub_ports=sub_ports)
 
@@ -178,9 +178,10 @@ def test_kit_device_check_catches_a_shorted_esd_resistor(tmp_path):
 
 
 def test_a_third_of_the_kit_level_up_cannot_hold_a_cross_coupled_shifter_that_flips():
-    """Issue 4's area figure against the template: the core that 8 sites could hold (and longer
-    pull-ups) does not flip at ss -40 C on 1.08 V / 3.0 V and is slower than the kit cell at tt
-    27 C; the same check passes the cell's own core, so it is the size that fails, not the check."""
+    """The library specification's area figure (at most 1/3 of sg13g2_LevelUp) against the
+    template: the core that 8 sites could hold (and longer pull-ups) does not flip at ss -40 C on
+    1.08 V / 3.0 V and is slower than the kit cell at tt 27 C; the same check passes the cell's
+    own core, so it is the size that fails, not the check."""
     from taperloop.shifter_report import EIGHT_SITES_UM2, bound_core_delay, bound_core_fails
     assert EIGHT_SITES_UM2 <= 95.2 / 3 < EIGHT_SITES_UM2 + 0.48 * 7.56
     assert bound_core_fails()

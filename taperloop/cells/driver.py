@@ -178,7 +178,7 @@ def inversions(spec: DriverSpec) -> int:
 # --- the cell --------------------------------------------------------------------------------
 @dataclass
 class DriverDef(CellDef):
-    """A driver's CellDef, plus where its parts landed (for reports and damage tests)."""
+    """A driver's CellDef, plus where its parts landed (for reports and checks)."""
     spec: DriverSpec | None = None
     taps: list = field(default_factory=list)           # x of each inner tl_tap PCell
     gate_vias: dict = field(default_factory=dict)      # back stage k -> [(x, y)] of its gate Via1s

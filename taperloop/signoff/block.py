@@ -23,7 +23,6 @@ from __future__ import annotations
 import math
 import os
 import re
-import shutil
 import subprocess
 import time
 import types
@@ -278,44 +277,6 @@ def drc_block(gds: Path, run_dir: Path) -> tuple[DrcResult, str]:
     return run_drc_block(gds, TOP, run_dir / "flat", flat=True), "flat"
 
 
-def cut_driver_input(gds: Path, out: Path, top: str = TOP, master: str = DRIVER.name, pin: str = "A") -> int:
-    """Damaged copy of the routed GDS: every top-level via instance that lands a Via1 on the
-    ``pin`` shapes of each ``master`` instance is deleted (the router's drop onto the driver's
-    input).  Returns how many were removed; the net then reaches the pin no more."""
-    import klayout.db as kdb
-    from ..tech import LAYERS
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    tc = ly.cell(top)
-    mc = ly.cell(master)
-    li = lambda name: ly.find_layer(*LAYERS[name])      # noqa: E731
-    pins = kdb.Region(mc.begin_shapes_rec(li("Metal1.pin")))
-    labels = kdb.Texts(mc.begin_shapes_rec(li("Metal1.text"))).with_text(pin, False)
-    pins = pins.interacting(labels)
-    if pins.is_empty():
-        raise ValueError(f"{master} has no Metal1 pin {pin}")
-    target = kdb.Region()
-    for inst in tc.each_inst():
-        if inst.cell_index == mc.cell_index():
-            target += pins.transformed(inst.cplx_trans.to_trans() if inst.is_complex() else inst.trans)
-    via1 = li("Via1")
-    victims = []
-    for inst in tc.each_inst():
-        sub = ly.cell(inst.cell_index)
-        if not sub.name.startswith("VIA") or sub.shapes(via1).is_empty():
-            continue
-        cuts = kdb.Region(sub.shapes(via1)).transformed(inst.trans)
-        if not (cuts & target).is_empty():
-            victims.append(inst)
-    for inst in victims:
-        inst.delete()
-    if not victims:
-        raise ValueError(f"no Via1 on {master}/{pin} in {gds}")
-    out.parent.mkdir(parents=True, exist_ok=True)
-    ly.write(str(out))
-    return len(victims)
-
-
 # --- 5. timing -------------------------------------------------------------------------------
 @dataclass
 class Timing:
@@ -456,5 +417,5 @@ def _run_block(out: Path, cores: int | None, signoff: bool) -> BlockResult:
 
 
 __all__ = ["DRIVER", "CASE", "BLOCK", "TOP", "prepare", "run_flow", "write_cdl", "drc_block", "sta_timing",
-           "cut_driver_input", "flatten_cdl",
+           "flatten_cdl",
            "run_block", "BlockResult", "read_def_components", "tap_runs"]
