@@ -1,4 +1,21 @@
-"""Kit LVS (run_lvs.py --run_mode=deep); the verdict is read from the lvsdb, never the exit code."""
+"""Kit LVS (run_lvs.py --run_mode=deep); the verdict is read from the lvsdb, never the exit code.
+
+The verdict has terms, each a way a run fails (``TERMS``); ``LvsResult.terms`` names the ones
+that failed, so a test can say which term caught a fault:
+
+* ``circuit``: a circuit pair of the cross-reference is neither Match nor Skipped (or no
+  circuit was compared).  Within such a pair, ``devices``: a device pair is not Match;
+  ``nets``: a net pair is not Match.  These three are KLayout's netlist compare.
+* ``ports``: the kit deck's strict port mode.  The deck runs ``compare && flag_missing_ports``:
+  once the netlists match, every schematic pin's net must pair with a layout net of its name.
+  The deck writes that verdict only into its log and the lvsdb's cross-reference log, which the
+  klayout Python API does not read back; it is computed again here on the read lvsdb with the
+  same call, and, as in the deck, only when the compare passed.
+* ``pins``: our own, stricter than the deck's: a schematic pin's net must pair with a layout
+  net of the same name, and must pair at all (the deck's check passes an unpaired one).
+* ``lvsdb``: the run wrote no lvsdb.
+
+MOS W and L are compared with ``MOS_REL_TOL`` / ``MOS_ABS_TOL`` (see there)."""
 from __future__ import annotations
 
 from dataclasses import dataclass, field
@@ -8,6 +25,16 @@ import klayout.db as kdb
 
 from .kit import deck_dir, kit_python, own_run_dir, run
 
+# The tolerance of the kit deck's MOS W and L compare.  The deck sets no parameter comparer on
+# its MOS device classes (it sets one on inductors and diodes only), and this wrapper adds none,
+# so KLayout's default applies: two values match when they differ by at most this fraction of
+# their mean, with no absolute allowance.
+MOS_REL_TOL = 1e-6
+MOS_ABS_TOL = 0.0
+
+TERMS = ("circuit", "devices", "nets", "ports", "pins", "lvsdb")
+_PASSING = (kdb.NetlistCrossReference.Match, kdb.NetlistCrossReference.Skipped)
+
 
 @dataclass
 class LvsResult:
@@ -15,42 +42,77 @@ class LvsResult:
     match: bool
     seconds: float = 0.0
     problems: list = field(default_factory=list)
+    terms: frozenset = frozenset()       # the TERMS that failed; empty exactly when match
 
 
-def read_lvsdb(path: Path) -> tuple[bool, list[str]]:
+@dataclass(frozen=True)
+class Verdict:
+    terms: frozenset                     # the TERMS that failed
+    problems: list
+
+    @property
+    def ok(self) -> bool:
+        return not self.terms
+
+
+def _name(x) -> str:
+    return x.expanded_name() if x else "-"
+
+
+def _device_problems(xref, cp) -> list[str]:
+    return [f"  device {_name(dp.first())} / {_name(dp.second())}: {dp.status()}"
+            for dp in xref.each_device_pair(cp) if dp.status() != kdb.NetlistCrossReference.Match]
+
+
+def _net_problems(xref, cp) -> list[str]:
+    return [f"  net {_name(np_.first())} / {_name(np_.second())}: {np_.status()}"
+            for np_ in xref.each_net_pair(cp) if np_.status() != kdb.NetlistCrossReference.Match]
+
+
+def _pin_problems(xref, cp) -> list[str]:
+    """Stricter than the deck: a schematic pin must pair with the layout net of its name
+    (a top circuit's pins are otherwise not enforced, so a cut input would pass)."""
+    out = []
+    for np_ in xref.each_net_pair(cp):
+        na, nb = np_.first(), np_.second()
+        if nb is not None and nb.pin_count() > 0 and (na is None or na.name != nb.name):
+            out.append(f"  pin {nb.name}: paired with layout net {na.expanded_name() if na else 'none'}")
+    return out
+
+
+def _port_problems(lvs: kdb.LayoutVsSchematic) -> list[str]:
+    """The deck's ``flag_missing_ports`` on the layout's top circuit, as the deck calls it."""
+    top = lvs.netlist().top_circuit()
+    if top is None or lvs.flag_missing_ports(top):
+        return []
+    return [f"ports: the kit deck's flag_missing_ports fails on {top.name} "
+            "(a schematic pin's net pairs with a layout net of another name)"]
+
+
+def read_lvsdb(path: Path) -> Verdict:
     lvs = kdb.LayoutVsSchematic()
     lvs.read(str(path))
     xref = lvs.xref()
-    problems = []
-    ok = True
+    terms: set[str] = set()
+    problems: list[str] = []
+
+    def add(term: str, lines: list[str]) -> None:
+        if lines:
+            terms.add(term)
+            problems.extend(lines)
+
     for cp in xref.each_circuit_pair():
-        st = cp.status()
-        if st not in (kdb.NetlistCrossReference.Match, kdb.NetlistCrossReference.Skipped):
-            ok = False
+        if cp.status() not in _PASSING:
             a, b = cp.first(), cp.second()
-            problems.append(f"circuit {a.name if a else '-'} / {b.name if b else '-'}: {st}")
-            for dp in xref.each_device_pair(cp):
-                if dp.status() != kdb.NetlistCrossReference.Match:
-                    da, db = dp.first(), dp.second()
-                    problems.append(f"  device {da.expanded_name() if da else '-'} / "
-                                    f"{db.expanded_name() if db else '-'}: {dp.status()}")
-            for np_ in xref.each_net_pair(cp):
-                if np_.status() != kdb.NetlistCrossReference.Match:
-                    na, nb = np_.first(), np_.second()
-                    problems.append(f"  net {na.expanded_name() if na else '-'} / "
-                                    f"{nb.expanded_name() if nb else '-'}: {np_.status()}")
-        # stricter than the deck: a schematic pin must pair with the layout net of its name
-        # (a top circuit's pins are otherwise not enforced, so a cut input would pass)
-        for np_ in xref.each_net_pair(cp):
-            na, nb = np_.first(), np_.second()
-            if nb is not None and nb.pin_count() > 0 and (na is None or na.name != nb.name):
-                ok = False
-                problems.append(f"  pin {nb.name}: paired with layout net "
-                                f"{na.expanded_name() if na else 'none'}")
+            add("circuit", [f"circuit {a.name if a else '-'} / {b.name if b else '-'}: {cp.status()}"])
+            add("devices", _device_problems(xref, cp))
+            add("nets", _net_problems(xref, cp))
+        add("pins", _pin_problems(xref, cp))
     if xref.circuit_count() == 0:
-        ok = False
-        problems.append("no circuits compared")
-    return ok, problems
+        add("circuit", ["no circuits compared"])
+    if "circuit" not in terms:               # the deck: compare && flag_missing_ports
+        add("ports", _port_problems(lvs))
+    return Verdict(frozenset(terms), problems)
 
 
 def run_lvs(gds: Path, cdl: Path, top: str, run_dir: Path) -> LvsResult:
@@ -60,6 +122,7 @@ def run_lvs(gds: Path, cdl: Path, top: str, run_dir: Path) -> LvsResult:
         code, secs = run(args, run_dir / "lvs.log")
         dbs = sorted(run_dir.glob("*.lvsdb"))
         if not dbs:
-            return LvsResult(top, False, secs, [f"no lvsdb written (exit {code}); see {run_dir / 'lvs.log'}"])
-        ok, problems = read_lvsdb(dbs[0])
-        return LvsResult(top, ok, secs, problems)
+            return LvsResult(top, False, secs, [f"no lvsdb written (exit {code}); see {run_dir / 'lvs.log'}"],
+                             frozenset({"lvsdb"}))
+        v = read_lvsdb(dbs[0])
+        return LvsResult(top, v.ok, secs, v.problems, v.terms)

@@ -1,0 +1,313 @@
+"""The kit LVS, as we run it, on damaged copies of bench schematics: one device's W or L moved
+just past the MOS tolerance (each side) fails, just inside it matches; two ports swapped on the
+cell's .SUBCKT line fail; and each case names the term of the verdict that caught it
+(taperloop.signoff.lvs).  Four subjects: an lv cell, an hv cell, a level shifter and a
+generated driver.  Every kit run of the module goes in one pool."""
+import re
+import shutil
+import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+import klayout.db as kdb
+import pytest
+from damage import deck as D
+from damage import netlist as N
+
+from taperloop.guards import tool_env
+from taperloop.build import sandwich
+from taperloop.cells.driver import DriverSpec, InvSize, ShifterSize, register
+from taperloop.cores import nproc
+from taperloop.signoff import lvs as L
+from taperloop.signoff.kit import deck_dir, kit_python
+from taperloop.spice.probe import devices
+from taperloop.unmet import check_row
+
+pytestmark = pytest.mark.kit
+
+DRIVER = DriverSpec("tl_drv_t_lvs", (InvSize("lv", 0.55, 0.80, 1, 0.13),),
+                    ShifterSize(InvSize("lv", 0.55, 0.80, 1, 0.13), 0.60, 2, 0.30, 0.45),
+                    (InvSize("hv", 0.60, 1.23, 2, 0.45),))
+# subject -> the device whose W is moved, the (other) device whose L is moved
+SUBJECTS = {
+    "tl_lv_inv_1": {"W": "MN0", "L": "MP0"},
+    "tl_hv_inv_1": {"W": "MP0", "L": "MN0"},
+    "tl_ls_up_cc": {"W": "MN1", "L": "MP2"},            # MN1: four fingers; MP2: L 1.0
+    DRIVER.name: {"W": "MNB0", "L": "MPP1"},            # MNB0: two fingers; MPP1: latch PMOS
+}
+PAST, UNDER = 1.01, 0.99            # multiples of the stated tolerance
+SIZES = [(p, s, k) for p in ("W", "L") for s in (+1, -1) for k in (PAST, UNDER)]
+SWAPS = (("A", "Y"), ("VDD", "VSS"), ("VDD", "VDDH"))
+PAIRING = frozenset({"circuit", "devices", "nets"})      # KLayout's netlist compare
+NAMES = frozenset({"ports", "pins"})                     # the deck's port check and ours
+
+
+def _factor(sign: int, k: float) -> float:
+    """The scale of a kit case: relative only, as the absolute part is nil
+    (test_mos_tolerance_is_klayouts_default holds both parts)."""
+    return 1 + sign * k * L.MOS_REL_TOL
+
+
+def _size_id(p, s, k) -> str:
+    return f"{p}{'+' if s > 0 else '-'}{'past' if k == PAST else 'under'}"
+
+
+def _swap_id(a, b) -> str:
+    return f"swap_{a}_{b}"
+
+
+def _copy(src, out) -> None:
+    shutil.copyfile(src, out)
+
+
+def _deck_says_match(run_dir) -> bool:
+    """The deck's own verdict, from its summary in the run log."""
+    m = re.findall(r"Comparison mode: (PASS|FAIL)", (run_dir / "lvs.log").read_text())
+    assert len(m) == 1, f"no single verdict in {run_dir / 'lvs.log'}"
+    return m[0] == "PASS"
+
+
+@pytest.fixture(scope="module")
+def runs(work):
+    """Every case of every subject through the kit LVS, once, on nproc() workers:
+    {(subject, case id): dict(result, run_dir, src, copy, values)}."""
+    register(DRIVER)
+    root = work / "lvs_damage"
+    benches = {n: sandwich(n, root / n / "tb") for n in SUBJECTS}
+
+    def case(subject, cid, make):
+        gds, cdl, top = benches[subject]
+        d = root / subject / cid
+        copy = d / f"{top}.cdl"
+        values = make(cdl, copy)
+        return dict(result=L.run_lvs(gds, copy, top, d / "lvs"), run_dir=d / "lvs", src=cdl, copy=copy,
+                    values=values)
+
+    jobs = {}
+    for n in SUBJECTS:
+        jobs[(n, "ok")] = _copy
+        for p, s, k in SIZES:
+            jobs[(n, _size_id(p, s, k))] = (lambda src, out, n=n, p=p, f=_factor(s, k):
+                                            N.scale_device(src, out, SUBJECTS[n][p], p, f))
+        for a, b in SWAPS:
+            jobs[(n, _swap_id(a, b))] = lambda src, out, n=n, a=a, b=b: N.swap_ports(src, out, n, a, b)
+    for n, cid in jobs:
+        (root / n / cid).mkdir(parents=True, exist_ok=True)
+    t0 = time.monotonic()
+    with ThreadPoolExecutor(max_workers=nproc()) as ex:
+        futs = {key: ex.submit(case, *key, make) for key, make in jobs.items()}
+        out = {key: f.result() for key, f in futs.items()}
+    print(f"\n{len(jobs)} kit LVS runs on {nproc()} workers: {time.monotonic() - t0:.1f} s")
+    return out
+
+
+def _ids(cases):
+    return [f"{n}-{c}" for n, c in cases]
+
+
+UNDAMAGED = [(n, "ok") for n in SUBJECTS]
+PAST_CASES = [(n, _size_id(p, s, k)) for n in SUBJECTS for p, s, k in SIZES if k == PAST]
+UNDER_CASES = [(n, _size_id(p, s, k)) for n in SUBJECTS for p, s, k in SIZES if k == UNDER]
+SWAP_CASES = [(n, _swap_id(a, b)) for n in SUBJECTS for a, b in SWAPS]
+SWAP_OF = {_swap_id(a, b): (a, b) for a, b in SWAPS}
+ALL = UNDAMAGED + PAST_CASES + UNDER_CASES + SWAP_CASES
+
+
+# --- the tolerance: stated once, the deck's, KLayout's default --------------------------------
+_COMPARER = re.compile(r"\b(equal_parameters|EqualDeviceParameters|GenericDeviceParameterCompare|"
+                       r"AllDeviceParametersAreEqual|tolerance|ignore_parameter)\b")
+_CLASS = re.compile(r"^class\s+(\w+)\s*<\s*(?:RBA::)?(\w+)")
+
+
+def _comparer_sites(lvs_dir) -> list[tuple[str, str | None, str]]:
+    """Every statement of the LVS deck sources under ``lvs_dir`` that sets a device-parameter
+    comparer or tolerance: (file, the KLayout class its Ruby class derives from or None, line)."""
+    sites, bases = [], {}
+    for f in sorted(lvs_dir.rglob("*.lvs")):
+        cls = None
+        for line in f.read_text().splitlines():
+            if (m := _CLASS.match(line)):
+                cls, bases[m.group(1)] = m.group(1), m.group(2)
+            elif line.startswith("end"):
+                cls = None
+            if not line.lstrip().startswith("#") and _COMPARER.search(line):
+                sites.append((f.name, cls, line.strip()))
+    return [(f, _base(c, bases) if c else None, s) for f, c, s in sites]
+
+
+def _base(cls: str, bases: dict) -> str:
+    """The KLayout class a deck class derives from, through the deck's own classes."""
+    while cls in bases:
+        cls = bases[cls]
+    return cls
+
+
+def _mos_comparers(lvs_dir) -> list[str]:
+    """The comparer statements that do or may apply to MOS devices: in a class derived from a
+    MOS class, or anywhere but inside a (non-MOS) device class."""
+    return [f"{f}: {s} (in {base})" for f, base, s in _comparer_sites(lvs_dir)
+            if base is None or not base.startswith("DeviceClass") or "MOS" in base]
+
+
+def test_no_comparer_on_mos_in_the_kit_deck():
+    lvs_dir = deck_dir() / "lvs"
+    assert _comparer_sites(lvs_dir), "the scan found no comparer at all: it is not reading the deck"
+    assert _mos_comparers(lvs_dir) == []
+
+
+@pytest.mark.parametrize("where", D.PLANTS)
+def test_a_planted_mos_comparer_is_found(work, where):
+    bad = D.plant_mos_comparer(deck_dir() / "lvs", work / "lvs_damage" / "deck" / where, where)
+    assert len(_mos_comparers(bad)) == 1
+
+
+def _mos_netlist(w: float, l: float) -> kdb.Netlist:
+    nl = kdb.Netlist()
+    dc = kdb.DeviceClassMOS4Transistor()
+    dc.name = "mos"
+    nl.add(dc)
+    c = kdb.Circuit()
+    c.name = "top"
+    nl.add(c)
+    dev = c.create_device(dc, "M1")
+    for t in ("S", "G", "D", "B"):
+        net = c.create_net(t)
+        c.connect_pin(c.create_pin(t), net)
+        dev.connect_terminal(t, net)
+    dev.set_parameter("W", w)
+    dev.set_parameter("L", l)
+    return nl
+
+
+def _klayout_matches(param: str, size: float, moved: float) -> bool:
+    """KLayout's compare of two MOS4 devices, no comparer set, one with ``param`` (um) at
+    ``size``, the other at ``size + moved``."""
+    a = {"W": size, "L": size}
+    b = dict(a)
+    b[param] += moved
+    return kdb.NetlistComparer().compare(_mos_netlist(a["W"], a["L"]), _mos_netlist(b["W"], b["L"]))
+
+
+def test_mos_tolerance_is_klayouts_default():
+    """A MOS4 class with no comparer set (as the deck's) in the klayout the kit runs: W and L
+    match within the stated tolerance and not beyond, each side, at a small and a large size
+    (so its absolute and relative parts both hold)."""
+    kit = subprocess.run([kit_python(), "-c", "import klayout.db as k; print(k.__version__)"],
+                         capture_output=True, text=True, check=True, env=tool_env()).stdout.strip()
+    assert kit == kdb.__version__, f"the kit runs klayout {kit}, this probe {kdb.__version__}"
+    for p in ("W", "L"):
+        for size in (0.3, 30.0):
+            limit = L.MOS_ABS_TOL + L.MOS_REL_TOL * size
+            for s in (+1, -1):
+                assert _klayout_matches(p, size, s * UNDER * limit), (p, size, s)
+                assert not _klayout_matches(p, size, s * PAST * limit), (p, size, s)
+
+
+# --- the damage functions change one thing, with every digit -----------------------------------
+@pytest.mark.parametrize("key", PAST_CASES + UNDER_CASES, ids=_ids(PAST_CASES + UNDER_CASES))
+def test_size_damage_changes_one_device(runs, key):
+    r = runs[key]
+    src, copy = r["src"].read_text().splitlines(), r["copy"].read_text().splitlines()
+    assert len(src) == len(copy) and sum(a != b for a, b in zip(src, copy)) == 1
+    p, dev = key[1][0], SUBJECTS[key[0]][key[1][0]]
+    old, new = r["values"]
+    got = {m.name: getattr(m, p.lower()) for m in devices(r["copy"].read_text())}
+    assert got[dev] == new and new != old
+    assert abs(new / old - 1) / L.MOS_REL_TOL == pytest.approx(PAST if "past" in key[1] else UNDER, rel=1e-6)
+
+
+@pytest.mark.parametrize("key", SWAP_CASES, ids=_ids(SWAP_CASES))
+def test_swap_damage_changes_one_line(runs, key):
+    r = runs[key]
+    src, copy = r["src"].read_text().splitlines(), r["copy"].read_text().splitlines()
+    changed = [(a, b) for a, b in zip(src, copy) if a != b]
+    assert len(src) == len(copy) and len(changed) == 1
+    old, new = (line.split() for line in changed[0])
+    a, b = SWAP_OF[key[1]]
+    ia, ib = old.index(a), old.index(b)
+    assert old[:2] == [".SUBCKT", key[0]] and new[ia] == b and new[ib] == a
+    assert [i for i, (x, y) in enumerate(zip(old, new)) if x != y] == sorted((ia, ib))
+
+
+# --- the kit LVS on the copies ---------------------------------------------------------------
+@pytest.mark.parametrize("key", UNDAMAGED, ids=_ids(UNDAMAGED))
+def test_undamaged_copy_matches(runs, key):
+    r = runs[key]["result"]
+    assert r.match and r.terms == frozenset(), r.problems
+
+
+@pytest.mark.parametrize("key", PAST_CASES, ids=_ids(PAST_CASES))
+def test_size_past_tolerance_fails_in_the_pairing(runs, key):
+    """Caught by KLayout's compare: the circuit, its one damaged device and the nets around it;
+    the name checks are not what catches it."""
+    r = runs[key]["result"]
+    assert not r.match
+    assert r.terms == PAIRING, (r.terms, r.problems)
+    dev = SUBJECTS[key[0]][key[1][0]]
+    bad = [p for p in r.problems if p.lstrip().startswith("device ")]
+    assert len(bad) == 1 and re.search(rf"[ .]{dev[1:]}:", bad[0]), bad
+
+
+@pytest.mark.parametrize("key", UNDER_CASES, ids=_ids(UNDER_CASES))
+def test_size_under_tolerance_matches(runs, key):
+    r = runs[key]["result"]
+    assert r.match and r.terms == frozenset(), r.problems
+
+
+@pytest.mark.parametrize("key", SWAP_CASES, ids=_ids(SWAP_CASES))
+def test_swapped_ports_fail_by_name_only(runs, key):
+    """The pairing matches a port swap (the circuit is the same graph); the deck's port check
+    and ours both fail it."""
+    r = runs[key]["result"]
+    assert not r.match
+    assert r.terms == NAMES, (r.terms, r.problems)
+
+
+@pytest.mark.parametrize("key", ALL, ids=_ids(ALL))
+def test_our_reading_agrees_with_the_decks_verdict(runs, key):
+    r = runs[key]
+    assert r["result"].terms <= set(L.TERMS)
+    assert _deck_says_match(r["run_dir"]) == (not (r["result"].terms & {"circuit", "ports"}))
+
+
+def _lvsdb(run_dir):
+    (db,) = run_dir.glob("*.lvsdb")
+    return db
+
+
+@pytest.mark.parametrize("key", SWAP_CASES, ids=_ids(SWAP_CASES))
+def test_without_our_pin_check_the_decks_port_check_still_fails_a_swap(runs, key, monkeypatch):
+    monkeypatch.setattr(L, "_pin_problems", lambda xref, cp: [])
+    v = L.read_lvsdb(_lvsdb(runs[key]["run_dir"]))
+    assert v.terms == {"ports"}, v.problems
+
+
+@pytest.mark.parametrize("key", SWAP_CASES, ids=_ids(SWAP_CASES))
+def test_without_both_name_checks_a_swap_gets_through(runs, key, monkeypatch):
+    monkeypatch.setattr(L, "_pin_problems", lambda xref, cp: [])
+    monkeypatch.setattr(L, "_port_problems", lambda lvs: [])
+    v = L.read_lvsdb(_lvsdb(runs[key]["run_dir"]))
+    assert v.ok, v.problems
+
+
+# --- what this LVS cannot see: a rail the cell's devices do not use ---------------------------
+UNUSED_RAIL = {"tl_lv_inv_1": "VDDH", "tl_hv_inv_1": "VDD"}
+
+
+def _compared_nets(run_dir) -> set[str]:
+    """Every net name the lvsdb compares, layout side and schematic side."""
+    lvs = kdb.LayoutVsSchematic()
+    lvs.read(str(next(run_dir.glob("*.lvsdb"))))
+    xref = lvs.xref()
+    return {n.name for cp in xref.each_circuit_pair() for p in xref.each_net_pair(cp)
+            for n in (p.first(), p.second()) if n is not None}
+
+
+def test_unmet_row_of_the_unused_rail(runs):
+    """UNMET.md's row: LVS compares only nets that reach a device, so the template rail a cell
+    does not use (VDDH through an lv cell, VDD through an hv cell) is checked by nothing; the
+    shifter, which uses all three, shows the probe sees a rail where there is one."""
+    assert {"VDD", "VDDH", "VSS"} <= _compared_nets(runs[("tl_ls_up_cc", "ok")]["run_dir"])
+    unseen = [f"{rail} in {n}" for n, rail in UNUSED_RAIL.items()
+              if rail not in _compared_nets(runs[(n, "ok")]["run_dir"])]
+    check_row("lvs-unused-rail", not unseen, f"not compared: {', '.join(unseen) or 'none'}")
