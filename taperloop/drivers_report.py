@@ -10,6 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .build import BUILD, ROOT
+from .drvreport import range_text
 from .size import Spec, check_unique, parse_value, parse_window
 from .cores import nproc
 
@@ -43,8 +44,7 @@ def run_case(spec: Spec, kind: str, max_iter: int, out_root: Path) -> dict:
 
 
 def _rng(rec: dict) -> str:
-    v = [x for p in rec["extracted"].values() for x in (p["rise"], p["fall"])]
-    return f"{min(v):.2f}-{max(v):.2f}"
+    return range_text([x for p in rec["extracted"].values() for x in (p["rise"], p["fall"])], ".2f")
 
 
 def markdown(results: list[tuple[Spec, dict, dict]], seconds: float, jobs: int) -> str:

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .models.inverter import span
 from .size import NOMINAL, POINTS, VDDH, Design
 
 
@@ -71,15 +72,20 @@ def _fj(e) -> str:
     return "" if e is None else f"{e * 1e3:.1f}"
 
 
+def range_text(v, fmt: str = ".3g") -> str:
+    """'least-greatest' of ``v``: a range over the six points in a report."""
+    lo, hi = span(v)
+    return f"{lo:{fmt}}-{hi:{fmt}}"
+
+
 def _fmt_stage(r: dict) -> str:
     if r["stage"] == "shifter":
         return (f"| shifter | lv/hv | latch N {r['latch_nfn']} x {r['latch_wn_um']:.3f} um, P {r['latch_wp_um']:.2f} um "
                 f"| {r['latch_l_um']:.2f} | k {r['k']:.2f}, beta {r['beta']:.2f} (sized at {r['tau_in_sized_ns']:g} ns) "
-                f"| {min(r['tau_rise_ns']):.3g}-{max(r['tau_rise_ns']):.3g} / {min(r['tau_fall_ns']):.3g}-"
-                f"{max(r['tau_fall_ns']):.3g} | {r['energy_pj'] * 1e3:.1f} |")
+                f"| {range_text(r['tau_rise_ns'])} / {range_text(r['tau_fall_ns'])} | {r['energy_pj'] * 1e3:.1f} |")
     return (f"| {r['stage']} | {r['domain']} | {r['nf']} x {r['wn_um']:.2f} / {r['wp_um']:.2f} um | {r['l_um']:.2f} "
-            f"| W/L {r['wn_total_um'] / r['l_um']:.2f} | {min(r['tau_rise_ns']):.3g}-{max(r['tau_rise_ns']):.3g} / "
-            f"{min(r['tau_fall_ns']):.3g}-{max(r['tau_fall_ns']):.3g} | {_fj(r['energy_pj'])} |")
+            f"| W/L {r['wn_total_um'] / r['l_um']:.2f} | {range_text(r['tau_rise_ns'])} / "
+            f"{range_text(r['tau_fall_ns'])} | {_fj(r['energy_pj'])} |")
 
 
 def as_markdown(rec: dict) -> str:

@@ -23,7 +23,7 @@ from .cells import build
 from .extract import extract_cell
 from .models import fitfile
 from .models.fitfile import FITS
-from .models.inverter import fit_name
+from .models.inverter import fit_name, span
 from .models.refit import refit_inverter, refit_shifter
 from .size import (NOMINAL, POINTS, Design, Models, Spec, SpecError, check_spec, evaluate, resize_local, size_cv,
                    size_hv)
@@ -76,27 +76,109 @@ def stage_list(d: Design) -> list:
 
 @dataclass
 class Check:
-    ok: bool
-    out_of_window: list = field(default_factory=list)
+    """What ``judge`` found, by term of the verdict: evidence that is missing, output edges
+    outside the spec window, stage edges outside the window of what the sizing assumed."""
+    missing: list = field(default_factory=list)
+    output: list = field(default_factory=list)
+    stages: list = field(default_factory=list)
+
+    @property
+    def ok(self) -> bool:
+        return not (self.missing or self.output or self.stages)
+
+    @property
+    def out_of_window(self) -> list:
+        """Every problem found, missing evidence first."""
+        return self.missing + self.output + self.stages
+
+
+def point_name(p: tuple) -> str:
+    return f"{p[0]} {p[1]:g} C"
+
+
+def measured(v) -> bool:
+    """A measurement is there: not absent, not None, a finite number."""
+    return v is not None and np.isfinite(v)
+
+
+def missing_points(sims: list[dict]) -> list[str]:
+    """The simulations must be exactly the six points, in POINTS order, each saying its point."""
+    got = [(s.get("corner"), s.get("temp")) for s in sims]
+    if got == list(POINTS):
+        return []
+    bad = [f"no simulation at {point_name(p)}" for p in POINTS if p not in got]
+    bad += [f"simulation {i + 1} is at no point of the six ({g[0]} {g[1]})" for i, g in enumerate(got)
+            if g not in POINTS]
+    bad += [f"{got.count(p)} simulations at {point_name(p)}" for p in POINTS if got.count(p) > 1]
+    if not bad:
+        bad.append("simulations out of order: " + ", ".join(point_name(g) for g in got))
+    return bad
+
+
+def window_miss(v: float, lo: float, hi: float) -> str | None:
+    """'above' / 'below' the window lo..hi (edges inside), else None."""
+    return "above" if v > hi else "below" if v < lo else None
 
 
 def judge(d: Design, spec: Spec, sims: list[dict], window: float) -> Check:
+    """The evidence that decides "converged", judged: the output (rise and fall) in the spec window
+    and every stage of ``d`` (rise and fall of its output) within ``window`` of what the sizing
+    assumed, at each of the six points.  Evidence that is not there -- a point, an edge, a stage
+    -- is a failure that names it, never a pass."""
     lo, hi = spec.band
-    bad = []
+    chk = Check(missing=missing_points(sims))
+    design = stage_list(d)
     taus = model_stage_taus(d)
-    for p, s in zip(POINTS, sims):
+    for s in sims:
+        p = (s.get("corner"), s.get("temp"))
+        if p not in POINTS:
+            continue
+        pi, at = POINTS.index(p), point_name(p)
         for edge in ("rise", "fall"):
-            v = s[f"tau_{edge}"]
-            if not lo <= v <= hi:
-                bad.append(f"output {edge} {v:.3f} ns at {p[0]} {p[1]} C (window {lo:.3f}-{hi:.3f})")
-        for i, (st, (mr, mf)) in enumerate(zip(s["stages"], taus)):
+            v = s.get(f"tau_{edge}")
+            if not measured(v):
+                chk.missing.append(f"output {edge} not measured at {at}")
+            elif side := window_miss(v, lo, hi):
+                chk.output.append(f"output {edge} {v:.4g} ns {side} the window {lo:.4g}-{hi:.4g} ns at {at}")
+        meas = s.get("stages") or []
+        if len(meas) > len(design):
+            chk.missing.append(f"{len(meas)} stages measured at {at}, the design has {len(design)}")
+        for i, ((kind, o), (mr, mf)) in enumerate(zip(design, taus)):
+            name = f"stage {i + 1} ({kind}{' ' + o.domain if kind == 'inv' else ''})"
+            if i >= len(meas):
+                chk.missing.append(f"{name} not measured at {at}")
+                continue
+            if meas[i].get("kind") != kind:
+                chk.missing.append(f"{name} measured as a {meas[i].get('kind')} at {at}")
+                continue
             for edge, m in (("rise", mr), ("fall", mf)):
-                v = st.get(f"out_{edge}")
-                pi = POINTS.index(p)
-                if v is None or abs(v / m[pi] - 1) > window:
-                    bad.append(f"stage {i + 1} ({st['kind']} {st['domain']}) {edge} "
-                               f"{'unmeasured' if v is None else f'{v:.3g}'} ns vs {m[pi]:.3g} assumed at {p[0]} {p[1]} C")
-    return Check(not bad, bad)
+                v, a = meas[i].get(f"out_{edge}"), float(m[pi])
+                if not measured(v):
+                    chk.missing.append(f"{name} {edge} unmeasured at {at}")
+                elif side := window_miss(v, a * (1 - window), a * (1 + window)):
+                    chk.stages.append(f"{name} {edge} {v:.4g} ns {side} the window {a * (1 - window):.4g}-"
+                                      f"{a * (1 + window):.4g} ns around the {a:.4g} ns assumed at {at}")
+    return chk
+
+
+def unmet_terms(chk: Check, sig: tuple, prev: tuple | None) -> list[str]:
+    """The terms of "converged" this iteration does not meet (none: converged): the evidence
+    complete, every stage in its window, the output in the spec window, the sizes those of the
+    previous iteration."""
+    terms = []
+    if chk.missing:
+        terms.append("evidence incomplete")
+    if chk.stages:
+        terms.append("a stage out of its window")
+    if chk.output:
+        terms.append("the output out of the spec window")
+    if sig != prev:
+        terms.append("sizes changed")
+    return terms
+
+
+def converged(chk: Check, sig: tuple, prev: tuple | None) -> bool:
+    return not unmet_terms(chk, sig, prev)
 
 
 def refit_points(d: Design, models: Models, sims: list[dict]) -> dict:
@@ -242,15 +324,18 @@ def loop(spec: Spec, out: Path, pool, max_iter: int = MAX_ITER, fits: Path = FIT
                                     for pi in range(len(POINTS))],
                    seconds=time.time() - t0)
         rows.append(row)
+        out_lo, out_hi = span(row["out_rise_ns"] + row["out_fall_ns"])
         progress(f"[{name}] iteration {it}: {len(d.front)} lv + {'shifter + ' if d.shifter else ''}{len(d.back)} hv, "
                  f"area {cell.area:.1f} um2, energy {nom['energy_pj'] * 1e3:.1f} fJ extracted / "
-                 f"{d.energy * 1e3:.1f} fJ model, out {min(row['out_rise_ns'] + row['out_fall_ns']):.3f}-"
-                 f"{max(row['out_rise_ns'] + row['out_fall_ns']):.3f} ns, "
+                 f"{d.energy * 1e3:.1f} fJ model, out {out_lo:.3f}-{out_hi:.3f} ns, "
                  f"{'in window' if chk.ok else f'{len(chk.out_of_window)} out of window'}"
                  f"{', sizes unchanged' if sig == prev else ''} ({row['seconds']:.0f} s)")
         final = (d, sims, chk, cell)
-        if sig == prev and chk.ok:
+        if converged(chk, sig, prev):
             status = "converged"
+            break
+        if chk.missing:             # nothing to refit from: the evidence itself is incomplete
+            status = f"incomplete evidence at iteration {it}: {'; '.join(chk.missing[:4])}"
             break
         prev, prev_design, prev_ok = sig, d, chk.ok
         guard = output_miss(d, sims)

@@ -242,6 +242,12 @@ def diode_inertness(sub_ports, name: str, doms, points) -> float:
     jobs = [(p, nbv) for p in points for nbv in (False, True)]
     res = dict(zip(jobs, _pool(lambda j: measure(sub_ports, name, doms, *j[0], kit_nbv=j[1], vlow=VLOW_CHECK),
                                jobs)))
+    return worst_change(res, points)
+
+
+def worst_change(res: dict, points) -> float:
+    """The greatest relative change of any figure at any point: {(point, kit_nbv): figures}, the
+    kit's cards (True) the reference."""
     return max(abs(res[(p, False)][k] - res[(p, True)][k]) / abs(res[(p, True)][k]) for p in points for k in FIGS)
 
 
@@ -303,9 +309,9 @@ def report(path: Path = ROOT / "reports" / "shifters.md") -> Path:
     rd, rk = dn[1][("tt", 27)], kdn[1][("tt", 27)]
     e = lambda r: (r["e_rise"] + r["e_fall"]) / 2 * 1e15
     bound, bound_delay = bound_core_fails(), bound_core_delay()
-    lines += ["", "## The figures asked for", "",
+    lines += ["", "## The library specification's figures", "",
               f"- tl_ls_up_cc area {cc[0]:.1f} um2 = {cc[0] / kit[0]:.2f} x the kit's sg13g2_LevelUp bounding box "
-              f"({kit[0]:.1f} um2); asked: at most 1/3.",
+              f"({kit[0]:.1f} um2); the library's specification: at most 1/3.",
               f"- tt 27 C, {LOAD * 1e15:.0f} fF: tl_ls_up_cc mean delay {d_cc * 1e12:.0f} ps, sg13g2_LevelUp "
               f"{d_kit * 1e12:.0f} ps ({'faster' if d_cc < d_kit else 'slower'}).",
               f"- Both cannot hold in this template: a third of the kit cell is {kit[0] / 3:.1f} um2, 8 sites "
@@ -327,7 +333,7 @@ def report(path: Path = ROOT / "reports" / "shifters.md") -> Path:
     return path
 
 
-# --- the area figure of issue 4 against the template ---------------------------------------
+# --- the library specification's area figure (tl_ls_up_cc at most 1/3 of sg13g2_LevelUp) ---
 # A third of sg13g2_LevelUp's bounding box (95.2 um2) is 31.7 um2: 8 sites of a 7.56 um row
 # (29.0 um2; 9 sites are 32.7).  Usable width 8 x 0.48 - 2 x 0.18 (edge keep) = 3.48 um.  The
 # 3.3 V NMOS window is 0.60 um tall, so an hv NMOS finger has W <= 0.60 um and takes
@@ -336,9 +342,9 @@ def report(path: Path = ROOT / "reports" / "shifters.md") -> Path:
 # each, W 0.60 um.  BOUND_CORE gives the core that and more: pull-ups as long as the cell's own
 # (W 0.30, L 1.0 um; 2 x 1.68 um of the PMOS row where about 2 x 1.2 um is left beside the output
 # PMOS).  As a schematic (no wiring) it still does not flip within the stated delay at ss -40 C on
-# 1.08 V / 3.0 V, where issue 4 asks every shifter to flip (longer pull-ups, to L 3 um, neither),
-# and at tt 27 C it is slower than the kit cell.  So no tl_ls_up_cc of the cross-coupled type
-# fits a third of the kit cell in this template.
+# 1.08 V / 3.0 V, where the library's specification has every shifter flip (longer pull-ups, to
+# L 3 um, neither), and at tt 27 C it is slower than the kit cell.  So no tl_ls_up_cc of the
+# cross-coupled type fits a third of the kit cell in this template.
 EIGHT_SITES_UM2 = 8 * 0.48 * 7.56
 BOUND_CORE = {"MN1": dict(w=0.6, nf=1), "MN3": dict(w=0.6, nf=1), "MP2": dict(w=0.3, l=1.0),
               "MP4": dict(w=0.3, l=1.0)}

@@ -1,4 +1,5 @@
-"""Energy-optimised sizing of a cross-domain gate driver (paper 000, sections 4 and 5).
+"""Energy-optimised sizing of a cross-domain gate driver ("Computer-aided Design of
+Cross-voltage-domain Energy-optimized Tapered Buffers", the paper below; secs. 4 and 5).
 
 A driver is: source (R_s, 1.2 V step) -> front end of sg13_lv inverters -> cross-coupled level
 shifter core -> back end of sg13_hv inverters -> C_L.  The traversal follows the paper's Fig. 10:
@@ -346,11 +347,18 @@ def stage_eval(tab: OptTable, o: np.ndarray, tr_in: np.ndarray, tf_in: np.ndarra
         tf_out[:, p] = m.tau_v(arr, o, "fall", tr_in[:, p], c_l[:, p], x)
     # the fitted range: tau_in (every point, both edges), W/L and C_L/(W/L) (by the nominal fit)
     lo, hi = tab.models[NOMINAL].rec["range"]["tau_in"]
-    valid &= (np.minimum(tr_in.min(1), tf_in.min(1)) >= lo) & (np.maximum(tr_in.max(1), tf_in.max(1)) <= hi)
+    least, greatest = edge_range(tr_in, tf_in)
+    valid &= (least >= lo) & (greatest <= hi)
     valid &= tab.models[NOMINAL].in_range(tab.arr[NOMINAL], o, tr_in[:, NOMINAL], c_l[:, NOMINAL], x)
     valid &= np.isfinite(tr_out).all(1) & np.isfinite(tf_out).all(1) & (tr_out > 0).all(1) & (tf_out > 0).all(1)
     e = stage_energy(tab, o, tr_in[:, NOMINAL], tf_in[:, NOMINAL], c_l[:, NOMINAL])
     return tr_out, tf_out, np.where(valid, e, np.inf), valid
+
+
+def edge_range(tr: np.ndarray, tf: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+    """Per row of transitions [N, P] (rise ``tr``, fall ``tf``): the least and the greatest over
+    the points and both edges."""
+    return np.minimum(tr.min(1), tf.min(1)), np.maximum(tr.max(1), tf.max(1))
 
 
 def stage_energy(tab: OptTable, o: np.ndarray, tr_in: np.ndarray, tf_in: np.ndarray, c_l: np.ndarray):
@@ -417,7 +425,7 @@ def size_chain(tab: OptTable, source, c_out: np.ndarray, band: tuple[float, floa
     t_slow = np.full(cl.shape, 3 * hi)
     r1, f1, _, _ = stage_eval(tab, fine, t_fast, t_fast, cl)
     r2, f2, _, _ = stage_eval(tab, fine, t_slow, t_slow, cl)
-    fine = fine[(np.minimum(r1.min(1), f1.min(1)) <= hi) & (np.maximum(r2.max(1), f2.max(1)) >= lo)]
+    fine = fine[(edge_range(r1, f1)[0] <= hi) & (edge_range(r2, f2)[1] >= lo)]
     for depth in range(2, max_stages + 1):
         if len(st_o) == 0:
             break
@@ -659,7 +667,7 @@ def check_spec(spec: Spec, models: Models) -> None:
     """Refuse what no design can meet: a load outside the characterised range, or a window
     narrower than the spread of the output transition over the six points."""
     hv = models.inv["hv"][NOMINAL]
-    cmax = max(t["c_l"][1] for t in hv.rec["tables"])
+    cmax = max_load_ff(hv.rec)
     if spec.cl_ff > cmax * 1.001:
         raise SpecError(f"load {spec.cl_ff:.0f} fF above the characterised range (hv inverters up to "
                         f"{cmax:.0f} fF)")
@@ -668,7 +676,7 @@ def check_spec(spec: Spec, models: Models) -> None:
         raise SpecError(f"transition {spec.tau_ns:.3g} ns below what the models cover ({lo_t} ns)")
     # the least spread (rise and fall, six points) of an hv stage that drives this load near the
     # asked transition, with an input edge as slow as the output
-    ratios = []
+    stage_taus = []
     for o in options("hv", hv.lengths):
         t = []
         for m in models.inv["hv"]:
@@ -680,9 +688,9 @@ def check_spec(spec: Spec, models: Models) -> None:
         else:
             nominal = t[2 * NOMINAL]
             if min(t) > 0 and 0.5 <= nominal / spec.tau_ns <= 2.0:     # a stage that could set this output
-                ratios.append(max(t) / min(t))
-    if ratios:
-        spread = min(ratios)
+                stage_taus.append(t)
+    if stage_taus:
+        spread = least_spread(stage_taus)
         allowed = (1 + spec.window) / (1 - spec.window)
         if allowed < spread:
             need = (spread - 1) / (spread + 1)
@@ -690,6 +698,21 @@ def check_spec(spec: Spec, models: Models) -> None:
                 f"window +-{spec.window * 100:.0f} % allows a {allowed:.2f}x spread of the output transition, but "
                 f"over tt/ss x -40/27/125 C the transition of a fixed design spreads at least {spread:.2f}x "
                 f"(models, at {spec.cl_ff:.0f} fF): ask for at least +-{need * 100:.0f} %")
+
+
+def max_load_ff(rec: dict) -> float:
+    """The greatest load (fF) an inverter fit's tables cover."""
+    return max(t["c_l"][1] for t in rec["tables"])
+
+
+def pvt_spread(t: list[float]) -> float:
+    """How far one stage's transitions (rise and fall, six points) spread: greatest over least."""
+    return max(t) / min(t)
+
+
+def least_spread(stage_taus: list[list[float]]) -> float:
+    """The least spread among the stages that could set the output: what a window must allow."""
+    return min(pvt_spread(t) for t in stage_taus)
 
 
 def hv_source(spec: Spec, tab: OptTable):

@@ -15,6 +15,7 @@ from taperloop.models.fitfile import FITS
 from taperloop.models.inverter import fit_name
 from taperloop.size import POINTS, Spec
 from taperloop.unmet import check_row
+from test_verdict import sims_as_assumed
 
 pytestmark = pytest.mark.kit
 SPEC = Spec(1e6, 0.5e-12, 10e-9, 0.3)          # a case of tests/cases/drivers.csv
@@ -73,20 +74,25 @@ def test_refit_brings_the_model_to_the_layout(run):
 
 
 def test_judge_flags_a_stage_out_of_its_window(run):
-    """The check that decides "done", on the converged result with one stage's measured
-    transition moved 40 % off what the sizing assumed."""
+    """The check that decides "done", on the converged result: every stage where the sizing put
+    it passes; no stage measured is refused (missing evidence is never a pass); one stage's
+    measured transition moved 40 % off what the sizing assumed fails naming that stage only."""
     from taperloop.size import Models, size_cv
     out, rec = run
     d = size_cv(SPEC, Models(out / "fits" / f"it{rec['iterations'] - 1}"))
-    sims = [dict(tau_rise=v["rise"], tau_fall=v["fall"], stages=[]) for v in rec["extracted"].values()]
+    ext = [rec["extracted"][f"{c} {t}"] for c, t in POINTS]
+    sims = sims_as_assumed(d, [v["rise"] for v in ext], [v["fall"] for v in ext])
     assert judge(d, SPEC, sims, SPEC.window).ok is True
-    from taperloop.loop import model_stage_taus
-    taus = model_stage_taus(d)
-    sims = [dict(tau_rise=v["rise"], tau_fall=v["fall"],
-                 stages=[dict(kind="inv", domain="lv", out_rise=r[i] * (1.4 if k == 0 else 1.0), out_fall=f[i])
-                         for k, (r, f) in enumerate(taus)]) for i, v in enumerate(rec["extracted"].values())]
+    for s in sims:
+        s["stages"] = []
+    empty = judge(d, SPEC, sims, SPEC.window)
+    assert not empty.ok and empty.missing and all("not measured" in p for p in empty.out_of_window)
+    sims = sims_as_assumed(d, [v["rise"] for v in ext], [v["fall"] for v in ext])
+    for s in sims:
+        s["stages"][0]["out_rise"] *= 1.4
     bad = judge(d, SPEC, sims, SPEC.window)
     assert not bad.ok and all("stage 1" in p for p in bad.out_of_window)
+    assert len(bad.stages) == len(POINTS) and bad.missing == [] and bad.output == []
 
 
 def test_iteration_limit_ends_in_failure(work, capsys):

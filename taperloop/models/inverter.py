@@ -1,4 +1,5 @@
-"""Inverter models (paper 000, sec. 2) refitted from our extracted inverters (models/inv_char.py),
+"""Inverter models of "Computer-aided Design of Cross-voltage-domain Energy-optimized Tapered
+Buffers" (the paper below; sec. 2) refitted from our extracted inverters (models/inv_char.py),
 one table per drawn gate length, one sub-model per decade of input transition (the paper's
 M_{0.1,1} ... M_{10000,100000}, here 0.003 ns .. 10 us):
 
@@ -117,6 +118,21 @@ def rel_err(model, meas) -> np.ndarray:
     return np.abs(model - meas) / np.abs(meas)
 
 
+def span(values) -> list:
+    """[least, greatest] of ``values``: a fitted range, a reported range."""
+    return [min(values), max(values)]
+
+
+def worst(err) -> float:
+    """The worst (greatest) of the errors ``err``."""
+    return float(np.max(err))
+
+
+def mean_worst(err) -> list:
+    """[mean, worst] of the errors ``err``, as the fit files record them."""
+    return [float(np.mean(err)), worst(err)]
+
+
 def prepare(rows: list[dict], domain: str) -> list[dict]:
     """Per point: W, the transition energy e_tot, and the split into dynamic (the same stage and
     load at the fastest input) and short-circuit (the rest)."""
@@ -152,9 +168,9 @@ def fit_caps(rows) -> dict:
     eb = rel_err([b[0] + b[1] * w + b[2] * w * l for w, l in zip(W, L)], cdyn)
     c = _lsq([[1, w, w * l] for w, l in zip(W, L)], cprobe, [1 / x for x in cprobe])
     ec = rel_err([c[0] + c[1] * w + c[2] * w * l for w, l in zip(W, L)], cprobe)
-    return dict(cin_ff=[float(v) for v in a], cin_err_worst=float(ea.max()),
-                cdyn_ff=[float(v) for v in b], cdyn_err_worst=float(eb.max()),
-                cswitch_ff=[float(v) for v in c], cswitch_err_worst=float(ec.max()),
+    return dict(cin_ff=[float(v) for v in a], cin_err_worst=worst(ea),
+                cdyn_ff=[float(v) for v in b], cdyn_err_worst=worst(eb),
+                cswitch_ff=[float(v) for v in c], cswitch_err_worst=worst(ec),
                 cswitch_definition="the stage's own share of what its supply charges while its output rises "
                                    "(PMOS minus NMOS charge over C_L's swing, minus C_L): how an extracted "
                                    "driver's node charge is split into the stage's own and its load")
@@ -176,20 +192,20 @@ def fit_table(rows: list[dict], l: float) -> dict:
             s[edge] = fit_tau(sel, key)
             meas = [r[key] for r in sel]
             e = rel_err(tau_eval(s[edge], t, c, x), meas)
-            s[f"tau_{edge}_err"] = [float(e.mean()), float(e.max())]
+            s[f"tau_{edge}_err"] = mean_worst(e)
             p1, p2 = fit_tau_paper(sel, key)
             ep = rel_err(c * t / (p1 * x * t + p2 * c), meas)
-            s[f"paper_form_{edge}_err"] = [float(ep.mean()), float(ep.max())]
+            s[f"paper_form_{edge}_err"] = mean_worst(ep)
         s["k1"], s["k2"] = fit_esc(sel)
         esc = np.array([r["e_sc"] for r in sel])
         tot = np.array([r["e_tot"] for r in sel])
         ee = np.abs(esc_model(s["k1"], s["k2"], t, c, x) - esc) / tot
-        s["esc_err_of_total"] = [float(ee.mean()), float(ee.max())]
+        s["esc_err_of_total"] = mean_worst(ee)
         subs.append(s)
     xs = [r["x"] for r in sel_l]
     eff = [r["c_l"] / r["x"] for r in sel_l]
     cls = [r["c_l"] for r in sel_l]
-    return dict(l=l, x=[min(xs), max(xs)], effort=[min(eff), max(eff)], c_l=[min(cls), max(cls)], submodels=subs)
+    return dict(l=l, x=span(xs), effort=span(eff), c_l=span(cls), submodels=subs)
 
 
 def fit_one(rows: list[dict], domain: str, corner: str, temp: float) -> dict:
@@ -200,7 +216,8 @@ def fit_one(rows: list[dict], domain: str, corner: str, temp: float) -> dict:
     vs = [v for v in VARIANTS if v.domain == domain]
     lengths = sorted({v.l for v in vs})
     return dict(model="inverter tau_out (rise, fall) and E_sc, one table per L, sub-models per decade of tau_in "
-                      "(paper 000 eqs. 5, 9 with the changes stated in taperloop/models/inverter.py)",
+                      "(Cross-voltage-domain Energy-optimized Tapered Buffers, sec. 2.1 eq. 5 and sec. 2.2 eq. 9, "
+                      "with the changes stated in taperloop/models/inverter.py)",
                 device=[f"sg13_{domain}_nmos", f"sg13_{domain}_pmos"], domain=domain, vdd=VOLTS[domain],
                 s_wp_over_wn=S[domain], corner=corner, temp_c=temp, extraction="klayout-pex 2.5D CC",
                 units=dict(tau="ns", energy="pJ", capacitance="fF", size="um"),

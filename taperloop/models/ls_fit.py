@@ -1,4 +1,5 @@
-"""The level shifter's models (paper 000, section 3), refitted from our extracted
+"""The level shifter's models of "Computer-aided Design of Cross-voltage-domain Energy-optimized
+Tapered Buffers" (the paper below; sec. 3), refitted from our extracted
 cross-coupled shifter core, at tt and ss, -40 / 27 / 125 C:
 
   beta    = W_n L / (W_p L_min) = s1 tau_in + s2        rise and fall of Q2 balanced (eq. 13)
@@ -33,6 +34,7 @@ from ..spice.ngspice import model_lines, run_deck, temp_tag
 from ..spice.probe import add_probes, devices
 from . import fitfile
 from .fitfile import FITS
+from .inverter import mean_worst, span
 
 L_MIN = 0.45                 # um, hv
 WP_MIN = 0.30                # um
@@ -186,7 +188,13 @@ def lsq(cols: list, y, rel: bool = True) -> tuple[np.ndarray, float, float]:
     w = 1 / np.abs(y) if rel else np.ones_like(y)
     a, *_ = np.linalg.lstsq(A * w[:, None], y * w, rcond=None)
     err = np.abs(A @ a - y) / np.abs(y)
-    return a, float(err.mean()), float(err.max())
+    return (a, *mean_worst(err))
+
+
+def sub_top(hi: float, taus: list[float]) -> float:
+    """A beta sub-model's upper end: its range's top ``hi``, or the greatest input transition
+    balanced in it if that is less."""
+    return min(hi, max(taus))
 
 
 def fit_k(rows: list[dict], k: float, corner: str, temp: float) -> dict:
@@ -207,17 +215,17 @@ def fit_k(rows: list[dict], k: float, corner: str, temp: float) -> dict:
         if len(sel) < 2:
             continue
         (a1, a2), sm, sw = lsq([[p["tau"] for p in sel], [1] * len(sel)], [p["beta"] for p in sel])
-        subs.append(dict(tau_lo=lo, tau_hi=min(hi, max(p["tau"] for p in sel)), s1_per_ns=a1, s2=a2,
+        subs.append(dict(tau_lo=lo, tau_hi=sub_top(hi, [p["tau"] for p in sel]), s1_per_ns=a1, s2=a2,
                          beta_err=[sm, sw]))
     errs = [abs(beta_of(dict(beta_sub=subs), p["tau"]) - p["beta"]) / p["beta"] for p in bal]
-    bm, bw = float(np.mean(errs)), float(np.max(errs))
+    bm, bw = mean_worst(errs)
     (r1, r2), em, ew = lsq([[k * p["tau"] for p in bal], [1] * len(bal)], [p["esc"] * 1e12 for p in bal])
     lx = [r for r in rows if r["corner"] == corner and r["temp"] == temp and r["tau"] == TAU_CX
           and r["k"] == k and r.get("tr") is not None]
     (a, ac0, ac1), tm, tw = lsq([[r["cx"] * 1e15 for r in lx], [1] * len(lx), [r["wn"] for r in lx]],
                                 [r["tr"] * 1e9 for r in lx])
-    return dict(k=k, l=geometry(k, 10)["l"], wp=geometry(k, 10)["wp"], tau_in=[min(bal, key=lambda p: p["tau"])["tau"],
-                max(bal, key=lambda p: p["tau"])["tau"]], beta=[min(BETAS[k]), max(BETAS[k])],
+    return dict(k=k, l=geometry(k, 10)["l"], wp=geometry(k, 10)["wp"], tau_in=span([p["tau"] for p in bal]),
+                beta=span(BETAS[k]),
                 beta_sub=subs, beta_err=[bm, bw], r1_pj_per_ns=r1, r2_pj=r2, esc_err=[em, ew],
                 req_kohm=a / 2.2 * 1e3, cq2_ff=[ac0 / a, ac1 / a], tau_out_err=[tm, tw],
                 dln_ratio_dln_beta=float(np.mean([p["slope"] for p in bal])),
@@ -238,7 +246,8 @@ def fit_point(rows: list[dict], corner: str, temp: float) -> dict:
     (d0, d1, d2, d3), _, dw = lsq([one, wn, wl, wpl], csw)
     (e0, e1, e2, e3), _, lw = lsq([one, wl, wn, [r["tau"] for r in allv]], [r["elv"] * 1e12 for r in allv])
     return dict(
-        model="cross-coupled level shifter core (paper 000, eqs. 13, 15, 16, 19), one table per k",
+        model="cross-coupled level shifter core (Cross-voltage-domain Energy-optimized Tapered Buffers, "
+              "sec. 3.1 eq. 13, sec. 3.2 eqs. 15 and 16, sec. 5.1 eq. 19), one table per k",
         cell="tl_ls_up_cc generator: lv inverter 0.55/0.80 um L 0.13; latch L = 0.45 um for k >= 1 "
              "(W_p = 0.30 k), W_p = 0.30 um and L = 0.45/k for k < 1; W_n = beta W_p L_min / L",
         devices=["sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"],

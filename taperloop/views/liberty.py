@@ -99,6 +99,12 @@ def held_condition(c: CellDef, pin: str) -> str:
     return "".join(f" & {o}" for o in c.inputs if o != pin)
 
 
+def index_top(index) -> float:
+    """The greatest value a table index covers: an input pin's max_transition (the slews), an
+    output pin's max_capacitance (the loads)."""
+    return max(index)
+
+
 def logic_cell(c: CellDef, arcs, slews, loads, tmpl: str) -> str:
     """``arcs``: the table points of the single input, or {input pin: points} (other inputs
     held high while one switches)."""
@@ -132,7 +138,7 @@ def logic_cell(c: CellDef, arcs, slews, loads, tmpl: str) -> str:
         cin = sum(p["cin"] for p in pts) / len(pts) * 1e12
         lines += [f"    pin ({a}) {{", "      direction : input;", f"      capacitance : {_num(cin)};",
                   f"      rise_capacitance : {_num(cin)};", f"      fall_capacitance : {_num(cin)};",
-                  f"      max_transition : {_num(max(slews))};"]
+                  f"      max_transition : {_num(index_top(slews))};"]
         if is_shifter(c):
             lines += ["      level_shifter_data_pin : true;",
                       f"      input_voltage_range ({_num(LS_RANGES[din][0])}, {_num(LS_RANGES[din][1])});"]
@@ -141,7 +147,7 @@ def logic_cell(c: CellDef, arcs, slews, loads, tmpl: str) -> str:
         lines += [f"      related_power_pin : {sup_in};", "      related_ground_pin : VSS;", "    }"]
     fn = liberty_function(c.function[y])
     lines += [f"    pin ({y}) {{", "      direction : output;", f'      function : "{fn}";',
-              f"      max_capacitance : {_num(max(loads))};"]
+              f"      max_capacitance : {_num(index_top(loads))};"]
     if is_shifter(c):
         lines.append(f"      output_voltage_range ({_num(LS_RANGES[dout][0])}, {_num(LS_RANGES[dout][1])});")
     lines += [f"      related_power_pin : {sup};", "      related_ground_pin : VSS;"]
@@ -379,3 +385,63 @@ def diff_libs(a: str, b: str) -> list[str]:
     if not out and a != b:
         out.append("texts differ outside the timing tables")
     return out
+
+
+# ---- the tables against reference values ------------------------------------------------
+# The library's stated accuracy: every table entry within 10 % of a simulation of the extracted
+# cell at the same grid point, relative to the simulated value (the off-grid check of the
+# tables holds the interpolated value to the same figure).
+TABLE_TOLERANCE = 0.10
+POWER_TABLES = ("rise_power", "fall_power")
+
+
+def table_points(lib: Group, cell: str) -> dict:
+    """Every entry of the cell's tables: {(related pin, table kind): {(slew, load): value}}, the
+    timing tables (TABLES) and the internal power tables (POWER_TABLES) of every arc."""
+    c = lib.find("cell", cell)
+    if not c:
+        raise KeyError(f"{cell} not in library {lib.args}")
+    out = {}
+    for pin in c[0].find("pin"):
+        for arc, kinds in [(t, TABLES) for t in pin.find("timing")] + \
+                [(t, POWER_TABLES) for t in pin.find("internal_power")]:
+            rel = arc.attrs.get("related_pin")
+            for kind in kinds:
+                for g in arc.find(kind):
+                    i1, i2, rows = table_of(g)
+                    out[(rel, kind)] = {(s, l): v for s, row in zip(i1, rows) for l, v in zip(i2, row)}
+    return out
+
+
+def _grid_key(entries: dict, point: tuple) -> tuple | None:
+    """The table's grid point equal to ``point`` (to float noise), or None."""
+    for k in entries:
+        if all(abs(a - b) <= 1e-9 * max(abs(a), abs(b), 1e-12) for a, b in zip(k, point)):
+            return k
+    return None
+
+
+def table_misses(lib: Group, cell: str, reference: dict, tol: float = TABLE_TOLERANCE) -> list[str]:
+    """The entries of ``cell``'s tables farther than ``tol`` (relative to the reference) from the
+    reference values given at the same grid points, ``reference`` shaped as ``table_points``
+    returns; a reference value with no table entry at its point is a miss too, and so is an
+    empty reference (nothing compared is nothing shown)."""
+    have = table_points(lib, cell)
+    if not any(reference.values()):
+        return [f"{cell}: no reference values to compare the tables with"]
+    bad = []
+    for (rel, kind), ref in sorted(reference.items(), key=lambda kv: (str(kv[0][0]), kv[0][1])):
+        entries = have.get((rel, kind))
+        if entries is None:
+            bad.append(f"{cell} {kind} from {rel}: no such table")
+            continue
+        for point, want in sorted(ref.items()):
+            k = _grid_key(entries, point)
+            where = f"{cell} {kind} from {rel} at slew {point[0]:g} ns, load {point[1]:g} pF"
+            if k is None:
+                bad.append(f"{where}: not a grid point of the table")
+            elif abs(entries[k] - want) > tol * abs(want):
+                bad.append(f"{where}: {entries[k]:.4g}, reference {want:.4g} "
+                           f"({(entries[k] / want - 1) * 100 if want else float('inf'):+.1f} %, limit {tol * 100:g} %)")
+    return bad
+
