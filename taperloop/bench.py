@@ -9,9 +9,12 @@ iterations).  Measured, in order:
   simulation and extraction caches) and again from the cache it left;
 - one closed loop (taperloop.loop.loop, as ``taperloop loop`` runs it), 100 MOhm, 1 pF, 2 ns
   +-30 %, cross-domain, from empty caches; and the evaluations a sizing takes on each of its
-  iterations' refitted models.
+  iterations' refitted models;
+- the library sign-off (signoff.cellcheck.check_all, as ``taperloop cells`` and the tests run
+  it): the kit DRC and LVS of every cell in its bench, against the library's specification
+  (SIGNOFF_FIGURE_S).  tests/test_signoff.py counts its runs (one DRC and one LVS per cell).
 
-The Liberty and loop runs are child processes with ``TAPERLOOP_BUILD`` set to a fresh folder
+The Liberty, loop and sign-off runs are child processes with ``TAPERLOOP_BUILD`` set to a fresh folder
 under build/bench/ (and the simulation cache moved into it): the shared build/ caches are neither
 read nor touched, and the folder is removed at the end (``--keep`` keeps it).  The Liberty
 files go into that folder too, never into lib/.
@@ -34,6 +37,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "reports" / "bench.md"
 LOOP_CASE = ("100meg", "1p", "2n", "30%")
+# the library's specification: the whole library signed off (kit DRC + LVS of every cell) within
+# 5 minutes on 8 cores.  A figure this report compares with, not a limit any test asserts.
+SIGNOFF_FIGURE_S = 300.0
+SIGNOFF_FIGURE_CORES = 8
 
 
 def say(msg: str) -> None:
@@ -138,6 +145,21 @@ def child_loop(build: Path) -> dict:
                 evaluations=evals, case=" ".join(LOOP_CASE), cell=spec.cell_name())
 
 
+def child_signoff(build: Path) -> dict:
+    _child_setup(build)
+    from .cores import nproc
+    from .signoff import kit
+    from .signoff.cellcheck import check_all
+    n0 = len(kit.runs_started())
+    res, secs = _timed(lambda: check_all(progress=lambda m: say("  " + m)))
+    return dict(seconds=secs, cells=len(res), jobs=nproc(), kit_runs=len(kit.runs_started()) - n0,
+                run_seconds=sum(r["drc"].seconds + r["lvs"].seconds for r in res),
+                clean=sum(r["drc"].clean and r["lvs"].match for r in res))
+
+
+CHILDREN = {"lib": child_lib, "loop": child_loop, "signoff": child_signoff}
+
+
 def run_child(part: str, build: Path) -> dict:
     build.mkdir(parents=True, exist_ok=True)
     res = build / f"{part}-result.json"
@@ -191,7 +213,8 @@ def git_state() -> str:
         return "unknown"
 
 
-def markdown(info: dict, sizing: list[dict], lib: dict | None, loop: dict | None) -> str:
+def markdown(info: dict, sizing: list[dict], lib: dict | None, loop: dict | None,
+             signoff: dict | None = None) -> str:
     limits = sizing[-1]["limits"]
     rows = sizing[:-1]
     L = ["# Benchmarks", "",
@@ -233,7 +256,22 @@ def markdown(info: dict, sizing: list[dict], lib: dict | None, loop: dict | None
               f"**{loop['status']}** after {loop['iterations']} iteration(s) in {loop['seconds']:.0f} s "
               f"(per iteration: {its} s); {loop['decks']} decks simulated, {loop['extractions']} extractions.", "",
               f"Model evaluations of a sizing on each iteration's refitted models (limit {limits['cv']:,}): {ev}."]
+    if signoff:
+        L += signoff_lines(signoff)
     return "\n".join(L) + "\n"
+
+
+def signoff_lines(s: dict) -> list[str]:
+    """The library sign-off's section of the report, against the library's specification."""
+    if s["jobs"] < SIGNOFF_FIGURE_CORES:
+        verdict = f"not judged here ({s['jobs']} jobs, fewer than its {SIGNOFF_FIGURE_CORES} cores)"
+    else:
+        verdict = "within it" if s["seconds"] <= SIGNOFF_FIGURE_S else "NOT within it"
+    return ["", "## Library sign-off (`signoff.cellcheck.check_all`: kit DRC + LVS of every cell in its bench)", "",
+            f"{s['cells']} cells, {s['kit_runs']} kit runs, {s['jobs']} parallel jobs, from a fresh build folder: "
+            f"**{s['seconds']:.0f} s** wall-clock ({s['run_seconds']:.0f} s of kit runs summed); {s['clean']} of "
+            f"{s['cells']} cells clean and matched.  The library's specification: the whole library within "
+            f"{SIGNOFF_FIGURE_S / 60:g} min on {SIGNOFF_FIGURE_CORES} cores: {verdict}."]
 
 
 def main(argv=None) -> int:
@@ -241,23 +279,26 @@ def main(argv=None) -> int:
     ap.add_argument("--out", type=Path, default=OUT, help=f"the report (default {OUT.relative_to(ROOT)})")
     ap.add_argument("--skip-lib", action="store_true", help="leave out the Liberty runs")
     ap.add_argument("--skip-loop", action="store_true", help="leave out the closed loop")
+    ap.add_argument("--skip-signoff", action="store_true", help="leave out the library sign-off")
     ap.add_argument("--keep", action="store_true", help="keep the bench's build folder")
-    ap.add_argument("--part", choices=("lib", "loop"), help=argparse.SUPPRESS)
+    ap.add_argument("--part", choices=tuple(CHILDREN), help=argparse.SUPPRESS)
     ap.add_argument("--build", type=Path, help=argparse.SUPPRESS)
     a = ap.parse_args(argv)
     if a.part:
-        res = (child_lib if a.part == "lib" else child_loop)(a.build)
+        res = CHILDREN[a.part](a.build)
         (a.build / f"{a.part}-result.json").write_text(json.dumps(res))
         return 0
 
     from .cores import nproc
+    # nproc: the cores this run may use (taperloop.cores.nproc: CPU affinity and a cgroup quota),
+    # which every parallel part follows; cpus: os.cpu_count(), the machine's, recorded beside it
     info = dict(date=dt.datetime.now(dt.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"), nproc=nproc(),
                 cpus=os.cpu_count(), load0=load(), commit=git_state(), python=platform.python_version())
     say(f"{info['date']}, nproc {info['nproc']}, load {info['load0']}, commit {info['commit']}")
     work = ROOT / "build" / "bench" / dt.datetime.now().strftime("%Y%m%d-%H%M%S")
     t0 = time.time()
     sizing = bench_sizing()
-    lib = loop = None
+    lib = loop = signoff = None
     if not a.skip_lib:
         say(f"Liberty from scratch in {work / 'lib'} (several minutes)")
         scratch = run_child("lib", work / "lib")
@@ -271,14 +312,18 @@ def main(argv=None) -> int:
         say(f"closed loop {' '.join(LOOP_CASE)} in {work / 'loop'}")
         loop = run_child("loop", work / "loop")
         say(f"loop: {loop['status']} after {loop['iterations']} iteration(s), {loop['seconds']:.0f} s")
+    if not a.skip_signoff:
+        say(f"library sign-off in {work / 'signoff'}")
+        signoff = run_child("signoff", work / "signoff")
+        say(f"library sign-off: {signoff['seconds']:.0f} s, {signoff['kit_runs']} kit runs on {signoff['jobs']} jobs")
     if not a.keep and work.exists():          # kept for a look if a part failed (raised above)
         shutil.rmtree(work)
     info["load1"] = load()
     raw = ROOT / "build" / "bench" / "last.json"          # the figures as measured, beside the report
     raw.parent.mkdir(parents=True, exist_ok=True)
-    raw.write_text(json.dumps(dict(info=info, sizing=sizing, lib=lib, loop=loop), indent=1))
+    raw.write_text(json.dumps(dict(info=info, sizing=sizing, lib=lib, loop=loop, signoff=signoff), indent=1))
     a.out.parent.mkdir(parents=True, exist_ok=True)
-    a.out.write_text(markdown(info, sizing, lib, loop))
+    a.out.write_text(markdown(info, sizing, lib, loop, signoff))
     say(f"wrote {a.out} ({time.time() - t0:.0f} s in all)")
     return 0
 

@@ -155,7 +155,7 @@ def report(path: Path = ROOT / "reports" / "kit_compare.md") -> Path:
                 if c == "tt" and t == 27:
                     verdict.append((a, k, da, dk, ea, ek))
         lines.append("")
-    lines += ["## The figure asked for (tt, 27 C, 1-100 fF)", ""]
+    lines += ["## The library specification's figure (tt, 27 C, 1-100 fF)", ""]
     for a, k, da, dk, ea, ek in verdict:
         worse_d = [f"{l * 1e15:.0f} fF" for l, x, y in zip(LOADS, da, dk) if x > y]
         worse_e = [f"{l * 1e15:.0f} fF" for l, x, y in zip(LOADS, ea, ek) if x > y]

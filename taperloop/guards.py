@@ -37,9 +37,15 @@ class GuardFired(RuntimeError):
 
 
 def tool_env(base: dict | None = None, seed: int | str = HASH_SEED) -> dict:
-    """The environment of a tool run: ``base`` (default: ours) with PYTHONHASHSEED fixed."""
+    """The environment of a tool run: ``base`` (default: ours) with PYTHONHASHSEED fixed and the
+    kit named explicitly: PDK = taperloop.tech.KIT and PDK_ROOT the folder that holds it, whatever
+    ``base`` says (a machine may export PDK for another kit; the kit's ngspice start-up file
+    reads $PDK_ROOT/$PDK).  KitError if the kit is not found under $PDK_ROOT."""
+    from .tech import KIT, kit_root
     env = dict(os.environ if base is None else base)
     env["PYTHONHASHSEED"] = str(seed)
+    env["PDK"] = KIT
+    env["PDK_ROOT"] = str(kit_root(KIT).parent)
     return env
 
 

@@ -1,5 +1,5 @@
 """The one list of unmet figures (``UNMET.md``): every figure the project has not met and every
-row, cell and fault of the brief not built yet.
+row, cell and fault of the specification (the library's and the driver spec's) not built yet.
 
 The list is a Markdown table with the columns ``id | what | target | measured now | evidence``.
 ``.ci/run`` prints it at the end of every run (``python3 -m taperloop.unmet``), ``make release``
@@ -95,7 +95,7 @@ def check_row(row_id: str, met: bool, measured: str, path: Path = UNMET) -> None
 
 def render(rows: list[Row]) -> str:
     """The list as CI prints it."""
-    out = [f"UNMET: {len(rows)} row(s) -- figures not met and rows of the brief not built (UNMET.md)"]
+    out = [f"UNMET: {len(rows)} row(s) -- figures not met and rows of the specification not built (UNMET.md)"]
     w = max([len(r.id) for r in rows] + [2])
     for r in rows:
         out.append(f"  {r.id:<{w}}  {r.what}")

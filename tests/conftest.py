@@ -19,21 +19,33 @@ def work() -> Path:
 
 
 @pytest.fixture(scope="session")
-def signoff(work):
-    """Kit DRC + LVS of every cell in its bench, all cells in parallel."""
+def signoff_run(work):
+    """Kit DRC + LVS of every cell in its bench, all cells in parallel: ({cell: results}, the
+    kit runs it started as (script, run folder), counted by signoff.kit.runs_started)."""
+    from taperloop.signoff import kit
     from taperloop.signoff.cellcheck import check_all
-    return {r["cell"]: r for r in check_all(progress=lambda s: None)}
+    n0 = len(kit.runs_started())
+    results = {r["cell"]: r for r in check_all(progress=lambda s: None)}
+    return results, kit.runs_started()[n0:]
+
+
+@pytest.fixture(scope="session")
+def signoff(signoff_run):
+    """Kit DRC + LVS of every cell in its bench: {cell: results}."""
+    return signoff_run[0]
 
 
 @pytest.fixture(scope="session")
 def pool():
-    with ThreadPoolExecutor(max_workers=os.cpu_count() or 2) as ex:
+    from taperloop.cores import nproc
+    with ThreadPoolExecutor(max_workers=nproc()) as ex:
         yield ex
 
 
 @pytest.fixture(scope="session")
 def driver_loops(work):
-    """Every cross-domain case of tests/cases/drivers.csv through the closed loop (issue 6), all
-    at once; {cell name: loop record}, each run's files under build/test/loops/<cell>/."""
+    """Every cross-domain case of tests/cases/drivers.csv (the driver spec's cases) through the
+    closed loop, all at once; {cell name: loop record}, each run's files under
+    build/test/loops/<cell>/."""
     from taperloop.drivers_report import read_cases, run_loops
     return run_loops(read_cases(), kinds=("cv",), out_root=work / "loops")

@@ -9,6 +9,7 @@ from taperloop.cli import write_views
 from taperloop.tech import LAYERS, T, um
 from taperloop.views import netlist, verilog
 
+# the library's specification: its cells, by name
 EXPECTED = ["tl_lv_inv_1", "tl_lv_inv_2", "tl_lv_inv_4", "tl_lv_buf_2", "tl_hv_inv_1", "tl_hv_inv_2",
             "tl_hv_inv_4", "tl_hv_inv_8", "tl_hv_inv_16", "tl_hv_buf_4", "tl_lv_tiehi", "tl_lv_tielo",
             "tl_hv_tiehi", "tl_hv_tielo", "tl_tap", "tl_fill_1", "tl_fill_2", "tl_fill_4",
@@ -20,7 +21,7 @@ def defs():
     return build_all()
 
 
-def test_every_cell_of_the_issue_exists():
+def test_every_cell_of_the_library_specification_exists():
     assert CELL_NAMES == EXPECTED
 
 

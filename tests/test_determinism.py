@@ -1,14 +1,16 @@
-"""Issue 12, CI deterministic on a clean clone: an extraction is byte-identical run to run, a run
-folder has one worker at a time, and a last-resort guard that fires is an error naming its run
-folder.
+"""CI deterministic on a clean clone: an extraction is byte-identical run to run, a run folder
+has one worker at a time, and a last-resort guard that fires is an error naming its run folder.
 
 What was measured (tl_ls_up_cm's bench, klayout-pex 0.6.12, KLayout 0.30.8): kpex numbers the
 bench's three internal nets differently from run to run, and PYTHONHASHSEED does not fix it: 8 runs
 at PYTHONHASHSEED=0 gave 3 numberings, 6 runs at seeds 0..4 gave 4; kpex on one fixed LVS database
 gave the same netlist at 6 seeds, so the numbering comes from KLayout's LVS step (also with
-threads(1), ASLR off and a bare environment).  Which numbering a run gets is not in our hands, so
-no seed makes a "differing" pair on demand: the fault is shown on three recorded runs
-(tests/cases/determinism/, two of them at the same seed 0) and on copies damaged in the test.
+threads(1), ASLR off and a bare environment).  On a generated driver's bench two loops from empty
+caches also got the devices in another order, and the subcircuit's ports in another order.
+Which form a run gets is not in our hands, so no seed makes a differing pair on demand: the
+test writes one small netlist in kpex's form itself (``kpex_text``) in each of the ways kpex was
+seen to vary, and shows the forms differ as written and agree in canonical form; the live check
+runs kpex twice on a real bench.
 """
 import os
 import re
@@ -21,26 +23,21 @@ from pathlib import Path
 
 import pytest
 
+from damage import kpex as damage
 from taperloop import guards
 from taperloop.build import sandwich
 from taperloop.extract import canonical_kpex, extract_run, extractions_run
 from taperloop.signoff import kit
 from taperloop.spice import ngspice
+from taperloop.tech import kpex_pdk
 
 pytestmark = pytest.mark.kit
 
-CASES = Path(__file__).resolve().parent / "cases" / "determinism"
-RECORDED = sorted(CASES.glob("tl_ls_up_cm_kpex_*.spice"))
 CELL = "tl_ls_up_cm"
-NET = re.compile(r"(?<!\S)\\\$\d+\b")
 
 
 def _no_date(text: str) -> str:
     return "\n".join(l for l in text.splitlines() if "Date:" not in l)
-
-
-def _swap_nets(text: str, a: str, b: str) -> str:
-    return NET.sub(lambda m: {a: b, b: a}.get(m.group(0), m.group(0)), text)
 
 
 # --- extraction ----------------------------------------------------------------------------------
@@ -58,73 +55,121 @@ def test_two_fresh_extractions_are_byte_identical(tmp_path):
     assert "Date:" not in a
     raws = [next((tmp_path / f"seed{s}" / "run").glob("**/*_k25d_pex_netlist.spice")).read_text() for s in (1, 2)]
     assert all(re.search(r"^\*+\s*Date: \d{4}-\d\d-\d\d \d\d:\d\d:\d\d$", r, re.M) for r in raws)
+    # the written form kpex_text imitates: its header and the card shapes
+    for pattern in (r"^\*+\s+Technology: ", r"^\.SUBCKT ", r"^X\$1 ", r"^\+ ", r"^Cext_1 \S+ \S+ \S+f$", r"^\.ENDS "):
+        assert re.search(pattern, raws[0], re.M), pattern
 
 
-def test_recorded_runs_differ_as_written_and_agree_in_canonical_form():
-    """Three recorded kpex runs of the same bench (two at PYTHONHASHSEED=0): as kpex wrote them,
-    and with only the Date line dropped, the byte comparison fails (the fault, caught); in
-    canonical form they are one text."""
-    texts = [p.read_text() for p in RECORDED]
-    assert len(texts) == 3
-    seed0 = [p.read_text() for p in RECORDED if "seed0" in p.name]
-    assert len(seed0) == 2 and _no_date(seed0[0]) != _no_date(seed0[1])       # same seed, other netlist
-    assert len({_no_date(t) for t in texts}) == 3
-    assert len({canonical_kpex(t) for t in texts}) == 1
+# One small extracted circuit as kpex writes it (after tl_ls_up_cm's bench): ports, devices
+# (nodes d g s b, model, parameters; n1..n3 the unnamed internal nets) and coupling capacitors
+# (fF), one pair twice as kpex writes it.
+PORTS = ("A", "VDD", "Y", "VDDH", "VSS")
+LV = "as=1.87e-13 ad=1.87e-13 ps=1.78e-06 pd=1.78e-06"
+HV = "as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06"
+DEVICES = [
+    (("n1", "A", "VSS", "VSS"), "sg13_lv_nmos", f"w=5.5e-07 l=1.3e-07 {LV}"),
+    (("Y", "n2", "VSS", "VSS"), "sg13_hv_nmos", f"w=6e-07 l=4.5e-07 {HV}"),
+    (("n2", "A", "VSS", "VSS"), "sg13_hv_nmos", "w=6e-07 l=4.5e-07 as=2.04e-13 ad=1.14e-13 ps=1.88e-06 pd=9.8e-07"),
+    (("n3", "n1", "VSS", "VSS"), "sg13_hv_nmos", "w=6e-07 l=4.5e-07 as=2.04e-13 ad=1.14e-13 ps=1.88e-06 pd=9.8e-07"),
+    (("n1", "A", "VDD", "VDD"), "sg13_lv_pmos", "w=8e-07 l=1.3e-07 as=2.72e-13 ad=2.72e-13 ps=2.28e-06 pd=2.28e-06"),
+    (("Y", "n2", "VDDH", "VDDH"), "sg13_hv_pmos", "w=1.23e-06 l=4.5e-07 as=4.182e-13 ad=4.182e-13 ps=3.14e-06 pd=3.14e-06"),
+    (("VDDH", "n3", "n2", "VDDH"), "sg13_hv_pmos", f"w=6e-07 l=4.5e-07 {HV}"),
+    (("VDDH", "n3", "n3", "VDDH"), "sg13_hv_pmos", f"w=6e-07 l=4.5e-07 {HV}"),
+]
+CAPS = [("n1", "n2", "0.000767511"), ("n1", "n3", "0.100457"), ("n1", "A", "0.147103"), ("n1", "VDD", "0.21738"),
+        ("n1", "VSS", "0.327932"), ("n1", "VSS", "0.226031"), ("n2", "n3", "0.160904"), ("n2", "VDDH", "0.237146"),
+        ("n2", "Y", "0.0812045"), ("n3", "VDDH", "0.516784"), ("n3", "VSS", "0.123406"), ("A", "VSS", "0.234233"),
+        ("VDD", "VDDH", "1.21419"), ("VDDH", "Y", "0.107374")]
+NUMBERS = {"n1": 3, "n2": 5, "n3": 8}
+DATE = "2026-12-17 01:08:25"
 
 
-@pytest.mark.parametrize("what", ["devices", "ports"])
-def test_recorded_driver_runs_differ_in_device_and_port_order_and_agree_in_canonical_form(what):
-    """Two recorded kpex runs of one generated driver's bench (tl_drv_r100meg_c1p_t2n_w30, two
-    loops from empty caches): kpex wrote the devices in another order ('devices') or the
-    subcircuit's ports in another order ('ports').  A canonical form that only renumbered nets
-    (the first fix) left them apart and the two loops' extracted energies differed in the 12th
-    digit; in canonical form each pair is one text."""
-    a, b = (_no_date((CASES / f"tl_drv_kpex_{what}_{x}.spice").read_text()) for x in "ab")
-    assert a != b
-    devs = lambda t: sorted(l.split(" ", 1)[1] for l in t.splitlines() if l.startswith("X$"))   # noqa: E731
-    if what == "ports":
-        sub = [next(l for l in t.splitlines() if l.startswith(".SUBCKT")) for t in (a, b)]
-        assert sub[0] != sub[1] and sorted(sub[0].split()) == sorted(sub[1].split())
-    else:
-        assert [l for l in a.splitlines() if l.startswith("X$")] != [l for l in b.splitlines() if l.startswith("X$")]
-        assert len(devs(a)) == len(devs(b))
-    assert canonical_kpex(a) == canonical_kpex(b)
+def kpex_text(numbers: dict = NUMBERS, order: list | None = None, ports: tuple = PORTS, date: str = DATE) -> str:
+    """The circuit above as klayout-pex writes it, in one of its forms: the unnamed nets numbered
+    ``numbers``, the devices in ``order`` (named X$1, X$2 ... in that order, parameters past w, l,
+    as, ad on a continuation card), the subcircuit's ports in ``ports`` order, the header's Date
+    line ``date``; the capacitors by their nodes' names (kpex's order: each pair sorted, the
+    pairs sorted, numbered Cext_1 ...)."""
+    name = lambda n: f"\\${numbers[n]}" if n in numbers else n          # noqa: E731
+    key = lambda n: name(n).lstrip("\\")                                # kpex sorts \$3 as $3  # noqa: E731
+    lines = ["*" * 57, "*** NGSPICE file created by KLayout-PEX 0.6.12", "*** " + "-" * 53,
+             "***     Extraction Engine: KPEX/2.5D", f"***     Technology: {kpex_pdk()}", f"***     Date: {date}",
+             "*" * 57, "", f".SUBCKT tl_demo_tb {' '.join(ports)}"]
+    for i, k in enumerate(order if order is not None else range(len(DEVICES)), 1):
+        nodes, model, params = DEVICES[k]
+        p = params.split()
+        lines += [f"X${i} {' '.join(map(name, nodes))} {model} {' '.join(p[:4])}", f"+ {' '.join(p[4:])}"]
+    caps = sorted(((tuple(sorted((a, b), key=key)), v) for a, b, v in CAPS), key=lambda c: tuple(map(key, c[0])))
+    lines += [f"Cext_{i} {name(a)} {name(b)} {v}f" for i, ((a, b), v) in enumerate(caps, 1)]
+    return "\n".join(lines + [".ENDS tl_demo_tb", ""])
+
+
+# each way kpex was seen to vary, and all at once
+VARIANTS = {
+    "internal nets renumbered": dict(numbers={"n1": 4, "n2": 9, "n3": 2}),
+    "devices reordered": dict(order=[4, 0, 6, 2, 7, 1, 5, 3]),
+    "subcircuit ports reordered": dict(ports=("A", "VDD", "VDDH", "Y", "VSS")),
+    "Date line": dict(date="2026-12-17 01:09:02"),
+    "all at once": dict(numbers={"n1": 12, "n2": 3, "n3": 7}, order=[7, 6, 5, 4, 3, 2, 1, 0],
+                        ports=("VSS", "Y", "VDDH", "VDD", "A"), date="2026-12-18 23:59:59"),
+}
+
+
+@pytest.mark.parametrize("variant", sorted(VARIANTS))
+def test_a_form_kpex_writes_differs_as_written_and_agrees_in_canonical_form(variant):
+    """The circuit written in one of the ways kpex varies: as written the byte comparison fails
+    (the fault, caught; with the Date line dropped too, unless only the date differs); in
+    canonical form it is the base form's text."""
+    base, other = kpex_text(), kpex_text(**VARIANTS[variant])
+    assert other != base
+    if variant != "Date line":
+        assert _no_date(other) != _no_date(base)
+    assert canonical_kpex(other) == canonical_kpex(base)
+    assert "Date:" not in canonical_kpex(base)
+
+
+def test_the_forms_are_the_ways_kpex_varies():
+    """Each variant changes only what it names: the same cards, in another order or with other
+    net numbers; the capacitors are renumbered with the nets (kpex lists them by node name)."""
+    base = kpex_text()
+    cards = lambda t, p: [l for l in t.splitlines() if l.startswith(p)]             # noqa: E731
+    nets = kpex_text(**VARIANTS["internal nets renumbered"])
+    assert set(damage.internal_nets(nets)) != set(damage.internal_nets(base))
+    assert cards(nets, "Cext_") != cards(base, "Cext_") and len(cards(nets, "Cext_")) == len(CAPS)
+    devs = kpex_text(**VARIANTS["devices reordered"])
+    assert cards(devs, "X$") != cards(base, "X$")
+    assert sorted(l.split(" ", 1)[1] for l in cards(devs, "X$")) == sorted(l.split(" ", 1)[1] for l in cards(base, "X$"))
+    assert cards(devs, "Cext_") == cards(base, "Cext_")
+    ports = kpex_text(**VARIANTS["subcircuit ports reordered"])
+    sub = [cards(t, ".SUBCKT")[0] for t in (base, ports)]
+    assert sub[0] != sub[1] and sorted(sub[0].split()) == sorted(sub[1].split())
+    assert cards(ports, "X$") == cards(base, "X$")
 
 
 def test_a_renumbered_copy_is_caught_as_written_and_absorbed_in_canonical_form():
-    """Damage made here: a recorded run with two internal nets' numbers swapped and the
-    capacitors listed in another order, as KLayout's renumbering does."""
-    text = RECORDED[0].read_text()
-    nets = sorted(set(NET.findall(text)))
+    """Damage (tests/damage/kpex.py): the base form with two internal nets' numbers swapped and
+    the capacitors listed in another order, as KLayout's renumbering does."""
+    text = kpex_text()
+    nets = damage.internal_nets(text)
     assert len(nets) >= 2
-    bad = _swap_nets(text, nets[0], nets[-1])
-    lines = bad.splitlines()
-    caps = [i for i, l in enumerate(lines) if l.startswith("Cext_")]
-    for i, l in zip(caps, reversed([lines[i] for i in caps])):
-        lines[i] = l
-    bad = "\n".join(lines) + "\n"
+    bad = damage.caps_reversed(damage.nets_swapped(text, nets[0], nets[-1]))
     assert bad != text                                     # the identity check catches it
     assert canonical_kpex(bad) == canonical_kpex(text)     # the canonical form absorbs it
 
 
-@pytest.mark.parametrize("damage", ["cap value", "gate moved", "width", "extra cap", "nets merged"])
-def test_canonical_form_keeps_every_real_difference(damage):
-    """Canonical form renames, it does not hide: a changed circuit still changes the text."""
-    text = RECORDED[0].read_text()
-    nets = sorted(set(NET.findall(text)))
-    gate_line = next(l for l in text.splitlines() if l.startswith("X$2 "))
-    t = gate_line.split()
-    other = next(n for n in nets if n != t[2])
-    bad = {
-        "cap value": lambda: re.sub(r"^(Cext_1 \S+ \S+ )(\S+)f$", lambda m: m.group(1) + "0.5f", text,
-                                    count=1, flags=re.M),
-        "gate moved": lambda: text.replace(gate_line, " ".join(t[:2] + [other] + t[3:])),
-        "width": lambda: text.replace(gate_line, gate_line.replace("w=6e-07", "w=7e-07")),
-        "extra cap": lambda: text.replace(".ENDS", f"Cext_99 {nets[0]} VSS 0.01f\n.ENDS"),
-        "nets merged": lambda: NET.sub(lambda m: nets[0] if m.group(0) == nets[1] else m.group(0), text),
-    }[damage]()
-    assert bad != text
-    assert canonical_kpex(bad) != canonical_kpex(text)
+REAL = {"cap value": damage.cap_value, "gate moved": damage.gate_moved, "width": damage.width,
+        "extra cap": damage.cap_added, "nets merged": damage.nets_merged}
+
+
+@pytest.mark.parametrize("what", sorted(REAL))
+def test_canonical_form_keeps_every_real_difference(what):
+    """Canonical form renames, it does not hide: a changed circuit (tests/damage/kpex.py) still
+    changes the text, in any of kpex's forms."""
+    for text in [kpex_text()] + [kpex_text(**v) for v in VARIANTS.values()]:
+        bad = REAL[what](text)
+        assert bad != text
+        assert canonical_kpex(bad) != canonical_kpex(text)
+        assert canonical_kpex(bad) != canonical_kpex(kpex_text())
 
 
 # --- one worker per run folder ------------------------------------------------------------------

@@ -1,6 +1,7 @@
-"""The kit (issue 12): its name is written once, in taperloop/tech.py (KIT, and the names derived
-from it); kit_root() and the CLI's --kit refuse a kit that is not under $PDK_ROOT with one line
-naming the kit and PDK_ROOT, before any work."""
+"""The kit: its name is written once, in taperloop/tech.py (KIT, and the names derived from it);
+kit_root() and the CLI's --kit refuse a kit that is not under $PDK_ROOT with one line naming the
+kit and PDK_ROOT, before any work; every tool we start is told the kit (PDK, PDK_ROOT), whatever
+the shell exports."""
 import os
 import re
 import subprocess
@@ -8,7 +9,10 @@ from pathlib import Path
 
 import pytest
 
+from damage import env as damaged_env
+from taperloop import guards
 from taperloop.build import BUILD
+from taperloop.spice import ngspice
 from taperloop.tech import KIT, KitError, kit_root, kpex_pdk, magicrc, orfs_platform
 from cli_helpers import run_cli, snapshot
 
@@ -49,9 +53,9 @@ def test_derived_names_exist_where_the_tools_look():
     assert (Path(os.environ["FLOW_HOME"]) / "platforms" / orfs_platform()).is_dir()
     py = ROOT / ".venv-pex" / "bin" / "python"
     ask = "import sys; from klayout_pex.pdk_config import PDK; print(PDK.from_string(sys.argv[1]).value)"
-    p = subprocess.run([str(py), "-c", ask, kpex_pdk()], capture_output=True, text=True, timeout=120)
+    p = guards.run([str(py), "-c", ask, kpex_pdk()], guard=120, run_dir=ROOT, capture_output=True, text=True)
     assert p.returncode == 0 and p.stdout.strip() == KIT, p.stderr
-    p = subprocess.run([str(py), "-c", ask, kpex_pdk("nokit")], capture_output=True, text=True, timeout=120)
+    p = guards.run([str(py), "-c", ask, kpex_pdk("nokit")], guard=120, run_dir=ROOT, capture_output=True, text=True)
     assert p.returncode != 0
     assert not (kit_root() / "libs.tech" / "magic" / magicrc("nokit")).exists()
 
@@ -99,9 +103,6 @@ ALLOWED = {
     "tests/cases/block/config.mk": "ORFS reads its platform from the make variable PLATFORM",
 }
 ALLOWED_LINE = {"tests/cases/block/config.mk": re.compile(r"export PLATFORM\s*=")}
-# netlists klayout-pex wrote, recorded as they were (tests/test_determinism.py): its header names
-# the technology it ran with; only that header line is allowed
-RECORDED = (re.compile(r"tests/cases/determinism/[\w.-]+\.spice"), re.compile(r"\*+\s+Technology:"))
 
 
 def kit_literals(root: Path, files) -> list[str]:
@@ -122,8 +123,6 @@ def kit_literals(root: Path, files) -> list[str]:
                 continue
             if f in ALLOWED and (f not in ALLOWED_LINE or ALLOWED_LINE[f].match(line.strip())):
                 continue
-            if RECORDED[0].fullmatch(f) and RECORDED[1].match(line.strip()):
-                continue
             hits.append(f"{f}:{i}: {line.strip()}")
     return hits
 
@@ -143,8 +142,9 @@ def test_the_kit_name_is_written_only_in_tech_py():
 
 
 def test_the_scan_catches_a_second_copy_of_the_kit_name(tmp_path):
-    """Damaged copies: a module spelling the name (either spelling, any case), and a second
-    line naming it in the one file allowed a single line."""
+    """Damaged copies: a module spelling the name (either spelling, any case), a second line
+    naming it in the one file allowed a single line, and a netlist as klayout-pex writes it
+    (none is tracked: extraction output is never committed, so no line of one is allowed)."""
     (tmp_path / "taperloop").mkdir()
     (tmp_path / "taperloop" / "tech.py").write_text(f'KIT = "{KIT}"\n')
     (tmp_path / "taperloop" / "extract.py").write_text(f'args = ["--pdk", "{kpex_pdk()}"]\n')
@@ -160,7 +160,73 @@ def test_the_scan_catches_a_second_copy_of_the_kit_name(tmp_path):
     hits = kit_literals(tmp_path, files)
     assert [h.split(":")[0] for h in hits] == ["taperloop/extract.py", "taperloop/env.py",
                                                "tests/cases/block/config.mk",
+                                               "tests/cases/determinism/rec.spice",
                                                "tests/cases/determinism/rec.spice"], hits
-    assert hits[-2].startswith("tests/cases/block/config.mk:2:")
-    assert hits[-1].startswith("tests/cases/determinism/rec.spice:2:")     # only the header is allowed
+    assert hits[-3].startswith("tests/cases/block/config.mk:2:")
+    assert hits[-2].startswith("tests/cases/determinism/rec.spice:1:")     # the header too
+    assert hits[-1].startswith("tests/cases/determinism/rec.spice:2:")
+
+
+# --- the kit named to every tool ------------------------------------------------------------------
+# This kind of machine exports PDK for another kit; every tool we start goes through guards.run,
+# whose environment (guards.tool_env) names ours.
+
+def _names_the_kit(env: dict) -> bool:
+    return env.get("PDK") == KIT and env.get("PDK_ROOT") == str(kit_root().parent)
+
+
+@pytest.mark.parametrize("parent", ["nokit", "", None, KIT])
+def test_tool_env_names_the_kit_whatever_the_parent_says(monkeypatch, parent):
+    if parent is None:
+        monkeypatch.delenv("PDK", raising=False)
+    else:
+        monkeypatch.setenv("PDK", parent)
+    assert _names_the_kit(guards.tool_env())
+    assert _names_the_kit(guards.tool_env({"PDK": "nokit", "PATH": os.environ["PATH"]}))   # a base given
+
+
+def test_the_kit_check_catches_a_tool_env_that_passes_the_parents_pdk_on(monkeypatch):
+    """Damage (tests/damage/env.py): the environment as it was made before, PDK inherited."""
+    monkeypatch.setenv("PDK", "nokit")
+    assert not _names_the_kit(damaged_env.inherited())
+    monkeypatch.setenv("PDK", KIT)
+    assert _names_the_kit(damaged_env.inherited())          # just inside: a parent that names it
+
+
+# the kit's lv inverter, one edge: ngspice reads the kit's models through $PDK_ROOT/$PDK (the
+# kit's .spiceinit loads its OSDI device models from there)
+INVERTER = """* tests/test_kit.py: the kit's lv inverter through ngspice, PDK from guards.tool_env
+{models}
+Vdd vdd 0 1.2
+Vin in 0 PULSE(0 1.2 20p 20p 20p 200p 500p)
+XMN out in 0 0 sg13_lv_nmos w=0.3u l=0.13u
+XMP out in vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+C1 out 0 5f
+.tran 1p 200p
+.meas tran tphl TRIG v(in) VAL=0.6 RISE=1 TARG v(out) VAL=0.6 FALL=1
+.end
+"""
+
+
+def _inverter_delay() -> dict:
+    return ngspice.run_deck(INVERTER.format(models=ngspice.model_lines("tt")), cache=False)
+
+
+def test_a_tool_reads_our_kit_whatever_the_parent_pdk_says(monkeypatch):
+    """ngspice on the kit's models, uncached: with PDK naming another kit in our environment the
+    same result as with PDK unset (both: the kit tool_env names)."""
+    monkeypatch.delenv("PDK", raising=False)
+    unset = _inverter_delay()
+    monkeypatch.setenv("PDK", "nokit")
+    assert _inverter_delay() == unset
+    assert 0 < unset["tphl"] < 100e-12, unset
+
+
+def test_the_tool_check_catches_the_parents_pdk_reaching_the_tool(monkeypatch):
+    """Damage (tests/damage/env.py): tool_env replaced by the inherited environment; with
+    PDK=nokit ngspice looks for the device models under $PDK_ROOT/nokit and the run fails."""
+    monkeypatch.setattr(guards, "tool_env", damaged_env.inherited)
+    monkeypatch.setenv("PDK", "nokit")
+    with pytest.raises(RuntimeError, match=r"(?s)ngspice failed.*/nokit/libs.tech/ngspice"):
+        _inverter_delay()
 

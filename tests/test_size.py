@@ -1,4 +1,4 @@
-"""The sizer (issue 5) on the 16 cases of tests/cases/drivers.csv: every case sizes within its
+"""The sizer on the driver spec's 16 cases (tests/cases/drivers.csv): every case sizes within its
 limit of model evaluations (a count, taperloop.size.Evaluations) on the fitted models and lands in
 its window at the six points (model) -- all but one: 200 fF at 10 ns +-30 % has no cross-domain
 driver.  (The generated cells, as the closed loop leaves them,
@@ -30,7 +30,9 @@ def cases():
 SPECS = cases()
 
 
-def test_the_cases_span_what_the_issue_asks():
+def test_the_cases_span_the_driver_spec():
+    """The driver spec's cases: 16, loads 200 fF to 5 pF, 10-90 % output transitions 1-10 ns, R_s
+    1 kOhm to 100 MOhm, windows within +-30 %."""
     assert len(SPECS) == 16
     assert {s.cl for s in SPECS} == {200e-15, 0.5e-12, 1e-12, 5e-12}
     assert {round(s.tau * 1e9) for s in SPECS} == {1, 2, 5, 10}

@@ -2,7 +2,7 @@
 
 Every row has a probe: a function that measures the row's figure (cheaply, under a minute) or,
 where measuring it takes a long run, reads the committed report that run wrote, or, for a row of
-the brief not built yet, looks for the thing itself.  ``check_row`` then fails when an unmet
+the specification not built yet, looks for the thing itself.  ``check_row`` then fails when an unmet
 figure is missing from the list *and* when a met figure is still in it.  Probes that need a run
 another test module already makes (the routed block, the closed loops) live in that module
 (``ELSEWHERE``).  The list's mechanics are shown to catch a removed row, a stale row and a
@@ -88,6 +88,7 @@ def probe_ls_cc_area():
     ly.read(str(kit_root() / "libs.ref/sg13g2_io/gds/sg13g2_io.gds"))
     box = ly.cell("sg13g2_LevelUp").dbbox()
     ratio = w * h / (box.width() * box.height())
+    # the library's specification: tl_ls_up_cc at most 1/3 of sg13g2_LevelUp's bounding box
     return ratio <= 1 / 3, f"{w * h:.1f} um2 = {ratio:.2f} x sg13g2_LevelUp's bounding box ({box.width() * box.height():.1f} um2)"
 
 
@@ -318,6 +319,8 @@ ELSEWHERE = {
     "block-fillers": "tests/test_block.py",
     "loop-delivers-cell": "tests/test_loop.py",
     "loop-extractor-margin": "tests/test_loop.py",
+    "inv-esc-light-load": "tests/test_models.py",
+    "lvs-unused-rail": "tests/test_lvs_damage.py",
 }
 
 

@@ -1,6 +1,6 @@
-"""Characterisation of our own extracted inverters over a grid of W and L, for the paper's
-inverter models (000, sec. 2): output transition (rise and fall, 10-90 %), short-circuit energy,
-input and output capacitance.
+"""Characterisation of our own extracted inverters over a grid of W and L, for the inverter
+models of Cross-voltage-domain Energy-optimized Tapered Buffers (sec. 2): output transition
+(rise and fall, 10-90 %), short-circuit energy, input and output capacitance.
 
 Each grid variant is a one-stage row cell drawn by the Stage PCell (the same one that draws the
 drivers), extracted in its tap bench row with klayout-pex, and simulated with ramps on its input

@@ -7,12 +7,25 @@ from __future__ import annotations
 
 import os
 import subprocess
+import threading
 import time
 from contextlib import contextmanager
 from pathlib import Path
 
 from .. import guards
 from ..tech import kit_root
+
+
+# (script, run folder) of every kit script run this process started, in order: the tests count
+# runs with it (counts, not times)
+_STARTED: list[tuple[str, Path]] = []
+_STARTED_LOCK = threading.Lock()
+
+
+def runs_started() -> list[tuple[str, Path]]:
+    """(script name, run folder) of every kit run this process has started, in order."""
+    with _STARTED_LOCK:
+        return list(_STARTED)
 
 
 def kit_python() -> str:
@@ -31,6 +44,8 @@ def run(args: list[str], log: Path, guard: float = guards.KIT) -> tuple[int, flo
     the reports only).  ``guard`` is a last-resort guard, not a limit (taperloop.guards)."""
     log.parent.mkdir(parents=True, exist_ok=True)
     what = next((Path(a).name for a in args[1:] if a.endswith(".py")), None)     # run_drc.py, run_lvs.py
+    with _STARTED_LOCK:
+        _STARTED.append((what or Path(args[0]).name, log.parent))
     t0 = time.time()
     with open(log, "w") as fh:
         p = guards.run(args, guard=guard, run_dir=log.parent, log=log, what=what,

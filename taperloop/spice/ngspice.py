@@ -1,4 +1,5 @@
-"""Running ngspice on a deck: the kit's .spiceinit beside it, PDK set, .meas parsed.
+"""Running ngspice on a deck: the kit's .spiceinit beside it, the kit named in PDK / PDK_ROOT
+(guards.tool_env, as for every tool), .meas parsed.
 
 Results are cached under build/sim/ keyed by the deck's text (which holds the netlist),
 so a rerun with the same inputs does not simulate again; ``decks_simulated()`` counts the decks
@@ -17,7 +18,7 @@ from pathlib import Path
 from .. import guards
 from ..build import BUILD
 from ..cores import nproc
-from ..tech import KIT, kit_root
+from ..tech import kit_root
 
 SIM = BUILD / "sim"             # follows TAPERLOOP_BUILD, as every cache does
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
@@ -118,12 +119,11 @@ def run_deck(deck: str, cache: bool = True, guard: float = guards.NGSPICE) -> di
         (d / ".spiceinit").write_text(init + "\nset num_threads=1\n")
         (d / "deck.sp").write_text(deck)
         log = d / "ngspice.log"
-        env = dict(os.environ, PDK=KIT)
         with SLOTS:
             with _SIMULATED_LOCK:
                 _SIMULATED += 1
             p = guards.run(["ngspice", "-b", "deck.sp"], guard=guard, run_dir=d, log=log, what="ngspice",
-                           cwd=d, env=env, capture_output=True, text=True)
+                           cwd=d, capture_output=True, text=True)
         log.write_text(p.stdout + p.stderr)
         if p.returncode != 0:
             raise RuntimeError(f"ngspice failed ({p.returncode}) on {d / 'deck.sp'}: {p.stderr[-800:]}")

@@ -59,7 +59,7 @@ export GPL_TIMING_DRIVEN       = 0
 export PLACE_DENSITY           = 0.45
 export POST_PDN_TCL = $(TL_CASE)/post_pdn.tcl
 
-# Detailed routing's seed, fixed (issue 12: CI deterministic): ORFS's detail_route.tcl passes
+# Detailed routing's seed, fixed (CI deterministic: one source, one result): ORFS's detail_route.tcl passes
 # OR_SEED to `detailed_route -or_seed` (the flow reads no other seed; the flow's Python scripts
 # run with PYTHONHASHSEED=0, set by taperloop.signoff.block).
 export OR_SEED = 42

@@ -45,12 +45,15 @@ sign-off run.
 | `--kit NAME` (any command) | the kit under `$PDK_ROOT`; only `ihp-sg13g2` is supported, another name is refused in one line (exit 2) before any work |
 
 `--out` that is a file, lies under a file or cannot be written is refused (exit 2) before any
-work. `make bench` times sizing, Liberty (from scratch and from cache) and one loop into
-`reports/bench.md`; `make release VERSION=x.y.z` cuts a release only while `UNMET.md` is empty.
+work. `make bench` times sizing, Liberty (from scratch and from cache), one loop and the library
+sign-off into `reports/bench.md`; `make release VERSION=x.y.z` cuts a release only while
+`UNMET.md` is empty.
 
 ## How the sizer works
 
-- **Models** (`taperloop/models/`, fits in `taperloop/models/fits/`, one file per device domain,
+- **Models** after Computer-aided Design of Cross-voltage-domain Energy-optimized Tapered Buffers
+  (Cao, Han, Lyu; "the paper" below: inverters sec. 2, level shifters sec. 3, sizing secs. 4-5)
+  (`taperloop/models/`, fits in `taperloop/models/fits/`, one file per device domain,
   corner and temperature, each naming its devices, data range and fit error; using one outside
   its range or temperature raises, e.g. a 27 C fit at 125 C):
   - Inverters, refitted from 22 extracted inverters (W, fingers and L drawn by the Stage PCell
@@ -180,8 +183,11 @@ than the pitch), at most 36.5 um of cells apart. Details: `docs/template.md`.
   extraction is therefore written in a canonical form (`extract.canonical_kpex`: the `Date:`
   line dropped, internal nets renumbered in the order the devices name them, coupling
   capacitors sorted): 20 recorded runs with 10 raw variants gave one canonical text
-  (`tests/test_determinism.py`, with three committed raw runs that differ).
-- Every tool subprocess runs with `PYTHONHASHSEED=0`; the block flow with `OR_SEED = 42`.
+  (`tests/test_determinism.py`: a small netlist the test writes in each form kpex was seen to
+  write, nets renumbered, devices and ports reordered, another date; and two live runs).
+- Every tool subprocess runs with `PYTHONHASHSEED=0` and the kit named explicitly (`PDK` =
+  `ihp-sg13g2`, `PDK_ROOT`; `guards.tool_env`), whatever the shell exports; the block flow with
+  `OR_SEED = 42`.
 - Every parallel worker has a run folder of its own, locked while it runs (ngspice decks,
   extractions, kit DRC/LVS, the flow); two workers asking for one deck run it once.
 - Limits are counts (model evaluations, loop iterations, decks). Subprocess timeouts remain only
@@ -219,8 +225,8 @@ refused naming both.
 
 ## Unmet figures
 
-Every figure not met and every row, cell and fault of the brief not built yet stands in one list,
-[`UNMET.md`](UNMET.md) (id, what, target, measured now, evidence), which `.ci/run` prints at the end
+Every figure not met and every row, cell and fault of the specification not built yet stands in one
+list, [`UNMET.md`](UNMET.md) (id, what, target, measured now, evidence), which `.ci/run` prints at the end
 of every run with its row count. Each row is held to a probe in the tests: an unmet figure missing
 from the list fails, and so does a met figure still in it. `make release VERSION=x.y.z` (the only
 way a release is cut: version in `pyproject.toml`, a commit and a tag) refuses, naming the rows,

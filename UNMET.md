@@ -1,15 +1,18 @@
 # Unmet figures
 
-Every figure the project has not met and every row, cell and fault of the brief that is not built
-yet: one list, printed by `.ci/run` at the end of every run (`python3 -m taperloop.unmet`).
-`make release` refuses while it holds a row. Each row is held to a probe in the tests
-(`tests/test_unmet.py`; the block's and the loop's in `tests/test_block.py` and
-`tests/test_loop.py`): a row whose figure is unmet must be here, a row whose figure is met must
-not be. A row leaves the list together with the test that shows its figure met.
+Every figure the project has not met and every row, cell and fault of the specification (the
+library's and the driver spec's) that is not built yet: one list, printed by `.ci/run` at the end of
+every run (`python3 -m taperloop.unmet`). `make release` refuses while it holds a row. Each row is
+held to a probe in the tests (`tests/test_unmet.py`; the block's and the loop's in
+`tests/test_block.py` and `tests/test_loop.py`): a row whose figure is unmet must be here, a row
+whose figure is met must not be. A row leaves the list together with the test that shows its figure
+met.
 
 | id | what | target | measured now | evidence |
 |---|---|---|---|---|
 | drv-200f-10n-cv | 200 fF at 10 ns +-30 % from 100 MOhm (use cases 1 and 3): no cross-domain driver. The sizer holds W_p = 2.8 W_n and one L per stage | a cross-domain driver whose extracted output lies in 7-13 ns at tt/ss x -40/27/125 C | sizer refuses; closest 2-/3-stage hv tails span 7.05-13.16 ns (1.87 x where 1.86 x is allowed) | `tests/test_size.py`, `reports/drivers.md`, issue 14 |
+| inv-esc-light-load | the inverter model's E_sc on extracted inverters it was not fitted on, at light loads (below 15 fF per unit W/L) | within 20 % of the stage's transition energy at every load (tt 27 C, 0.2 ns input), as at the heavier loads | 3 of 9 light-load points past 20 %, worst 23.7 % (lv W 0.45 um L 0.25 um, 0.54 fF) | `tests/test_models.py` |
+| lvs-unused-rail | a template rail that a cell's devices do not use is checked by nothing: the kit LVS compares only nets that reach a device, and no other check follows the rail through the cell | every rail of the template (VDD, VDDH, VSS) shown continuous through every cell, so a cut VDDH track in an lv cell fails | not compared: VDDH in tl_lv_inv_1, VDD in tl_hv_inv_1 (the lvsdb pairs neither net) | `tests/test_lvs_damage.py` |
 | drv-200f-10n-hv-loop | the single-3.3 V loop of 200 fF at 10 ns ends at its iteration limit | converged within the limit | iteration limit reached (10), extracted output a few % out at one end | `reports/drivers.md` |
 | io-pad-drivers | drivers sized for `sg13g2_io` pads (next release) | a generated driver sized for and checked against an sg13g2_io pad | not built | `README.md` |
 | ls-monte-carlo | Monte Carlo on the level shifters (next release) | yield at tt/ss/ff x 3 T with fixed seeds, `reports/montecarlo.md` | not built | issue 19 |
@@ -39,30 +42,33 @@ not be. A row leaves the list together with the test that shows its figure met.
 
 ## Notes on the rows (the evidence, as measured)
 
-- **200 fF at 10 ns +-30 % has no cross-domain driver** (issues 5 and 6: blocked on this one case
-  of 16). A 10 ns edge on 200 fF needs a weak last stage, and a longer L makes a stage weaker but
-  spreads its transition more over tt/ss x -40..125 C (a minimum hv stage, measured: L 0.6 um
-  1.82 x, 0.9 um 2.0 x, 1.2 um 2.15 x; the window allows 1.86 x). The stage before it cannot slow
-  its input enough to pull the spread back: a simulated sweep of two-stage hv tails (stage A
-  0.30 um at L 0.45-8 um driving stage B 0.30 um at L 0.6-1.2 um on 200 fF) finds none whose rise
-  and fall lie in 7-13 ns at all six points; the closest (L 8 / 0.9 um) spans 6.2-11.6 ns (1.86 x).
-  Three-stage tails with a 10 um long middle stage come no closer: 7.05-13.16 ns (1.87 x) at
-  L 0.45 / 10 / 1.0 um (`tests/test_size.py`, with a positive control on a 4-8 ns band). A design
-  with zero margin to the window's edges would still have to survive extraction and the loop. The sizer refuses the case
-  with an error. The single-3.3 V driver's sizing meets it from the 100 MOhm source (an R C edge
-  does not spread), but its loop ends at the limit, its extracted output a few % out at one end.
-- **Level shifter figures of issue 4 not reached (blocked by the template)**: `tl_ls_up_cc` is
-  79.8 um2 = 0.84 x `sg13g2_LevelUp`'s bounding box, asked <= 1/3 (31.7 um2, i.e. 8 sites), and
-  slower (952 vs 825 ps mean delay, 50 fF, tt 27 C). In 8 sites the 3.3 V NMOS window (0.60 um
-  tall) holds one finger per pull-down; that core, as a schematic without wiring and even with
-  pull-ups longer than would fit (W 0.30, L 1.0 um), does not flip at ss -40 C on 1.08 V / 3.0 V,
-  where the issue asks every shifter to flip, and takes 1.79 ns at tt 27 C against the kit's
-  0.83 ns (`reports/shifters.md`; test). "A third of the area and faster" cannot both hold in this
-  template.
-- `tl_lv_inv_4` delay against `sg13g2_inv_4` (issue 3): the 3-site area cap leaves one lv finger
-  under the row's 3.3 V half (see reports/kit_compare.md).
+- **200 fF at 10 ns +-30 % has no cross-domain driver** (the driver spec's cases,
+  `tests/cases/drivers.csv`: blocked on this one case of 16). A 10 ns edge on 200 fF needs a weak
+  last stage, and a longer L makes a stage weaker but spreads its transition more over tt/ss x
+  -40..125 C (a minimum hv stage, measured: L 0.6 um 1.82 x, 0.9 um 2.0 x, 1.2 um 2.15 x; the window
+  allows 1.86 x). The stage before it cannot slow its input enough to pull the spread back: a
+  simulated sweep of two-stage hv tails (stage A 0.30 um at L 0.45-8 um driving stage B 0.30 um at L
+  0.6-1.2 um on 200 fF) finds none whose rise and fall lie in 7-13 ns at all six points; the closest
+  (L 8 / 0.9 um) spans 6.2-11.6 ns (1.86 x). Three-stage tails with a 10 um long middle stage come
+  no closer: 7.05-13.16 ns (1.87 x) at L 0.45 / 10 / 1.0 um (`tests/test_size.py`, with a positive
+  control on a 4-8 ns band). A design with zero margin to the window's edges would still have to
+  survive extraction and the loop. The sizer refuses the case with an error. The single-3.3 V
+  driver's sizing meets it from the 100 MOhm source (an R C edge does not spread), but its loop ends
+  at the limit, its extracted output a few % out at one end.
+- **The library specification's level-shifter figures not reached (blocked by the template)**:
+  `tl_ls_up_cc` is 79.8 um2 = 0.84 x `sg13g2_LevelUp`'s bounding box, where the library's
+  specification allows at most 1/3 (31.7 um2, i.e. 8 sites), and slower (952 vs 825 ps mean delay,
+  50 fF, tt 27 C). In 8 sites the 3.3 V NMOS window (0.60 um tall) holds one finger per pull-down;
+  that core, as a schematic without wiring and even with pull-ups longer than would fit (W 0.30, L
+  1.0 um), does not flip at ss -40 C on 1.08 V / 3.0 V, where the library's specification has every
+  shifter flip (every corner at -40, 27 and 125 C, at 1.2 V / 3.3 V and 1.08 V / 3.0 V:
+  `tests/test_shifters.py`), and takes 1.79 ns at tt 27 C against the kit's 0.83 ns
+  (`reports/shifters.md`; test). "A third of the area and faster" cannot both hold in this template.
+- `tl_lv_inv_4` delay against `sg13g2_inv_4` (the library's specification: no slower than the kit
+  cell): the 3-site area cap leaves one lv finger under the row's 3.3 V half (see
+  reports/kit_compare.md).
 - The inverter models are fitted at fixed W_p/W_n (lv 2.1, hv 2.8) and at the characterised gate
-  lengths only; the grid's characterisation (about 85 min on 8 cores) is not rerun in CI: CI checks the
-  committed fits against fresh extracted simulations of cells that were not in the grid.
+  lengths only; the grid's characterisation (about 85 min on 8 cores) is not rerun in CI: CI checks
+  the committed fits against fresh extracted simulations of cells that were not in the grid.
 - In the routed block the resizer's buffering and timing repair are off (it does not know the two
   supply domains); our fillers' widths let `tl_hv_decap_4` and `tl_fill_4` go unplaced.

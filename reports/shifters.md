@@ -97,9 +97,9 @@ sg13g2_LevelDown is the whole cell, its secondary protection included (pad -> 58
 | sg13g2_LevelDown (kpex) | fs 27 | 221.4 | 98 / 559 | 106 / 169 | 61.9 | 0.236 / 0.293 | 0.0099 / -1.14e-07 |
 | sg13g2_LevelDown (kpex) | fs 125 | 221.4 | 117 / 531 | 116 / 174 | 63.9 | 4.86 / 11.5 | 0.00995 / -3.25e-07 |
 
-## The figures asked for
+## The library specification's figures
 
-- tl_ls_up_cc area 79.8 um2 = 0.84 x the kit's sg13g2_LevelUp bounding box (95.2 um2); asked: at most 1/3.
+- tl_ls_up_cc area 79.8 um2 = 0.84 x the kit's sg13g2_LevelUp bounding box (95.2 um2); the library's specification: at most 1/3.
 - tt 27 C, 50 fF: tl_ls_up_cc mean delay 952 ps, sg13g2_LevelUp 825 ps (slower).
 - Both cannot hold in this template: a third of the kit cell is 31.7 um2, 8 sites (29.0 um2), whose 3.3 V NMOS window takes one 0.60 um finger per pull-down. tl_ls_up_cc's schematic with that core (and pull-ups W 0.30 / L 1.0 um, longer than fit) does not flip at ss -40 C, 1.08 V / 3.0 V (vector 1: Y=0.0 V, want 1 after the stated delay), and its mean delay at tt 27 C, 50 fF is 1789 ps (no wiring) against the kit's 825 ps.
 - tt 27 C, 50 fF, down: tl_ls_dn 36.3 um2 = 0.16 x sg13g2_LevelDown (221.4 um2, ESD resistor and diodes included); delay r / f 251 / 845 ps against 96 / 528 ps (mean 548 against 312 ps); transition r / f 429 / 420 against 98 / 158 ps; energy/transition 41.5 against 62.0 fJ.
