@@ -1,4 +1,5 @@
-# ig-taperloop.  `make size` sizes a driver (RS, CL, TAU, WINDOW); `make test` runs the tests.
+# ig-taperloop.  `make driver` runs the closed loop for a spec (RS, CL, TAU, WINDOW, POLARITY) and hands
+# over the converged driver; `make size` is the fast model estimate; `make test` runs the tests.
 PY      ?= python3
 VENV    := .venv
 BIN     := $(VENV)/bin
@@ -14,8 +15,11 @@ CL     ?= 1p
 TAU    ?= 2n
 WINDOW ?= 30%
 OUT    ?= build/runs/size
+POLARITY ?=
+# make driver's folder: build/runs/<cell> (taperloop loop's default) unless DRIVER_OUT names one
+DRIVER_OUT ?=
 
-.PHONY: size loop cells lib compare fit drivers test template venv clean release bench
+.PHONY: driver size loop cells lib compare fit drivers test template venv clean release bench
 
 $(STAMP): pyproject.toml
 	$(PY) -m venv $(VENV)
@@ -32,11 +36,18 @@ $(PEXSTAMP):
 
 venv: $(STAMP) $(PEXSTAMP)
 
-size: venv
-	$(BIN)/taperloop size --rs $(RS) --cl $(CL) --tau $(TAU) --window $(WINDOW) --out $(OUT)
+# the closed loop: size, draw, extract, simulate, refit until the sizes settle; then the driver
+# (GDS, CDL, LEF, Verilog, Liberty at every corner, report) in its folder; exit 1 unless converged
+driver: venv
+	$(BIN)/taperloop loop --rs $(RS) --cl $(CL) --tau $(TAU) --window $(WINDOW) \
+		$(if $(POLARITY),--polarity $(POLARITY)) $(if $(DRIVER_OUT),--out $(DRIVER_OUT))
 
-loop: venv
-	$(BIN)/taperloop loop --rs $(RS) --cl $(CL) --tau $(TAU) --window $(WINDOW)
+loop: driver
+
+# the fast model estimate: sized by the models, drawn and signed off, not extracted
+size: venv
+	$(BIN)/taperloop size --rs $(RS) --cl $(CL) --tau $(TAU) --window $(WINDOW) --out $(OUT) \
+		$(if $(POLARITY),--polarity $(POLARITY))
 
 cells: venv
 	$(BIN)/taperloop cells

@@ -62,10 +62,11 @@ def write_views(defs: dict, lib: Path) -> None:
 
 
 def read_spec(a):
-    """The spec of ``size`` / ``loop``; SpecError on a bad value or one no cell name can hold."""
+    """The spec of ``size`` / ``loop``; SpecError on a bad value (named by its option, with how it
+    was read: size.parse_value, parse_window) or one no cell name can hold."""
     from .size import Spec, parse_value, parse_window
-    spec = Spec(parse_value(a.rs, "source resistance"), parse_value(a.cl, "load capacitance"),
-                parse_value(a.tau, "output transition"), parse_window(a.window))
+    spec = Spec(parse_value(a.rs, "ohm", "--rs"), parse_value(a.cl, "F", "--cl"), parse_value(a.tau, "s", "--tau"),
+                parse_window(a.window, "--window"), a.polarity)
     spec.cell_name()
     return spec
 
@@ -104,11 +105,22 @@ def read_models(a):
     return fits, Models(fits)
 
 
+def size_single(spec, models):
+    """The single-3.3 V driver the report compares with, and None; or None and why there is none
+    (of the spec's polarity, say): the comparison only, the cross-domain driver stands without it."""
+    from .size import SpecError, size_hv
+    try:
+        return size_hv(spec, models), None
+    except SpecError as e:
+        return None, str(e)
+
+
 def cmd_size(a) -> int:
     """Size a cross-domain driver (and the single-3.3 V one for comparison), generate its cell,
-    sign it off, write the views and the report.  Bad input: an error, exit 2, nothing written."""
+    sign it off, write the views and the report: the model's estimate (the closed loop, ``loop``,
+    verifies after extraction).  Bad input: an error, exit 2, nothing written."""
     from .build import BUILD
-    from .size import check_spec, size_cv, size_hv
+    from .size import check_spec, size_cv
     from . import drvcell, drvreport
     spec = read_spec(a)
     name = spec.cell_name()
@@ -117,16 +129,18 @@ def cmd_size(a) -> int:
     check_spec(spec, models)
     t0 = time.time()
     d = size_cv(spec, models)
-    single = size_hv(spec, models)
+    single, no_single = size_single(spec, models)
     t_size = time.time() - t0
-    print(f"sized {name} in {t_size:.2f} s: {len(d.front)} lv + shifter + {len(d.back)} hv stages, "
-          f"{d.energy * 1e3:.1f} fJ per transition (model, tt 27 C)")
+    print(f"{drvreport.ESTIMATE}: sized {name} in {t_size:.2f} s: {len(d.front)} lv + shifter + {len(d.back)} hv "
+          f"stages, {d.polarity}, {d.energy * 1e3:.1f} fJ per transition (model, tt 27 C)")
     drvcell.generate(d, name)
     files = drvcell.views(d, name, out, lib=not a.no_lib)
     from .cells import build
     c = build(name)
     extra = dict(sizing_seconds=t_size, cell_area_um2=c.area, cell_width_um=c.width,
                  files={k: str(v.name) for k, v in files.items()})
+    if no_single:
+        extra["single_hv_missing"] = no_single
     if not a.no_signoff:
         from .signoff.cellcheck import check_cell
         r = check_cell(name, out / "signoff")
@@ -150,7 +164,7 @@ def cmd_loop(a) -> int:
     name = spec.cell_name(single=a.single)
     if a.max_iter < 1:
         raise SpecError(f"--max-iter must be at least 1, got {a.max_iter}")
-    out = check_out(Path(a.out) if a.out else BUILD / "loops" / name)
+    out = check_out(Path(a.out) if a.out else BUILD / "runs" / name)
     fits, models = read_models(a)
     check_spec(spec, models)               # refused here, before the loop writes its folder
     rec = loop(spec, out, _pool, max_iter=a.max_iter, fits=fits, kind="hv" if a.single else "cv")
@@ -158,7 +172,33 @@ def cmd_loop(a) -> int:
           f"log {out / 'loop.csv'}, plot {out / 'loop.png'}")
     for p in rec["problems"][:10]:
         print(f"  out of window: {p}")
-    return 0 if rec["status"] == "converged" else 1
+    return handed_over(out, rec["handover"])
+
+
+def handed_over(out: Path, h: dict) -> int:
+    """Print what the loop handed over; 0 only for a converged driver whose cell passed the kit
+    DRC and LVS."""
+    print(f"handed over into {out}: {', '.join(h['files'])}")
+    if h["liberty_decks"]:
+        print(f"  Liberty: 6 files, {h['liberty_decks']} decks, {h['liberty_seconds']:.0f} s (a deck simulated once, "
+              "then read from its cache under build/)")
+    if h["signed_off"] is False:
+        print("  the cell FAILED the kit DRC / LVS: see report.md")
+    print(f"  status: {h['status']}")
+    return 0 if h["signed_off"] else 1
+
+
+def cmd_build_driver(a) -> int:
+    """Rebuild exactly the cell of a loop's report.json from its recorded design; refused (exit 2,
+    nothing written) when a field is missing or the design draws another cell than was recorded."""
+    from .build import BUILD
+    from .characterise import _pool
+    from .handover import checked_spec, rebuild
+    rep, spec = checked_spec(Path(a.report))             # every check before --out is made
+    out = check_out(Path(a.out) if a.out else BUILD / "drivers" / spec.name)
+    files = rebuild(Path(a.report), out, _pool, lib=not a.no_lib, checked=(rep, spec))
+    print(f"rebuilt {spec.name} ({rep['status']}) into {out}: {', '.join(sorted(p.name for p in files.values()))}")
+    return 0
 
 
 def cmd_drivers(a) -> int:
@@ -171,10 +211,18 @@ def cmd_drivers(a) -> int:
 
 
 def size_args(p) -> None:
-    p.add_argument("--rs", required=True, help="source resistance, SPICE style (100meg, 1k)")
-    p.add_argument("--cl", required=True, help="load capacitance (1p, 200f)")
-    p.add_argument("--tau", required=True, help="10-90 %% output transition (2n)")
-    p.add_argument("--window", required=True, help="allowed deviation of the transition (30%%)")
+    from .size import CL_MAX, POLARITIES, TAU_MAX, si_text
+    p.add_argument("--rs", required=True, help="source resistance, SPICE style (100meg, 1k; M is milli in SPICE "
+                                               "and is refused: mega is meg)")
+    p.add_argument("--cl", required=True, help=f"load capacitance (1p, 200f; a bare number is farads; at most "
+                                               f"{si_text(CL_MAX, 'F')})")
+    p.add_argument("--tau", required=True, help=f"10-90 %% output transition (2n; a bare number is seconds; at most "
+                                                f"{si_text(TAU_MAX, 's')})")
+    p.add_argument("--window", required=True, help="allowed deviation of the transition (30%% or 0.3; a bare "
+                                                   "number must be a fraction)")
+    p.add_argument("--polarity", choices=list(POLARITIES), default="either",
+                   help="inverting (Y = !A), non-inverting (Y = A) or either: the least energy of the two "
+                        "(default: either)")
     p.add_argument("--out", help="output folder (default build/runs/<cell>)")
     p.add_argument("--fits", help="folder of fit files (default: the committed fits)")
 
@@ -274,6 +322,11 @@ def main(argv=None) -> int:
     lp.add_argument("--max-iter", type=int, default=MAX_ITER, help=f"iteration limit (default {MAX_ITER})")
     lp.add_argument("--single", action="store_true", help="the single-3.3 V driver instead")
     lp.set_defaults(fn=cmd_loop)
+    bd = command("build-driver", help="rebuild exactly the driver of a loop's report.json (its recorded design)")
+    bd.add_argument("report", help="the report.json a loop wrote")
+    bd.add_argument("--out", help="output folder (default build/drivers/<cell>)")
+    bd.add_argument("--no-lib", action="store_true", help="skip the Liberty (characterised on the recorded grid)")
+    bd.set_defaults(fn=cmd_build_driver)
     dv = command("drivers", help="every case of tests/cases/drivers.csv through the loop; reports/drivers.md")
     dv.add_argument("--max-iter", type=int, default=MAX_ITER)
     dv.add_argument("--jobs", type=int, default=0)

@@ -1,6 +1,10 @@
 """report.json / report.md of a sized driver: every stage's W, L, fingers, estimated transitions
 and energy; the output transition at all six corner/temperature points; energy also as a
-multiple of the floor C_L V_DDH^2 / 2; the single-3.3 V driver beside it."""
+multiple of the floor C_L V_DDH^2 / 2; the single-3.3 V driver beside it.
+
+The figures are the models' unless the record carries the extracted layout's simulation: such a
+report says so in its heading and its ``basis`` field (ESTIMATE), and says "in window" of nothing
+(the model's output lies "inside the window" at the six points, marked as the model's)."""
 from __future__ import annotations
 
 import json
@@ -10,6 +14,10 @@ import numpy as np
 
 from .models.inverter import span
 from .size import NOMINAL, POINTS, VDDH, Design
+
+
+ESTIMATE = "model estimate, not verified after extraction"
+VERIFIED = "model figures; the extracted layout simulated at the six points"
 
 
 def floor_pj(d: Design) -> float:
@@ -48,19 +56,24 @@ def stage_rows(d: Design) -> list[dict]:
     return rows
 
 
-def as_json(d: Design, cell: str, single: Design | None, extra: dict | None = None) -> dict:
+def as_json(d: Design, cell: str, single: Design | None, extra: dict | None = None,
+            basis: str | None = None) -> dict:
+    """The report record; ``basis`` says what the figures are: by default ESTIMATE unless ``extra``
+    carries the extracted layout's simulation (``extracted``); VERIFIED where the caller simulated
+    the extracted layout (the closed loop)."""
     tr, tf = d.out_tau
     rec = dict(
+        basis=basis or (VERIFIED if extra and "extracted" in extra else ESTIMATE),
         spec=dict(rs_ohm=d.spec.rs, cl_f=d.spec.cl, tau_s=d.spec.tau, window=d.spec.window,
-                  band_ns=list(d.spec.band)),
-        cell=cell, kind=d.kind, inverting=d.inverting, stages=stage_rows(d),
+                  band_ns=list(d.spec.band), polarity=d.spec.polarity),
+        cell=cell, kind=d.kind, inverting=d.inverting, polarity=d.polarity, stages=stage_rows(d),
         energy_pj=d.energy, energy_parts_pj=d.e_parts, floor_pj=floor_pj(d), energy_over_floor=d.energy / floor_pj(d),
         out_tau_ns={f"{c} {t}": dict(rise=float(tr[i]), fall=float(tf[i])) for i, (c, t) in enumerate(POINTS)},
         points=[f"{c} {t}" for c, t in POINTS])
     if single is not None:
         str_, stf = single.out_tau
         rec["single_hv"] = dict(energy_pj=single.energy, energy_over_floor=single.energy / floor_pj(single),
-                                inverting=single.inverting, stages=stage_rows(single),
+                                inverting=single.inverting, polarity=single.polarity, stages=stage_rows(single),
                                 out_tau_ns={f"{c} {t}": dict(rise=float(str_[i]), fall=float(stf[i]))
                                             for i, (c, t) in enumerate(POINTS)})
     if extra:
@@ -91,10 +104,11 @@ def _fmt_stage(r: dict) -> str:
 def as_markdown(rec: dict) -> str:
     s = rec["spec"]
     lo, hi = s["band_ns"]
-    L = [f"# Driver {rec['cell']}", "",
+    L = [f"# Driver {rec['cell']}: {rec['basis']}", "",
          f"Spec: R_s {s['rs_ohm']:g} ohm, C_L {s['cl_f'] * 1e12:g} pF, output transition (10-90 %) "
-         f"{s['tau_s'] * 1e9:g} ns +-{s['window'] * 100:.0f} % ({lo:.3g} .. {hi:.3g} ns) at tt/ss x -40/27/125 C.",
-         f"Cell `{rec['cell']}`: {'inverting' if rec['inverting'] else 'non-inverting'} "
+         f"{s['tau_s'] * 1e9:g} ns +-{s['window'] * 100:.0f} % ({lo:.3g} .. {hi:.3g} ns) at tt/ss x -40/27/125 C, "
+         f"polarity {s['polarity']}.",
+         f"Cell `{rec['cell']}`: {rec['polarity']}, Y = {'!A' if rec['inverting'] else 'A'} "
          f"(A at 1.2 V through R_s, Y at 3.3 V).", "",
          "## Stages (model estimates; transitions: range over the six points, rise / fall of the stage's output)", "",
          "| stage | domain | fingers x W_n / W_p | L (um) | size | tau_out rise / fall (ns) | E (fJ) |",
@@ -111,8 +125,10 @@ def as_markdown(rec: dict) -> str:
         L += [f"Single-3.3 V driver sized by the same traversal: {sh['energy_pj'] * 1e3:.1f} fJ = "
               f"{sh['energy_over_floor']:.2f} x floor, {len(sh['stages'])} hv stages ({sizes}); "
               f"the cross-domain driver uses {e / sh['energy_pj'] * 100:.0f} % of its energy."]
+    if "single_hv_missing" in rec:
+        L += [f"No single-3.3 V driver to compare with: {rec['single_hv_missing']}."]
     L += ["", "## Output transition at the six points (model; ns)", "",
-          "| point | rise | fall | in window |", "|---|---|---|---|"]
+          "| point | rise | fall | model: inside the window |", "|---|---|---|---|"]
     for p, v in rec["out_tau_ns"].items():
         ok = lo <= v["rise"] <= hi and lo <= v["fall"] <= hi
         L.append(f"| {p} | {v['rise']:.3f} | {v['fall']:.3f} | {'yes' if ok else 'NO'} |")

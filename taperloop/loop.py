@@ -4,7 +4,8 @@ with the stages measured in place -> size again, until the sizes stop changing.
 
 Done means: the sizes of this iteration equal the previous one's, and on the extracted layout
 the output transition (rise and fall) lies in the spec window at all six points, and every
-stage's transition lies within the window of what the sizing assumed for it.  The iteration
+stage's transition lies within the window of what the sizing assumed for it; the output also
+under the second extractor (Magic: ``xcheck``, the policy and the measured spread).  The iteration
 limit (MAX_ITER unless given) ends the loop with a failure, never a success.
 """
 from __future__ import annotations
@@ -19,14 +20,15 @@ from pathlib import Path
 import numpy as np
 
 from . import drvcell, drvreport
+from . import xcheck
 from .cells import build
 from .extract import extract_cell
 from .models import fitfile
 from .models.fitfile import FITS
 from .models.inverter import fit_name, span
 from .models.refit import refit_inverter, refit_shifter
-from .size import (NOMINAL, POINTS, Design, Models, Spec, SpecError, check_spec, evaluate, resize_local, size_cv,
-                   size_hv)
+from .size import (NOMINAL, POINTS, Design, Models, Spec, SpecError, check_spec, evaluate, lock_polarity,
+                   resize_local, size_cv, size_hv)
 from .spice.drvbench import simulate
 from .spice.ngspice import temp_tag
 
@@ -251,12 +253,21 @@ def seed_fits(src: Path, dst: Path) -> Path:
     return dst
 
 
-def simulate_design(d: Design, name: str, spec: Spec, pool) -> tuple[list[dict], float]:
-    sub_ports = extract_cell(name)
+def simulate_design(d: Design, name: str, spec: Spec, pool, engine: str = "kpex") -> tuple[list[dict], float]:
+    """The cell ``name`` extracted by ``engine`` in its bench row, simulated whole at the six points."""
+    sub_ports = extract_cell(name, engine)
     half = half_period(d, spec)
     vin = 1.2 if d.kind == "cv" else 3.3
     sims = pool(lambda p: simulate(sub_ports, f"{name}_x", p[0], p[1], spec.rs, spec.cl, half, vin), POINTS)
     return sims, half
+
+
+def polarity_change(prev: Design | None, d: Design, it: int) -> dict | None:
+    """The change of polarity from the previous iteration's design to this one's, or None."""
+    if prev is None or prev.polarity == d.polarity:
+        return None
+    return {"iteration": it, "from": prev.polarity, "to": d.polarity, "stages_from": prev.stages,
+            "stages_to": d.stages}
 
 
 def loop(spec: Spec, out: Path, pool, max_iter: int = MAX_ITER, fits: Path = FITS, kind: str = "cv",
@@ -269,6 +280,11 @@ def loop(spec: Spec, out: Path, pool, max_iter: int = MAX_ITER, fits: Path = FIT
     prev_design, prev_ok = None, False
     guard = None          # the sizer's own guards first; then what the model missed by, measured
     sizer = size_cv if kind == "cv" else size_hv
+    # the spec's polarity: a fixed one binds every sizing (lock_polarity refuses a design of the
+    # other); under "either" each sizing is free, and a change of polarity from one iteration to the
+    # next is announced on the progress line and recorded (loop.json "polarity_changes"), never silent
+    polarity = spec.polarity
+    changes = []
     t_start = time.time()
     final = None
     for it in range(1, max_iter + 1):
@@ -296,7 +312,8 @@ def loop(spec: Spec, out: Path, pool, max_iter: int = MAX_ITER, fits: Path = FIT
                 d = resize_local(prev_design, models, g)
             else:
                 try:
-                    d = sizer(spec, models, guard=g) if g is not None else sizer(spec, models)
+                    d = sizer(spec, models, guard=g, polarity=polarity) if g is not None else \
+                        sizer(spec, models, polarity=polarity)
                 except SpecError as e:
                     err = e
             if d is not None:
@@ -307,6 +324,12 @@ def loop(spec: Spec, out: Path, pool, max_iter: int = MAX_ITER, fits: Path = FIT
             # what the layout showed leaves no design on the grid inside the window
             status = f"no design meets the spec under the models refitted at iteration {it - 1}: {err}"
             break
+        lock_polarity(polarity, d, f"{name} iteration {it}")
+        changed = polarity_change(prev_design, d, it)
+        if changed:
+            changes.append(changed)
+            progress(f"[{name}] iteration {it}: polarity changed from {changed['from']} to {changed['to']} "
+                     f"({changed['stages_from']} -> {changed['stages_to']} stages; the spec leaves it free)")
         sig = signature(d)
         drvcell.generate(d, name)
         cell = build(name)
@@ -330,6 +353,16 @@ def loop(spec: Spec, out: Path, pool, max_iter: int = MAX_ITER, fits: Path = FIT
                  f"{d.energy * 1e3:.1f} fJ model, out {out_lo:.3f}-{out_hi:.3f} ns, "
                  f"{'in window' if chk.ok else f'{len(chk.out_of_window)} out of window'}"
                  f"{', sizes unchanged' if sig == prev else ''} ({row['seconds']:.0f} s)")
+        row["extractors"] = {xcheck.FIRST: xcheck.figures(sims)}
+        second = None
+        if converged(chk, sig, prev):
+            # klayout-pex would converge: the output must also lie in the window under the second
+            # extractor (Magic), the same cell on the same bench (xcheck: the policy and why)
+            second, _ = simulate_design(d, name, spec, pool, engine=xcheck.SECOND)
+            chk = xcheck.judge_both(d, spec, sims, second)
+            row["extractors"][xcheck.SECOND] = xcheck.figures(second)
+            row.update(in_window=chk.ok, problems=chk.out_of_window[:8])
+            progress(f"[{name}] iteration {it}: {xcheck.summary(chk, second)}")
         final = (d, sims, chk, cell)
         if converged(chk, sig, prev):
             status = "converged"
@@ -338,7 +371,9 @@ def loop(spec: Spec, out: Path, pool, max_iter: int = MAX_ITER, fits: Path = FIT
             status = f"incomplete evidence at iteration {it}: {'; '.join(chk.missing[:4])}"
             break
         prev, prev_design, prev_ok = sig, d, chk.ok
-        guard = output_miss(d, sims)
+        # aimed inside by what the model missed; after the second extractor put the output
+        # outside, by the larger of that and the measured spread between the two
+        guard = output_miss(d, sims) if second is None else xcheck.aimed_guard(output_miss(d, sims), sims, second)
         nxt = out / "fits" / f"it{it}"
         refit_all(d, models, sims, fdir, nxt, f"{name} iteration {it}")
         fdir = nxt
@@ -347,13 +382,20 @@ def loop(spec: Spec, out: Path, pool, max_iter: int = MAX_ITER, fits: Path = FIT
     plot_log(out / "loop.png", rows, spec, name)
     rec = dict(cell=name, kind=kind, status=status, iterations=len(rows), max_iter=max_iter,
                seconds=time.time() - t_start, spec=dict(rs_ohm=spec.rs, cl_f=spec.cl, tau_s=spec.tau,
-                                                         window=spec.window, band_ns=list(spec.band)),
+                                                         window=spec.window, band_ns=list(spec.band),
+                                                         polarity=spec.polarity),
                area_um2=cell.area, energy_model_pj=d.energy, floor_pj=drvreport.floor_pj(d),
                energy_extracted_pj=sims[NOMINAL]["energy_pj"], delay_ns=sims[NOMINAL]["delay"],
-               inverting=d.inverting, problems=chk.out_of_window,
+               inverting=d.inverting, polarity=d.polarity, polarity_changes=changes, problems=chk.out_of_window,
+               extractors=rows[-1]["extractors"],        # the final iteration's, by extractor (xcheck)
                extracted={f"{c} {t}": dict(rise=s["tau_rise"], fall=s["tau_fall"], energy_pj=s["energy_pj"],
                                            delay_ns=s["delay"]) for (c, t), s in zip(POINTS, sims)},
-               design=drvreport.as_json(d, name, None))
+               design=drvreport.as_json(d, name, None, basis=drvreport.VERIFIED))
+    # the hand-over: the cell the loop ended with (the last one generated under ``name``) into
+    # ``out`` -- converged: every view, Liberty at the library's points, sign-off, report;
+    # otherwise the last cell (GDS, CDL) and a report saying NOT CONVERGED and why
+    from .handover import deliver
+    rec["handover"] = deliver(out, rec, d, sims, pool, rows[-1])
     (out / "loop.json").write_text(json.dumps(rec, indent=1, default=float) + "\n")
     return rec
 
@@ -365,11 +407,12 @@ def write_log(out: Path, rows: list[dict]) -> Path:
     with f.open("w", newline="") as fh:
         w = csv.writer(fh)
         w.writerow(keys + [f"out_rise_{c}_{t}" for c, t in POINTS] + [f"out_fall_{c}_{t}" for c, t in POINTS] +
-                   ["stages", "stage_tau_extracted_tt27", "stage_tau_model_tt27"])
+                   ["stages", "stage_tau_extracted_tt27", "stage_tau_model_tt27", "extractors"])
         for r in rows:
             w.writerow([r[k] for k in keys] + [f"{v:.4g}" for v in r["out_rise_ns"]] +
                        [f"{v:.4g}" for v in r["out_fall_ns"]] + [json.dumps(r["stages"]),
-                       json.dumps(r["stage_tau_extracted"][NOMINAL]), json.dumps(r["stage_tau_model"][NOMINAL])])
+                       json.dumps(r["stage_tau_extracted"][NOMINAL]), json.dumps(r["stage_tau_model"][NOMINAL]),
+                       json.dumps(r.get("extractors", {}))])
     return f
 
 

@@ -45,28 +45,101 @@ class SpecError(ValueError):
     """Bad input: the message says what and why."""
 
 
-def parse_value(text: str, unit: str) -> float:
+# What a spec value may be, read in SI units.  A driver's output transition above 1 us or a load
+# above 1 nF is no gate driver's (the driver spec's cases: 1-10 ns, 200 fF-5 pF; the inverter fits
+# cover input transitions up to 10 us and loads up to 6 pF): such a value is a unit slip, most
+# often a number without its prefix (a bare 2 is 2 s), and is refused at input, naming how it was
+# read.  The source resistance has no such limit (a bare 100 is a plausible 100 ohm).
+TAU_MAX = 1e-6         # s
+CL_MAX = 1e-9          # F
+
+
+@dataclass(frozen=True)
+class Quantity:
+    """A spec quantity as the user writes it: its name, SI unit, the prefix a bare number is usually
+    meant with, and the greatest value it may be (SI)."""
+    what: str
+    symbol: str
+    meant: str = ""
+    greatest: float = math.inf
+
+
+QUANTITIES = (Quantity("source resistance", "ohm"), Quantity("load capacitance", "F", "p", CL_MAX),
+              Quantity("output transition", "s", "n", TAU_MAX))
+
+
+def quantity(unit: str) -> Quantity:
+    """The spec quantity ``unit`` names (its SI unit or its name), else a plain quantity so named."""
+    for q in QUANTITIES:
+        if unit in (q.symbol, q.what):
+            return q
+    return Quantity(unit, "")
+
+
+_SI = {12: "T", 9: "G", 6: "M", 3: "k", -3: "m", -6: "u", -9: "n", -12: "p", -15: "f", -18: "a"}
+
+
+def si_text(v: float, symbol: str) -> str:
+    """``v`` for a message, as a person reads it: 0.1 ohm, 2 s, 1 us, 100 Mohm (SI prefixes, not
+    SPICE's: the text is read, not parsed)."""
+    e = 3 * math.floor(math.log10(v) / 3)
+    if -3 <= e < 3 or not symbol or e not in _SI:
+        return f"{v:g} {symbol}".strip()
+    return f"{v / 10 ** e:g} {_SI[e]}{symbol}"
+
+
+def parse_value(text: str, unit: str, label: str | None = None) -> float:
     """SPICE-style number: 100meg, 1p, 2n, 4.7k, 1e-12; an optional trailing unit letter
-    (ohm, F, s) is accepted.  Raises SpecError on anything else or on a value <= 0."""
-    s = str(text).strip().lower()
+    (ohm, F, s) is accepted.  ``unit``: the quantity (its SI unit, "ohm" / "F" / "s", or its name);
+    ``label``: how the message names the value (default: the quantity's name).  Raises SpecError on
+    anything else, on a value <= 0, and on two readings SPICE and the user part on:
+      - a capital ``M`` prefix: SPICE is case-insensitive and reads it as milli, as ``m``, while
+        users mean mega (``meg``): refused for every quantity, naming both readings (``m`` stays
+        milli, ``MEG`` / ``Meg`` mega);
+      - a value above the quantity's greatest (TAU_MAX, CL_MAX): refused naming how it was read;
+        without a prefix (a bare number is seconds / farads) the message says which prefix to add."""
+    q = quantity(unit)
+    label = label or q.what
+    raw = str(text).strip()
+    s = raw.lower()
     m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)\s*(meg|[tgkmunpfa]?)\s*(ohms?|[fs]|Ω)?", s)
     if not m:
-        raise SpecError(f"cannot read {text!r} as a {unit} value (use e.g. 100meg, 1p, 2n)")
-    v = float(m.group(1)) * _SUFFIX[m.group(2)]
+        raise SpecError(f"cannot read {text!r} as a {label} value (use e.g. 100meg, 1p, 2n)")
+    num, prefix = m.group(1), m.group(2)
+    v = float(num) * _SUFFIX[prefix]
     if not v > 0 or not math.isfinite(v):
-        raise SpecError(f"{unit} must be positive, got {text!r}")
+        raise SpecError(f"{label} must be positive, got {text!r}")
+    if prefix == "m" and raw[m.start(2)] == "M":
+        raise SpecError(f"{label} {raw} reads as {si_text(v, q.symbol)} in SPICE (M is milli, like m), not "
+                        f"mega ({si_text(float(num) * 1e6, q.symbol)}): write {num}meg for mega, {num}m for milli")
+    if v > q.greatest:
+        bare = f" (a number without a prefix is in {q.symbol}): write {num}{q.meant} for {num} {q.meant}{q.symbol}" \
+            if not prefix else ""
+        raise SpecError(f"{label} {raw} reads as {si_text(v, q.symbol)}, above the {si_text(q.greatest, q.symbol)} a "
+                        f"driver's {q.what} may be{bare}")
     return v
 
 
-def parse_window(text: str) -> float:
+def parse_window(text: str, label: str = "window") -> float:
+    """The window: a percentage (30%) or a fraction (0.3).  A number without % must be a fraction
+    (below 1): a bare 30 would be 3000 % and is refused, naming that reading."""
     s = str(text).strip()
     m = re.fullmatch(r"(?:\+-|±)?\s*(\d+\.?\d*|\.\d+)\s*(%?)", s)
     if not m:
-        raise SpecError(f"cannot read window {text!r} (use e.g. 30% or 0.3)")
+        raise SpecError(f"cannot read {label} {text!r} (use e.g. 30% or 0.3)")
     v = float(m.group(1)) / (100 if m.group(2) else 1)
+    if not m.group(2) and v >= 1:
+        raise SpecError(f"{label} {s} reads as {v * 100:g} % (a number without % is a fraction): "
+                        f"write {m.group(1)}% or {v / 100:g}")
     if not 0 < v < 1:
-        raise SpecError(f"window must be between 0 and 100 %, got {text!r}")
+        raise SpecError(f"{label} must be between 0 and 100 %, got {text!r}")
     return v
+
+
+# A driver's polarity: Y = !A (an odd number of inverting stages, the shifter counted) or Y = A;
+# "either" leaves it to the sizer (least energy of the two).  The number is the stage count's parity.
+POLARITIES = {"inverting": 1, "non-inverting": 0, "either": None}
+NAME_POLARITY = {"inverting": "_inv", "non-inverting": "_buf", "either": ""}
 
 
 @dataclass(frozen=True)
@@ -75,6 +148,11 @@ class Spec:
     cl: float          # F
     tau: float         # s, 10-90 % output transition
     window: float      # fraction: the output must lie in tau (1 -+ window)
+    polarity: str = "either"    # "inverting", "non-inverting" or "either" (POLARITIES)
+
+    def __post_init__(self):
+        if self.polarity not in POLARITIES:
+            raise SpecError(f"polarity {self.polarity!r} is none of {', '.join(POLARITIES)}")
 
     @property
     def rs_meg(self) -> float:
@@ -100,19 +178,20 @@ class Spec:
 
     def cell_name(self, single: bool = False) -> str:
         """The generated driver's cell name: R_s, C_L, tau and the window, each exact, e.g.
-        ``tl_drv_r100meg_c750f_t2n_w30`` (``tl_drv_hv_...`` for the single-3.3 V driver).  Distinct
-        specs give distinct names; a value the name cannot hold exactly raises SpecError."""
+        ``tl_drv_r100meg_c750f_t2n_w30`` (``tl_drv_hv_...`` for the single-3.3 V driver), with ``_inv`` /
+        ``_buf`` after it for a spec that fixes the polarity (none for "either").  Distinct specs give
+        distinct names; a value the name cannot hold exactly raises SpecError."""
         fields = (("r", self.rs, "source resistance", True), ("c", self.cl, "load capacitance", True),
                   ("t", self.tau, "output transition", True), ("w", self.window * 100, "window (%)", False))
         parts = [k + name_value(v, what, prefix) for k, v, what, prefix in fields]
-        name = f"tl_drv{'_hv' if single else ''}_{'_'.join(parts)}"
+        name = f"tl_drv{'_hv' if single else ''}_{'_'.join(parts)}{NAME_POLARITY[self.polarity]}"
         if not _CELL_NAME.fullmatch(name):          # a legal Verilog / Liberty / LEF / GDS / SPICE name
             raise SpecError(f"cell name {name!r} is not a legal cell name")
         return name
 
     def describe(self) -> str:
         return (f"R_s {self.rs:.12g} ohm, C_L {self.cl:.12g} F, tau {self.tau:.12g} s, "
-                f"window {self.window * 100:.12g} %")
+                f"window {self.window * 100:.12g} %" + ("" if self.polarity == "either" else f", {self.polarity}"))
 
 
 # ---------------------------------------------------------------------------------------------
@@ -260,7 +339,11 @@ def options(domain: str, lengths, fine: bool = False, ultra: bool = False) -> li
 # single-3.3 V sizing of any case on them 656,196 at most.  Each limit is 2x the largest count on
 # the committed fits, rounded up to 0.1 M (1.55x and 1.83x over the loops' largest).
 # tests/test_size.py asserts every case within them, and sizes a case with the limit at its own
-# count (passes) and at one below (raises).
+# count (passes) and at one below (raises).  A fixed polarity (Spec.polarity) sizes front ends of
+# both parities and back ends of the one completing it: on the committed fits the 16 cases took
+# 1.88-8.54 M (inverting) and 1.73-8.55 M (non-inverting) cross-domain, 0.01-0.57 M and
+# 0.11-0.45 M single-3.3 V -- within the limits, which stay (measured 2026-12-17; "either" unchanged:
+# 1.15-5.86 M and 0.01-0.58 M).  tests/test_polarity.py asserts every case within them.
 MAX_EVALUATIONS_CV = 11_800_000
 MAX_EVALUATIONS_HV = 1_200_000
 
@@ -383,11 +466,14 @@ class ChainResult:
 
 
 def size_chain(tab: OptTable, source, c_out: np.ndarray, band: tuple[float, float], max_stages: int,
-               keep: int = 1, guard: float = 0.0, e_bound: float = np.inf) -> list[ChainResult]:
+               keep: int = 1, guard: float = 0.0, e_bound: float = np.inf, parity: int | None = None) -> list[ChainResult]:
     """Least-energy chains of ``tab``'s options.  ``source(o)`` -> (tau_rise_in, tau_fall_in [O, P],
     e_src [O]): the first stage's input transitions and the energy of whatever drives it (which
     may depend on its input capacitance).  ``c_out`` [P]: the external load of the last stage.
-    The last stage's output rise and fall must lie in ``band`` at every point."""
+    The last stage's output rise and fall must lie in ``band`` at every point.  ``parity`` (0 or
+    1; None: any): only chains whose stage count has that parity end -- the others are neither
+    evaluated as finished chains nor bound the energy of those that are."""
+    max_stages = deepest(max_stages, parity)
     O = len(tab.opts)
     allo = np.arange(O)
     tr0, tf0, e0 = source(allo)
@@ -397,6 +483,8 @@ def size_chain(tab: OptTable, source, c_out: np.ndarray, band: tuple[float, floa
 
     def finish(st, tr_in, tf_in, e_in, paths, depth):
         """Chains whose last stage is ``st`` (driving c_out) that land in the (widened) band."""
+        if parity is not None and depth % 2 != parity:
+            return
         cl = np.broadcast_to(c_out[None, :], (len(st), len(c_out)))
         tr, tf, e, ok = stage_eval(tab, st, tr_in, tf_in, cl)
         near = ok & (tr >= lo).all(1) & (tr <= hi).all(1) & (tf >= lo).all(1) & (tf <= hi).all(1)
@@ -475,6 +563,11 @@ def size_chain(tab: OptTable, source, c_out: np.ndarray, band: tuple[float, floa
 
 
 SLACK = 0.05          # the traversal looks 5 % beyond the band; the polish brings the output inside
+
+
+def deepest(max_stages: int, parity: int | None) -> int:
+    """The most stages a chain of stage-count ``parity`` (None: any) may have within ``max_stages``."""
+    return max_stages if parity is None or max_stages % 2 == parity else max_stages - 1
 
 
 def guarded(band: tuple[float, float], guard: float) -> tuple[float, float]:
@@ -659,6 +752,10 @@ class Design:
         return self.stages % 2 == 1
 
     @property
+    def polarity(self) -> str:
+        return "inverting" if self.inverting else "non-inverting"
+
+    @property
     def out_tau(self) -> tuple[np.ndarray, np.ndarray]:
         return self.tau_back[0][-1], self.tau_back[1][-1]
 
@@ -735,22 +832,45 @@ def no_driver(msg: str, evals: Evaluations) -> SpecError:
 
 
 def size_hv(spec: Spec, models: Models, guard: float = 0.03,
-            max_evaluations: int | None = MAX_EVALUATIONS_HV) -> Design:
-    """The single-3.3 V driver: hv inverters only, the input a 3.3 V step through R_s.  At most
-    ``max_evaluations`` model evaluations (None: no limit), else EvaluationLimit; the design
-    records how many it took (``evaluations``)."""
+            max_evaluations: int | None = MAX_EVALUATIONS_HV, polarity: str | None = None) -> Design:
+    """The single-3.3 V driver: hv inverters only, the input a 3.3 V step through R_s; of
+    ``polarity`` (default: the spec's; its stage count's parity).  At most ``max_evaluations``
+    model evaluations (None: no limit), else EvaluationLimit; the design records how many it took
+    (``evaluations``)."""
+    polarity = polarity or spec.polarity
     evals = Evaluations(max_evaluations, f"single-3.3 V sizing of {spec.tau_ns:g} ns at {spec.cl_ff:g} fF "
                                          f"from {spec.rs:g} ohm")
     tab = OptTable(models, "hv", evals)
     source = hv_source(spec, tab)
     c_out = np.full(len(POINTS), spec.cl_ff)
-    res = size_chain(tab, source, c_out, spec.band, MAX_STAGES["hv"], guard=guard)
+    res = size_chain(tab, source, c_out, spec.band, MAX_STAGES["hv"], guard=guard, parity=POLARITIES[polarity])
     if not res:
-        raise no_driver(f"no single-3.3 V driver meets {spec.tau_ns:g} ns +-{spec.window * 100:.0f} % at "
-                        f"{spec.cl_ff:g} fF from {spec.rs:g} ohm within the characterised range", evals)
+        raise no_driver(f"no {polarity_words(polarity)}single-3.3 V driver meets {spec.tau_ns:g} ns "
+                        f"+-{spec.window * 100:.0f} % at {spec.cl_ff:g} fF from {spec.rs:g} ohm within the "
+                        f"characterised range", evals)
     r = res[0]
-    return counted(Design(spec, "hv", back=r.stages, energy=r.energy, e_parts=dict(back=r.energy),
-                          tau_back=(r.tau_r, r.tau_f)), evals)
+    d = Design(spec, "hv", back=r.stages, energy=r.energy, e_parts=dict(back=r.energy), tau_back=(r.tau_r, r.tau_f))
+    lock_polarity(polarity, d, "single-3.3 V sizing")
+    return counted(d, evals)
+
+
+def polarity_words(polarity: str) -> str:
+    """'inverting ' / 'non-inverting ' before a driver's kind in a message; nothing for either."""
+    return "" if polarity == "either" else polarity + " "
+
+
+class PolarityChange(RuntimeError):
+    """A design of another polarity than the one fixed (by the spec, or by the loop's first design)."""
+
+
+def lock_polarity(locked: str, d: Design, where: str) -> str:
+    """The polarity every later design must have: ``locked`` if fixed, else (``"either"``) that of
+    ``d``.  A design of the other polarity raises PolarityChange naming both (it must not happen:
+    the sizer sizes only that polarity, resize_local and evaluate keep a design's stage counts)."""
+    if locked != "either" and d.polarity != locked:
+        raise PolarityChange(f"{where}: a {d.polarity} design ({d.stages} stages) where the polarity is "
+                             f"fixed to {locked}")
+    return d.polarity
 
 
 class CvParts:
@@ -786,36 +906,51 @@ class CvParts:
 
 
 def size_cv(spec: Spec, models: Models, progress=None, guard: float = 0.03,
-            max_evaluations: int | None = MAX_EVALUATIONS_CV) -> Design:
+            max_evaluations: int | None = MAX_EVALUATIONS_CV, polarity: str | None = None) -> Design:
     """The cross-domain driver: the paper's (tau_in,ls, k) traversal around two chain sizings;
     the output aimed ``guard`` inside the window where the grid allows (centred: the spread over
-    the six points is most of the window), else anywhere inside.  At most ``max_evaluations``
-    model evaluations (None: no limit), else EvaluationLimit; the design records how many it took
-    (``evaluations``), as does the SpecError of a spec no driver meets."""
+    the six points is most of the window), else anywhere inside; of ``polarity`` (default: the
+    spec's).  At most ``max_evaluations`` model evaluations (None: no limit), else
+    EvaluationLimit; the design records how many it took (``evaluations``), as does the SpecError
+    of a spec no driver meets."""
+    polarity = polarity or spec.polarity
     evals = Evaluations(max_evaluations, f"cross-domain sizing of {spec.tau_ns:g} ns at {spec.cl_ff:g} fF "
                                          f"from {spec.rs:g} ohm")
-    return counted(_size_cv(spec, models, progress, guard, evals), evals)
+    d = _size_cv(spec, models, progress, guard, evals, polarity)
+    lock_polarity(polarity, d, "cross-domain sizing")
+    return counted(d, evals)
 
 
-def _size_cv(spec: Spec, models: Models, progress, guard: float, evals: Evaluations) -> Design:
+def back_parity(polarity: str, n_front: int) -> int | None:
+    """The parity of the back end's stage count that gives a cross-domain driver with ``n_front``
+    front stages (and the shifter, inverting) ``polarity``; None for either."""
+    want = POLARITIES[polarity]
+    return None if want is None else (want - 1 - n_front) % 2
+
+
+def _size_cv(spec: Spec, models: Models, progress, guard: float, evals: Evaluations, polarity: str) -> Design:
     cv = CvParts(spec, models, evals)
     best: Design | None = None
     fronts = []
+    # either: the least-energy front end; a fixed polarity: the least of each parity (the back end
+    # then takes the parity that completes the polarity)
+    front_parities = (None,) if POLARITIES[polarity] is None else (0, 1)
     for k in K_LS:
         for tau_ls in TAU_LS:
             try:
                 sh = make_shifter(models, k, tau_ls, evals)
             except OutOfScope:
                 continue
-            fe = size_chain(cv.lv, cv.fe_source, sh.c_in, cv.fe_band(sh), MAX_STAGES["lv"])
-            if fe:
-                fronts.append((sh, fe[0]))
+            for parity in front_parities:
+                fe = size_chain(cv.lv, cv.fe_source, sh.c_in, cv.fe_band(sh), MAX_STAGES["lv"], parity=parity)
+                if fe:
+                    fronts.append((sh, fe[0]))
     # back ends after the cheapest front ends first: a good design early bounds the rest
     for sh, fe in sorted(fronts, key=lambda f: f[1].energy):
         # the back end only matters if it can beat the best design so far
         e_bound = np.inf if best is None else (best.energy - fe.energy) * (1 + SLACK)
         be = size_chain(cv.hv, cv.be_source(sh), cv.c_out, spec.band, MAX_STAGES["hv"], guard=guard,
-                        e_bound=e_bound)
+                        e_bound=e_bound, parity=back_parity(polarity, len(fe.stages)))
         if not be:
             continue
         if best is None or fe.energy + be[0].energy < best.energy:
@@ -823,8 +958,9 @@ def _size_cv(spec: Spec, models: Models, progress, guard: float, evals: Evaluati
         if progress:
             progress(sh.k, sh.tau_in, best)
     if best is None:
-        raise no_driver(f"no cross-domain driver meets {spec.tau_ns:g} ns +-{spec.window * 100:.0f} % at "
-                        f"{spec.cl_ff:g} fF from {spec.rs:g} ohm within the characterised range", evals)
+        raise no_driver(f"no {polarity_words(polarity)}cross-domain driver meets {spec.tau_ns:g} ns "
+                        f"+-{spec.window * 100:.0f} % at {spec.cl_ff:g} fF from {spec.rs:g} ohm within the "
+                        f"characterised range", evals)
     return best
 
 

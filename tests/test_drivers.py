@@ -2,14 +2,29 @@
 (generate, extract, simulate the whole driver at tt/ss x -40/27/125 C, refit, resize).  Every case
 converges with its extracted output in the window at all six points, but the one no cross-domain
 driver can meet (200 fF at 10 ns, see tests/test_size.py), which the loop refuses at its first
-sizing; the converged cells pass the kit DRC and LVS."""
+sizing; every converged loop hands over its cell and views (GDS, CDL, LEF, Verilog, Liberty at
+the six points with slews reaching the real input edge, report), and the cells pass the kit DRC
+and LVS."""
+import json
+
 import pytest
 
 from taperloop.drivers_report import read_cases
+from taperloop.handover import cell_files, liberty_files
+from taperloop.views import liberty
 
 pytestmark = pytest.mark.kit
 CASES = {s.cell_name(): s for s in read_cases()}
 INFEASIBLE = {"tl_drv_r100meg_c200f_t10n_w30"}
+REBUILT = "tl_drv_r1meg_c500f_t10n_w30"          # the case build-driver draws again here
+
+
+def converged(driver_loops) -> list[str]:
+    return sorted(n for n, r in driver_loops.items() if r["status"] == "converged")
+
+
+def report(work, name: str) -> dict:
+    return json.loads((work / "loops" / name / "report.json").read_text())
 
 
 def test_all_sixteen_cases_ran(driver_loops):
@@ -44,11 +59,75 @@ def test_extracted_energy_agrees_with_the_model_and_lies_above_the_floor(driver_
 
 
 def test_converged_cells_pass_kit_drc_and_lvs(driver_loops, work):
-    from taperloop.characterise import _pool
-    from taperloop.signoff.cellcheck import check_cell
-    names = [n for n, r in driver_loops.items() if r["status"] == "converged"]
-    res = _pool(lambda n: check_cell(n, work / "loop_cells"), names)
-    bad = {r["cell"]: (r["drc"].markers, r["lvs"].problems[:3]) for r in res
-           if not (r["drc"].clean and r["lvs"].match)}
+    """The hand-over's kit DRC and LVS of each converged cell in its tap row (signoff.cellcheck,
+    run by the loop into its folder), as report.json records it."""
+    names = converged(driver_loops)
+    assert len(names) == 15
+    bad = {}
+    for n in names:
+        so = report(work, n)["signoff"]
+        if not (so["drc_markers"] == 0 and so["drc_complete"] and so["lvs_match"]):
+            bad[n] = (so["drc_markers"], so["lvs_problems"][:3])
+        assert list((work / "loops" / n / "signoff" / n).glob("drc/*.lyrdb")), n
     assert not bad, bad
-    assert len(res) == 15
+
+
+def lib_checks(name: str, spec, rep: dict, text: str) -> list[str]:
+    """What a hand-over's Liberty of one corner must hold: the driver cell, input slews reaching
+    its real input edge (measured through R_s, and 2.2 R_s C_A with the file's own pin
+    capacitance), loads bracketing C_L; [] when it does."""
+    lib = liberty.parse(text)
+    if not lib.find("cell", name):
+        return [f"no cell {name}"]
+    tables = liberty.arc_tables(lib, name, "A")
+    slews, loads = tables["cell_rise"][0], tables["cell_rise"][1]
+    (pin,) = lib.find("cell", name)[0].find("pin", "A")
+    rc_edge = 2.2 * spec.rs * float(pin.attrs["capacitance"]) * 1e-12 * 1e9
+    edge = rep["figures"]["input_edge_ns"]["extracted"]
+    bad = []
+    if not (edge and max(slews) >= edge and max(slews) >= rc_edge):
+        bad.append(f"slews {slews} short of the input edge {edge} ns (2.2 R_s C_A {rc_edge:.4g} ns)")
+    if not min(loads) < spec.cl * 1e12 < max(loads):
+        bad.append(f"loads {loads} do not bracket C_L {spec.cl * 1e12:g} pF")
+    return bad
+
+
+def test_every_converged_loop_hands_over_its_cell_and_views(driver_loops, work):
+    bad = {}
+    for n in converged(driver_loops):
+        out, spec = work / "loops" / n, CASES[n]
+        rep = report(work, n)
+        assert rep["status"] == "converged" and rep["converged"] and rep["design"]["cell"] == n
+        assert rep["polarity"] == ("inverting" if driver_loops[n]["inverting"] else "non-inverting")
+        files = {k: out / f for k, f in cell_files(n).items()}
+        missing = [f.name for f in list(files.values()) + [out / f for f in liberty_files(n)] if not f.is_file()]
+        if missing:
+            bad[n] = missing
+            continue
+        assert f"\n.SUBCKT {n} A Y VDD VDDH VSS\n" in files["cdl"].read_text(), n
+        assert f"\nMACRO {n}\n" in files["lef"].read_text(), n
+        assert f"module {n} (" in files["v"].read_text() and "`ifdef USE_POWER_PINS" in files["v"].read_text()
+        nopg = files["v_nopg"].read_text()
+        assert f"module {n} (" in nopg and "VDD" not in nopg, n
+        for f in liberty_files(n):
+            miss = lib_checks(n, spec, rep, (out / f).read_text())
+            if miss:
+                bad[f] = miss
+        assert rep["liberty"]["slews_ns"][-1] >= rep["figures"]["input_edge_ns"]["extracted"], n
+    assert not bad, bad
+
+
+def test_build_driver_rebuilds_a_converged_driver_byte_for_byte(driver_loops, work, tmp_path):
+    """build-driver on a converged loop's report.json: every view equal to the loop's, byte for
+    byte; its Liberty comes from the decks' cache (no deck simulated)."""
+    from taperloop import cli
+    from taperloop.spice.ngspice import decks_simulated
+    assert driver_loops[REBUILT]["status"] == "converged"
+    out = work / "loops" / REBUILT
+    n0 = decks_simulated()
+    assert cli.main(["build-driver", str(out / "report.json"), "--out", str(tmp_path)]) == 0
+    assert decks_simulated() == n0
+    names = list(cell_files(REBUILT).values()) + liberty_files(REBUILT)
+    assert sorted(p.name for p in tmp_path.iterdir()) == sorted(names)
+    for f in names:
+        assert (tmp_path / f).read_bytes() == (out / f).read_bytes(), f

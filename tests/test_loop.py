@@ -7,7 +7,7 @@ import shutil
 
 import pytest
 
-from taperloop import cli
+from taperloop import cli, xcheck
 from taperloop.characterise import _pool
 from taperloop.loop import judge, loop
 from taperloop.models import fitfile
@@ -37,17 +37,67 @@ def test_converges_with_every_stage_and_the_output_in_window(run):
     assert rec["iterations"] >= 2              # done means: the same sizes twice
 
 
-def test_unmet_rows_of_the_loop(run):
-    """UNMET.md's rows on what a loop delivers: the converged cell and its views in its folder,
-    and a verdict under a second extractor."""
+def test_loop_delivers_cell(run):
+    """UNMET.md's row on what a loop delivers (met, so not listed): the converged cell and its
+    views in its folder -- GDS, CDL, LEF, Verilog with and without power pins, Liberty at every
+    point the library ships, report.md / report.json saying converged."""
+    from taperloop.handover import cell_files, liberty_files
     out, rec = run
     name = out.name
-    want = [f"{name}{s}" for s in (".gds", ".cdl", ".lef", ".lib", ".v")] + ["report.md"]
-    missing = [f for f in want if not (out / f).exists()]
+    want = list(cell_files(name).values()) + liberty_files(name) + ["report.md", "report.json"]
+    missing = [f for f in want if not (out / f).is_file() or (out / f).stat().st_size == 0]
     check_row("loop-delivers-cell", not missing, f"missing in the loop's folder: {', '.join(missing) or 'none'}")
-    second = rec.get("extractors", {}).get("magic")
-    check_row("loop-extractor-margin", second is not None,
-              f"judged under {', '.join(rec.get('extractors', {'kpex': 1})) } only" if second is None else "both")
+    assert not missing and len(liberty_files(name)) == 6
+    assert json.loads((out / "report.json").read_text())["status"] == "converged"
+    assert (out / "report.md").read_text().splitlines()[0] == f"# {name}: converged in {rec['iterations']} iterations"
+
+
+def extractor_misses(rec: dict) -> list[str]:
+    """Where a converged loop's final output lies outside the spec window, or was not simulated,
+    under each extractor of its record (klayout-pex and Magic: rise and fall at six points)."""
+    lo, hi = rec["spec"]["band_ns"]
+    ex = rec.get("extractors", {})
+    bad = [f"{rec['cell']}: no {e} figures" for e in ("kpex", "magic") if e not in ex]
+    for e, figs in ex.items():
+        want = {f"{c} {t}" for c, t in POINTS}
+        bad += [f"{rec['cell']} {e}: no simulation at {p}" for p in sorted(want - set(figs))]
+        bad += [f"{rec['cell']} {e} {p} {edge} {v[edge]:.4g} ns outside {lo:.4g}-{hi:.4g}"
+                for p, v in figs.items() for edge in ("rise", "fall") if not lo <= v[edge] <= hi]
+    return bad
+
+
+def test_loop_extractor_margin(driver_loops):
+    """UNMET.md's row on the second extractor: every converged driver of the 16 cases has its
+    output in the spec window at the six points under klayout-pex and under Magic (the loop's
+    final iteration, loop.json's "extractors")."""
+    done = [r for r in driver_loops.values() if r["status"] == "converged"]
+    assert done
+    bad = [m for r in done for m in extractor_misses(r)]
+    spreads = [xcheck.spread(r["extractors"]["kpex"], r["extractors"]["magic"])["tau"] for r in done
+               if {"kpex", "magic"} <= set(r.get("extractors", {}))]
+    worst = max(spreads, key=abs) if spreads else None
+    check_row("loop-extractor-margin", not bad,
+              f"{len(done) - len({m.split()[0].rstrip(':') for m in bad})} of {len(done)} converged drivers in window "
+              f"under both extractors; worst Magic/klayout-pex output transition "
+              f"{'n/a' if worst is None else f'{worst * 100:+.1f} %'}; {'; '.join(bad[:3]) or 'no miss'}")
+    assert not bad, bad
+
+
+@pytest.mark.parametrize("engine,point,edge,side", [("magic", "ss 125", "rise", "above"),
+                                                    ("magic", "tt -40", "fall", "below"),
+                                                    ("kpex", "ss -40", "fall", "above")])
+def test_the_margin_probe_catches_one_edge_just_out(run, engine, point, edge, side):
+    """The probe above on this case's record: one edge 0.1 % past the window under one extractor
+    fails alone, naming it; its twin 0.1 % inside passes."""
+    import copy
+    out, rec = run
+    lo, hi = rec["spec"]["band_ns"]
+    assert extractor_misses(rec) == []
+    for frac, want in ((0.001, 1), (-0.001, 0)):
+        bad = copy.deepcopy(rec)
+        bad["extractors"][engine][point][edge] = hi * (1 + frac) if side == "above" else lo * (1 - frac)
+        got = extractor_misses(bad)
+        assert len(got) == want and all(f"{engine} {point} {edge}" in m for m in got), got
 
 
 def test_log_and_plot_per_iteration(run):

@@ -1,6 +1,7 @@
 """The sizer's input handling (issues 5 and 12): SPICE-style values, clear errors, exit 2 and
 nothing written on bad input -- also an --out that is a file or a folder that cannot be created,
 refused before any work."""
+import argparse
 import os
 from pathlib import Path
 
@@ -115,3 +116,74 @@ def test_without_the_check_a_file_as_out_fails_after_the_sizing(tmp_path, monkey
     with pytest.raises(OSError):
         cli.main(["size", *SPEC_ARGS, "--no-lib", "--no-signoff", "--out", str(blocker)])
     assert "sized tl_drv_" in capsys.readouterr().out                # the work was done first
+
+
+# --- readings SPICE and the user part on (issue 24) ----------------------------------------------
+# The rules (size.parse_value, parse_window): a capital M prefix is refused for every quantity
+# (SPICE reads it as milli; mega is meg); a transition above TAU_MAX (1 us) or a load above CL_MAX
+# (1 nF) is refused naming how it was read (a bare number is seconds / farads); a window without %
+# must be a fraction.  Each refusal names the reading; each just-inside twin is accepted.
+
+@pytest.mark.parametrize("opt,text,words", [
+    ("--rs", "100M", "--rs 100M reads as 0.1 ohm in SPICE (M is milli, like m), not mega (100 Mohm): "
+                     "write 100meg for mega, 100m for milli"),
+    ("--rs", "1Mohm", "--rs 1Mohm reads as 0.001 ohm in SPICE (M is milli, like m), not mega (1 Mohm)"),
+    ("--cl", "1M", "--cl 1M reads as 0.001 F in SPICE (M is milli, like m), not mega (1 MF)"),
+    ("--tau", "2", "--tau 2 reads as 2 s, above the 1 us a driver's output transition may be (a number without "
+                   "a prefix is in s): write 2n for 2 ns"),
+    ("--tau", "1.001e-6", "--tau 1.001e-6 reads as 1.001 us, above the 1 us"),
+    ("--tau", "1.001u", "--tau 1.001u reads as 1.001 us, above the 1 us a driver's output transition may be"),
+    ("--cl", "1", "--cl 1 reads as 1 F, above the 1 nF a driver's load capacitance may be (a number without a "
+                  "prefix is in F): write 1p for 1 pF"),
+    ("--cl", "1.001e-9", "--cl 1.001e-9 reads as 1.001 nF, above the 1 nF"),
+    ("--cl", "1.001n", "--cl 1.001n reads as 1.001 nF, above the 1 nF a driver's load capacitance may be"),
+    ("--window", "30", "--window 30 reads as 3000 % (a number without % is a fraction): write 30% or 0.3"),
+    ("--window", "1", "--window 1 reads as 100 % (a number without % is a fraction): write 1% or 0.01"),
+])
+@pytest.mark.parametrize("cmd", ["size", "loop"])
+def test_a_reading_spice_and_the_user_part_on_is_refused_naming_it(tmp_path, capsys, cmd, opt, text, words):
+    args = dict(zip(SPEC_ARGS[::2], SPEC_ARGS[1::2]), **{opt: text})
+    _refused_in_one_line(tmp_path, capsys, [cmd, *[x for kv in args.items() for x in kv]], words)
+
+
+@pytest.mark.parametrize("opt,text,want", [
+    ("--rs", "100meg", 1e8), ("--rs", "100MEG", 1e8), ("--rs", "100Meg", 1e8), ("--rs", "100m", 0.1),
+    ("--tau", "2n", 2e-9), ("--tau", "1u", 1e-6), ("--tau", "1e-6", 1e-6), ("--tau", "2e-9", 2e-9),
+    ("--cl", "1n", 1e-9), ("--cl", "1e-9", 1e-9), ("--cl", "1p", 1e-12),
+    ("--window", "30%", 0.3), ("--window", "0.3", 0.3), ("--window", "0.99", 0.99),
+])
+def test_the_just_inside_twins_are_accepted(opt, text, want):
+    args = dict(zip(SPEC_ARGS[::2], SPEC_ARGS[1::2]), **{opt: text})
+    a = argparse.Namespace(**{k[2:]: v for k, v in args.items()}, polarity="either")
+    spec = cli.read_spec(a)
+    got = {"--rs": spec.rs, "--cl": spec.cl, "--tau": spec.tau, "--window": spec.window}[opt]
+    assert got == pytest.approx(want, rel=1e-12)
+
+
+# --- size is the fast estimate (issue 24) ---------------------------------------------------------
+
+def test_size_says_it_is_the_model_estimate_and_never_in_window(tmp_path):
+    """``size`` sizes with the models and draws, but simulates nothing after extraction: its first
+    line, the report's heading and its ``basis`` say so, and "in window" appears nowhere (the model's
+    figure is "model: inside the window").  The polarity asked for is the design's, and stated."""
+    import json
+    from taperloop.drvreport import ESTIMATE
+    out = tmp_path / "run"
+    p = run_cli("size", "--rs", "10k", "--cl", "200f", "--tau", "2n", "--window", "30%", "--polarity", "inverting",
+                "--no-lib", "--no-signoff", "--out", str(out))
+    assert p.returncode == 0, p.stderr
+    lines = p.stdout.splitlines()
+    assert lines[0].startswith(f"{ESTIMATE}: sized tl_drv_r10k_c200f_t2n_w30_inv ") and "inverting" in lines[0]
+    md, text = (out / "report.md").read_text(), (out / "report.json").read_text()
+    rec = json.loads(text)
+    assert md.splitlines()[0] == f"# Driver tl_drv_r10k_c200f_t2n_w30_inv: {ESTIMATE}"
+    assert rec["basis"] == ESTIMATE and rec["polarity"] == "inverting" and rec["spec"]["polarity"] == "inverting"
+    assert "model: inside the window" in md and "Y = !A" in md
+    for where in (p.stdout, md, text):
+        assert "in window" not in where.lower()
+
+
+def test_polarity_is_an_option_with_its_default_stated():
+    p = run_cli("size", "--help")
+    flat = " ".join(p.stdout.split())
+    assert "--polarity {inverting,non-inverting,either}" in flat and "(default: either)" in flat

@@ -317,8 +317,6 @@ PROBES = {
 # rows whose probe needs a run another module makes anyway (the name of the module that holds it)
 ELSEWHERE = {
     "block-fillers": "tests/test_block.py",
-    "loop-delivers-cell": "tests/test_loop.py",
-    "loop-extractor-margin": "tests/test_loop.py",
     "inv-esc-light-load": "tests/test_models.py",
     "lvs-unused-rail": "tests/test_lvs_damage.py",
 }

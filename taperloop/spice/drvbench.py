@@ -91,7 +91,9 @@ def instrument(sub: str) -> tuple[str, list[dict], list[str]]:
         for key in ("inp", "out", "ab", "q1"):
             if key in s and s[key] not in ("A", "Y") and s[key] not in nets:
                 nets.append(s[key])
-    text = re.sub(r"^(\.SUBCKT \S+ .*)$", lambda m: m.group(1) + " " + " ".join(nets), text, count=1, flags=re.M)
+    # Magic writes ".subckt", klayout-pex ".SUBCKT"
+    text = re.sub(r"^(\.SUBCKT \S+ .*)$", lambda m: m.group(1) + " " + " ".join(nets), text, count=1,
+                  flags=re.M | re.I)
     names = {n: f"N{k}" for k, n in enumerate(nets)}
     names.update(A="A", Y="Y")
     for s in stages:

@@ -1,14 +1,20 @@
-"""Behavioural Verilog models of the row cells (power pins under USE_POWER_PINS)."""
+"""Behavioural Verilog models of the row cells (power pins under USE_POWER_PINS, or none)."""
 from __future__ import annotations
 
 from ..cells.base import CellDef
 
 
-def module(c: CellDef) -> str:
+def header(what: str = "behavioural models") -> str:
+    return f"// ig-taperloop row library: {what}\n`timescale 1ns/1ps\n\n"
+
+
+def module(c: CellDef, power_pins: bool = True) -> str:
+    """One cell's module; its power pins (VDD, VDDH, VSS) under `ifdef USE_POWER_PINS, or
+    (``power_pins=False``) left out."""
     ports = list(c.inputs) + list(c.outputs)
     lines = [f"module {c.name} ("]
     decl = ["`ifdef USE_POWER_PINS", "  inout VDD,", "  inout VDDH,", "  inout VSS" + ("," if ports else ""),
-            "`endif"]
+            "`endif"] if power_pins else []
     body = [f"  input {p}" for p in c.inputs] + [f"  output {p}" for p in c.outputs]
     lines += decl + [",\n".join(body)] if body else decl
     lines.append(");")
@@ -19,5 +25,4 @@ def module(c: CellDef) -> str:
 
 
 def library(cells: list[CellDef]) -> str:
-    return "// ig-taperloop row library: behavioural models\n`timescale 1ns/1ps\n\n" + \
-        "\n".join(module(c) for c in cells)
+    return header() + "\n".join(module(c) for c in cells)

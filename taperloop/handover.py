@@ -1,0 +1,329 @@
+"""What the closed loop hands over: the driver it ended with, written into the loop's folder.
+
+A converged loop writes the cell a flow takes -- ``<cell>.gds``, ``<cell>.cdl``, ``<cell>.lef``,
+``<cell>.v`` (power pins under USE_POWER_PINS, as the library's ``tl.v``), ``<cell>_nopg.v`` (no
+power pins), Liberty at every point the library ships (``<cell>_<corner>_<T>.lib``: tt/ss x
+-40/27/125 C), with input slews reaching the driver's real input edge and loads bracketing C_L
+-- and ``report.md`` / ``report.json``: the extracted figures beside the model's, the kit DRC /
+LVS verdict of the cell in its tap row, and the design, from which ``rebuild``
+(``taperloop build-driver``) draws exactly that cell again.
+
+A loop that did not converge writes its last cell (GDS, CDL) and the report, whose first line
+(report.md) and status (report.json) say NOT CONVERGED and why; no Liberty, no LEF, no Verilog.
+No run time enters a view or the report: the same design writes the same bytes on any clone.
+"""
+from __future__ import annotations
+
+import hashlib
+import json
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import drvcell
+from .size import NOMINAL, POINTS
+
+CONVERGED = "converged"
+NOT_CONVERGED = "NOT CONVERGED"
+REPORT = "report.json"
+
+
+class ReportError(ValueError):
+    """A report.json ``build-driver`` cannot rebuild from: the message is one line."""
+
+
+# --- names -----------------------------------------------------------------------------------
+def cell_files(name: str) -> dict[str, str]:
+    """The cell views by kind (Liberty apart: ``liberty_files``)."""
+    return dict(gds=f"{name}.gds", cdl=f"{name}.cdl", lef=f"{name}.lef", v=f"{name}.v", v_nopg=f"{name}_nopg.v")
+
+
+def liberty_files(name: str) -> list[str]:
+    return [f"{drvcell.lib_stem(name, c, t)}.lib" for c, t in drvcell.lib_points()]
+
+
+FAILED_KINDS = ("gds", "cdl")        # what a loop that did not converge hands over (beside the report)
+
+
+def sha256(path: Path) -> str:
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+# --- the verdict -------------------------------------------------------------------------------
+def why_not(rec: dict, last_row: dict | None) -> str:
+    """Why a loop did not converge: its status, and the terms its last iteration missed."""
+    terms = []
+    if last_row is not None and not last_row.get("same_sizes"):
+        terms.append("sizes changed (done means the same sizes twice)")
+    if rec.get("problems"):
+        terms.append(f"{len(rec['problems'])} edge(s) out of window or unmeasured, e.g. {rec['problems'][0]}")
+    why = f"{rec['status']} after {rec['iterations']} of at most {rec['max_iter']} iteration(s)"
+    return why + (f"; the last iteration: {'; '.join(terms)}" if terms else "")
+
+
+def status_text(rec: dict, last_row: dict | None) -> str:
+    return CONVERGED if rec["status"] == CONVERGED else f"{NOT_CONVERGED}: {why_not(rec, last_row)}"
+
+
+# --- what was measured ---------------------------------------------------------------------------
+def measured_input_edge(sims: list[dict]) -> float | None:
+    """The 10-90 % edge at A through R_s on the extracted driver: the greatest of rise and fall
+    at the six points (None if no point measured it)."""
+    v = [st.get(k) for s in sims for st in (s.get("stages") or [])[:1] for k in ("inp_rise", "inp_fall")]
+    v = [x for x in v if x is not None]
+    return max(v) if v else None
+
+
+def figures(rec: dict, d, sims: list[dict]) -> dict:
+    """The extracted figures beside the model's (model: the sizing's estimate of the design the
+    loop ended with; extracted: that cell extracted and simulated whole)."""
+    des = rec["design"]
+    floor = des["floor_pj"]
+    points = {}
+    for p, s in zip(POINTS, sims):
+        key = f"{p[0]} {p[1]}"
+        m = des["out_tau_ns"][key]
+        points[key] = dict(model=dict(rise=m["rise"], fall=m["fall"]),
+                           extracted=dict(rise=s["tau_rise"], fall=s["tau_fall"], energy_pj=s["energy_pj"],
+                                          delay_ns=s["delay"]))
+    e_x = sims[NOMINAL]["energy_pj"]
+    return dict(
+        points=points,
+        energy_pj=dict(model=des["energy_pj"], extracted=e_x, floor=floor,
+                       model_over_floor=des["energy_pj"] / floor, extracted_over_floor=e_x / floor),
+        delay_ns=dict(model=None, extracted=sims[NOMINAL]["delay"]),
+        area_um2=rec["area_um2"],
+        input_edge_ns=dict(model=drvcell.input_edge_ns(d), extracted=measured_input_edge(sims)))
+
+
+def signoff(name: str, out: Path) -> dict:
+    """Kit DRC and LVS of the cell in its tap row (signoff.cellcheck), run under out/signoff."""
+    from .signoff.cellcheck import check_cell
+    r = check_cell(name, out / "signoff")
+    return dict(drc_markers=r["drc"].markers, drc_complete=r["drc"].full, drc_clean=r["drc"].clean,
+                lvs_match=r["lvs"].match, lvs_problems=r["lvs"].problems[:10])
+
+
+def signed_off(so: dict | None) -> bool:
+    return bool(so) and so.get("drc_clean", False) and so.get("lvs_match", False)
+
+
+# --- writing ---------------------------------------------------------------------------------------
+def write_cell(name: str, out: Path, kinds=tuple(cell_files("x"))) -> dict[str, Path]:
+    """The registered cell's views of ``kinds`` into ``out``; {kind: path}."""
+    f = {k: out / n for k, n in cell_files(name).items() if k in kinds}
+    writers = dict(gds=drvcell.write_gds, cdl=drvcell.write_cdl, lef=drvcell.write_lef, v=drvcell.write_verilog,
+                   v_nopg=lambda n, p: drvcell.write_verilog(n, p, power_pins=False))
+    return {k: writers[k](name, p) for k, p in f.items()}
+
+
+def remove_stale(name: str, out: Path, written) -> list[str]:
+    """A view of this cell that an earlier hand-over left in ``out`` and this one did not write
+    (a NOT CONVERGED loop after a converged one): removed, so the folder holds one hand-over."""
+    keep = {Path(p).name for p in written}
+    gone = []
+    for n in list(cell_files(name).values()) + liberty_files(name):
+        if n not in keep and (out / n).is_file():
+            (out / n).unlink()
+            gone.append(n)
+    return gone
+
+
+def file_record(files: dict[str, Path]) -> dict:
+    return {k: dict(name=p.name, sha256=sha256(p)) for k, p in files.items()}
+
+
+def _plain(o):
+    if isinstance(o, np.generic):
+        return o.item()
+    if isinstance(o, np.ndarray):
+        return o.tolist()
+    raise TypeError(f"{type(o).__name__} is not JSON")
+
+
+def write_report(out: Path, rep: dict) -> tuple[Path, Path]:
+    j, m = out / REPORT, out / "report.md"
+    j.write_text(json.dumps(rep, indent=1, default=_plain) + "\n")
+    m.write_text(markdown(rep))
+    return j, m
+
+
+def deliver(out: Path, rec: dict, d, sims: list[dict], pool, last_row: dict | None = None) -> dict:
+    """Hand over the cell the loop ended with (registered under rec["cell"]: the last one it
+    generated) into ``out``; returns what was written and what it took (for loop.json)."""
+    import time
+    name = rec["cell"]
+    ok = rec["status"] == CONVERGED
+    t0 = time.time()
+    files = write_cell(name, out, tuple(cell_files(name)) if ok else FAILED_KINDS)
+    lib = None
+    t_lib = n_decks = 0
+    so = None
+    if ok:
+        grid = drvcell.lib_grid(d, measured_input_edge(sims))
+        with ThreadPoolExecutor(max_workers=1) as ex:       # the kit's DRC / LVS while ngspice characterises
+            kit = ex.submit(signoff, name, out)
+            t1 = time.time()
+            libs = drvcell.write_libs(name, grid, out, pool)
+            t_lib, n_decks = time.time() - t1, len(libs) * len(grid[0])
+            so = kit.result()
+        files.update({f"lib {stem}": p for stem, p in libs.items()})
+        lib = dict(slews_ns=grid[0], loads_pf=grid[1], points=[f"{c} {t}" for c, t in drvcell.lib_points()],
+                   threshold_pct=dict(delay=50, slew=[10, 90]))
+    remove_stale(name, out, files.values())
+    rep = dict(status=status_text(rec, last_row), converged=ok, cell=name, kind=rec["kind"],
+               polarity="inverting" if d.inverting else "non-inverting",
+               iterations=rec["iterations"], max_iter=rec["max_iter"], spec=rec["spec"],
+               figures=figures(rec, d, sims), problems=rec.get("problems", []),
+               signoff=so, liberty=lib, files=file_record(files), design=drvcell.design_record(d, name))
+    j, m = write_report(out, rep)
+    return dict(status=rep["status"], files=sorted(p.name for p in files.values()) + [j.name, m.name],
+                signed_off=signed_off(so) if ok else None, liberty_seconds=round(t_lib, 1),
+                liberty_decks=n_decks, seconds=round(time.time() - t0, 1))
+
+
+# --- report.md ---------------------------------------------------------------------------------------
+def _num(v, fmt: str = ".3f") -> str:
+    return "n/a" if v is None else f"{v:{fmt}}"
+
+
+def _signoff_line(rep: dict) -> str:
+    so = rep.get("signoff")
+    if not rep["converged"]:
+        return "Kit DRC / LVS of the cell in its tap row: not run (the loop did not converge)."
+    return (f"Kit DRC / LVS of the cell in its tap row: {so['drc_markers']} DRC markers"
+            f"{'' if so['drc_complete'] else ' (run incomplete)'}, LVS {'match' if so['lvs_match'] else 'FAIL'}"
+            + ("" if so["lvs_match"] else f" ({'; '.join(so['lvs_problems'][:3])})") + ".")
+
+
+def _points_table(rep: dict) -> list[str]:
+    lo, hi = rep["spec"]["band_ns"]
+    L = ["| point | rise model | rise extracted | fall model | fall extracted | energy extracted (fJ) "
+         "| delay extracted (ns) | extracted in window |", "|---|---|---|---|---|---|---|---|"]
+    for p, v in rep["figures"]["points"].items():
+        m, x = v["model"], v["extracted"]
+        ok = lo <= x["rise"] <= hi and lo <= x["fall"] <= hi
+        L.append(f"| {p} C | {m['rise']:.3f} | {x['rise']:.3f} | {m['fall']:.3f} | {x['fall']:.3f} | "
+                 f"{x['energy_pj'] * 1e3:.1f} | {x['delay_ns']:.3f} | {'yes' if ok else 'NO'} |")
+    return L
+
+
+def _liberty_lines(rep: dict) -> list[str]:
+    lib = rep.get("liberty")
+    if not lib:
+        return ["No Liberty: a loop that did not converge hands over no timing views."]
+    return [f"Liberty at {', '.join(p + ' C' for p in lib['points'])}: input slews "
+            f"{', '.join(f'{s:g}' for s in lib['slews_ns'])} ns (10-90 %: a logic cell's edge and past the driver's "
+            f"input edge), "
+            f"loads {', '.join(f'{c:g}' for c in lib['loads_pf'])} pF (C_L / 2, C_L, 2 C_L)."]
+
+
+def markdown(rep: dict) -> str:
+    from .drvreport import as_markdown
+    s, f = rep["spec"], rep["figures"]
+    lo, hi = s["band_ns"]
+    e, edge = f["energy_pj"], f["input_edge_ns"]
+    title = (f"# {rep['cell']}: converged in {rep['iterations']} iterations" if rep["converged"] else
+             f"# {rep['cell']}: {rep['status']}")
+    L = [title, "",
+         f"Spec: R_s {s['rs_ohm']:g} ohm, C_L {s['cl_f'] * 1e12:g} pF, output transition (10-90 %) "
+         f"{s['tau_s'] * 1e9:g} ns +-{s['window'] * 100:g} % ({lo:.4g} .. {hi:.4g} ns) at tt/ss x -40/27/125 C.",
+         f"Polarity: {rep['polarity']} (A through R_s, Y at 3.3 V). Closed loop: {rep['iterations']} of at most "
+         f"{rep['max_iter']} iterations.", _signoff_line(rep), "",
+         "## The cell the loop ended with: extracted (klayout-pex 2.5D, simulated whole) beside the model", "",
+         "Output transitions in ns at the six points; energy per output transition, both supplies.", ""]
+    L += _points_table(rep)
+    L += ["", f"- Energy per transition (tt 27 C): model {e['model'] * 1e3:.1f} fJ = {e['model_over_floor']:.3f} x, "
+          f"extracted {e['extracted'] * 1e3:.1f} fJ = {e['extracted_over_floor']:.3f} x the floor "
+          f"C_L V_DDH^2/2 = {e['floor'] * 1e3:.1f} fJ.",
+          f"- Delay A to Y (50 %, mean of both edges, tt 27 C): extracted {_num(f['delay_ns']['extracted'])} ns "
+          "(the model sizes transitions, not delay).",
+          f"- Area: {f['area_um2']:.1f} um2 (drawn).",
+          f"- Input edge at A (10-90 %, through R_s; greatest of the six points): model {_num(edge['model'])} ns, "
+          f"extracted {_num(edge['extracted'])} ns.", ""]
+    L += _liberty_lines(rep)
+    L += ["", "Files: " + ", ".join(f"`{v['name']}`" for v in rep["files"].values()) + ", `report.json` "
+          "(the design, from which `taperloop build-driver report.json` draws this cell again).", ""]
+    design = as_markdown(rep["design"])
+    L.append("# The design (the sizing's model figures)\n\n" + design[design.index("## "):])
+    return "\n".join(L).rstrip("\n") + "\n"
+
+
+# --- build-driver -----------------------------------------------------------------------------------
+def read_report(path: Path) -> dict:
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path}: no such report file")
+    try:
+        rep = json.loads(path.read_text())
+    except (UnicodeDecodeError, json.JSONDecodeError) as e:
+        raise ReportError(f"{path}: not a report.json ({e})") from None
+    if not isinstance(rep, dict):
+        raise ReportError(f"{path}: not a report.json (no record at its top)")
+    return rep
+
+
+def _need(rep: dict, path: Path, *keys):
+    v = rep
+    for i, k in enumerate(keys):
+        if not isinstance(v, dict) or k not in v:
+            raise ReportError(f"{path}: field {'.'.join(keys[:i + 1])!r} missing")
+        v = v[k]
+    return v
+
+
+def drawn_hashes(c) -> dict[str, str]:
+    """sha256 of the GDS and CDL of the CellDef ``c`` (written to a scratch folder)."""
+    with tempfile.TemporaryDirectory() as tmp:
+        g = drvcell.write_gds(c.name, Path(tmp) / "c.gds", cell=c)
+        n = drvcell.write_cdl(c.name, Path(tmp) / "c.cdl", cell=c)
+        return dict(gds=sha256(g), cdl=sha256(n))
+
+
+def checked_spec(path: Path):
+    """The DriverSpec recorded in report.json ``path``, refused (ReportError) when a field is
+    missing or when the cell it draws is not the one the loop wrote (GDS or CDL bytes differ)."""
+    from .cells.driver import validate
+    rep = read_report(path)
+    name = _need(rep, path, "cell")
+    design = _need(rep, path, "design")
+    if _need(rep, path, "design", "cell") != name:
+        raise ReportError(f"{path}: the design is of {design['cell']!r}, the report of {name!r}")
+    want = {k: _need(rep, path, "files", k, "sha256") for k in ("gds", "cdl")}
+    try:
+        spec = drvcell.spec_from_design(design, name)
+        validate(spec)
+    except ValueError as e:
+        raise ReportError(f"{path}: {e}") from None
+    got = drawn_hashes(drvcell.draw(spec))
+    bad = [k for k in want if got[k] != want[k]]
+    if bad:
+        raise ReportError(f"{path}: the cell drawn from its design is not the one the loop wrote ("
+                          + ", ".join(f"{k.upper()} sha256 {got[k][:12]} where {want[k][:12]} was recorded" for k in bad)
+                          + "): the design was changed, or the generator has changed since")
+    return rep, spec
+
+
+def rebuild(path: Path, out: Path, pool, lib: bool = True, checked: tuple | None = None) -> dict[str, Path]:
+    """``taperloop build-driver``: the cell of report.json ``path`` drawn again into ``out`` --
+    the views the loop handed over (a NOT CONVERGED report: GDS and CDL), and with ``lib`` the
+    Liberty on the recorded grid.  Everything is checked before anything is written
+    (``checked``: what checked_spec(path) returned, if the caller checked already)."""
+    from .cells.driver import register
+    rep, spec = checked or checked_spec(path)
+    grid = None
+    if lib and rep.get("converged"):
+        g = _need(rep, path, "liberty")
+        grid = (_need(g, path, "slews_ns"), _need(g, path, "loads_pf"))
+    register(spec)
+    out.mkdir(parents=True, exist_ok=True)
+    name = spec.name
+    files = write_cell(name, out, tuple(cell_files(name)) if rep.get("converged") else FAILED_KINDS)
+    if grid is not None:
+        files.update({f"lib {k}": p for k, p in drvcell.write_libs(name, grid, out, pool).items()})
+    return files
+
+
+__all__ = ["deliver", "rebuild", "checked_spec", "ReportError", "cell_files", "liberty_files", "markdown"]

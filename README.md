@@ -11,9 +11,15 @@ sizes stop changing.
 
 ## Set-up on a fresh machine (kind `chip`)
 
-Size a driver (the main job; `RS`, `CL`, `TAU`, `WINDOW` default to 100meg, 1p, 2n, 30%):
+Make a driver (the main job: the closed loop, which hands over the converged driver; `RS`, `CL`,
+`TAU`, `WINDOW` default to 100meg, 1p, 2n, 30%; `POLARITY` to either):
 
-    make size RS=100meg CL=1p TAU=2n WINDOW=30%
+    make driver RS=100meg CL=1p TAU=2n WINDOW=30% [POLARITY=inverting|non-inverting]
+
+It runs `taperloop loop` into `build/runs/<cell>/` (or `DRIVER_OUT=DIR`) and exits 1 unless the loop
+converged and the cell passed the kit DRC and LVS. A fast model estimate of the same spec (sized by
+the models, drawn and signed off, never extracted): `make size` (same variables, into
+`build/runs/size/`).
 
 Run the tests (what `.ci/run` calls):
 
@@ -29,17 +35,35 @@ needs a missing tool fails naming it and how CI installs it; nothing is skipped.
 Both create `.venv/` (PyPI: klayout, numpy, scipy, matplotlib, pytest) and `.venv-pex/`
 (klayout-pex 0.6.12 on pyenv's Python 3.12), then run. They use the kit and tools where they lie:
 `$PDK_ROOT/ihp-sg13g2`, `$PYTHON_EXE` (the kit's `run_drc.py` / `run_lvs.py`), `$FLOW_HOME`
-(OpenROAD-flow-scripts), `ngspice`, `openroad`, `sta` on PATH. `make size` writes into
-`build/runs/size/`: `report.md`, `report.json`, `<cell>.gds`, `.cdl`, `.lef`, `.lib` and the
-sign-off run.
+(OpenROAD-flow-scripts), `ngspice`, `openroad`, `sta` on PATH.
+
+`make driver` leaves in its folder the loop's log (`loop.csv`, `loop.png`, `loop.json`, every
+iteration's fits) and the driver it converged on: `<cell>.gds`, `<cell>.cdl`, `<cell>.lef`,
+`<cell>.v` (power pins VDD, VDDH, VSS under `` `ifdef USE_POWER_PINS ``, as the library's `lib/tl.v`),
+`<cell>_nopg.v` (the same module without power pins), Liberty at every point the library ships,
+`<cell>_<corner>_<T>.lib` for tt/ss x -40/27/125 C (named as `lib/tl_<corner>_<T>.lib`; input
+slews: a logic cell's 50 ps edge, the driver's real input edge through R_s rounded up, and twice
+that; loads C_L / 2, C_L, 2 C_L: 18 decks, one per point and slew, run in parallel with the kit
+sign-off; from empty caches on this 8-core machine, shared: 11.8 s for the 1 MOhm, 0.5 pF driver and
+129 s for the 100 MOhm, 5 pF one), the kit DRC / LVS run of the cell in its tap row (`signoff/`),
+and `report.md` / `report.json`: the extracted figures beside the model's (output rise and fall at
+the six points, energy per transition and as a multiple of C_L V_DDH^2/2, delay, area, input
+edge), polarity, iterations, status, the sign-off verdict and the design. A loop that does not
+converge (iteration limit, no design under the refitted models, incomplete evidence) leaves its
+log, its last cell (`<cell>.gds`, `<cell>.cdl`) and the report, whose first line and `status`
+say NOT CONVERGED and why; no Liberty, LEF or Verilog. `make size` writes into `build/runs/size/`:
+`report.md`, `report.json`, `<cell>.gds`, `.cdl`, `.lef`, `.lib` (tt 27 C) and the sign-off run.
 
 ## Commands (`.venv/bin/taperloop ...`)
 
 | command | what |
 |---|---|
-| `size --rs R --cl C --tau T --window W [--out DIR]` | size, generate, sign off, views, report; SPICE suffixes (`100meg`, `1p`, `2n`); bad input: a clear error, exit 2, nothing written |
-| `loop (same options) [--max-iter N] [--single]` | the closed loop for one spec; `loop.csv`, `loop.png`, `loop.json` and every iteration's fits in its folder; exit 1 unless converged |
-| `drivers` | every case of `tests/cases/drivers.csv` through the loop, cross-domain and single-3.3 V: `reports/drivers.md` |
+| `loop --rs R --cl C --tau T --window W [--polarity P] [--out DIR] [--max-iter N] [--single]` | the closed loop for one spec (`make driver`), into `--out` (default `build/runs/<cell>`): its log (`loop.csv`, `loop.png`, `loop.json`, every iteration's fits) and the driver it hands over (GDS, CDL, LEF, Verilog with and without power pins, Liberty at the six points, kit DRC/LVS, `report.md` / `report.json`); not converged: the last cell's GDS and CDL and a report saying NOT CONVERGED; exit 1 unless converged and signed off; SPICE suffixes (`100meg`, `1p`, `2n`); bad input: a clear error, exit 2, nothing written |
+| `build-driver REPORT.json [--out DIR] [--no-lib]` | draw exactly the cell a loop's `report.json` records (its design) into `--out` (default `build/drivers/<cell>`): the views the loop handed over, byte for byte (Liberty from the decks' cache); a report whose design draws another cell than the one recorded (GDS/CDL sha256), or that lacks a field, is refused naming it (exit 2, nothing written) |
+| `size --rs R --cl C --tau T --window W [--out DIR] [--no-lib] [--no-signoff]` | the fast model estimate (`make size`): size, generate, sign off, views (Liberty at tt 27 C), report; not extracted: its first line and report say "model estimate, not verified after extraction" |
+| spec input (`size`, `loop`) | SPICE numbers (`100meg`, `1p`, `2n`); refused in one line naming how the value was read (exit 2, nothing written): a capital `M` (SPICE reads `100M` as 0.1 ohm: milli; megaohm is `meg`), an output transition above 1 us or a load above 1 nF (`TAU_MAX`, `CL_MAX` in `taperloop/size.py`: a bare `--tau 2` is 2 s), a window without `%` of 1 or more (`--window 30` would be 3000 %; write `30%` or `0.3`) |
+| `--polarity inverting\|non-inverting\|either` | the driver's logic (Y = !A: an odd number of stages, the shifter counted; Y = A); default `either` (the sizer's least energy of the two). A fixed polarity binds every sizing of the loop (a design of the other is an error) and names the cell `..._inv` / `..._buf`; under `either` a change of polarity between iterations is printed and recorded in `loop.json` (`polarity_changes`). The report and the Liberty `function` state it |
+| `drivers` | every case of `tests/cases/drivers.csv` through the loop, cross-domain and single-3.3 V: `reports/drivers.md`; each loop's folder `build/loops/<cell>/` holds its hand-over |
 | `fit` | characterise the inverter grid and the shifter core (extracted), refit all models, `reports/models.md` + plots |
 | `cells`, `lib`, `shifters`, `compare`, `template` | the row library: sign-off, Liberty/LEF, shifter and kit comparisons, template doc |
 | `--kit NAME` (any command) | the kit under `$PDK_ROOT`; only `ihp-sg13g2` is supported, another name is refused in one line (exit 2) before any work |
@@ -97,6 +121,19 @@ sign-off into `reports/bench.md`; `make release VERSION=x.y.z` cuts a release on
   locally, aimed inside the window by what the model missed, else the traversal runs again. Done = same sizes twice and every
   extracted stage (against what the sizing assumed) and the output in the window at all six
   points. The limit (`MAX_ITER` = 10) ends it as a failure.
+  The output must hold the window under two extractors (`taperloop/xcheck.py`): when klayout-pex
+  would converge, the same cell is extracted by Magic and simulated on the same bench, and its
+  output (rise and fall, six points, the same verdict term) must lie in the window too; if not,
+  the loop goes on, aimed inside by the larger of what the model missed and the measured spread
+  between the two. Why: on the 15 converged cross-domain drivers of the driver spec's cases,
+  Magic's output transition was -0.09 to +1.74 % of klayout-pex's and its energy +0.20 to
+  +3.00 %, more than some drivers' margin: the 100 kOhm, 0.5 pF, 1 ns driver, 0.11 % inside
+  under klayout-pex (ss 125 C rise 1.299 ns, window top 1.30 ns), was 1.08 % outside under Magic
+  (1.314 ns). With the second verdict that driver converges in 8 iterations instead of 4, 2.76 %
+  inside under Magic; all 15 hold the window under both (least margin under Magic 0.31 %). Both
+  extractors' figures are in `loop.json` (`extractors`) and `reports/drivers.md`. Cost: one
+  Magic extraction (about 0.5 s) and six simulations per loop that klayout-pex finds converged,
+  and per refusal.
 
 ## Measured figures (this 8-core machine, 2026-12-16)
 
@@ -119,7 +156,7 @@ See `reports/models.md`, `reports/drivers.md`, `reports/shifters.md`, `reports/c
   loops, extractions cached and simulations not; CI runs the 16 cross-domain loops from scratch,
   `tests/test_drivers.py`, 6-7 min on 8 cores with the kit DRC/LVS of the 15 converged cells):
   15 of 16 cross-domain drivers converge with every extracted stage and the output in window at
-  tt/ss x -40/27/125 C, in 3-7 iterations; extracted energy within 0.2-3.5 % of the model's at
+  tt/ss x -40/27/125 C, in 3-8 iterations; extracted energy within 0.2-3.5 % of the model's at
   convergence, 1.02-1.45 x floor. Single-3.3 V: 15 of 16 (1.01-4.68 x floor).
 - **Generated cells**: every converged case's cell 0 kit-DRC markers and LVS match (test; the
   loop's cells found a Metal1 spacing fault under the driver's VDD strap at the widest lv PMOS,
@@ -207,7 +244,8 @@ refused naming both.
 ## Extraction and simulation
 
 - klayout-pex 2.5D CC is the extractor (reads the kit's KLayout technology, runs its own LVS
-  against our schematic); Magic is available (`extract_cell(name, engine="magic")`).
+  against our schematic); Magic (`extract_cell(name, engine="magic")`) is the loop's second
+  extractor, judging the output of every driver klayout-pex finds converged.
 - Extraction is cached by the bench GDS hash, simulations by the deck text, under `build/`.
 - Characterisation benches (Liberty, driver loops, shifter and kit comparisons) leave the time
   step to ngspice's truncation-error control, made strict (`trtol=1`, `chgtol=1e-16`), with a

@@ -34,11 +34,9 @@ met.
 | gates-registry | every gate shown to bite just past its limit (one registry, a case just past each side) | `taperloop/gates.py` and its just-past cases | limits spread over the checks; most gates shown on gross faults only | issue 16 |
 | block-spec | the block's SDC, derates, limits and corner-RC pairs compared with a stated spec | `tests/cases/block/spec.*` and a test | no spec file | `tests/cases/block/constraint.sdc`, issue 16 |
 | lef-antenna | LEF without antenna data | ANTENNAGATEAREA / ANTENNADIFFAREA on every pin, re-derived by a test | none | `lib/tl.lef`, issue 18 |
-| loop-delivers-cell | `taperloop loop --out` leaves logs but not the converged driver | the converged cell's GDS, CDL, LEF, Liberty, Verilog and report in `--out` | logs, plot and fits only | `tests/test_loop.py`, issue 13 |
-| loop-extractor-margin | the loop judges with one extractor: a converged driver sat 0.5 % inside the window where klayout-pex and Magic disagree by more | output in the window under both extractors (or aimed inside by their measured spread) | klayout-pex only | `tests/test_loop.py`, issue 13 |
 | licence-version | no licence, no `taperloop --version` | LICENSE (compatible with the kit's Apache-2.0), `--version` | neither | issue 20 |
 | progress-quiet | long runs print nothing until done (`taperloop cells` 8 min) | progress lines on stderr, `-q` to silence them | none | issue 20 |
-| report-churn | committed reports hold run times, so every run dirties the tree | reports hold only what changes with the design | `reports/cells.md` and `reports/drivers.md` hold run times | `reports/cells.md`, issue 20 |
+| report-churn | committed reports hold run times, so every run dirties the tree | reports hold only what changes with the design | `reports/cells.md` holds run times | `reports/cells.md`, issue 20 |
 
 ## Notes on the rows (the evidence, as measured)
 
