@@ -19,7 +19,7 @@ POLARITY ?=
 # make driver's folder: build/runs/<cell> (taperloop loop's default) unless DRIVER_OUT names one
 DRIVER_OUT ?=
 
-.PHONY: driver size loop cells lib compare fit drivers test template venv clean release bench
+.PHONY: bench-ci driver size loop cells lib compare fit drivers test template venv clean release bench
 
 $(STAMP): pyproject.toml
 	$(PY) -m venv $(VENV)
@@ -67,8 +67,18 @@ compare: venv
 template: $(STAMP)
 	$(BIN)/taperloop template
 
+# the suite on one xdist worker per core (tests/conftest.py: a module whole to one worker), then the
+# checks of the suite's own structure, which read what the first run did (tests/after/)
 test: venv
-	$(BIN)/pytest -q -rs --junitxml=build/junit.xml tests
+	$(BIN)/python -m taperloop.slots
+	$(BIN)/pytest -q -rs -n $$($(BIN)/python -m taperloop.cores) --dist loadgroup \
+		--junitxml=build/junit.xml --ignore=tests/after tests; main=$$?; \
+	$(BIN)/pytest -q -rs --junitxml=build/junit-after.xml tests/after; after=$$?; \
+	exit $$(( main ? main : after ))
+
+# CI's wall time and core use on a clean clone, on every core and pinned to two: reports/bench_ci.md
+bench-ci: venv
+	$(BIN)/python -m taperloop.bench_ci
 
 # timings (sizing per case, Liberty from scratch and from cache, one closed loop): reports/bench.md
 bench: venv

@@ -1,10 +1,9 @@
-"""Print a table of every test in a JUnit XML file: verdict and time, by file, slowest first."""
+"""Print a table of every test in one or more JUnit XML files: verdict and time, by file, slowest first."""
 import sys
 import xml.etree.ElementTree as ET
 
-root = ET.parse(sys.argv[1]).getroot()
 rows = []
-for tc in root.iter("testcase"):
+for tc in (t for f in sys.argv[1:] for t in ET.parse(f).getroot().iter("testcase")):
     verdict = "pass"
     for tag in ("failure", "error"):
         if tc.find(tag) is not None:

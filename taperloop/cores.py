@@ -21,3 +21,7 @@ def nproc() -> int:
     n = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else (os.cpu_count() or 2)
     q = _quota()
     return max(1, min(n, q) if q else n)
+
+
+if __name__ == "__main__":           # `python -m taperloop.cores`: the count, for make and CI
+    print(nproc())

@@ -27,6 +27,7 @@ from pathlib import Path
 
 from . import guards
 from .build import BUILD, ROOT, sandwich
+from .slots import SLOTS, record
 from .tech import kit_root, kpex_pdk, magicrc
 
 ENGINES = ("kpex", "magic")
@@ -80,7 +81,6 @@ def kpex_extract(gds: Path, schematic: Path, top: str, out: Path, mode: str = "C
             "--cell", top, "--2.5D", "--mode", mode, "--out-dir", str(out)]
     out.mkdir(parents=True, exist_ok=True)
     log = out / "kpex.log"
-    from .spice.ngspice import SLOTS
     with SLOTS:
         p = guards.run(args, guard=guards.EXTRACT, run_dir=out, log=log, what="klayout-pex", seed=seed,
                        capture_output=True, text=True)
@@ -236,8 +236,9 @@ def magic_extract(gds: Path, top: str, out: Path, seed: int | str = guards.HASH_
     spice = out / f"{top}_magic.spice"
     log = out / "magic.log"
     (out / "ext.tcl").write_text(MAGIC_TCL.format(gds=gds, top=top, out=spice))
-    p = guards.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), "ext.tcl"], guard=guards.EXTRACT,
-                   run_dir=out, log=log, what="magic", seed=seed, cwd=out, capture_output=True, text=True)
+    with SLOTS:
+        p = guards.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), "ext.tcl"], guard=guards.EXTRACT,
+                       run_dir=out, log=log, what="magic", seed=seed, cwd=out, capture_output=True, text=True)
     log.write_text(p.stdout + p.stderr)
     if not spice.exists():
         raise RuntimeError(f"magic extraction failed on {gds} (see {log})")
@@ -256,6 +257,7 @@ def extract_run(gds: Path, schematic: Path, top: str, name: str, out: Path, engi
         shutil.rmtree(run)
     with _RUN_LOCK:
         _RUN += 1
+    record("extraction", f"{engine} {name} {out}")
     if engine == "kpex":
         text = canonical_kpex(kpex_extract(gds, schematic, top, run, mode, seed).read_text())
     else:

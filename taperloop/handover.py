@@ -79,8 +79,10 @@ def measured_input_edge(sims: list[dict]) -> float | None:
 def figures(rec: dict, d, sims: list[dict]) -> dict:
     """The extracted figures beside the model's (model: the sizing's estimate of the design the
     loop ended with; extracted: that cell extracted and simulated whole)."""
+    from .xcheck import SECOND
     des = rec["design"]
     floor = des["floor_pj"]
+    second = (rec.get("extractors") or {}).get(SECOND) or {}
     points = {}
     for p, s in zip(POINTS, sims):
         key = f"{p[0]} {p[1]}"
@@ -88,6 +90,8 @@ def figures(rec: dict, d, sims: list[dict]) -> dict:
         points[key] = dict(model=dict(rise=m["rise"], fall=m["fall"]),
                            extracted=dict(rise=s["tau_rise"], fall=s["tau_fall"], energy_pj=s["energy_pj"],
                                           delay_ns=s["delay"]))
+        if key in second:
+            points[key][SECOND] = dict(rise=second[key]["rise"], fall=second[key]["fall"])
     e_x = sims[NOMINAL]["energy_pj"]
     return dict(
         points=points,
@@ -199,14 +203,20 @@ def _signoff_line(rep: dict) -> str:
 
 
 def _points_table(rep: dict) -> list[str]:
+    """Model, klayout-pex and (where the loop asked it) Magic at each point; "in window": the
+    output's rise and fall under every extractor shown."""
+    from .xcheck import SECOND
     lo, hi = rep["spec"]["band_ns"]
-    L = ["| point | rise model | rise extracted | fall model | fall extracted | energy extracted (fJ) "
-         "| delay extracted (ns) | extracted in window |", "|---|---|---|---|---|---|---|---|"]
+    inside = lambda x: lo <= x["rise"] <= hi and lo <= x["fall"] <= hi      # noqa: E731
+    L = ["| point | rise model | rise extracted | rise Magic | fall model | fall extracted | fall Magic "
+         "| energy extracted (fJ) | delay extracted (ns) | extracted in window |",
+         "|---|---|---|---|---|---|---|---|---|---|"]
     for p, v in rep["figures"]["points"].items():
-        m, x = v["model"], v["extracted"]
-        ok = lo <= x["rise"] <= hi and lo <= x["fall"] <= hi
-        L.append(f"| {p} C | {m['rise']:.3f} | {x['rise']:.3f} | {m['fall']:.3f} | {x['fall']:.3f} | "
-                 f"{x['energy_pj'] * 1e3:.1f} | {x['delay_ns']:.3f} | {'yes' if ok else 'NO'} |")
+        m, x, g = v["model"], v["extracted"], v.get(SECOND)
+        ok = inside(x) and (g is None or inside(g))
+        L.append(f"| {p} C | {m['rise']:.3f} | {x['rise']:.3f} | {_num(g and g['rise'])} | {m['fall']:.3f} | "
+                 f"{x['fall']:.3f} | {_num(g and g['fall'])} | {x['energy_pj'] * 1e3:.1f} | {x['delay_ns']:.3f} | "
+                 f"{'yes' if ok else 'NO'} |")
     return L
 
 
@@ -232,7 +242,8 @@ def markdown(rep: dict) -> str:
          f"{s['tau_s'] * 1e9:g} ns +-{s['window'] * 100:g} % ({lo:.4g} .. {hi:.4g} ns) at tt/ss x -40/27/125 C.",
          f"Polarity: {rep['polarity']} (A through R_s, Y at 3.3 V). Closed loop: {rep['iterations']} of at most "
          f"{rep['max_iter']} iterations.", _signoff_line(rep), "",
-         "## The cell the loop ended with: extracted (klayout-pex 2.5D, simulated whole) beside the model", "",
+         "## The cell the loop ended with: extracted (klayout-pex 2.5D, simulated whole; Magic: the second "
+         "extractor, asked when klayout-pex finds the loop converged) beside the model", "",
          "Output transitions in ns at the six points; energy per output transition, both supplies.", ""]
     L += _points_table(rep)
     L += ["", f"- Energy per transition (tt 27 C): model {e['model'] * 1e3:.1f} fJ = {e['model_over_floor']:.3f} x, "

@@ -12,6 +12,20 @@ def kit_available() -> bool:
     return bool(os.environ.get("PDK_ROOT")) and bool(os.environ.get("PYTHON_EXE"))
 
 
+# --- how the suite runs in parallel (pytest-xdist, `make test`: one worker per core) -------------
+# Every test module goes whole to one worker (its module fixtures run once); modules that share a
+# session fixture go to the same worker, so the fixture runs once: the 16 closed loops feed
+# test_drivers and test_loop.  Heavy tool runs hold a machine-wide slot (taperloop.slots), so the
+# workers together never run more than nproc() of them at once.
+SHARED = {"test_drivers": "loops", "test_loop": "loops"}
+
+
+def pytest_collection_modifyitems(config, items):
+    for item in items:
+        mod = item.module.__name__.rsplit(".", 1)[-1]
+        item.add_marker(pytest.mark.xdist_group(SHARED.get(mod, mod)))
+
+
 @pytest.fixture(scope="session")
 def work() -> Path:
     WORK.mkdir(parents=True, exist_ok=True)

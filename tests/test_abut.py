@@ -4,7 +4,7 @@ import itertools
 
 import pytest
 
-from taperloop.build import make_row
+from taperloop.build import gds_options, make_row
 from taperloop.cells import CELL_NAMES, build, new_layout
 from taperloop.signoff.abut import array_rows, build_array, chunk_with_taps, euler_sequence, pairs_in
 from taperloop.signoff.drc import run_drc
@@ -47,7 +47,7 @@ def test_latchup_caught_when_taps_too_far(work):
     ly, top, _ = make_row(names, "tl_lu_bad")
     (work / "lu").mkdir(parents=True, exist_ok=True)
     gds = work / "lu" / "tl_lu_bad.gds"
-    top.write(str(gds))
+    top.write(str(gds), gds_options())
     r = run_drc(gds, "tl_lu_bad", work / "lu" / "drc")
     assert r.full and r.by_rule.get("LU.a", 0) > 0 and r.by_rule.get("LU.b", 0) > 0, r.by_rule
 

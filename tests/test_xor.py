@@ -2,7 +2,7 @@
 import klayout.db as kdb
 import pytest
 
-from taperloop.build import build_library
+from taperloop.build import build_library, gds_options
 from taperloop.signoff.xor import equal_cells, kit_gds
 
 pytestmark = pytest.mark.kit
@@ -26,6 +26,6 @@ def test_a_copied_kit_cell_is_caught(work):
     victim.copy_tree(src)
     victim.flatten(True)
     out = work / "xor_damaged.gds"
-    ly.write(str(out))
+    ly.write(str(out), gds_options())
     hits = equal_cells(out)
     assert ("tl_lv_inv_4", "sg13g2_inv_4", "Activ, GatPoly and Metal1 XOR empty") in hits

@@ -18,6 +18,7 @@ from pathlib import Path
 from .. import guards
 from ..build import BUILD
 from ..cores import nproc
+from ..slots import SLOTS, record
 from ..tech import kit_root
 
 SIM = BUILD / "sim"             # follows TAPERLOOP_BUILD, as every cache does
@@ -25,7 +26,6 @@ CORNERS = ("tt", "ss", "ff", "sf", "fs")
 TEMPS = (-40, 27, 125)
 SIM_VERSION = "2"          # bump when the parsing changes
 # at most one ngspice per core, however many threads ask (loops of several drivers run at once)
-SLOTS = threading.BoundedSemaphore(nproc())
 
 
 # Transient settings of the characterisation benches.  The step is left to ngspice's truncation
@@ -122,6 +122,7 @@ def run_deck(deck: str, cache: bool = True, guard: float = guards.NGSPICE) -> di
         with SLOTS:
             with _SIMULATED_LOCK:
                 _SIMULATED += 1
+            record("ngspice", f"{key} {deck.splitlines()[0][:100]}")      # the deck's key and title line
             p = guards.run(["ngspice", "-b", "deck.sp"], guard=guard, run_dir=d, log=log, what="ngspice",
                            cwd=d, capture_output=True, text=True)
         log.write_text(p.stdout + p.stderr)

@@ -11,6 +11,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from taperloop.build import gds_options
 from taperloop.pcells.taps import TAP_W
 from taperloop.tech import LAYERS, T, um
 
@@ -29,7 +30,7 @@ def _li(ly: kdb.Layout, name: str) -> int:
 
 def _save(ly: kdb.Layout, out: Path) -> Path:
     out.parent.mkdir(parents=True, exist_ok=True)
-    ly.write(str(out))
+    ly.write(str(out), gds_options())
     return out
 
 

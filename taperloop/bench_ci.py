@@ -1,0 +1,98 @@
+"""`make bench-ci` (``python -m taperloop.bench_ci``): CI's own wall time and core use, measured as CI
+runs: a clean clone of HEAD with ``../shared`` beside it, ``bash .ci/run`` in an empty HOME, once on
+every core this process may use and once pinned to two (``taskset``).  Written to
+reports/bench_ci.md.
+
+Core use = CPU seconds of the run and all it started (``wait4``'s rusage of the child, which counts
+every waited-for descendant) over wall seconds x cores: 1.0 would keep every core busy all the
+time.  Timings live here; the tests hold the suite's structure by count
+(tests/after/test_suite_structure.py).
+"""
+from __future__ import annotations
+
+import argparse
+import datetime as dt
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+import time
+from pathlib import Path
+
+from .cores import nproc
+
+ROOT = Path(__file__).resolve().parent.parent
+OUT = ROOT / "reports" / "bench_ci.md"
+
+
+def clean_clone(dest: Path) -> Path:
+    """HEAD cloned into ``dest/main`` with the shared folder beside it, as CI lays it out."""
+    if dest.exists():
+        shutil.rmtree(dest)
+    dest.mkdir(parents=True)
+    subprocess.run(["git", "clone", "-q", str(ROOT), str(dest / "main")], check=True)
+    shared = ROOT.parent / "shared"
+    if shared.is_dir():
+        shutil.copytree(shared, dest / "shared")
+    return dest / "main"
+
+
+def run_ci(clone: Path, cores: list[int] | None) -> dict:
+    """``bash .ci/run`` in ``clone`` (pinned to ``cores`` if given) with an empty HOME; wall and
+    CPU seconds, the exit code and the closing lines."""
+    home = tempfile.mkdtemp(prefix="ci-home-")
+    env = dict(os.environ, HOME=home, CI="true")
+    cmd = ["bash", ".ci/run"]
+    if cores is not None:
+        cmd = ["taskset", "-c", ",".join(map(str, cores))] + cmd
+    log = clone.parent / "ci.log"
+    t0 = time.monotonic()
+    with open(log, "w") as fh:
+        p = subprocess.Popen(cmd, cwd=clone, env=env, stdout=fh, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        _, status, ru = os.wait4(p.pid, 0)
+    wall = time.monotonic() - t0
+    shutil.rmtree(home, ignore_errors=True)
+    text = log.read_text(errors="replace")
+    m = re.search(r"^(\d+) checks, (\d+) passed, (\d+) failed", text, re.M)
+    n = len(cores) if cores is not None else nproc()
+    cpu = ru.ru_utime + ru.ru_stime
+    return dict(cores=n, pinned=cores is not None, wall_s=wall, cpu_s=cpu, use=cpu / (wall * n),
+                exit=os.waitstatus_to_exitcode(status), checks=m.group(0) if m else "(no table)", log=str(log))
+
+
+def markdown(runs: list[dict], commit: str) -> str:
+    out = ["# CI: wall time and core use", "",
+           f"Measured by `make bench-ci` on {dt.date.today().isoformat()}, commit `{commit}`: a clean clone, "
+           "`bash .ci/run` in an empty HOME (installs, the suite on one worker per core, the structure "
+           "checks, the unmet list). Core use: CPU seconds over wall seconds x cores.", "",
+           "| cores | wall (min) | CPU (min) | core use | exit | checks |", "|---|---|---|---|---|---|"]
+    for r in runs:
+        out.append(f"| {r['cores']}{' (taskset)' if r['pinned'] else ''} | {r['wall_s'] / 60:.1f} | "
+                   f"{r['cpu_s'] / 60:.1f} | {r['use']:.2f} | {r['exit']} | {r['checks']} |")
+    return "\n".join(out) + "\n"
+
+
+def main(argv=None) -> int:
+    a = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    a.add_argument("--only", choices=("all", "pinned"), help="one run: on every core, or pinned to two")
+    a = a.parse_args(argv)
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip()
+    plans = {"all": None, "pinned": [0, 1]}
+    runs = []
+    for name, cores in plans.items():
+        if a.only and a.only != name:
+            continue
+        clone = clean_clone(ROOT / "build" / "bench" / f"ci-{name}")
+        print(f"ci bench: {name}: .ci/run in {clone}", file=sys.stderr)
+        runs.append(run_ci(clone, cores))
+        print(f"ci bench: {runs[-1]}", file=sys.stderr)
+    OUT.write_text(markdown(runs, commit))
+    print(f"wrote {OUT}")
+    return 0 if all(r["exit"] == 0 for r in runs) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
