@@ -18,12 +18,22 @@ def kit_available() -> bool:
 # test_drivers and test_loop.  Heavy tool runs hold a machine-wide slot (taperloop.slots), so the
 # workers together never run more than nproc() of them at once.
 SHARED = {"test_drivers": "loops", "test_loop": "loops"}
+# the groups that take longest, first: the workers take groups in the order of the items, so the
+# long ones start at once and the short ones fill the other workers around them
+FIRST = ("loops", "test_char", "test_block", "test_lvs_damage", "test_signoff", "test_damage", "test_abut",
+         "test_shifters", "test_ls_fit", "test_size", "test_driver_layout", "test_polarity", "test_models")
+
+
+def group(item) -> str:
+    mod = item.module.__name__.rsplit(".", 1)[-1]
+    return SHARED.get(mod, mod)
 
 
 def pytest_collection_modifyitems(config, items):
     for item in items:
-        mod = item.module.__name__.rsplit(".", 1)[-1]
-        item.add_marker(pytest.mark.xdist_group(SHARED.get(mod, mod)))
+        item.add_marker(pytest.mark.xdist_group(group(item)))
+    rank = {g: i for i, g in enumerate(FIRST)}
+    items.sort(key=lambda it: rank.get(group(it), len(FIRST)))      # stable: each group keeps its order
 
 
 @pytest.fixture(scope="session")

@@ -21,8 +21,10 @@ import pytest
 
 from taperloop import slots
 
-# a clean run's heavy runs, by kind: (all runs, distinct jobs)
-STATED = {"ngspice": None, "extraction": None, "kit": None}
+# a clean run's heavy runs, by kind: (all runs, distinct jobs); measured on a clean clone of the commit that
+# brought the suite onto xdist workers (2026-12-17), where the reruns are the tests' own (six decks, one
+# extraction)
+STATED = {"ngspice": (1827, 1821), "extraction": (124, 123), "kit": (154, 154)}
 
 
 def session() -> dict:
