@@ -12,6 +12,7 @@ from __future__ import annotations
 
 import argparse
 import datetime as dt
+import json
 import os
 import re
 import shutil
@@ -25,6 +26,7 @@ from .cores import nproc
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "reports" / "bench_ci.md"
+RECORD = ROOT / "reports" / "bench_ci.json"      # every plan's last run; --only replaces one
 
 
 def clean_clone(dest: Path) -> Path:
@@ -62,15 +64,17 @@ def run_ci(clone: Path, cores: list[int] | None) -> dict:
                 exit=os.waitstatus_to_exitcode(status), checks=m.group(0) if m else "(no table)", log=str(log))
 
 
-def markdown(runs: list[dict], commit: str) -> str:
+def markdown(runs: list[dict]) -> str:
     out = ["# CI: wall time and core use", "",
-           f"Measured by `make bench-ci` on {dt.date.today().isoformat()}, commit `{commit}`: a clean clone, "
-           "`bash .ci/run` in an empty HOME (installs, the suite on one worker per core, the structure "
-           "checks, the unmet list). Core use: CPU seconds over wall seconds x cores.", "",
-           "| cores | wall (min) | CPU (min) | core use | exit | checks |", "|---|---|---|---|---|---|"]
+           "Measured by `make bench-ci`: a clean clone, `bash .ci/run` in an empty HOME (installs, the "
+           "suite on one worker per core, the structure checks, the unmet list), on an otherwise idle "
+           "machine. Core use: CPU seconds over wall seconds x cores.", "",
+           "| cores | wall (min) | CPU (min) | core use | exit | checks | commit | date |",
+           "|---|---|---|---|---|---|---|---|"]
     for r in runs:
         out.append(f"| {r['cores']}{' (taskset)' if r['pinned'] else ''} | {r['wall_s'] / 60:.1f} | "
-                   f"{r['cpu_s'] / 60:.1f} | {r['use']:.2f} | {r['exit']} | {r['checks']} |")
+                   f"{r['cpu_s'] / 60:.1f} | {r['use']:.2f} | {r['exit']} | {r['checks']} | `{r['commit']}` | "
+                   f"{r['date']} |")
     return "\n".join(out) + "\n"
 
 
@@ -81,17 +85,22 @@ def main(argv=None) -> int:
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip()
     plans = {"all": None, "pinned": [0, 1]}
-    runs = []
+    record = json.loads(RECORD.read_text()) if RECORD.exists() else {}
+    ok = True
     for name, cores in plans.items():
         if a.only and a.only != name:
             continue
         clone = clean_clone(ROOT / "build" / "bench" / f"ci-{name}")
         print(f"ci bench: {name}: .ci/run in {clone}", file=sys.stderr)
-        runs.append(run_ci(clone, cores))
-        print(f"ci bench: {runs[-1]}", file=sys.stderr)
-    OUT.write_text(markdown(runs, commit))
+        r = run_ci(clone, cores)
+        r.pop("log")
+        record[name] = dict(r, commit=commit, date=dt.date.today().isoformat())
+        ok &= r["exit"] == 0
+        print(f"ci bench: {r}", file=sys.stderr)
+    RECORD.write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
+    OUT.write_text(markdown([record[k] for k in plans if k in record]))
     print(f"wrote {OUT}")
-    return 0 if all(r["exit"] == 0 for r in runs) else 1
+    return 0 if ok else 1
 
 
 if __name__ == "__main__":

@@ -1,0 +1,7 @@
+# CI: wall time and core use
+
+Measured by `make bench-ci`: a clean clone, `bash .ci/run` in an empty HOME (installs, the suite on one worker per core, the structure checks, the unmet list), on an otherwise idle machine. Core use: CPU seconds over wall seconds x cores.
+
+| cores | wall (min) | CPU (min) | core use | exit | checks | commit | date |
+|---|---|---|---|---|---|---|---|
+| 8 | 21.7 | 157.2 | 0.90 | 0 | 896 checks, 896 passed, 0 failed | `34532fd` | 2026-12-17 |
