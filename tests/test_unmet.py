@@ -287,7 +287,29 @@ def probe_kit_compare_coverage():
     return not wrong, f"lv cells without a comparison to the kit cell of the same name: {', '.join(wrong) or 'none'}"
 
 
+# CI's time, as `make bench-ci` measured it on a clean clone (reports/bench_ci.json): the project's
+# figures, within 20 minutes on 8 cores and within 45 pinned to 2
+CI_MINUTES = {"all": (8, 20.0), "pinned": (2, 45.0)}
+
+
+def probe_ci_time():
+    import json
+    rec = json.loads((REPORTS / "bench_ci.json").read_text())
+    parts, met = [], True
+    for plan, (cores, limit) in CI_MINUTES.items():
+        r = rec.get(plan)
+        if r is None or r["exit"] != 0 or r["cores"] != cores:
+            met = False
+            parts.append(f"{cores} cores: not measured green")
+            continue
+        minutes = r["wall_s"] / 60
+        met &= minutes <= limit
+        parts.append(f"{cores} cores: {minutes:.1f} min (core use {r['use']:.2f})")
+    return met, "; ".join(parts)
+
+
 PROBES = {
+    "ci-time": probe_ci_time,
     "drv-200f-10n-cv": probe_200f_10n_cross_domain,
     "drv-200f-10n-hv-loop": probe_200f_10n_single_loop,
     "io-pad-drivers": probe_io_pad_drivers,
