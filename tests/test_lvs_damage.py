@@ -230,8 +230,10 @@ def test_swap_damage_changes_one_line(runs, key):
 
 
 # --- the kit LVS on the copies ---------------------------------------------------------------
-@pytest.mark.parametrize("key", UNDAMAGED, ids=_ids(UNDAMAGED))
-def test_undamaged_copy_matches(runs, key):
+@pytest.mark.parametrize("key", UNDAMAGED + UNDER_CASES, ids=_ids(UNDAMAGED + UNDER_CASES))
+def test_undamaged_copy_and_size_under_tolerance_match(runs, key):
+    """The undamaged copy, and W or L moved 0.99 x the tolerance (the tolerance is no wider than
+    stated): a match, no term failing."""
     r = runs[key]["result"]
     assert r.match and r.terms == frozenset(), r.problems
 
@@ -246,12 +248,6 @@ def test_size_past_tolerance_fails_in_the_pairing(runs, key):
     dev = SUBJECTS[key[0]][key[1][0]]
     bad = [p for p in r.problems if p.lstrip().startswith("device ")]
     assert len(bad) == 1 and re.search(rf"[ .]{dev[1:]}:", bad[0]), bad
-
-
-@pytest.mark.parametrize("key", UNDER_CASES, ids=_ids(UNDER_CASES))
-def test_size_under_tolerance_matches(runs, key):
-    r = runs[key]["result"]
-    assert r.match and r.terms == frozenset(), r.problems
 
 
 @pytest.mark.parametrize("key", SWAP_CASES, ids=_ids(SWAP_CASES))
