@@ -67,8 +67,8 @@ def run_ci(clone: Path, cores: list[int] | None) -> dict:
 def markdown(runs: list[dict]) -> str:
     out = ["# CI: wall time and core use", "",
            "Measured by `make bench-ci`: a clean clone, `bash .ci/run` in an empty HOME (installs, the "
-           "suite on one worker per core, the structure checks, the unmet list), on an otherwise idle "
-           "machine. Core use: CPU seconds over wall seconds x cores.", "",
+           "suite on one worker per core, the structure checks, the unmet list), with no other work on the "
+           "cores it ran on. Core use: CPU seconds over wall seconds x cores.", "",
            "| cores | wall (min) | CPU (min) | core use | exit | checks | commit | date |",
            "|---|---|---|---|---|---|---|---|"]
     for r in runs:

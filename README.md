@@ -183,8 +183,8 @@ See `reports/models.md`, `reports/drivers.md`, `reports/shifters.md`, `reports/c
   extractions, so a cell signed off by two tests is checked once. Every heavy run enters a
   ledger; `tests/after/test_suite_structure.py` holds the counts of a clean run (1827 decks of
   which 1821 distinct, 124 extractions / 123, 154 kit runs) and fails on a job run twice.
-  Pinned to 2 cores: not yet measured on this state (at least 78 min from the CPU-minutes
-  measured on 8; unmet row `ci-time`). The longest path on 8 cores is the 16 loops with their
+  Pinned to 2 cores (`taskset -c 0,1`, CI runs pinned to the other six cores beside it): 56.3 min,
+  109 CPU-min, core use 0.97, green (the project's figure is 45: unmet row `ci-time`). The longest path on 8 cores is the 16 loops with their
   hand-over (the Liberty of 15 drivers at six points).
   Parallel work follows `nproc` (CPU affinity and a cgroup CPU quota).
 

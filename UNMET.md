@@ -37,7 +37,7 @@ met.
 | licence-version | no licence, no `taperloop --version` | LICENSE (compatible with the kit's Apache-2.0), `--version` | neither | issue 20 |
 | progress-quiet | long runs print nothing until done (`taperloop cells` 8 min) | progress lines on stderr, `-q` to silence them | none | issue 20 |
 | report-churn | committed reports hold run times, so every run dirties the tree | reports hold only what changes with the design | `reports/cells.md` holds run times | `reports/cells.md`, issue 20 |
-| ci-time | `.ci/run` on a clean clone takes longer than the project's figures | within 20 min on 8 cores and within 45 min pinned to 2 (`make bench-ci`) | 8 cores: 21.7 min, 157 CPU-min, core use 0.90 (the 16 closed loops with their hand-over, 15 drivers' Liberty at six points, are the longest path); 2 cores: at least 78 min from the CPU-minutes measured on 8 | `reports/bench_ci.md`, issue 27 |
+| ci-time | `.ci/run` on a clean clone takes longer than the project's figures | within 20 min on 8 cores and within 45 min pinned to 2 (`make bench-ci`) | 8 cores: 21.7 min, 157 CPU-min, core use 0.90; pinned to 2: 56.3 min, 109 CPU-min, core use 0.97 (the longest path: the 16 closed loops with their hand-over; the largest ngspice share: 15 drivers' Liberty at six points, 279 decks) | `reports/bench_ci.md`, issue 27 |
 
 ## Notes on the rows (the evidence, as measured)
 
