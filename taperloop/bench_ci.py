@@ -64,6 +64,37 @@ def run_ci(clone: Path, cores: list[int] | None) -> dict:
                 exit=os.waitstatus_to_exitcode(status), checks=m.group(0) if m else "(no table)", log=str(log))
 
 
+def breakdown(clone: Path, top: int = 12) -> dict:
+    """Where a run's time went, from the clone's ledger (taperloop.slots): CPU seconds per test
+    module (each worker and the tools it waited for; tests/conftest.py), the greatest ``top``
+    first, and the seconds heavy runs held a slot, per kind."""
+    led = clone / "build" / "ledger"
+    mods: dict[str, float] = {}
+    for f in sorted(led.glob("cpu-*.json")):
+        for m, s in json.loads(f.read_text()).items():
+            mods[m] = mods.get(m, 0.0) + s
+    slots = {}
+    for f in sorted(led.glob("*.times")):
+        rows = [float(l.split(" ", 1)[0]) for l in f.read_text().splitlines() if l.strip()]
+        slots[f.stem] = dict(runs=len(rows), seconds=round(sum(rows), 1))
+    ranked = sorted(mods.items(), key=lambda kv: (-kv[1], kv[0]))
+    return dict(cpu_by_module={m: round(s, 1) for m, s in ranked[:top]},
+                cpu_other_modules=round(sum(s for _, s in ranked[top:]), 1), slot_seconds=slots)
+
+
+def breakdown_lines(name: str, r: dict) -> list[str]:
+    b = r.get("breakdown")
+    if not b:
+        return []
+    out = ["", f"### {name}: where the CPU went (`{r['commit']}`)", "",
+           "| test module | CPU (min) |", "|---|---|"]
+    out += [f"| `{m}` | {s / 60:.1f} |" for m, s in b["cpu_by_module"].items()]
+    out.append(f"| the other modules | {b['cpu_other_modules'] / 60:.1f} |")
+    out += ["", "Heavy runs, seconds in a slot (wall time while holding one of the machine's slots): " +
+            ", ".join(f"{k} {v['runs']} runs {v['seconds'] / 60:.1f} min" for k, v in b["slot_seconds"].items()) + "."]
+    return out
+
+
 def markdown(runs: list[dict]) -> str:
     out = ["# CI: wall time and core use", "",
            "Measured by `make bench-ci`: a clean clone, `bash .ci/run` in an empty HOME (installs, the "
@@ -75,6 +106,8 @@ def markdown(runs: list[dict]) -> str:
         out.append(f"| {r['cores']}{' (taskset)' if r['pinned'] else ''} | {r['wall_s'] / 60:.1f} | "
                    f"{r['cpu_s'] / 60:.1f} | {r['use']:.2f} | {r['exit']} | {r['checks']} | `{r['commit']}` | "
                    f"{r['date']} |")
+    for r in runs:
+        out += breakdown_lines(f"{r['cores']} cores{' (taskset)' if r['pinned'] else ''}", r)
     return "\n".join(out) + "\n"
 
 
@@ -94,6 +127,7 @@ def main(argv=None) -> int:
         print(f"ci bench: {name}: .ci/run in {clone}", file=sys.stderr)
         r = run_ci(clone, cores)
         r.pop("log")
+        r["breakdown"] = breakdown(clone)
         record[name] = dict(r, commit=commit, date=dt.date.today().isoformat())
         ok &= r["exit"] == 0
         print(f"ci bench: {r}", file=sys.stderr)

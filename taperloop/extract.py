@@ -27,13 +27,14 @@ from pathlib import Path
 
 from . import guards
 from .build import BUILD, ROOT, sandwich
-from .slots import SLOTS, record
+from .slots import heavy_run
+from .spice.fold import fold_parallel
 from .tech import kit_root, kpex_pdk, magicrc
 
 ENGINES = ("kpex", "magic")
 KPEX = ROOT / ".venv-pex" / "bin" / "kpex"
 PEX = BUILD / "pex"
-PEX_VERSION = "4"         # bump when what is cached changes (2: kpex nets renumbered; 3: devices and ports in canonical order; 4: per subcircuit)
+PEX_VERSION = "5"         # bump when what is cached changes (2: kpex nets renumbered; 3: devices and ports in canonical order; 4: per subcircuit; 5: fingers folded)
 
 _RUN = 0                  # extractions actually run in this process (cache hits not counted)
 _RUN_LOCK = threading.Lock()
@@ -81,9 +82,8 @@ def kpex_extract(gds: Path, schematic: Path, top: str, out: Path, mode: str = "C
             "--cell", top, "--2.5D", "--mode", mode, "--out-dir", str(out)]
     out.mkdir(parents=True, exist_ok=True)
     log = out / "kpex.log"
-    with SLOTS:
-        p = guards.run(args, guard=guards.EXTRACT, run_dir=out, log=log, what="klayout-pex", seed=seed,
-                       capture_output=True, text=True)
+    p = guards.run(args, guard=guards.EXTRACT, run_dir=out, log=log, what="klayout-pex", seed=seed,
+                   capture_output=True, text=True)
     log.write_text(p.stdout + p.stderr)
     hits = list(out.glob(f"**/{top}_k25d_pex_netlist.spice"))
     if p.returncode != 0 or len(hits) != 1:
@@ -236,9 +236,8 @@ def magic_extract(gds: Path, top: str, out: Path, seed: int | str = guards.HASH_
     spice = out / f"{top}_magic.spice"
     log = out / "magic.log"
     (out / "ext.tcl").write_text(MAGIC_TCL.format(gds=gds, top=top, out=spice))
-    with SLOTS:
-        p = guards.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), "ext.tcl"], guard=guards.EXTRACT,
-                       run_dir=out, log=log, what="magic", seed=seed, cwd=out, capture_output=True, text=True)
+    p = guards.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), "ext.tcl"], guard=guards.EXTRACT,
+                   run_dir=out, log=log, what="magic", seed=seed, cwd=out, capture_output=True, text=True)
     log.write_text(p.stdout + p.stderr)
     if not spice.exists():
         raise RuntimeError(f"magic extraction failed on {gds} (see {log})")
@@ -257,19 +256,21 @@ def extract_run(gds: Path, schematic: Path, top: str, name: str, out: Path, engi
         shutil.rmtree(run)
     with _RUN_LOCK:
         _RUN += 1
-    record("extraction", f"{engine} {name} {out}")
-    if engine == "kpex":
-        text = canonical_kpex(kpex_extract(gds, schematic, top, run, mode, seed).read_text())
-    else:
-        text = magic_extract(gds, top, run, seed).read_text()
+    with heavy_run("extraction", f"{engine} {name} {out}"):
+        if engine == "kpex":
+            text = canonical_kpex(kpex_extract(gds, schematic, top, run, mode, seed).read_text())
+        else:
+            text = magic_extract(gds, top, run, seed).read_text()
     return rename_subckt(text, name, top if engine == "magic" else None)
 
 
 def extract_gds(gds: Path, schematic: Path, top: str, name: str, engine: str = "kpex",
                 mode: str = "CC") -> tuple[str, list[str]]:
-    """Extract ``top`` of ``gds``; returns (subckt text named ``name``, ports).  Cached under
-    build/pex/<name>/<key>/; the folder is held by one worker at a time (guards.own_folder), so
-    a second worker asking for the same extraction waits and takes the cached result."""
+    """Extract ``top`` of ``gds``; returns (subckt text named ``name``, ports), its identical
+    parallel fingers folded into one device each (spice.fold: the same circuit, simulated once
+    per device instead of once per finger).  Cached under build/pex/<name>/<key>/; the folder is
+    held by one worker at a time (guards.own_folder), so a second worker asking for the same
+    extraction waits and takes the cached result."""
     if engine not in ENGINES:
         raise ValueError(f"unknown extraction engine {engine!r}; use one of {ENGINES}")
     key = _hash(PEX_VERSION.encode(), gds.read_bytes(), schematic.read_bytes(), engine.encode(), mode.encode())
@@ -283,6 +284,7 @@ def extract_gds(gds: Path, schematic: Path, top: str, name: str, engine: str = "
             text = cached.read_text()
             return text, rename_subckt(text, name, name)[1]
         text, ports = extract_run(gds, schematic, top, name, d, engine, mode)
+        text = fold_parallel(text)
         tmp = d / "extracted.spice.tmp"
         tmp.write_text(text)
         os.replace(tmp, cached)            # a reader without the lock never sees half a file

@@ -22,6 +22,7 @@ import json
 import os
 import threading
 import time
+from contextlib import contextmanager
 from pathlib import Path
 
 from .build import BUILD
@@ -88,6 +89,35 @@ def record(kind: str, key: str) -> None:
         os.close(fd)
 
 
+def _spent(kind: str, key: str, seconds: float) -> None:
+    fd = os.open(LEDGER / f"{kind}.times", os.O_WRONLY | os.O_CREAT | os.O_APPEND, 0o644)
+    try:
+        os.write(fd, f"{seconds:.3f} {key}\n".encode())
+    finally:
+        os.close(fd)
+
+
+@contextmanager
+def heavy_run(kind: str, key: str, where: str = ""):
+    """``with heavy_run(kind, key):`` holds a slot for one heavy run, writes it to the ledger
+    (``record``) and, when it ends, the seconds it held the slot to ``<kind>.times`` with the key
+    and ``where`` it ran (for ``make bench-ci``'s breakdown only: no test reads a time)."""
+    with SLOTS:
+        record(kind, key)
+        t0 = time.perf_counter()
+        try:
+            yield
+        finally:
+            _spent(kind, f"{key} {where}".rstrip(), time.perf_counter() - t0)
+
+
+def spent(kind: str) -> list[tuple[float, str]]:
+    """(seconds in the slot, key and where) of every ``kind`` run that ended (``<kind>.times``)."""
+    f = LEDGER / f"{kind}.times"
+    rows = [l.split(" ", 1) for l in f.read_text().splitlines()] if f.exists() else []
+    return [(float(t), k) for t, k in rows]
+
+
 def ledger(kind: str) -> list[str]:
     """The keys of every ``kind`` run in the ledger, in the order they were written."""
     f = LEDGER / f"{kind}.log"
@@ -106,6 +136,9 @@ def new_ledger() -> dict:
     LEDGER.mkdir(parents=True, exist_ok=True)
     for k in KINDS:
         (LEDGER / f"{k}.log").unlink(missing_ok=True)
+        (LEDGER / f"{k}.times").unlink(missing_ok=True)
+    for f in LEDGER.glob("cpu-*.json"):          # CPU seconds per test module (tests/conftest.py)
+        f.unlink()
     rec = dict(clean=clean, slots=SLOTS.n)
     SESSION.write_text(json.dumps(rec) + "\n")
     return rec

@@ -73,3 +73,31 @@ def driver_loops(work):
     build/test/loops/<cell>/."""
     from taperloop.drivers_report import read_cases, run_loops
     return run_loops(read_cases(), kinds=("cv",), out_root=work / "loops")
+
+
+# --- CPU seconds per test module, for `make bench-ci`'s breakdown (no test reads them) -----------
+_CPU: dict[str, float] = {}
+
+
+def _cpu_now() -> float:
+    import resource
+    s, c = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return s.ru_utime + s.ru_stime + c.ru_utime + c.ru_stime
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_protocol(item, nextitem):
+    """The CPU this worker and the tools it waited for spent on the item (its module's fixtures
+    count in the first item that asks for them), summed per module."""
+    t0 = _cpu_now()
+    yield
+    mod = item.nodeid.split("::")[0]
+    _CPU[mod] = _CPU.get(mod, 0.0) + _cpu_now() - t0
+
+
+def pytest_sessionfinish(session):
+    import json
+    from taperloop.slots import LEDGER
+    if _CPU and LEDGER.is_dir():
+        who = os.environ.get("PYTEST_XDIST_WORKER", "main")
+        (LEDGER / f"cpu-{who}.json").write_text(json.dumps(_CPU, indent=1, sort_keys=True) + "\n")

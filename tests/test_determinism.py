@@ -24,7 +24,7 @@ from pathlib import Path
 import pytest
 
 from damage import kpex as damage
-from taperloop import guards
+from taperloop import guards, slots
 from taperloop.build import sandwich
 from taperloop.extract import canonical_kpex, extract_run, extractions_run
 from taperloop.signoff import kit
@@ -232,7 +232,7 @@ def test_without_the_folder_lock_four_threads_share_one_folder(monkeypatch):
     monkeypatch.setattr(guards, "own_folder", no_lock)
     monkeypatch.setattr(guards, "clear_folder", clear_one_at_a_time)
     monkeypatch.setattr(guards, "run", run_at_once)
-    monkeypatch.setattr(ngspice, "SLOTS", threading.BoundedSemaphore(4))     # four at once on any machine
+    monkeypatch.setattr(slots, "SLOTS", threading.BoundedSemaphore(4))     # four at once on any machine
     runs, _ = _four_at_once(deck)
     assert runs == 4 and len(folders) == 4 and len(set(folders)) == 1      # four ngspice in one folder
 

@@ -23,7 +23,7 @@ from pathlib import Path
 
 from .. import guards
 from ..build import BUILD
-from ..slots import SLOTS, record
+from ..slots import heavy_run
 from ..tech import kit_root
 
 
@@ -94,8 +94,7 @@ def run(args: list[str], log: Path, guard: float = guards.KIT) -> tuple[int, flo
             m = json.loads(meta.read_text())
             return m["exit"], m["seconds"]
         t0 = time.time()
-        with SLOTS, open(log, "w") as fh:
-            record("kit", f"{what} {key}")
+        with heavy_run("kit", f"{what} {key}", str(log.parent)), open(log, "w") as fh:
             p = guards.run(args, guard=guard, run_dir=log.parent, log=log, what=what,
                            stdout=fh, stderr=subprocess.STDOUT)
         secs = time.time() - t0

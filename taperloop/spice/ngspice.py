@@ -18,7 +18,7 @@ from pathlib import Path
 from .. import guards
 from ..build import BUILD
 from ..cores import nproc
-from ..slots import SLOTS, record
+from ..slots import heavy_run
 from ..tech import kit_root
 
 SIM = BUILD / "sim"             # follows TAPERLOOP_BUILD, as every cache does
@@ -119,10 +119,9 @@ def run_deck(deck: str, cache: bool = True, guard: float = guards.NGSPICE) -> di
         (d / ".spiceinit").write_text(init + "\nset num_threads=1\n")
         (d / "deck.sp").write_text(deck)
         log = d / "ngspice.log"
-        with SLOTS:
+        with heavy_run("ngspice", f"{key} {deck.splitlines()[0][:100]}"):      # the deck's key and title line
             with _SIMULATED_LOCK:
                 _SIMULATED += 1
-            record("ngspice", f"{key} {deck.splitlines()[0][:100]}")      # the deck's key and title line
             p = guards.run(["ngspice", "-b", "deck.sp"], guard=guard, run_dir=d, log=log, what="ngspice",
                            cwd=d, capture_output=True, text=True)
         log.write_text(p.stdout + p.stderr)
