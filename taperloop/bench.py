@@ -12,7 +12,7 @@ iterations).  Measured, in order:
   iterations' refitted models;
 - the library sign-off (signoff.cellcheck.check_all, as ``taperloop cells`` and the tests run
   it): the kit DRC and LVS of every cell in its bench, against the library's specification
-  (SIGNOFF_FIGURE_S).  tests/test_signoff.py counts its runs (one DRC and one LVS per cell).
+  (SIGNOFF_FIGURE_S).  tests/test_signoff.py counts its runs (one DRC of the sheet, one LVS per cell).
 
 The Liberty, loop and sign-off runs are child processes with ``TAPERLOOP_BUILD`` set to a fresh folder
 under build/bench/ (and the simulation cache moved into it): the shared build/ caches are neither
@@ -150,10 +150,11 @@ def child_signoff(build: Path) -> dict:
     from .cores import nproc
     from .signoff import kit
     from .signoff.cellcheck import check_all
+    from .report import sheet_seconds
     n0 = len(kit.runs_started())
     res, secs = _timed(lambda: check_all(progress=lambda m: say("  " + m)))
     return dict(seconds=secs, cells=len(res), jobs=nproc(), kit_runs=len(kit.runs_started()) - n0,
-                run_seconds=sum(r["drc"].seconds + r["lvs"].seconds for r in res),
+                run_seconds=sheet_seconds(res) + sum(r["lvs"].seconds for r in res),
                 clean=sum(r["drc"].clean and r["lvs"].match for r in res))
 
 
@@ -267,7 +268,7 @@ def signoff_lines(s: dict) -> list[str]:
         verdict = f"not judged here ({s['jobs']} jobs, fewer than its {SIGNOFF_FIGURE_CORES} cores)"
     else:
         verdict = "within it" if s["seconds"] <= SIGNOFF_FIGURE_S else "NOT within it"
-    return ["", "## Library sign-off (`signoff.cellcheck.check_all`: kit DRC + LVS of every cell in its bench)", "",
+    return ["", "## Library sign-off (`signoff.cellcheck.check_all`: kit DRC of every cell's bench on one sheet, kit LVS of each)", "",
             f"{s['cells']} cells, {s['kit_runs']} kit runs, {s['jobs']} parallel jobs, from a fresh build folder: "
             f"**{s['seconds']:.0f} s** wall-clock ({s['run_seconds']:.0f} s of kit runs summed); {s['clean']} of "
             f"{s['cells']} cells clean and matched.  The library's specification: the whole library within "

@@ -44,10 +44,10 @@ def bench_cells(name: str) -> list[str]:
     """The row a cell is checked in.  A cell with devices sits between two taps.  A cell
     without devices is checked next to an lv and an hv inverter whose bodies it must not
     disturb; the tap's bench has no other tap, so the inverters' bodies hang on its ties."""
-    from .cells import build as _b
+    from .cells import cell_def
     if name == "tl_tap":
         return ["tl_fill_2", "tl_lv_inv_1", "tl_tap", "tl_hv_inv_1", "tl_fill_2"]
-    if not _b(name).devices:
+    if not cell_def(name).devices:
         return ["tl_tap", name, "tl_lv_inv_1", name, "tl_hv_inv_1", name, "tl_tap"]
     return ["tl_tap", name, "tl_tap"]
 

@@ -6,7 +6,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .cells import CELL_NAMES, build
+from .cells import CELL_NAMES, cell_def
 from .extract import extract_cell, subckt_name
 from .spice import func
 from .spice.char import ARC_FAMILIES, GRIDS, LIB_CORNERS, LIB_TEMPS, cell_domains, characterise, template_name
@@ -18,11 +18,11 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 def logic_cells() -> list[str]:
-    return [n for n in CELL_NAMES if build(n).family in ARC_FAMILIES]
+    return [n for n in CELL_NAMES if cell_def(n).family in ARC_FAMILIES]
 
 
 def device_cells() -> list[str]:
-    return [n for n in CELL_NAMES if build(n).devices]
+    return [n for n in CELL_NAMES if cell_def(n).devices]
 
 
 def lib_name(corner: str, temp: float) -> str:
@@ -50,7 +50,7 @@ def dc_test(name: str, corner: str, temp: float, engine: str = "kpex") -> dict:
 def functional(name: str, corner: str, temp: float, engine: str = "kpex",
                sub_ports: tuple | None = None, vdd: float = 1.2, vddh: float = 3.3) -> list[str]:
     """Failures of the extracted cell against its Verilog model ([] = pass)."""
-    c = build(name)
+    c = cell_def(name)
     sub, ports = sub_ports or extract_cell(name, engine)
     step = 4 * func.stated_delay(c) + 2e-9
     deck, checks = func.func_deck(sub, ports, subckt_name(sub), c, corner, temp, step, vdd, vddh)
@@ -58,7 +58,7 @@ def functional(name: str, corner: str, temp: float, engine: str = "kpex",
 
 
 def static_leak_nw(name: str, corner: str, temp: float) -> tuple[float, str | None]:
-    c = build(name)
+    c = cell_def(name)
     if not c.devices:
         return 0.0, None            # no devices of its own; its bench is DC-tested for shorts
     r = dc_test(name, corner, temp)
@@ -75,7 +75,7 @@ def write_libs(out: Path = ROOT / "lib", corners=LIB_CORNERS, temps=LIB_TEMPS, j
     t0 = time.time()
     extract_all(device_cells(), jobs=jobs)
     progress(f"extracted {len(device_cells())} cells in {time.time() - t0:.1f} s")
-    tasks = [(n, c, t, p) for c in corners for t in temps for n in logic_cells() for p in build(n).inputs]
+    tasks = [(n, c, t, p) for c in corners for t in temps for n in logic_cells() for p in cell_def(n).inputs]
     tables = dict(zip(tasks, _pool(lambda x: characterise(x[0], x[1], x[2], pin=x[3]), tasks, jobs)))
     progress(f"characterised {len(tasks)} cell/corner/temperature points in {time.time() - t0:.1f} s")
     stat = [(n, c, t) for c in corners for t in temps for n in CELL_NAMES if n not in logic_cells()]
@@ -87,7 +87,7 @@ def write_libs(out: Path = ROOT / "lib", corners=LIB_CORNERS, temps=LIB_TEMPS, j
                          for i in GRIDS for o in GRIDS}
             text = liberty.header(lib_name(c, t), c, t, templates)
             for n in CELL_NAMES:
-                cd = build(n)
+                cd = cell_def(n)
                 if n in logic_cells():
                     doms = cell_domains(cd)
                     arcs = {p: tables[(n, c, t, p)] for p in cd.inputs}

@@ -43,7 +43,7 @@ def cmd_cells(a) -> int:
         (ROOT / "reports" / "cells.md").write_text(cells_md(defs, results, abut, wall, jobs))
         print(f"wrote {ROOT / 'reports' / 'cells.md'}")
     summary = [dict(cell=r["cell"], drc_markers=r["drc"].markers, drc_full=r["drc"].full,
-                    drc_s=round(r["drc"].seconds, 1), lvs=r["lvs"].match, lvs_s=round(r["lvs"].seconds, 1),
+                    drc_sheet_s=round(r["drc"].seconds, 1), lvs=r["lvs"].match, lvs_s=round(r["lvs"].seconds, 1),
                     problems=r["lvs"].problems[:20]) for r in results]
     (BUILD / "signoff").mkdir(parents=True, exist_ok=True)
     (BUILD / "signoff" / "summary.json").write_text(json.dumps(dict(cells=summary, abut=abut, wall=wall), indent=1))

@@ -7,7 +7,7 @@ from __future__ import annotations
 import math
 from pathlib import Path
 
-from .cells import build
+from .cells import build, cell_def
 from .cells.driver import DriverSpec, InvSize, ShifterSize, register
 from .models.ls_fit import INV as LS_INV
 from .size import Design
@@ -121,13 +121,13 @@ def draw(spec: DriverSpec):
 def write_gds(name: str, path: Path, cell=None) -> Path:
     """The GDS of the registered cell ``name`` (or of the CellDef ``cell``)."""
     from .build import write_gds as _w
-    c = cell or build(name)         # keep the CellDef (and its layout) alive while writing
+    c = cell or cell_def(name)      # keep the CellDef (and its layout) alive while writing
     return _w(c.cell, path)
 
 
 def write_cdl(name: str, path: Path, cell=None) -> Path:
     from .views import netlist
-    path.write_text(netlist.subckt(cell or build(name), "cdl"))
+    path.write_text(netlist.subckt(cell or cell_def(name), "cdl"))
     return path
 
 
@@ -135,7 +135,7 @@ def write_lef(name: str, path: Path) -> Path:
     from .views.lef import macro_lef, site_lef
     head = ('VERSION 5.8 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n\n'
             "UNITS\n  DATABASE MICRONS 1000 ;\nEND UNITS\n\n")
-    path.write_text(head + site_lef() + "\n" + macro_lef(build(name)) + "\nEND LIBRARY\n")
+    path.write_text(head + site_lef() + "\n" + macro_lef(cell_def(name)) + "\nEND LIBRARY\n")
     return path
 
 
@@ -144,7 +144,7 @@ def write_verilog(name: str, path: Path, power_pins: bool = True) -> Path:
     or (``power_pins=False``) none at all."""
     from .views import verilog
     what = "generated driver, behavioural model" + ("" if power_pins else " without power pins")
-    path.write_text(verilog.header(what) + verilog.module(build(name), power_pins))
+    path.write_text(verilog.header(what) + verilog.module(cell_def(name), power_pins))
     return path
 
 
@@ -205,7 +205,7 @@ def lib_text(name: str, corner: str, temp: float, slews, loads, pts: list[dict])
     """One corner's Liberty of the driver from its table points (slews x loads, row-major)."""
     from .spice.char import cell_domains, template_name
     from .views import liberty
-    c = build(name)
+    c = cell_def(name)
     tmpl = f"{template_name(cell_domains(c))}_{name}"
     text = liberty.header(lib_stem(name, corner, temp), corner, temp, {tmpl: (slews, loads)})
     text += liberty.logic_cell(c, pts, slews, loads, tmpl) + "}\n"

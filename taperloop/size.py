@@ -26,7 +26,7 @@ import numpy as np
 
 from .models import fitfile
 from .models.fitfile import FITS, OutOfScope
-from .models.inverter import InvModel
+from .models.inverter import TAU_FEATURES, InvModel
 from .models.ls_fit import K_GRID as K_LS, OUT_INV, beta_of, geometry as ls_geometry, table
 from .spice.ngspice import temp_tag
 
@@ -413,6 +413,20 @@ class OptTable:
         self.src_scale = np.array([m.rec.get("src_scale", 1.0) for m in ms])[None, :]
         xr = np.array([a["x"] for a in self.arr])                                            # [P, O, 2]
         self.ok = ((self.x >= xr[:, :, 0] * 0.999) & (self.x <= xr[:, :, 1] * 1.001)).all(0)
+        # every point's transition parameters in one table: row ((p * O) + o) * D + decade
+        self.stacked = {e: np.stack([a[e] for a in self.arr]).reshape(-1, len(TAU_FEATURES))
+                        for e in ("rise", "fall")}
+        self.decades = self.arr[0]["rise"].shape[1]
+
+    def taus(self, edge: str, o: np.ndarray, tau_in: np.ndarray, c_l: np.ndarray, x: np.ndarray) -> np.ndarray:
+        """The output transitions [N, P] of stages ``o`` [N] with input transitions ``tau_in``
+        and loads ``c_l`` [N, P] at every point: each point's model's tau_v, element for element
+        (the same terms in the same order), all points at once."""
+        P, O, D = len(self.models), len(self.opts), self.decades
+        dec = InvModel.decade(tau_in)
+        p = np.take(self.stacked[edge], (np.arange(P)[None, :] * O + o[:, None]) * D + dec, axis=0)
+        eff = c_l / x[:, None]
+        return p[..., 0] * eff + p[..., 1] * tau_in + p[..., 2] + p[..., 3] * np.sqrt(tau_in * eff)
 
 
 def stage_eval(tab: OptTable, o: np.ndarray, tr_in: np.ndarray, tf_in: np.ndarray, c_l: np.ndarray):
@@ -421,13 +435,9 @@ def stage_eval(tab: OptTable, o: np.ndarray, tr_in: np.ndarray, tf_in: np.ndarra
     inverter evaluations."""
     tab.evals.spend(len(o), "inverter")
     x = tab.x[o]
-    tr_out = np.empty_like(tr_in)
-    tf_out = np.empty_like(tf_in)
     valid = np.ones(len(o), bool)
-    for p, m in enumerate(tab.models):
-        arr = tab.arr[p]
-        tr_out[:, p] = m.tau_v(arr, o, "rise", tf_in[:, p], c_l[:, p], x)     # input falls -> output rises
-        tf_out[:, p] = m.tau_v(arr, o, "fall", tr_in[:, p], c_l[:, p], x)
+    tr_out = tab.taus("rise", o, tf_in, c_l, x)          # input falls -> output rises
+    tf_out = tab.taus("fall", o, tr_in, c_l, x)
     # the fitted range: tau_in (every point, both edges), W/L and C_L/(W/L) (by the nominal fit)
     lo, hi = tab.models[NOMINAL].rec["range"]["tau_in"]
     least, greatest = edge_range(tr_in, tf_in)
@@ -436,6 +446,36 @@ def stage_eval(tab: OptTable, o: np.ndarray, tr_in: np.ndarray, tf_in: np.ndarra
     valid &= np.isfinite(tr_out).all(1) & np.isfinite(tf_out).all(1) & (tr_out > 0).all(1) & (tf_out > 0).all(1)
     e = stage_energy(tab, o, tr_in[:, NOMINAL], tf_in[:, NOMINAL], c_l[:, NOMINAL])
     return tr_out, tf_out, np.where(valid, e, np.inf), valid
+
+
+def stage_eval_outer(tab: OptTable, o: np.ndarray, tr_in: np.ndarray, tf_in: np.ndarray, nxt: np.ndarray):
+    """stage_eval of every stage ``o`` [S] (input transitions [S, P]) driving every option of
+    ``nxt`` [K] (its input capacitance): the rows in the order stage_eval takes them with
+    ``o[repeat(arange(S), K)]`` and ``tab.cin[:, tile(nxt, S)].T`` ([S*K, P] ...), the same
+    values to the last bit; each stage's own terms are taken once instead of K times.  Counts
+    S*K inverter evaluations, as stage_eval of the pairs does."""
+    S, K, P = len(o), len(nxt), len(tab.models)
+    tab.evals.spend(S * K, "inverter")
+    x = tab.x[o]
+    c_l = tab.cin[:, nxt]                                           # [P, K]
+    tr_out = np.empty((S, K, P))
+    tf_out = np.empty((S, K, P))
+    for p, m in enumerate(tab.models):
+        arr = tab.arr[p]
+        tr_out[:, :, p] = m.tau_outer(arr, o, "rise", tf_in[:, p], c_l[p], x)
+        tf_out[:, :, p] = m.tau_outer(arr, o, "fall", tr_in[:, p], c_l[p], x)
+    lo, hi = tab.models[NOMINAL].rec["range"]["tau_in"]
+    least, greatest = edge_range(tr_in, tf_in)
+    valid = ((least >= lo) & (greatest <= hi))[:, None] & \
+        tab.models[NOMINAL].in_range_outer(tab.arr[NOMINAL], o, tr_in[:, NOMINAL], c_l[NOMINAL], x)
+    valid &= np.isfinite(tr_out).all(2) & np.isfinite(tf_out).all(2) & (tr_out > 0).all(2) & (tf_out > 0).all(2)
+    mn = tab.models[NOMINAL]
+    tau = (tr_in[:, NOMINAL] + tf_in[:, NOMINAL]) / 2
+    cn = c_l[NOMINAL][None, :]
+    e = 0.5 * (cn + tab.cdyn[NOMINAL, o][:, None]) * tab.v ** 2 * 1e-3 + \
+        mn.esc_outer(tab.arr[NOMINAL], o, tau, c_l[NOMINAL], x)
+    return (tr_out.reshape(S * K, P), tf_out.reshape(S * K, P), np.where(valid, e, np.inf).reshape(S * K),
+            valid.reshape(S * K))
 
 
 def edge_range(tr: np.ndarray, tf: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
@@ -449,6 +489,24 @@ def stage_energy(tab: OptTable, o: np.ndarray, tr_in: np.ndarray, tf_in: np.ndar
     mn = tab.models[NOMINAL]
     return 0.5 * (c_l + tab.cdyn[NOMINAL, o]) * tab.v ** 2 * 1e-3 + \
         mn.esc_v(tab.arr[NOMINAL], o, (tr_in + tf_in) / 2, c_l, tab.x[o])
+
+
+def least_per_key(key: np.ndarray, e: np.ndarray) -> np.ndarray:
+    """For each distinct ``key`` (ascending), the index of its least ``e`` (the first such
+    index on a tie): what ``np.lexsort((e, key))`` picks as each key's first entry, by a stable
+    sort on the key alone and a minimum per key (the traversal's states are kept this way)."""
+    if len(key) == 0:
+        return np.arange(0)
+    if np.isnan(e).any():                       # lexsort's order of NaN: the general way
+        order = np.lexsort((e, key))
+        return order[np.r_[True, key[order][1:] != key[order][:-1]]]
+    order = np.argsort(key, kind="stable")
+    ks, es = key[order], e[order]
+    starts = np.flatnonzero(np.r_[True, ks[1:] != ks[:-1]])
+    least = np.minimum.reduceat(es, starts)
+    at = np.flatnonzero(es == np.repeat(least, np.diff(np.r_[starts, len(ks)])))
+    group = np.searchsorted(starts, at, side="right") - 1
+    return order[at[np.r_[True, group[1:] != group[:-1]]]]
 
 
 def _bin(t: np.ndarray) -> np.ndarray:
@@ -539,10 +597,7 @@ def size_chain(tab: OptTable, source, c_out: np.ndarray, band: tuple[float, floa
         inner = np.isin(no, coarse)
         so, no, tr, tf, etot = so[inner], no[inner], tr[inner], tf[inner], etot[inner]
         key = no * 100000 + (_bin((tr[:, NOMINAL] + tf[:, NOMINAL]) / 2) + 50000)
-        order = np.lexsort((etot, key))
-        first = np.ones(len(order), bool)
-        first[1:] = key[order][1:] != key[order][:-1]
-        pick = order[first]
+        pick = least_per_key(key, etot)
         hist = np.concatenate([hist[so[pick]], no[pick][:, None]], axis=1)
         st_o, st_tr, st_tf, st_e = no[pick], tr[pick], tf[pick], etot[pick]
     finals.sort(key=lambda f: (f[0], f[1]))          # inside the band first, then by energy
@@ -625,11 +680,12 @@ def size_chain_local(tab: OptTable, source, c_out: np.ndarray, band: tuple[float
         nxt = allo[masks[depth]]
         S = len(st_o)
         so, no = np.repeat(np.arange(S), len(nxt)), np.tile(nxt, S)
-        tr, tf, e, ok = stage_eval(tab, st_o[so], st_tr[so], st_tf[so], tab.cin[:, no].T)
-        so, no, tr, tf, etot = so[ok], no[ok], tr[ok], tf[ok], (st_e[so] + e)[ok]
+        tr, tf, e, ok = stage_eval_outer(tab, st_o, st_tr, st_tf, nxt)
+        if not ok.all():
+            so, no, tr, tf, e = so[ok], no[ok], tr[ok], tf[ok], e[ok]
+        etot = st_e[so] + e
         key = no * 100000 + (_bin((tr[:, NOMINAL] + tf[:, NOMINAL]) / 2) + 50000)
-        order = np.lexsort((etot, key))
-        pick = order[np.r_[True, key[order][1:] != key[order][:-1]]] if len(order) else order
+        pick = least_per_key(key, etot)
         hist = np.concatenate([hist[so[pick]], no[pick][:, None]], axis=1)
         st_o, st_tr, st_tf, st_e = no[pick], tr[pick], tf[pick], etot[pick]
     cl = np.broadcast_to(c_out[None, :], (len(st_o), len(c_out)))

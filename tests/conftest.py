@@ -44,8 +44,9 @@ def work() -> Path:
 
 @pytest.fixture(scope="session")
 def signoff_run(work):
-    """Kit DRC + LVS of every cell in its bench, all cells in parallel: ({cell: results}, the
-    kit runs it started as (script, run folder), counted by signoff.kit.runs_started)."""
+    """Kit DRC (one sheet of every cell's bench) + LVS of every cell in its bench, all at once:
+    ({cell: results}, the kit runs it started as (script, run folder), counted by
+    signoff.kit.runs_started)."""
     from taperloop.signoff import kit
     from taperloop.signoff.cellcheck import check_all
     n0 = len(kit.runs_started())
@@ -55,7 +56,7 @@ def signoff_run(work):
 
 @pytest.fixture(scope="session")
 def signoff(signoff_run):
-    """Kit DRC + LVS of every cell in its bench: {cell: results}."""
+    """Kit DRC (its part of the library's sheet) + LVS of every cell in its bench: {cell: results}."""
     return signoff_run[0]
 
 

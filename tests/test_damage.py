@@ -9,7 +9,7 @@ import pytest
 from damage import layout
 
 from taperloop.build import ROOT, sandwich
-from taperloop.signoff.drc import run_drc
+from taperloop.signoff.sheet import Part, run_sheet
 from taperloop.signoff.lvs import run_lvs
 from taperloop.tech import LAYERS, kit_rules, um
 
@@ -60,16 +60,19 @@ def past_and_at(rule: str) -> dict[str, float]:
 
 
 @pytest.fixture(scope="module")
-def rule_gates(work, benches, pool):
-    """Kit DRC of every planted copy, all at once: (layer, kind, side) -> DrcResult."""
+def rule_gates(work, benches):
+    """Kit DRC of every planted copy, all on one sheet (signoff.sheet; each copy's markers are
+    its own): (layer, kind, side) -> DrcResult."""
     g, _, top = benches[GATE_BENCH]
     d = work / "damage" / "rules"
-    jobs = {}
+    parts = {}
     for (layer, kind), rule in GATES.items():
         for side, v in past_and_at(rule).items():
-            bad = plant(g, d / f"{layer}_{kind}_{side}.gds", layer, kind, v)
-            jobs[(layer, kind, side)] = pool.submit(run_drc, bad, top, d / f"{layer}_{kind}_{side}_drc")
-    return {k: f.result() for k, f in jobs.items()}
+            parts[(layer, kind, side)] = Part(f"{layer}_{kind}_{side}",
+                                              plant(g, d / f"{layer}_{kind}_{side}.gds", layer, kind, v), top)
+    sheet = run_sheet(list(parts.values()), d / "drc")
+    assert not sheet.unplaced and sheet.sheet.full, sheet
+    return {k: sheet.parts[p.label] for k, p in parts.items()}
 
 
 def test_the_constants_agree_with_the_kit():

@@ -11,7 +11,7 @@ from taperloop.cells import build, new_layout
 from taperloop.cells.driver import DriverSpec, InvSize, ShifterSize, driver, register, validate
 from taperloop.cores import nproc
 from taperloop.pcells.taps import TAP_W
-from taperloop.signoff.cellcheck import check_cell
+from taperloop.signoff.cellcheck import check_all
 from taperloop.signoff.drc import run_drc
 from taperloop.signoff.lvs import run_lvs
 from taperloop.tech import T
@@ -50,8 +50,8 @@ TAP_CUT = "tl_drv_t_big"                # inner taps' ties removed
 
 @pytest.fixture(scope="module")
 def runs(work):
-    """Every kit run of this module, in one pool: sign-off of each spec, functional checks,
-    and the damaged copies."""
+    """Every kit run of this module, in one pool: sign-off of the specs (one DRC sheet of their
+    benches, an LVS each), functional checks, and the damaged copies."""
     from taperloop.characterise import functional
     for s in SPECS.values():
         register(s)
@@ -73,12 +73,13 @@ def runs(work):
         removed = layout.remove_inner_taps(gds, bad, defs[TAP_CUT].taps)
         return removed, run_drc(bad, top, d / "drc")
 
-    jobs = [("check", n, lambda n=n: check_cell(n, root)) for n in SPECS]
+    jobs = [("check", "all", lambda: {r["cell"]: r for r in check_all(SPECS, root=root, progress=lambda s: None)})]
     jobs += [("func", n, lambda n=n: functional(n, "tt", 27)) for n in FUNCTIONAL]
     jobs += [("damage", "gate", gate_cut), ("damage", "tap", tap_cut)]
     with ThreadPoolExecutor(max_workers=nproc()) as ex:
         futs = {(kind, n): ex.submit(fn) for kind, n, fn in jobs}
         out = {k: f.result() for k, f in futs.items()}
+    out.update({("check", n): r for n, r in out.pop(("check", "all")).items()})
     out["defs"] = defs
     return out
 

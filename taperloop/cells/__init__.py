@@ -1,6 +1,8 @@
 """The row library: every cell's builder, in one ordered registry."""
 from __future__ import annotations
 
+import threading
+
 import klayout.db as kdb
 
 from .base import CellDef, POWER
@@ -54,9 +56,26 @@ def build(name: str, layout: kdb.Layout | None = None) -> CellDef:
     return c
 
 
+_DEFS: dict = {}
+_DEFS_LOCK = threading.Lock()
+
+
+def cell_def(name: str) -> CellDef:
+    """The cell as ``build(name)`` draws it, drawn once per builder and shared by every caller:
+    for reading its pins, devices, function and outline, never for changing its layout (a
+    driver registered again under its name is drawn again)."""
+    if name not in BUILDERS:
+        raise KeyError(f"unknown cell {name!r}; known: {', '.join(CELL_NAMES)}")
+    key = (name, BUILDERS[name])
+    with _DEFS_LOCK:
+        if key not in _DEFS:
+            _DEFS[key] = build(name)
+        return _DEFS[key]
+
+
 def build_all(layout: kdb.Layout | None = None) -> dict[str, CellDef]:
     layout = layout or new_layout()
     return {n: build(n, layout) for n in CELL_NAMES}
 
 
-__all__ = ["CellDef", "POWER", "BUILDERS", "CELL_NAMES", "build", "build_all", "new_layout"]
+__all__ = ["CellDef", "POWER", "BUILDERS", "CELL_NAMES", "build", "build_all", "cell_def", "new_layout"]

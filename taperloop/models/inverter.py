@@ -316,7 +316,8 @@ class InvModel:
     # vectorised over stages with (possibly different) lengths, for the traversal
     def arrays(self, lengths: np.ndarray) -> dict:
         """Per stage (by its L): parameter arrays [N, decades, ...] and its x / effort ranges."""
-        idx = np.array([self.lengths.index(min(self.lengths, key=lambda v: abs(v - l))) for l in lengths])
+        have = np.asarray(self.lengths, float)          # each stage's nearest fitted L (the first on a tie)
+        idx = np.argmin(np.abs(have[None, :] - np.asarray(lengths, float)[:, None]), axis=1)
         tabs = self.rec["tables"]
         tr = np.array([[[s["rise"][k] for k in TAU_FEATURES] for s in t["submodels"]] for t in tabs])
         tf = np.array([[[s["fall"][k] for k in TAU_FEATURES] for s in t["submodels"]] for t in tabs])
@@ -335,6 +336,34 @@ class InvModel:
         p = _gather(arr[edge], o, self.decade(tau_in))
         eff = c_l / x
         return p[:, 0] * eff + p[:, 1] * tau_in + p[:, 2] + p[:, 3] * np.sqrt(tau_in * eff)
+
+    def tau_outer(self, arr: dict, o, edge: str, tau_in, c_l, x):
+        """tau_v of stages ``o`` [S] (input transitions ``tau_in``, ratios ``x`` [S]) each driving
+        every load of ``c_l`` [K]: [S, K], element for element what tau_v gives for the pairs
+        (the same operations in the same order, the stage's terms taken once per stage)."""
+        p = _gather(arr[edge], o, self.decade(tau_in))
+        eff = c_l[None, :] / x[:, None]
+        out = p[:, 0, None] * eff             # in place from here: the same sums in the same order
+        out += (p[:, 1] * tau_in)[:, None]
+        out += p[:, 2, None]
+        root = np.multiply(tau_in[:, None], eff, out=eff)
+        np.sqrt(root, out=root)
+        root *= p[:, 3, None]
+        out += root
+        return out
+
+    def in_range_outer(self, arr: dict, o, tau_in, c_l, x):
+        """in_range of stages ``o`` [S] each driving every load of ``c_l`` [K]: [S, K]."""
+        lo, hi = self.rec["range"]["tau_in"]
+        eff = c_l[None, :] / x[:, None]
+        xr, er = arr["x"][o], arr["effort"][o]
+        own = (tau_in >= lo) & (tau_in <= hi) & (x >= xr[:, 0] * 0.999) & (x <= xr[:, 1] * 1.001)
+        return own[:, None] & (eff >= (er[:, 0] * 0.999)[:, None]) & (eff <= (er[:, 1] * 1.001)[:, None])
+
+    def esc_outer(self, arr: dict, o, tau_in, c_l, x):
+        """esc_v of stages ``o`` [S] each driving every load of ``c_l`` [K]: [S, K]."""
+        k = _gather(arr["k"], o, self.decade(tau_in))
+        return esc_model(k[:, 0, None], k[:, 1, None], tau_in[:, None], c_l[None, :], x[:, None])
 
     def esc_v(self, arr: dict, o, tau_in, c_l, x):
         k = _gather(arr["k"], o, self.decade(tau_in))

@@ -2,7 +2,7 @@
 (corner, temperature), leakage, pin capacitance; DC tests for cells without logic."""
 from __future__ import annotations
 
-from ..cells import build
+from ..cells import cell_def
 from ..extract import extract_cell
 from .bench import Arc, char_deck, char_results, window
 from .ngspice import run_deck
@@ -46,7 +46,7 @@ def characterise(name: str, corner: str, temp: float, engine: str = "kpex",
     """Table points of one arc (list over slews x loads, row-major); other inputs held high.
     One deck per input slew (its loads side by side): the copies in a deck share their input
     edge, so ngspice's steps near it serve them all, and no deck waits on another slew's edges."""
-    c = build(name)
+    c = cell_def(name)
     if c.family not in ARC_FAMILIES:
         raise ValueError(f"{name} has no timing arc")
     doms = cell_domains(c)

@@ -83,7 +83,8 @@ def instrument(sub: str) -> tuple[str, list[dict], list[str]]:
     probe_ports = []
     for g, devs in groups.items():          # one rail per domain: lv PMOS sit on VDD
         dom = devs[0].domain
-        text, pr = add_probes(text, {g: [_relocate(text, m) for m in devs]},
+        now = {d.name: d for d in devices(text)}          # the devices re-read (terminals may have moved)
+        text, pr = add_probes(text, {g: [_relocate(now, m) for m in devs]},
                               {"n": "VSS", "p": "VDD" if dom == "lv" else rails["p"]})
         probe_ports += pr
     nets = []
@@ -103,12 +104,12 @@ def instrument(sub: str) -> tuple[str, list[dict], list[str]]:
     return text, stages, probe_ports + [names[n] for n in nets]
 
 
-def _relocate(text: str, m):
-    """The device ``m`` re-read from ``text`` (line indices stay; terminals may have changed)."""
-    for d in devices(text):
-        if d.name == m.name:
-            return d
-    raise RuntimeError(f"device {m.name} lost")
+def _relocate(now: dict, m):
+    """The device ``m`` as re-read (``now``: {name: device}; line indices stay, terminals may
+    have changed)."""
+    if m.name not in now:
+        raise RuntimeError(f"device {m.name} lost")
+    return now[m.name]
 
 
 def swing_out(s: dict) -> float:

@@ -205,6 +205,11 @@ than the pitch), at most 36.5 um of cells apart. Details: `docs/template.md`.
   schematic pin pairs with the layout net of its name: the deck alone passed a cut input) of
   every cell in a `tl_tap | cell | tl_tap` row, of the abutment array (every ordered pair, R0 /
   MX), and of the generated drivers. Schematics are written from topology and sizes.
+- Many benches, one DRC run (`signoff/sheet.py`): the library's 24 benches (and the test drivers',
+  and the planted rule cases') flattened onto one sheet 60 um apart (three times LU.a / LU.b, the
+  farthest reach of any rule on the layers our cells draw) and checked in one kit DRC run, each
+  marker counted to the bench it lies on; a marker on no bench fails every one. A kit DRC run of
+  an inverter's bench takes 24 s, nearly all of it start-up and rule decks; the sheet of 24, 18.5 s.
 - A real block (`tests/cases/block/`): every row cell, every shifter and a generated driver,
   placed and routed by OpenROAD-flow-scripts on our 7.56 um rows (tapcell with `tl_tap`, VDD/VSS
   followpins, each row's VDDH Metal2 track strapped by the PDN), the merged GDS through the kit's
