@@ -64,7 +64,7 @@ def run_ci(clone: Path, cores: list[int] | None) -> dict:
                 exit=os.waitstatus_to_exitcode(status), checks=m.group(0) if m else "(no table)", log=str(log))
 
 
-def breakdown(clone: Path, top: int = 12) -> dict:
+def cpu_shares(clone: Path, top: int = 12) -> dict:
     """Where a run's time went, from the clone's ledger (taperloop.slots): CPU seconds per test
     module (each worker and the tools it waited for; tests/conftest.py), the greatest ``top``
     first, and the seconds heavy runs held a slot, per kind."""
@@ -82,8 +82,8 @@ def breakdown(clone: Path, top: int = 12) -> dict:
                 cpu_other_modules=round(sum(s for _, s in ranked[top:]), 1), slot_seconds=slots)
 
 
-def breakdown_lines(name: str, r: dict) -> list[str]:
-    b = r.get("breakdown")
+def cpu_share_lines(name: str, r: dict) -> list[str]:
+    b = r.get("cpu_shares")
     if not b:
         return []
     out = ["", f"### {name}: where the CPU went (`{r['commit']}`)", "",
@@ -107,7 +107,7 @@ def markdown(runs: list[dict]) -> str:
                    f"{r['cpu_s'] / 60:.1f} | {r['use']:.2f} | {r['exit']} | {r['checks']} | `{r['commit']}` | "
                    f"{r['date']} |")
     for r in runs:
-        out += breakdown_lines(f"{r['cores']} cores{' (taskset)' if r['pinned'] else ''}", r)
+        out += cpu_share_lines(f"{r['cores']} cores{' (taskset)' if r['pinned'] else ''}", r)
     return "\n".join(out) + "\n"
 
 
@@ -127,7 +127,7 @@ def main(argv=None) -> int:
         print(f"ci bench: {name}: .ci/run in {clone}", file=sys.stderr)
         r = run_ci(clone, cores)
         r.pop("log")
-        r["breakdown"] = breakdown(clone)
+        r["cpu_shares"] = cpu_shares(clone)
         record[name] = dict(r, commit=commit, date=dt.date.today().isoformat())
         ok &= r["exit"] == 0
         print(f"ci bench: {r}", file=sys.stderr)

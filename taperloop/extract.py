@@ -114,25 +114,22 @@ def canonical_kpex(text: str) -> str:
     instantiated (a kit cell's sub-block, connected by position) keep their order.  Devices,
     ports, values and connections stay as extracted (a changed value or connection still changes
     the text)."""
-    from .spice.probe import joined_lines
+    from .spice.probe import joined_lines, subckt_blocks
     cards = joined_lines(_DATE.sub("", text))
     used = {c.split()[-1] for c in cards if c[:1].upper() == "X" and "=" not in c and len(c.split()) > 2}
-    out, body, head = [], None, None
-    for card in cards:
-        t = card.split()
-        if t and t[0].upper() == ".SUBCKT":
-            head, body = t, []
-        elif t and t[0].upper() == ".ENDS" and body is not None:
-            cards_, names = _canonical_body(body, head[2:])
-            ports = [names.get(n, n) for n in head[2:]]
-            out += [" ".join(head[:2] + (ports if head[1] in used else sorted(ports, key=_net_key)))] + cards_ + [card]
-            body = None
-        elif body is not None:
-            body.append(card)
-        else:
-            out.append(card)
-    if body is not None:
-        raise RuntimeError(f"kpex netlist: .SUBCKT {head[1]} has no .ENDS")
+    out = []
+    try:
+        blocks = subckt_blocks(cards)
+    except ValueError as e:
+        raise RuntimeError(f"kpex netlist: {e}") from None
+    for b in blocks:
+        if isinstance(b, str):
+            out.append(b)
+            continue
+        head, body, ends = b[0].split(), b[1], b[2]
+        cards_, names = _canonical_body(body, head[2:])
+        ports = [names.get(n, n) for n in head[2:]]
+        out += [" ".join(head[:2] + (ports if head[1] in used else sorted(ports, key=_net_key)))] + cards_ + [ends]
     return "\n".join(out) + "\n"
 
 

@@ -26,7 +26,7 @@ import numpy as np
 
 from .models import fitfile
 from .models.fitfile import FITS, OutOfScope
-from .models.inverter import TAU_FEATURES, InvModel
+from .models.inverter import TAU_FEATURES, InvModel, tau_terms
 from .models.ls_fit import K_GRID as K_LS, OUT_INV, beta_of, geometry as ls_geometry, table
 from .spice.ngspice import temp_tag
 
@@ -420,13 +420,12 @@ class OptTable:
 
     def taus(self, edge: str, o: np.ndarray, tau_in: np.ndarray, c_l: np.ndarray, x: np.ndarray) -> np.ndarray:
         """The output transitions [N, P] of stages ``o`` [N] with input transitions ``tau_in``
-        and loads ``c_l`` [N, P] at every point: each point's model's tau_v, element for element
-        (the same terms in the same order), all points at once."""
+        and loads ``c_l`` [N, P] at every point, each point by its own model (``tau_terms``), all
+        points at once."""
         P, O, D = len(self.models), len(self.opts), self.decades
         dec = InvModel.decade(tau_in)
         p = np.take(self.stacked[edge], (np.arange(P)[None, :] * O + o[:, None]) * D + dec, axis=0)
-        eff = c_l / x[:, None]
-        return p[..., 0] * eff + p[..., 1] * tau_in + p[..., 2] + p[..., 3] * np.sqrt(tau_in * eff)
+        return tau_terms(p, tau_in, c_l / x[:, None])
 
 
 def stage_eval(tab: OptTable, o: np.ndarray, tr_in: np.ndarray, tf_in: np.ndarray, c_l: np.ndarray):

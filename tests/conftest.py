@@ -76,7 +76,7 @@ def driver_loops(work):
     return run_loops(read_cases(), kinds=("cv",), out_root=work / "loops")
 
 
-# --- CPU seconds per test module, for `make bench-ci`'s breakdown (no test reads them) -----------
+# --- CPU seconds per test module, for `make bench-ci`'s CPU shares (no test reads them) -----------
 _CPU: dict[str, float] = {}
 
 

@@ -90,3 +90,22 @@ def test_bad_sizes_are_refused():
         Stage("lv", 2.0, 1.0)                   # wider than the 1.2 V NMOS window
     with pytest.raises(KeyError):
         build("tl_nonesuch")
+
+
+def test_a_cell_read_many_times_is_drawn_once_and_again_when_registered_anew():
+    """cell_def serves every reader one drawing per builder; a driver registered again under its
+    name (the loop's next sizing) is drawn again, from the new spec."""
+    from taperloop.cells import cell_def
+    from taperloop.cells.driver import DriverSpec, InvSize, register
+    assert cell_def("tl_hv_inv_4") is cell_def("tl_hv_inv_4")
+    assert cell_def("tl_hv_inv_4").devices == build("tl_hv_inv_4").devices
+    hv = lambda nf: DriverSpec("tl_drv_t_celldef", (), None, (InvSize("hv", 0.30, 0.60, 1, 0.45),   # noqa: E731
+                                                             InvSize("hv", 0.60, 1.23, nf, 0.45)))
+    register(hv(2))
+    first = cell_def("tl_drv_t_celldef")
+    assert cell_def("tl_drv_t_celldef") is first
+    register(hv(4))
+    again = cell_def("tl_drv_t_celldef")
+    assert again is not first and again.width > first.width
+    with pytest.raises(KeyError, match="unknown cell"):
+        cell_def("tl_no_such_cell")

@@ -109,3 +109,8 @@ def test_a_folded_cell_times_and_draws_as_its_fingers():
     for a, b in zip(*res):
         for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "e_rise", "e_fall", "cin"):
             assert b[k] == pytest.approx(a[k], rel=1e-3), (k, a[k], b[k])
+
+
+def test_a_subcircuit_without_its_end_is_refused_naming_it():
+    with pytest.raises(ValueError, match=r"\.SUBCKT c has no \.ENDS"):
+        fold_parallel(sub(N1).replace(".ENDS\n", ""))

@@ -66,6 +66,14 @@ def tau_features(tau_in, c_l, x):
     return np.stack([c_l / x, tau_in, np.ones_like(tau_in), np.sqrt(tau_in * c_l / x)], axis=-1)
 
 
+def tau_terms(p: np.ndarray, tau_in, eff):
+    """The transition model written out for the traversal: parameters ``p`` [..., 4] (in
+    TAU_FEATURES order), input transitions and efforts C_L/(W/L) broadcast against each other.
+    Every caller sums the same terms in this one order, so a value is the same to the last bit
+    whichever shape it is computed in."""
+    return p[..., 0] * eff + p[..., 1] * tau_in + p[..., 2] + p[..., 3] * np.sqrt(tau_in * eff)
+
+
 def tau_eval(p: dict, tau_in, c_l, x):
     return tau_features(tau_in, c_l, x) @ np.array([p[k] for k in TAU_FEATURES])
 
@@ -330,27 +338,12 @@ class InvModel:
     def decade(tau_in: np.ndarray) -> np.ndarray:
         return _DECADE_EDGES.searchsorted(tau_in, side="right")
 
-    def tau_v(self, arr: dict, o, edge: str, tau_in, c_l, x):
-        """Stages ``o`` (indices into ``arr``'s stages), vectorised: tau_features() @ p, written
-        out (the traversal's inner loop)."""
-        p = _gather(arr[edge], o, self.decade(tau_in))
-        eff = c_l / x
-        return p[:, 0] * eff + p[:, 1] * tau_in + p[:, 2] + p[:, 3] * np.sqrt(tau_in * eff)
-
     def tau_outer(self, arr: dict, o, edge: str, tau_in, c_l, x):
-        """tau_v of stages ``o`` [S] (input transitions ``tau_in``, ratios ``x`` [S]) each driving
-        every load of ``c_l`` [K]: [S, K], element for element what tau_v gives for the pairs
-        (the same operations in the same order, the stage's terms taken once per stage)."""
+        """Output transitions of stages ``o`` [S] (input transitions ``tau_in``, ratios ``x``
+        [S]) each driving every load of ``c_l`` [K]: [S, K] (``tau_terms``; each stage's
+        parameters gathered once)."""
         p = _gather(arr[edge], o, self.decade(tau_in))
-        eff = c_l[None, :] / x[:, None]
-        out = p[:, 0, None] * eff             # in place from here: the same sums in the same order
-        out += (p[:, 1] * tau_in)[:, None]
-        out += p[:, 2, None]
-        root = np.multiply(tau_in[:, None], eff, out=eff)
-        np.sqrt(root, out=root)
-        root *= p[:, 3, None]
-        out += root
-        return out
+        return tau_terms(p[:, None, :], tau_in[:, None], c_l[None, :] / x[:, None])
 
     def in_range_outer(self, arr: dict, o, tau_in, c_l, x):
         """in_range of stages ``o`` [S] each driving every load of ``c_l`` [K]: [S, K]."""

@@ -27,15 +27,24 @@ class DrcResult:
         return self.markers == 0 and self.full
 
 
-def count_markers(run_dir: Path) -> tuple[int, Counter, int]:
-    by_rule: Counter = Counter()
-    files = sorted(run_dir.glob("*_full.lyrdb")) or sorted(run_dir.glob("*.lyrdb"))
-    for f in files:
+def reports(run_dir: Path) -> list[Path]:
+    """The run's merged report of both decks, else whatever reports it wrote."""
+    return sorted(run_dir.glob("*_full.lyrdb")) or sorted(run_dir.glob("*.lyrdb"))
+
+
+def each_marker(run_dir: Path):
+    """Every marker of the run's reports: (rule, the cell it is reported in, its values)."""
+    for f in reports(run_dir):
         db = rdb.ReportDatabase("")
         db.load(str(f))
         for item in db.each_item():
-            by_rule[db.category_by_id(item.category_id()).name()] += 1
-    return sum(by_rule.values()), by_rule, len(files)
+            yield (db.category_by_id(item.category_id()).name(), db.cell_by_id(item.cell_id()).name(),
+                   list(item.each_value()))
+
+
+def count_markers(run_dir: Path) -> tuple[int, Counter, int]:
+    by_rule = Counter(rule for rule, _, _ in each_marker(run_dir))
+    return sum(by_rule.values()), by_rule, len(reports(run_dir))
 
 
 def run_drc(gds: Path, top: str, run_dir: Path) -> DrcResult:

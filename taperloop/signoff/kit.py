@@ -93,11 +93,11 @@ def run(args: list[str], log: Path, guard: float = guards.KIT) -> tuple[int, flo
             _copy_into(cached, log.parent)
             m = json.loads(meta.read_text())
             return m["exit"], m["seconds"]
-        t0 = time.time()
         with heavy_run("kit", f"{what} {key}", str(log.parent)), open(log, "w") as fh:
+            t0 = time.time()              # the run's own time, from when it holds its slot
             p = guards.run(args, guard=guard, run_dir=log.parent, log=log, what=what,
                            stdout=fh, stderr=subprocess.STDOUT)
-        secs = time.time() - t0
+            secs = time.time() - t0
         guards.clear_folder(cached)
         _copy_into(log.parent, cached)
         meta.write_text(json.dumps(dict(exit=p.returncode, seconds=secs, args=args)) + "\n")

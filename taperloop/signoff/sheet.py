@@ -21,9 +21,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as kdb
-import klayout.rdb as rdb
 
-from .drc import DrcResult, run_drc
+from .drc import DrcResult, each_marker, run_drc
 
 GAP_UM = 60.0
 TOP = "tl_sheet"
@@ -104,18 +103,12 @@ def attribute(run_dir: Path, boxes: dict[str, kdb.DBox], top: str = TOP) -> tupl
     markers on no part)."""
     by_part = {label: Counter() for label in boxes}
     unplaced: Counter = Counter()
-    files = sorted(run_dir.glob("*_full.lyrdb")) or sorted(run_dir.glob("*.lyrdb"))
-    for f in files:
-        db = rdb.ReportDatabase("")
-        db.load(str(f))
-        for item in db.each_item():
-            rule = db.category_by_id(item.category_id()).name()
-            cell = db.cell_by_id(item.cell_id()).name()
-            places = {owner(marker_box(v), boxes) for v in item.each_value()} if cell == top else {None}
-            if len(places) != 1 or None in places:
-                unplaced[rule] += 1
-            else:
-                by_part[places.pop()][rule] += 1
+    for rule, cell, values in each_marker(run_dir):
+        places = {owner(marker_box(v), boxes) for v in values} if cell == top else {None}
+        if len(places) != 1 or None in places:
+            unplaced[rule] += 1
+        else:
+            by_part[places.pop()][rule] += 1
     return by_part, unplaced
 
 

@@ -17,7 +17,7 @@ from __future__ import annotations
 
 import re
 
-from .probe import joined_lines
+from .probe import joined_lines, subckt_blocks
 
 FOLDABLE = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 _M = re.compile(r"^m=(\S+)$", re.I)
@@ -63,22 +63,8 @@ def _fold_body(cards: list[str]) -> list[str]:
 def fold_parallel(text: str) -> str:
     """``text`` (a SPICE netlist) with the identical parallel fingers of each ``.SUBCKT`` folded."""
     out: list[str] = []
-    body: list[str] | None = None
-    for card in joined_lines(text):
-        head = card.split()[:1]
-        key = head[0].upper() if head else ""
-        if key == ".SUBCKT":
-            out.append(card)
-            body = []
-        elif key == ".ENDS" and body is not None:
-            out += _fold_body(body) + [card]
-            body = None
-        elif body is not None:
-            body.append(card)
-        else:
-            out.append(card)
-    if body is not None:
-        raise ValueError("a .SUBCKT without .ENDS")
+    for b in subckt_blocks(joined_lines(text)):
+        out += [b] if isinstance(b, str) else [b[0], *_fold_body(b[1]), b[2]]
     return "\n".join(out) + "\n"
 
 

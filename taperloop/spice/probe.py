@@ -47,6 +47,29 @@ def joined_lines(text: str) -> list[str]:
     return out
 
 
+def subckt_blocks(cards: list[str]) -> list:
+    """The cards in order, each ``.SUBCKT`` with its body and ``.ENDS`` as one block
+    ``(head card, [body cards], ends card)``, every other card as itself (a str).  A ``.SUBCKT``
+    without ``.ENDS`` is an error naming it."""
+    out: list = []
+    head, body = None, None
+    for card in cards:
+        t = card.split()
+        key = t[0].upper() if t else ""
+        if key == ".SUBCKT":
+            head, body = card, []
+        elif key == ".ENDS" and body is not None:
+            out.append((head, body, card))
+            head, body = None, None
+        elif body is not None:
+            body.append(card)
+        else:
+            out.append(card)
+    if body is not None:
+        raise ValueError(f"{' '.join(head.split()[:2])} has no .ENDS")
+    return out
+
+
 def _param(tokens: list[str], key: str) -> float:
     for t in tokens:
         if t.lower().startswith(key + "="):

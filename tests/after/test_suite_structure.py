@@ -21,10 +21,12 @@ import pytest
 
 from taperloop import slots
 
-# a clean run's heavy runs, by kind: (all runs, distinct jobs); measured on a clean clone of the commit that
-# brought the suite onto xdist workers (2026-12-17), where the reruns are the tests' own (six decks, one
-# extraction)
-STATED = {"ngspice": (1827, 1821), "extraction": (124, 123), "kit": (154, 154)}
+# a clean run's heavy runs, by kind: (all runs, distinct jobs); measured on a clean clone (make bench-ci,
+# 2026-12-17) of the commit that put the library's, the test drivers' and the planted rule cases' kit DRC
+# each on one sheet (kit runs 154 -> 119) after parallel fingers were folded for simulation (the loop of
+# tl_drv_r100k_c500f_t1n_w30 converges in 9 iterations instead of 8: +12 decks, +1 extraction;
+# tests/test_fold.py: +2 decks); the reruns are the tests' own (six decks, one extraction)
+STATED = {"ngspice": (1841, 1835), "extraction": (125, 124), "kit": (119, 119)}
 
 
 def session() -> dict:
