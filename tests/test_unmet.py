@@ -131,6 +131,11 @@ def probe_200f_10n_single_loop():
     return single.startswith("converged"), f"single-3.3 V loop: {single} (reports/drivers.md)"
 
 
+def probe_10meg_5p_1n_single_loop():
+    single = _drivers_row("1e+07", "5 pF", "1")[12]
+    return single.startswith("converged"), f"single-3.3 V loop: {single} (reports/drivers.md)"
+
+
 def _cli_has(*argv: str) -> bool:
     from taperloop import cli
     try:
@@ -312,6 +317,7 @@ PROBES = {
     "ci-time": probe_ci_time,
     "drv-200f-10n-cv": probe_200f_10n_cross_domain,
     "drv-200f-10n-hv-loop": probe_200f_10n_single_loop,
+    "drv-10meg-5p-1n-hv-loop": probe_10meg_5p_1n_single_loop,
     "io-pad-drivers": probe_io_pad_drivers,
     "ls-monte-carlo": probe_monte_carlo,
     "inv4-delay": probe_inv4_delay,

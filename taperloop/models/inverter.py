@@ -70,8 +70,10 @@ def tau_terms(p: np.ndarray, tau_in, eff):
     """The transition model written out for the traversal: parameters ``p`` [..., 4] (in
     TAU_FEATURES order), input transitions and efforts C_L/(W/L) broadcast against each other.
     Every caller sums the same terms in this one order, so a value is the same to the last bit
-    whichever shape it is computed in."""
-    return p[..., 0] * eff + p[..., 1] * tau_in + p[..., 2] + p[..., 3] * np.sqrt(tau_in * eff)
+    whichever shape it is computed in.  A negative input transition (a stage driven past its
+    fit) gives NaN, which the traversal's validity check rejects: not a warning."""
+    with np.errstate(invalid="ignore"):
+        return p[..., 0] * eff + p[..., 1] * tau_in + p[..., 2] + p[..., 3] * np.sqrt(tau_in * eff)
 
 
 def tau_eval(p: dict, tau_in, c_l, x):

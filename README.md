@@ -157,8 +157,10 @@ See `reports/models.md`, `reports/drivers.md`, `reports/shifters.md`, `reports/c
   hand-over; CI runs the 16 cross-domain loops from scratch in `tests/test_drivers.py`, each
   handing over its driver with the kit DRC/LVS of its cell and Liberty at six points):
   15 of 16 cross-domain drivers converge with every extracted stage and the output in window at
-  tt/ss x -40/27/125 C, in 3-8 iterations; extracted energy within 0.2-3.5 % of the model's at
-  convergence, 1.02-1.45 x floor. Single-3.3 V: 15 of 16 (1.01-4.68 x floor).
+  tt/ss x -40/27/125 C, in 3-9 iterations; extracted energy within 0.1-3.5 % of the model's at
+  convergence, 1.02-1.45 x floor. Single-3.3 V: 14 of 16 (1.01-4.90 x floor; 10 MOhm, 5 pF at
+  1 ns converged before the fingers were folded for simulation and now ends at its limit, a
+  row of `UNMET.md`).
 - **Generated cells**: every converged case's cell 0 kit-DRC markers and LVS match (test; the
   loop's cells found a Metal1 spacing fault under the driver's VDD strap at the widest lv PMOS,
   fixed); e.g. `make size` (100 MOhm, 1 pF, 2 ns): 4 lv + shifter + 2 hv, 141.5 um2, 1.24 x floor
@@ -181,8 +183,10 @@ See `reports/models.md`, `reports/drivers.md`, `reports/shifters.md`, `reports/c
   `nproc` machine-wide slots (`taperloop/slots.py`, `flock`ed files), so the workers together run
   no more than the cores hold; kit DRC/LVS runs are cached by their inputs like decks and
   extractions, so a cell signed off by two tests is checked once. Every heavy run enters a
-  ledger; `tests/after/test_suite_structure.py` holds the counts of a clean run (1827 decks of
-  which 1821 distinct, 124 extractions / 123, 154 kit runs) and fails on a job run twice.
+  ledger; `tests/after/test_suite_structure.py` holds the counts of a clean run (1841 decks of
+  which 1835 distinct, 125 extractions / 124, 119 kit runs) and fails on a job run twice. The
+  ledger also keeps each run's seconds in its slot and each test module's CPU seconds, which
+  `make bench-ci` reports (no test reads a time).
   Pinned to 2 cores (`taskset -c 0,1`, CI runs pinned to the other six cores beside it): 56.3 min,
   109 CPU-min, core use 0.97, green (the project's figure is 45: unmet row `ci-time`). The longest path on 8 cores is the 16 loops with their
   hand-over (the Liberty of 15 drivers at six points).
@@ -272,6 +276,13 @@ refused naming both.
   against our schematic); Magic (`extract_cell(name, engine="magic")`) is the loop's second
   extractor, judging the output of every driver klayout-pex finds converged.
 - Extraction is cached by the bench GDS hash, simulations by the deck text, under `build/`.
+- An extractor writes a device per finger; identical parallel fingers (same nets, model and
+  parameters) are folded into one device with `m=<count>` before anything simulates them
+  (`spice/fold.py`). The kit's MOS subcircuits hand `m` to the PSP model as `mult`, so the circuit
+  is the same: ngspice evaluates the model once per device instead of once per finger (a generated
+  driver's Liberty deck: 278 fingers to 42 devices, 32 s to 6.7 s; delays within 1e-5). A test
+  simulates a folded cell and the same cell written out finger by finger in one bench (delays,
+  transitions, energies within 0.1 %) and reads `m` -> `mult` from the kit's model files.
 - Characterisation benches (Liberty, driver loops, shifter and kit comparisons) leave the time
   step to ngspice's truncation-error control, made strict (`trtol=1`, `chgtol=1e-16`), with a
   maximum step of 1/100 of the run, and put one input slew per deck: against the same deck with a

@@ -13,6 +13,7 @@ met.
 | drv-200f-10n-cv | 200 fF at 10 ns +-30 % from 100 MOhm (use cases 1 and 3): no cross-domain driver. The sizer holds W_p = 2.8 W_n and one L per stage | a cross-domain driver whose extracted output lies in 7-13 ns at tt/ss x -40/27/125 C | sizer refuses; closest 2-/3-stage hv tails span 7.05-13.16 ns (1.87 x where 1.86 x is allowed) | `tests/test_size.py`, `reports/drivers.md`, issue 14 |
 | inv-esc-light-load | the inverter model's E_sc on extracted inverters it was not fitted on, at light loads (below 15 fF per unit W/L) | within 20 % of the stage's transition energy at every load (tt 27 C, 0.2 ns input), as at the heavier loads | 3 of 9 light-load points past 20 %, worst 23.7 % (lv W 0.45 um L 0.25 um, 0.54 fF) | `tests/test_models.py` |
 | lvs-unused-rail | a template rail that a cell's devices do not use is checked by nothing: the kit LVS compares only nets that reach a device, and no other check follows the rail through the cell | every rail of the template (VDD, VDDH, VSS) shown continuous through every cell, so a cut VDDH track in an lv cell fails | not compared: VDDH in tl_lv_inv_1, VDD in tl_hv_inv_1 (the lvsdb pairs neither net) | `tests/test_lvs_damage.py` |
+| drv-10meg-5p-1n-hv-loop | the single-3.3 V loop of 10 MOhm, 5 pF at 1 ns ends at its iteration limit (it converged in 5 iterations before identical parallel fingers were folded for simulation: the folded netlist moves extracted figures by about 1e-4, and this loop, whose output sits at the window's top at ss 125 C, now swings across it) | converged within the limit | iteration limit reached (10): output rise 1.312 ns above the window 0.7-1.3 ns at ss 125 C, one hv stage's fall past its window | `reports/drivers.md` |
 | drv-200f-10n-hv-loop | the single-3.3 V loop of 200 fF at 10 ns ends at its iteration limit | converged within the limit | iteration limit reached (10), extracted output a few % out at one end | `reports/drivers.md` |
 | io-pad-drivers | drivers sized for `sg13g2_io` pads (next release) | a generated driver sized for and checked against an sg13g2_io pad | not built | `README.md` |
 | ls-monte-carlo | Monte Carlo on the level shifters (next release) | yield at tt/ss/ff x 3 T with fixed seeds, `reports/montecarlo.md` | not built | issue 19 |
