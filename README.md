@@ -174,10 +174,14 @@ See `reports/models.md`, `reports/drivers.md`, `reports/shifters.md`, `reports/c
   `tl_lv_inv_4` = 1.00 x `sg13g2_inv_4` area. `tl_ls_dn` 36.3 um2 = 0.16 x `sg13g2_LevelDown`
   (compared whole, extracted, at 15 points); at tt 27 C, 50 fF: delay 251 / 845 ps against
   96 / 528 ps, energy 41.5 against 62.0 fJ per transition.
-- **Tests**: 896 checks, none skipped (`make test`: 889 in the suite, then 7 checks of the suite's
+- **Tests**: 931 checks, none skipped (`make test`: 924 in the suite, then 7 checks of the suite's
   own structure). `.ci/run` on a clean clone of this tree with an empty `HOME`, the machine
-  otherwise idle (`make bench-ci`, `reports/bench_ci.md`): 8 cores, 21.7 min wall, 157 CPU-min,
-  core use 0.90, green. The suite runs on one pytest-xdist worker per core (`nproc`), a test module
+  otherwise idle (`make bench-ci`, `reports/bench_ci.md`, with the CPU per test module and the
+  seconds heavy runs held a slot): 8 cores, 24.3 min wall, 169 CPU-min, core use 0.87, green;
+  pinned to 2 cores (`taskset -c 0,1`), 48.8 min, 95 CPU-min, core use 0.97 (the project's figures
+  are 20 and 45 min: unmet row `ci-time`). The same work takes 169 CPU-min on 8 cores and 95 on 2:
+  eight of this machine's CPUs do about 4.5 cores' work. The suite runs on one pytest-xdist worker
+  per core (`nproc`), a test module
   whole to one worker, the 16 closed loops (which feed `test_drivers` and `test_loop`) in one group
   scheduled first; every heavy run (an ngspice deck, an extraction, a kit DRC or LVS) holds one of
   `nproc` machine-wide slots (`taperloop/slots.py`, `flock`ed files), so the workers together run
@@ -186,10 +190,12 @@ See `reports/models.md`, `reports/drivers.md`, `reports/shifters.md`, `reports/c
   ledger; `tests/after/test_suite_structure.py` holds the counts of a clean run (1841 decks of
   which 1835 distinct, 125 extractions / 124, 119 kit runs) and fails on a job run twice. The
   ledger also keeps each run's seconds in its slot and each test module's CPU seconds, which
-  `make bench-ci` reports (no test reads a time).
-  Pinned to 2 cores (`taskset -c 0,1`, CI runs pinned to the other six cores beside it): 56.3 min,
-  109 CPU-min, core use 0.97, green (the project's figure is 45: unmet row `ci-time`). The longest path on 8 cores is the 16 loops with their
-  hand-over (the Liberty of 15 drivers at six points).
+  `make bench-ci` reports (no test reads a time). What took CPU out of the suite (2 cores: 109 CPU-min measured before,
+  95 now): parallel fingers folded for simulation (a driver's Liberty deck 32 s -> 6.7 s), the
+  kit DRC of the library, the test drivers and the planted rule cases each on one sheet (154 kit
+  runs -> 119), and the sizer's traversal without repeated per-state work (a loop's resize 17.7 s
+  -> 5.8 s, the same designs to the bit). The longest path on 8 cores is the 16 loops, whose
+  Python shares one process.
   Parallel work follows `nproc` (CPU affinity and a cgroup CPU quota).
 
 ## The row template in one paragraph
