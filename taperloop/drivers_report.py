@@ -5,7 +5,8 @@ from __future__ import annotations
 
 import csv
 import json
-from concurrent.futures import ThreadPoolExecutor
+import multiprocessing
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from .build import BUILD, ROOT
@@ -32,13 +33,14 @@ def read_cases(path: Path = CASES) -> list[Spec]:
     return specs
 
 
-def run_case(spec: Spec, kind: str, max_iter: int, out_root: Path) -> dict:
+def run_case(spec: Spec, kind: str, max_iter: int, out_root: Path, sheet: bool = False) -> dict:
+    """One loop (loop.loop, ``sheet`` passed on); an error is the record's status, not raised."""
     from .characterise import _pool
     from .loop import loop
     name = spec.cell_name(single=kind == "hv")
     try:
         return loop(spec, out_root / name, _pool, max_iter=max_iter, kind=kind,
-                    progress=lambda s: print(s, flush=True))
+                    progress=lambda s: print(s, flush=True), sheet=sheet)
     except Exception as e:                      # a case that cannot run is reported, not hidden
         return dict(cell=name, kind=kind, status=f"error: {e}", iterations=0)
 
@@ -134,19 +136,53 @@ def markdown(results: list[tuple[Spec, dict, dict]]) -> str:
     return "\n".join(L) + "\n"
 
 
+def _loop_process() -> None:
+    """Each loop process's start: its heavy runs are links of a chain (slots.chain), which a free
+    slot serves before an independent run."""
+    from .slots import chain
+    chain()
+
+
+SHEET = "signoff_sheet"         # the folder, under the loops' root, of their cells' kit DRC sheet
+
+
 def run_loops(cases: list[Spec], kinds=("cv", "hv"), max_iter: int | None = None, out_root: Path | None = None,
               jobs: int | None = None) -> dict:
-    """Every (case, kind) through the loop at once (the simulations are throttled to the cores);
-    returns {cell name: loop record}."""
+    """Every (case, kind) through the loop, ``jobs`` loops at once (one per core unless given), each
+    in a process of its own: the loops' own Python (sizing, refitting) runs on as many cores as
+    there are loops instead of taking turns in one interpreter, and their tool runs go first in the
+    machine's slots (slots.chain).  The converged cells are then checked on one kit DRC sheet
+    (``<root>/signoff_sheet``, signoff.sheet: one run instead of one per cell) and each loop's
+    hand-over completed with its part (loop.finish_loop).  Returns {cell name: loop record}."""
     from .loop import MAX_ITER
     check_unique(cases)                 # the records are keyed by cell name: none may be shared
     max_iter = max_iter or MAX_ITER
     jobs = jobs or nproc()
     root = out_root or BUILD / "loops"
     work = [(s, k) for s in cases for k in kinds]
-    with ThreadPoolExecutor(max_workers=max(2, min(jobs, len(work)))) as ex:
-        res = list(ex.map(lambda j: run_case(j[0], j[1], max_iter, root), work))
-    return {r["cell"]: r for r in res}
+    if not work:
+        return {}
+    n = len(work)
+    with ProcessPoolExecutor(max_workers=max(2, min(jobs, n)), initializer=_loop_process,
+                             mp_context=multiprocessing.get_context("spawn")) as ex:
+        res = list(ex.map(run_case, [s for s, _ in work], [k for _, k in work], [max_iter] * n, [root] * n,
+                          [True] * n))
+    return {r["cell"]: r for r in sign_off_on_sheet(res, root / SHEET / "drc")}
+
+
+def sign_off_on_sheet(records: list[dict], run_dir: Path) -> list[dict]:
+    """Loop records, those with a prepared hand-over ("pending": loop.loop with ``sheet``) completed:
+    their cells' benches on one kit DRC sheet (run in ``run_dir``, parts in the order of their
+    names), each hand-over finished with its own part's verdict (loop.finish_loop); the others as
+    they are.  In the records' order."""
+    from .loop import finish_loop
+    from .signoff.sheet import run_sheet
+    pending = [r["pending"] for r in records if "pending" in r]
+    if not pending:
+        return list(records)
+    drc = run_sheet(sorted((p["part"] for p in pending), key=lambda p: p.label), run_dir).parts
+    return [finish_loop(r, r["pending"], drc[r["pending"]["part"].label]) if "pending" in r else r
+            for r in records]
 
 
 def run_all(jobs: int | None = None, max_iter: int | None = None, out: Path = ROOT / "reports" / "drivers.md",

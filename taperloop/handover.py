@@ -17,6 +17,7 @@ from __future__ import annotations
 import hashlib
 import json
 import tempfile
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -102,12 +103,21 @@ def figures(rec: dict, d, sims: list[dict]) -> dict:
         input_edge_ns=dict(model=drvcell.input_edge_ns(d), extracted=measured_input_edge(sims)))
 
 
-def signoff(name: str, out: Path) -> dict:
-    """Kit DRC and LVS of the cell in its tap row (signoff.cellcheck), run under out/signoff."""
-    from .signoff.cellcheck import check_cell
-    r = check_cell(name, out / "signoff")
-    return dict(drc_markers=r["drc"].markers, drc_complete=r["drc"].full, drc_clean=r["drc"].clean,
-                lvs_match=r["lvs"].match, lvs_problems=r["lvs"].problems[:10])
+def signoff_record(drc, lvs) -> dict:
+    """The report's sign-off entry: the kit DRC of the cell in its tap row (its own run or its part
+    of a sheet: signoff.drc.DrcResult) and its kit LVS (signoff.lvs.LvsResult)."""
+    return dict(drc_markers=drc.markers, drc_complete=drc.full, drc_clean=drc.clean,
+                lvs_match=lvs.match, lvs_problems=lvs.problems[:10])
+
+
+def bench_checks(name: str, out: Path, own_drc: bool) -> tuple:
+    """The cell in its tap row under ``out/signoff`` and its kit LVS, and its own kit DRC if
+    ``own_drc`` (else None: a sheet of several hand-overs checks it): (part, lvs, drc)."""
+    from .signoff.cellcheck import bench_lvs, check_cell
+    if own_drc:
+        r = check_cell(name, out / "signoff")
+        return r["part"], r["lvs"], r["drc"]
+    return (*bench_lvs(name, out / "signoff"), None)
 
 
 def signed_off(so: dict | None) -> bool:
@@ -154,25 +164,28 @@ def write_report(out: Path, rep: dict) -> tuple[Path, Path]:
     return j, m
 
 
-def deliver(out: Path, rec: dict, d, sims: list[dict], pool, last_row: dict | None = None) -> dict:
+def prepare(out: Path, rec: dict, d, sims: list[dict], pool, last_row: dict | None = None,
+            own_drc: bool = True) -> dict:
     """Hand over the cell the loop ended with (registered under rec["cell"]: the last one it
-    generated) into ``out``; returns what was written and what it took (for loop.json)."""
-    import time
+    generated) into ``out``, all but the report: the views; if converged, Liberty at every point
+    while the kit checks the cell in its tap row (LVS, and DRC if ``own_drc``).  Returns what
+    ``finish`` needs (plain data: it may cross to another process); its "part" is the bench a
+    sheet's DRC takes when ``own_drc`` is off (None unless converged)."""
     name = rec["cell"]
     ok = rec["status"] == CONVERGED
     t0 = time.time()
     files = write_cell(name, out, tuple(cell_files(name)) if ok else FAILED_KINDS)
     lib = None
     t_lib = n_decks = 0
-    so = None
+    part = lvs = drc = None
     if ok:
         grid = drvcell.lib_grid(d, measured_input_edge(sims))
         with ThreadPoolExecutor(max_workers=1) as ex:       # the kit's DRC / LVS while ngspice characterises
-            kit = ex.submit(signoff, name, out)
+            kit = ex.submit(bench_checks, name, out, own_drc)
             t1 = time.time()
             libs = drvcell.write_libs(name, grid, out, pool)
             t_lib, n_decks = time.time() - t1, len(libs) * len(grid[0])
-            so = kit.result()
+            part, lvs, drc = kit.result()
         files.update({f"lib {stem}": p for stem, p in libs.items()})
         lib = dict(slews_ns=grid[0], loads_pf=grid[1], points=[f"{c} {t}" for c, t in drvcell.lib_points()],
                    threshold_pct=dict(delay=50, slew=[10, 90]))
@@ -181,11 +194,33 @@ def deliver(out: Path, rec: dict, d, sims: list[dict], pool, last_row: dict | No
                polarity="inverting" if d.inverting else "non-inverting",
                iterations=rec["iterations"], max_iter=rec["max_iter"], spec=rec["spec"],
                figures=figures(rec, d, sims), problems=rec.get("problems", []),
-               signoff=so, liberty=lib, files=file_record(files), design=drvcell.design_record(d, name))
-    j, m = write_report(out, rep)
-    return dict(status=rep["status"], files=sorted(p.name for p in files.values()) + [j.name, m.name],
-                signed_off=signed_off(so) if ok else None, liberty_seconds=round(t_lib, 1),
-                liberty_decks=n_decks, seconds=round(time.time() - t0, 1))
+               signoff=None, liberty=lib, files=file_record(files), design=drvcell.design_record(d, name))
+    return dict(out=out, rep=rep, files=sorted(p.name for p in files.values()), part=part, lvs=lvs, drc=drc,
+                liberty_seconds=round(t_lib, 1), liberty_decks=n_decks, seconds=time.time() - t0)
+
+
+def finish(pending: dict, drc=None) -> dict:
+    """The report of a prepared hand-over (``prepare``), with the kit DRC verdict of the cell:
+    ``drc`` (its part of a sheet) or the run ``prepare`` made; returns what was written and what it
+    took (for loop.json)."""
+    t0 = time.time()
+    rep = dict(pending["rep"])
+    ok = rep["converged"]
+    drc = drc or pending["drc"]
+    if ok and drc is None:
+        raise ValueError(f"{rep['cell']}: a converged hand-over needs its kit DRC verdict")
+    so = signoff_record(drc, pending["lvs"]) if ok else None
+    rep["signoff"] = so
+    j, m = write_report(pending["out"], rep)
+    return dict(status=rep["status"], files=pending["files"] + [j.name, m.name],
+                signed_off=signed_off(so) if ok else None, liberty_seconds=pending["liberty_seconds"],
+                liberty_decks=pending["liberty_decks"],
+                seconds=round(pending["seconds"] + time.time() - t0, 1))
+
+
+def deliver(out: Path, rec: dict, d, sims: list[dict], pool, last_row: dict | None = None) -> dict:
+    """The whole hand-over of one loop: ``prepare`` (the cell's own kit DRC with it), ``finish``."""
+    return finish(prepare(out, rec, d, sims, pool, last_row))
 
 
 # --- report.md ---------------------------------------------------------------------------------------

@@ -271,8 +271,13 @@ def polarity_change(prev: Design | None, d: Design, it: int) -> dict | None:
 
 
 def loop(spec: Spec, out: Path, pool, max_iter: int = MAX_ITER, fits: Path = FITS, kind: str = "cv",
-         progress=print) -> dict:
-    """Run the loop for one spec; returns the summary record (also in out/loop.json)."""
+         progress=print, sheet: bool = False) -> dict:
+    """Run the loop for one spec; returns the summary record (also in out/loop.json).
+
+    ``sheet``: the caller checks this loop's converged cell on one kit DRC sheet with other loops'
+    (drivers_report.run_loops): the record comes back with the prepared hand-over under
+    "pending", and ``finish_loop`` with the cell's part of the sheet writes the report and
+    loop.json.  Otherwise the hand-over runs the cell's own kit DRC and is complete."""
     out.mkdir(parents=True, exist_ok=True)
     fdir = seed_fits(fits, out / "fits" / "it0")
     name = spec.cell_name(single=kind == "hv")
@@ -394,9 +399,20 @@ def loop(spec: Spec, out: Path, pool, max_iter: int = MAX_ITER, fits: Path = FIT
     # the hand-over: the cell the loop ended with (the last one generated under ``name``) into
     # ``out`` -- converged: every view, Liberty at the library's points, sign-off, report;
     # otherwise the last cell (GDS, CDL) and a report saying NOT CONVERGED and why
-    from .handover import deliver
-    rec["handover"] = deliver(out, rec, d, sims, pool, rows[-1])
-    (out / "loop.json").write_text(json.dumps(rec, indent=1, default=float) + "\n")
+    from .handover import prepare
+    pending = prepare(out, rec, d, sims, pool, rows[-1], own_drc=not sheet)
+    if sheet and pending["part"] is not None:
+        return dict(rec, pending=pending)
+    return finish_loop(rec, pending)
+
+
+def finish_loop(rec: dict, pending: dict, drc=None) -> dict:
+    """The loop's hand-over completed (handover.finish, with ``drc``: the cell's part of a sheet,
+    or the DRC run the hand-over made) and loop.json written; the record without "pending"."""
+    from .handover import finish
+    rec = {k: v for k, v in rec.items() if k != "pending"}
+    rec["handover"] = finish(pending, drc)
+    (pending["out"] / "loop.json").write_text(json.dumps(rec, indent=1, default=float) + "\n")
     return rec
 
 

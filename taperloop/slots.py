@@ -1,13 +1,20 @@
 """How many heavy tool runs (an ngspice deck, an extraction, a kit DRC or LVS) go at once on this
 machine: at most ``nproc()``, across every thread *and every process* of ours that shares the build
-folder (several test workers, a report run beside the tests).
+folder (several test workers, the closed loops' processes, a report run beside the tests).
 
 A run holds a slot: one of ``nproc()`` lock files under ``<build>/slots/``, taken with ``flock``.
 flock locks belong to an open file, so two threads of one process exclude each other on a slot as
-two processes do, and a slot whose holder dies is free again at once.  A thread first takes a
-place in its process's own semaphore (so a process never polls for more slots than the machine
-has), then the first free lock file; while none is free it looks again every POLL seconds (a
-polling interval, not a limit: nothing is decided by time).
+two processes do, and a slot whose holder dies is free again at once.
+
+Waiting costs no CPU: a waiter first takes a place in its process's own semaphore, then the gate
+of its class (a lock file taken with a blocking ``flock``: the waiters queue in the kernel); only
+the one holding a gate looks for a free slot, every POLL seconds (a polling interval, not a limit:
+nothing is decided by time).  There are two classes.  A run of a *chain* -- a closed loop, where
+each run waits for the one before it and the loop's next step for all of them -- goes first: while
+one waits (it holds ``chain.wait`` shared), a free slot goes to it and not to an independent run
+(a characterisation deck, a sign-off run), which takes slots only while no chain run waits.  A
+process says its runs are links of a chain with ``chain()``.  The order changes when runs start,
+never what they compute.
 
 Every run that holds a slot is written to the session's ledger (``ledger``; ``make test`` starts a
 new one with ``python -m taperloop.slots``): one line
@@ -36,23 +43,64 @@ KINDS = ("ngspice", "extraction", "kit")
 class Slots:
     """``with SLOTS:`` holds one of the machine's ``n`` slots for the run inside it."""
 
-    def __init__(self, n: int | None = None, folder: Path | None = None):
+    WAIT = "chain.wait"          # held shared by every chain run that waits for a slot
+    GATES = {False: "gate.lock", True: "chain.gate"}     # one poller per class at a time
+
+    def __init__(self, n: int | None = None, folder: Path | None = None, chained: bool = False):
         self.n = n or nproc()
         self.folder = Path(folder) if folder else BUILD / "slots"
+        self.chained = chained   # this process's runs are links of a chain (``chain()``)
         self._local = threading.local()
         self._sem = threading.BoundedSemaphore(self.n)
 
-    def _take(self):
+    def _open(self, name: str):
         self.folder.mkdir(parents=True, exist_ok=True)
-        while True:
-            for i in range(self.n):
-                fh = open(self.folder / f"{i}.lock", "a")
-                try:
-                    fcntl.flock(fh, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                    return fh
-                except BlockingIOError:
-                    fh.close()
-            time.sleep(POLL)
+        return open(self.folder / name, "a")
+
+    def _try(self, name: str, how: int):
+        """The file ``name`` opened and locked ``how`` without waiting, or None if it is held."""
+        fh = self._open(name)
+        try:
+            fcntl.flock(fh, how | fcntl.LOCK_NB)
+            return fh
+        except BlockingIOError:
+            fh.close()
+            return None
+
+    def chain_waiting(self) -> bool:
+        """Whether a run of a chain waits for a slot (someone holds ``chain.wait`` shared)."""
+        fh = self._try(self.WAIT, fcntl.LOCK_EX)
+        if fh is None:
+            return True
+        fh.close()                  # closing the file drops the lock
+        return False
+
+    def _free_slot(self):
+        for i in range(self.n):
+            fh = self._try(f"{i}.lock", fcntl.LOCK_EX)
+            if fh is not None:
+                return fh
+        return None
+
+    def _take(self):
+        """Wait in this class's queue, then for a free slot (the first class first); the slot's
+        locked file."""
+        held = []
+        try:
+            if self.chained:
+                held.append(self._open(self.WAIT))
+                fcntl.flock(held[-1], fcntl.LOCK_SH)          # announced before queueing
+            held.append(self._open(self.GATES[self.chained]))
+            fcntl.flock(held[-1], fcntl.LOCK_EX)              # blocks without CPU until it is our turn
+            while True:
+                if self.chained or not self.chain_waiting():
+                    fh = self._free_slot()
+                    if fh is not None:
+                        return fh
+                time.sleep(POLL)
+        finally:
+            for fh in reversed(held):
+                fh.close()
 
     def __enter__(self):
         self._sem.acquire()
@@ -75,6 +123,12 @@ class Slots:
 
 
 SLOTS = Slots()
+
+
+def chain() -> None:
+    """This process's heavy runs are links of a chain (a closed loop's process): a free slot goes
+    to them before any independent run (see the module's text)."""
+    SLOTS.chained = True
 
 
 def record(kind: str, key: str) -> None:

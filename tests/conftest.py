@@ -60,6 +60,14 @@ def signoff(signoff_run):
     return signoff_run[0]
 
 
+@pytest.fixture
+def no_handover(monkeypatch):
+    """The loop's hand-over stood in (nothing written, checked or characterised): ``prepare``
+    gives back the loop's folder alone, ``finish`` writes nothing."""
+    monkeypatch.setattr("taperloop.handover.prepare", lambda out, *a, **k: dict(out=out, part=None))
+    monkeypatch.setattr("taperloop.handover.finish", lambda *a, **k: {})
+
+
 @pytest.fixture(scope="session")
 def pool():
     from taperloop.cores import nproc

@@ -41,3 +41,56 @@ def test_a_heavy_run_holds_a_slot_and_enters_the_ledger_with_its_time(monkeypatc
     with pytest.raises(ValueError, match="unknown kind"):
         with slots.heavy_run("lunch", "x"):
             pass
+
+
+def _held(folder, name) -> bool:
+    """Whether someone holds the lock file ``name`` (a non-blocking exclusive try fails)."""
+    import fcntl
+    with open(folder / name, "a") as fh:
+        try:
+            fcntl.flock(fh, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            return True
+        return False
+
+
+def _wait_until(cond, what: str):
+    import time
+    for _ in range(2000):                      # a count of looks, each 5 ms apart
+        if cond():
+            return
+        time.sleep(0.005)
+    raise AssertionError(f"never happened: {what}")
+
+
+@pytest.mark.parametrize("first", ["independent", "chain"])
+def test_a_freed_slot_goes_to_a_waiting_chain_run_before_an_independent_one(tmp_path, first):
+    """One slot, held; an independent run and a chain run wait for it, in either order of arrival.
+    When it is freed the chain run takes it, the independent run after it; with no chain run
+    waiting the independent run takes a free slot at once."""
+    import threading
+    from taperloop import slots
+    folder = tmp_path / "slots"
+    plain, linked = slots.Slots(1, folder), slots.Slots(1, folder, chained=True)
+    order = []
+
+    def run(s, who):
+        with s:
+            order.append(who)
+
+    holder = slots.Slots(1, folder)
+    holder.__enter__()
+    threads = {"independent": threading.Thread(target=run, args=(plain, "independent")),
+               "chain": threading.Thread(target=run, args=(linked, "chain"))}
+    waiting = {"independent": lambda: _held(folder, "gate.lock"), "chain": plain.chain_waiting}
+    for who in (first, "chain" if first == "independent" else "independent"):
+        threads[who].start()
+        _wait_until(waiting[who], f"the {who} run waits")
+    assert order == []
+    holder.__exit__(None, None, None)
+    for t in threads.values():
+        t.join()
+    assert order == ["chain", "independent"]
+    assert not plain.chain_waiting()
+    run(plain, "alone")
+    assert order[-1] == "alone"

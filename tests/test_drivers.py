@@ -9,7 +9,7 @@ import json
 
 import pytest
 
-from taperloop.drivers_report import read_cases
+from taperloop.drivers_report import SHEET, read_cases
 from taperloop.handover import cell_files, liberty_files
 from taperloop.views import liberty
 
@@ -59,8 +59,11 @@ def test_extracted_energy_agrees_with_the_model_and_lies_above_the_floor(driver_
 
 
 def test_converged_cells_pass_kit_drc_and_lvs(driver_loops, work):
-    """The hand-over's kit DRC and LVS of each converged cell in its tap row (signoff.cellcheck,
-    run by the loop into its folder), as report.json records it."""
+    """The hand-over's kit DRC and LVS of each converged cell in its tap row, as report.json
+    records it: the LVS run by the loop into its folder, the DRC on one sheet of every converged
+    cell's bench (run_loops: signoff.sheet), whose merged report of both decks exists and whose
+    sheet holds exactly those benches."""
+    import klayout.db as kdb
     names = converged(driver_loops)
     assert len(names) == 15
     bad = {}
@@ -68,8 +71,18 @@ def test_converged_cells_pass_kit_drc_and_lvs(driver_loops, work):
         so = report(work, n)["signoff"]
         if not (so["drc_markers"] == 0 and so["drc_complete"] and so["lvs_match"]):
             bad[n] = (so["drc_markers"], so["lvs_problems"][:3])
-        assert list((work / "loops" / n / "signoff" / n).glob("drc/*.lyrdb")), n
+        assert list((work / "loops" / n / "signoff" / n).glob("lvs/*.lvsdb")), n
     assert not bad, bad
+    sheet = work / "loops" / SHEET
+    assert list(sheet.glob("drc/*_full.lyrdb"))
+    (gds,) = sheet.glob("*.gds")
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    benches = [kdb.Layout() for _ in names]
+    for n, b in zip(names, benches):
+        b.read(str(work / "loops" / n / "signoff" / n / "tb" / f"{n}_tb.gds"))
+    shapes = lambda l: sum(1 for c in l.each_cell() for li in l.layer_indexes() for _ in c.shapes(li).each())
+    assert shapes(ly) == sum(shapes(b) for b in benches) > 0
 
 
 def lib_checks(name: str, spec, rep: dict, text: str) -> list[str]:
@@ -131,3 +144,39 @@ def test_build_driver_rebuilds_a_converged_driver_byte_for_byte(driver_loops, wo
     assert sorted(p.name for p in tmp_path.iterdir()) == sorted(names)
     for f in names:
         assert (tmp_path / f).read_bytes() == (out / f).read_bytes(), f
+
+
+def test_the_hand_over_sheet_fails_the_one_damaged_driver_alone(driver_loops, work, tmp_path):
+    """run_loops checks the converged cells on one kit DRC sheet and finishes each hand-over with
+    its own part (sign_off_on_sheet).  Two converged hand-overs prepared again from their reports,
+    each bench a copy, one copy with a lone Metal1 wire under the kit's minimum width (M1.a,
+    0.16 um: 0.10 um planted): on one sheet, the damaged one's report counts M1.a and is not
+    signed off, the other's is clean and signed off; a record without a prepared hand-over passes
+    through as it was."""
+    from damage import layout
+    from taperloop.drivers_report import sign_off_on_sheet
+    from taperloop.signoff.lvs import LvsResult
+    from taperloop.signoff.sheet import Part
+    a, b = converged(driver_loops)[:2]
+    records = []
+    for n in (a, b):
+        src = work / "loops" / n / "signoff" / n / "tb" / f"{n}_tb.gds"
+        out = tmp_path / n
+        out.mkdir()
+        gds = out / src.name
+        if n == a:
+            layout.thin_wire(src, gds, "Metal1", width=0.10, length=1.0, clear=0.36)
+        else:
+            gds.write_bytes(src.read_bytes())
+        rep = dict(report(work, n), signoff=None)
+        pending = dict(out=out, rep=rep, files=[], part=Part(n, gds, f"{n}_tb"),
+                       lvs=LvsResult(f"{n}_tb", True), drc=None, liberty_seconds=0, liberty_decks=0, seconds=0)
+        records.append(dict(cell=n, status="converged", pending=pending))
+    records.append(dict(cell="tl_drv_not_converged", status="iteration limit reached"))
+    done = sign_off_on_sheet(records, tmp_path / "sheet" / "drc")
+    assert [r["cell"] for r in done] == [a, b, "tl_drv_not_converged"] and done[2] == records[2]
+    assert all("pending" not in r for r in done)
+    so = {n: json.loads((tmp_path / n / "report.json").read_text())["signoff"] for n in (a, b)}
+    assert so[a]["drc_markers"] >= 1 and not so[a]["drc_clean"] and done[0]["handover"]["signed_off"] is False
+    assert so[b]["drc_markers"] == 0 and so[b]["drc_clean"] and done[1]["handover"]["signed_off"] is True
+    assert json.loads((tmp_path / a / "loop.json").read_text())["handover"]["signed_off"] is False

@@ -208,7 +208,7 @@ def test_a_polarity_change_against_a_fixed_polarity_is_caught(monkeypatch, tmp_p
     assert calls[:2] == ["inverting", "inverting"] and simulated == ["inverting"]
 
 
-def test_under_either_a_change_of_polarity_is_announced_and_recorded(monkeypatch, tmp_path):
+def test_under_either_a_change_of_polarity_is_announced_and_recorded(monkeypatch, tmp_path, no_handover):
     """"either" leaves the polarity to the sizer at every iteration, but a change between two
     iterations is never silent: a progress line names it and loop.json records it; its twin (no
     change) announces and records nothing."""
@@ -220,7 +220,6 @@ def test_under_either_a_change_of_polarity_is_announced_and_recorded(monkeypatch
     changed = [s for s in said if "polarity changed" in s]
     assert len(changed) == 1 and "iteration 2: polarity changed from inverting to non-inverting" in changed[0]
     _run_loop(monkeypatch, tmp_path / "record", "non-inverting")     # fresh stand-ins: two iterations, no more
-    monkeypatch.setattr("taperloop.handover.deliver", lambda *a, **k: {})
     rec = loop_mod.loop(SPECS[FEW[1]], tmp_path / "loop2", None, max_iter=2, kind="hv", progress=lambda s: None)
     assert rec["polarity_changes"] == [dict(iteration=2, **{"from": "inverting", "to": "non-inverting"},
                                             stages_from=rec["polarity_changes"][0]["stages_from"],
@@ -233,12 +232,11 @@ def test_under_either_a_change_of_polarity_is_announced_and_recorded(monkeypatch
     assert not [s for s in said if "polarity" in s] and simulated == ["inverting"] * 3
 
 
-def test_the_loop_record_states_the_polarity(monkeypatch, tmp_path):
+def test_the_loop_record_states_the_polarity(monkeypatch, tmp_path, no_handover):
     """loop.json: the design's polarity, the spec's, and the design record's (the hand-over of
     the cell stood in: nothing is drawn here)."""
     _run_loop(monkeypatch, tmp_path, None)                     # its stand-ins, but simulating to the end
     monkeypatch.setattr(loop_mod, "simulate_design", lambda d, name, s, pool, **kw: (_sims(d), 1e-8))
-    monkeypatch.setattr("taperloop.handover.deliver", lambda *a, **k: {})
     rec = loop_mod.loop(SPECS[FEW[1]], tmp_path / "loop1", None, max_iter=1, kind="hv", progress=lambda s: None)
     assert (rec["polarity"], rec["spec"]["polarity"], rec["design"]["polarity"]) == ("inverting", "either", "inverting")
 

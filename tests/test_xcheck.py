@@ -230,7 +230,7 @@ def nearest_edge(sims: list[dict]) -> tuple[int, str, str]:
                key=lambda k: hi / sims[k[0]][f"tau_{k[1]}"] if k[2] == "above" else sims[k[0]][f"tau_{k[1]}"] / lo)
 
 
-def test_the_loop_goes_on_after_magic_refuses_and_aims_by_the_spread(tmp_path, monkeypatch):
+def test_the_loop_goes_on_after_magic_refuses_and_aims_by_the_spread(tmp_path, monkeypatch, no_handover):
     """loop() with its simulations made up (klayout-pex: every stage and the output where the
     sizing put them; Magic: the same, but the output 0.5 % past the window where it is nearest
     an edge, the first time it is asked) and its refit a copy: the iteration Magic refuses is not converged and
@@ -239,7 +239,7 @@ def test_the_loop_goes_on_after_magic_refuses_and_aims_by_the_spread(tmp_path, m
     output inside."""
     import csv
     import json
-    from taperloop import handover, loop as L
+    from taperloop import loop as L
     asked, guards_used, aimed = [], [], []
     lo, hi = SPEC.band
 
@@ -263,7 +263,6 @@ def test_the_loop_goes_on_after_magic_refuses_and_aims_by_the_spread(tmp_path, m
     monkeypatch.setattr(L, "refit_all", lambda d, models, sims, src, dst, tag: L.seed_fits(src, dst))
     monkeypatch.setattr(L, "resize_local", lambda d, m, g=0.0: guards_used.append(g) or real_local(d, m, g))
     monkeypatch.setattr(xcheck, "aimed_guard", spy_aimed)
-    monkeypatch.setattr(handover, "deliver", lambda *a, **k: {})
     rec = L.loop(SPEC, tmp_path / "run", None, progress=lambda s: None)
     rows = list(csv.DictReader((tmp_path / "run" / "loop.csv").open()))
     refused = [r for r in rows if "magic" in json.loads(r["extractors"]) and r["in_window"] == "False"]

@@ -35,8 +35,8 @@ from ..build import BUILD, ROOT, gds_options
 from ..cells import CELL_NAMES, build, build_all, new_layout
 from ..cells.driver import DriverSpec, InvSize, ShifterSize, register
 from ..tech import T, orfs_platform
-from .drc import DrcResult, count_markers
-from .kit import deck_dir, kit_python, own_run_dir, run
+from .drc import DrcResult, drc_args, result
+from .kit import own_run_dir, run
 from .lvs import LvsResult, run_lvs
 from ..cores import nproc
 
@@ -261,12 +261,9 @@ def run_drc_block(gds: Path, top: str, run_dir: Path, flat: bool = False) -> Drc
     """Kit DRC as signoff.drc.run_drc runs it (both decks, --no_density); ``flat`` adds
     --run_mode=flat (the maximal deck crashed on hierarchy before, see the README)."""
     with own_run_dir(run_dir) as run_dir:
-        args = [kit_python(), str(deck_dir() / "drc/run_drc.py"), f"--path={gds}", f"--topcell={top}",
-                "--no_density", f"--run_dir={run_dir}"] + (["--run_mode=flat"] if flat else [])
-        code, secs = run(args, run_dir / "drc.log", guard=guards.KIT_BLOCK)
-        n, by_rule, nrep = count_markers(run_dir)
-        full = any(f.name.endswith("_full.lyrdb") for f in run_dir.glob("*.lyrdb"))
-        return DrcResult(top, n, dict(sorted(by_rule.items())), secs, code, nrep, full)
+        code, secs = run(drc_args(gds, top, run_dir, *(["--run_mode=flat"] if flat else [])), run_dir / "drc.log",
+                         guard=guards.KIT_BLOCK)
+        return result(top, run_dir, code, secs)
 
 
 def drc_block(gds: Path, run_dir: Path) -> tuple[DrcResult, str]:

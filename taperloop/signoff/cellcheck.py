@@ -18,13 +18,25 @@ from .sheet import Part, run_sheet
 SHEET = "sheet"             # the DRC sheet's folder under the sign-off root
 
 
+def _bench_lvs(name: str, d: Path) -> tuple[Part, object]:
+    gds, cdl, top = sandwich(name, d / "tb")
+    return Part(name, gds, top), run_lvs(gds, cdl, top, d / "lvs")
+
+
+def bench_lvs(name: str, root: Path = BUILD / "signoff") -> tuple[Part, object]:
+    """The cell's bench (``<root>/<cell>/tb``) and its kit LVS (``<root>/<cell>/lvs``): (the bench
+    as a sheet's part, signoff.lvs.LvsResult).  Its DRC is left to a sheet of several benches."""
+    with own_folder(root / name):
+        return _bench_lvs(name, root / name)
+
+
 def check_cell(name: str, root: Path = BUILD / "signoff") -> dict:
+    """The cell's bench through the kit DRC and LVS, each its own run under ``<root>/<cell>``."""
     d = root / name
     with own_folder(d):             # the bench and both runs: one worker per cell folder at a time
-        gds, cdl, top = sandwich(name, d / "tb")
-        drc = run_drc(gds, top, d / "drc")
-        lvs = run_lvs(gds, cdl, top, d / "lvs")
-    return dict(cell=name, drc=drc, lvs=lvs)
+        part, lvs = _bench_lvs(name, d)
+        drc = run_drc(part.gds, part.top, d / "drc")
+    return dict(cell=name, drc=drc, lvs=lvs, part=part)
 
 
 def check_all(names=None, jobs: int | None = None, progress=print, root: Path = BUILD / "signoff") -> list[dict]:

@@ -25,8 +25,10 @@ from taperloop import slots
 # 2026-12-17) of the commit that put the library's, the test drivers' and the planted rule cases' kit DRC
 # each on one sheet (kit runs 154 -> 119) after parallel fingers were folded for simulation (the loop of
 # tl_drv_r100k_c500f_t1n_w30 converges in 9 iterations instead of 8: +12 decks, +1 extraction;
-# tests/test_fold.py: +2 decks); the reruns are the tests' own (six decks, one extraction)
-STATED = {"ngspice": (1841, 1835), "extraction": (125, 124), "kit": (119, 119)}
+# tests/test_fold.py: +2 decks); the reruns are the tests' own (six decks, one extraction).  Kit runs
+# 119 -> 106: the 15 converged loops' cells on one DRC sheet (drivers_report.run_loops) instead of one
+# DRC run each, and test_drivers' sheet with one damaged driver bench (+1)
+STATED = {"ngspice": (1841, 1835), "extraction": (125, 124), "kit": (106, 106)}
 
 
 def session() -> dict:
