@@ -34,7 +34,9 @@ $(PEXSTAMP):
 	$(PEX)/bin/pip install -q klayout-pex==$(KPEX_VERSION)
 	touch $(PEXSTAMP)
 
-venv: $(STAMP) $(PEXSTAMP)
+# both environments at once: two independent installs, mostly waiting on the package index
+venv:
+	@$(MAKE) --no-print-directory -j2 $(STAMP) $(PEXSTAMP)
 
 # the closed loop: size, draw, extract, simulate, refit until the sizes settle; then the driver
 # (GDS, CDL, LEF, Verilog, Liberty at every corner, report) in its folder; exit 1 unless converged

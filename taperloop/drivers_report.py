@@ -143,15 +143,19 @@ def _loop_process() -> None:
     chain()
 
 
+# A loop holds no slot while it sizes, one while it extracts and six while it simulates, so one loop
+# per core made loops wait for a free process while cores idled (measured, 8 cores: the 16 loops
+# took 863 s, the longest of them 640 s; the ninth, 505 s long, started when one of the first eight ended)
+LOOPS_PER_CORE = 4
 SHEET = "signoff_sheet"         # the folder, under the loops' root, of their cells' kit DRC sheet
 
 
 def run_loops(cases: list[Spec], kinds=("cv", "hv"), max_iter: int | None = None, out_root: Path | None = None,
               jobs: int | None = None) -> dict:
-    """Every (case, kind) through the loop, ``jobs`` loops at once (one per core unless given), each
-    in a process of its own: the loops' own Python (sizing, refitting) runs on as many cores as
-    there are loops instead of taking turns in one interpreter, and their tool runs go first in the
-    machine's slots (slots.chain).  The converged cells are then checked on one kit DRC sheet
+    """Every (case, kind) through the loop, each in a process of its own, up to ``LOOPS_PER_CORE``
+    per core (``jobs``: the cores, nproc unless given) at once: the loops' own Python (sizing,
+    refitting) runs on as many cores as there are loops instead of taking turns in one interpreter,
+    and their tool runs go first in the machine's slots (slots.chain).  The converged cells are then checked on one kit DRC sheet
     (``<root>/signoff_sheet``, signoff.sheet: one run instead of one per cell) and each loop's
     hand-over completed with its part (loop.finish_loop).  Returns {cell name: loop record}."""
     from .loop import MAX_ITER
@@ -163,7 +167,7 @@ def run_loops(cases: list[Spec], kinds=("cv", "hv"), max_iter: int | None = None
     if not work:
         return {}
     n = len(work)
-    with ProcessPoolExecutor(max_workers=max(2, min(jobs, n)), initializer=_loop_process,
+    with ProcessPoolExecutor(max_workers=max(2, min(n, LOOPS_PER_CORE * jobs)), initializer=_loop_process,
                              mp_context=multiprocessing.get_context("spawn")) as ex:
         res = list(ex.map(run_case, [s for s, _ in work], [k for _, k in work], [max_iter] * n, [root] * n,
                           [True] * n))
