@@ -69,11 +69,12 @@ compare: venv
 template: $(STAMP)
 	$(BIN)/taperloop template
 
-# the suite on one xdist worker per core (tests/conftest.py: a module whole to one worker), then the
-# checks of the suite's own structure, which read what the first run did (tests/after/)
+# the suite on one xdist worker per core (tests/conftest.py: a module whole to one worker, the groups
+# in conftest's order: --no-loadscope-reorder, else xdist sorts them by their number of tests), then
+# the checks of the suite's own structure, which read what the first run did (tests/after/)
 test: venv
 	$(BIN)/python -m taperloop.slots
-	$(BIN)/pytest -q -rs -n $$($(BIN)/python -m taperloop.cores) --dist loadgroup \
+	$(BIN)/pytest -q -rs -n $$($(BIN)/python -m taperloop.cores) --dist loadgroup --no-loadscope-reorder \
 		--junitxml=build/junit.xml --ignore=tests/after tests; main=$$?; \
 	$(BIN)/pytest -q -rs --junitxml=build/junit-after.xml tests/after; after=$$?; \
 	exit $$(( main ? main : after ))

@@ -143,17 +143,17 @@ def _loop_process() -> None:
     chain()
 
 
-# A loop holds no slot while it sizes, one while it extracts and six while it simulates, so one loop
-# per core made loops wait for a free process while cores idled (measured, 8 cores: the 16 loops
-# took 863 s, the longest of them 640 s; the ninth, 505 s long, started when one of the first eight ended)
-LOOPS_PER_CORE = 4
+# Loops at once per core.  Two per core (16 on 8 cores) ran each loop slower than one per core, so
+# much that the 16 took longer (measured: 1010 s against 863 s): 16 processes' own Python (sizing,
+# refitting) on top of the tool runs in the slots oversubscribed the cores (load average 40)
+LOOPS_PER_CORE = 1
 SHEET = "signoff_sheet"         # the folder, under the loops' root, of their cells' kit DRC sheet
 
 
 def run_loops(cases: list[Spec], kinds=("cv", "hv"), max_iter: int | None = None, out_root: Path | None = None,
               jobs: int | None = None) -> dict:
-    """Every (case, kind) through the loop, each in a process of its own, up to ``LOOPS_PER_CORE``
-    per core (``jobs``: the cores, nproc unless given) at once: the loops' own Python (sizing,
+    """Every (case, kind) through the loop, each in a process of its own, ``LOOPS_PER_CORE`` per core
+    (``jobs``: the cores, nproc unless given) at once: the loops' own Python (sizing,
     refitting) runs on as many cores as there are loops instead of taking turns in one interpreter,
     and their tool runs go first in the machine's slots (slots.chain).  The converged cells are then checked on one kit DRC sheet
     (``<root>/signoff_sheet``, signoff.sheet: one run instead of one per cell) and each loop's

@@ -18,8 +18,10 @@ def kit_available() -> bool:
 # test_drivers and test_loop.  Heavy tool runs hold a machine-wide slot (taperloop.slots), so the
 # workers together never run more than nproc() of them at once.
 SHARED = {"test_drivers": "loops", "test_loop": "loops"}
-# the groups that take longest, first: the workers take groups in the order of the items, so the
-# long ones start at once and the short ones fill the other workers around them
+# the groups that take longest, first: the workers take groups in the order of the items (make test
+# passes --no-loadscope-reorder: pytest-xdist would otherwise hand out the groups with the most tests
+# first, and the 16 loops, a group of few tests, started 150-275 s late), so the long ones start at
+# once and the short ones fill the other workers around them
 FIRST = ("loops", "test_char", "test_block", "test_lvs_damage", "test_signoff", "test_damage", "test_abut",
          "test_shifters", "test_ls_fit", "test_size", "test_driver_layout", "test_polarity", "test_models")
 

@@ -94,3 +94,17 @@ def test_a_freed_slot_goes_to_a_waiting_chain_run_before_an_independent_one(tmp_
     assert not plain.chain_waiting()
     run(plain, "alone")
     assert order[-1] == "alone"
+
+
+def test_the_suite_hands_out_its_groups_in_its_own_order(request):
+    """`make test` keeps conftest's order of the worker groups (the 16 loops first): pytest-xdist
+    otherwise hands out the groups with the most tests first, and the loops started 150-275 s
+    into the run (measured on 8 cores).  The Makefile passes the option, and a suite run under
+    load-group scheduling has it off."""
+    from pathlib import Path
+    make = (Path(__file__).resolve().parent.parent / "Makefile").read_text()
+    (line,) = [l for l in make.splitlines() if "--dist loadgroup" in l]
+    assert "--no-loadscope-reorder" in line
+    opt = request.config.option
+    if getattr(opt, "dist", "no") == "loadgroup":
+        assert opt.loadscopereorder is False
