@@ -64,6 +64,52 @@ def run_ci(clone: Path, cores: list[int] | None) -> dict:
                 exit=os.waitstatus_to_exitcode(status), checks=m.group(0) if m else "(no table)", log=str(log))
 
 
+# The machine's own speed beside each measurement: the same fixed deck (eight lv inverters, 100 ns
+# with the characterisation settings) on the first core the run used, before the run and after it,
+# the least of REF_RUNS each.  This machine's CPUs are shared with work outside it: one
+# characterisation deck (tl_ls_up_iso, one load) took 0.54 s at 19:00 and 1.0 s at 21:40 the same
+# day, the machine otherwise idle both times; a wall time is read beside the reference taken with it.
+REF_RUNS = 3
+REFERENCE_DECK = """* bench_ci reference: eight lv inverters in a chain
+.lib cornerMOSlv.lib mos_tt
+.temp 27
+.option reltol=1e-4 trtol=1 chgtol=1e-16 method=gear
+.subckt tl_ref_inv a y vdd
+Xn y a 0 0 sg13_lv_nmos w=1u l=0.13u
+Xp y a vdd vdd sg13_lv_pmos w=2u l=0.13u
+.ends
+Vdd vdd 0 1.2
+Vin n0 0 pulse(0 1.2 1n 100p 100p 10n 20n)
+""" + "".join(f"X{i} n{i} n{i + 1} vdd tl_ref_inv\n" for i in range(8)) + """C1 n8 0 20f
+.tran 1n 100n 0 1n
+.meas tran chain_delay TRIG v(n0) VAL=0.6 RISE=1 TARG v(n8) VAL=0.6 RISE=1
+.end
+"""
+
+
+def reference_seconds(cores: list[int] | None) -> float:
+    """The least wall seconds of REF_RUNS runs of REFERENCE_DECK (pinned to ``cores`` if given),
+    with the kit's start-up file and one thread, as every deck of ours runs."""
+    from .guards import tool_env
+    from .tech import kit_root
+    with tempfile.TemporaryDirectory(prefix="ci-ref-") as d:
+        init = (kit_root() / "libs.tech/ngspice/.spiceinit").read_text()
+        (Path(d) / ".spiceinit").write_text(init + "\nset num_threads=1\n")
+        (Path(d) / "ref.sp").write_text(REFERENCE_DECK)
+        cmd = ["ngspice", "-b", "ref.sp"]
+        if cores is not None:
+            cmd = ["taskset", "-c", str(cores[0])] + cmd
+        best = None
+        for _ in range(REF_RUNS):
+            t0 = time.monotonic()
+            p = subprocess.run(cmd, cwd=d, env=tool_env(), capture_output=True, text=True)
+            if p.returncode != 0:
+                raise RuntimeError(f"the reference deck failed: {p.stderr[-400:]}")
+            t = time.monotonic() - t0
+            best = t if best is None else min(best, t)
+    return round(best, 3)
+
+
 def cpu_shares(clone: Path, top: int = 12) -> dict:
     """Where a run's time went, from the clone's ledger (taperloop.slots): CPU seconds per test
     module (each worker and the tools it waited for; tests/conftest.py), the greatest ``top``
@@ -99,13 +145,16 @@ def markdown(runs: list[dict]) -> str:
     out = ["# CI: wall time and core use", "",
            "Measured by `make bench-ci`: a clean clone, `bash .ci/run` in an empty HOME (installs, the "
            "suite on one worker per core, the structure checks, the unmet list), with no other work on the "
-           "cores it ran on. Core use: CPU seconds over wall seconds x cores.", "",
-           "| cores | wall (min) | CPU (min) | core use | exit | checks | commit | date |",
-           "|---|---|---|---|---|---|---|---|"]
+           "cores it ran on. Core use: CPU seconds over wall seconds x cores. Reference: the machine's own "
+           "speed when the run was taken, a fixed ngspice deck (`bench_ci.REFERENCE_DECK`) on the run's first "
+           "core before and after it (seconds, the least of three; lower is faster).", "",
+           "| cores | wall (min) | CPU (min) | core use | reference (s) | exit | checks | commit | date |",
+           "|---|---|---|---|---|---|---|---|---|"]
     for r in runs:
+        ref = " / ".join(f"{x:.2f}" for x in r["reference_s"]) if r.get("reference_s") else "-"
         out.append(f"| {r['cores']}{' (taskset)' if r['pinned'] else ''} | {r['wall_s'] / 60:.1f} | "
-                   f"{r['cpu_s'] / 60:.1f} | {r['use']:.2f} | {r['exit']} | {r['checks']} | `{r['commit']}` | "
-                   f"{r['date']} |")
+                   f"{r['cpu_s'] / 60:.1f} | {r['use']:.2f} | {ref} | {r['exit']} | {r['checks']} | "
+                   f"`{r['commit']}` | {r['date']} |")
     for r in runs:
         out += cpu_share_lines(f"{r['cores']} cores{' (taskset)' if r['pinned'] else ''}", r)
     return "\n".join(out) + "\n"
@@ -125,7 +174,9 @@ def main(argv=None) -> int:
             continue
         clone = clean_clone(ROOT / "build" / "bench" / f"ci-{name}")
         print(f"ci bench: {name}: .ci/run in {clone}", file=sys.stderr)
+        ref_before = reference_seconds(cores)
         r = run_ci(clone, cores)
+        r["reference_s"] = [ref_before, reference_seconds(cores)]
         r.pop("log")
         r["cpu_shares"] = cpu_shares(clone)
         record[name] = dict(r, commit=commit, date=dt.date.today().isoformat())

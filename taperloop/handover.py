@@ -6,7 +6,10 @@ power pins), Liberty at every point the library ships (``<cell>_<corner>_<T>.lib
 -40/27/125 C), with input slews reaching the driver's real input edge and loads bracketing C_L
 -- and ``report.md`` / ``report.json``: the extracted figures beside the model's, the kit DRC /
 LVS verdict of the cell in its tap row, and the design, from which ``rebuild``
-(``taperloop build-driver``) draws exactly that cell again.
+(``taperloop build-driver``) draws exactly that cell again.  ``prepare`` writes all but the
+report (the kit LVS and, for a loop on its own, the kit DRC run beside the Liberty decks);
+``finish`` writes the report with the DRC verdict: the cell's own run, or its part of one sheet
+when several loops hand over at once (drivers_report.run_loops).
 
 A loop that did not converge writes its last cell (GDS, CDL) and the report, whose first line
 (report.md) and status (report.json) say NOT CONVERGED and why; no Liberty, no LEF, no Verilog.
@@ -218,11 +221,6 @@ def finish(pending: dict, drc=None) -> dict:
                 seconds=round(pending["seconds"] + time.time() - t0, 1))
 
 
-def deliver(out: Path, rec: dict, d, sims: list[dict], pool, last_row: dict | None = None) -> dict:
-    """The whole hand-over of one loop: ``prepare`` (the cell's own kit DRC with it), ``finish``."""
-    return finish(prepare(out, rec, d, sims, pool, last_row))
-
-
 # --- report.md ---------------------------------------------------------------------------------------
 def _num(v, fmt: str = ".3f") -> str:
     return "n/a" if v is None else f"{v:{fmt}}"
@@ -372,4 +370,4 @@ def rebuild(path: Path, out: Path, pool, lib: bool = True, checked: tuple | None
     return files
 
 
-__all__ = ["deliver", "rebuild", "checked_spec", "ReportError", "cell_files", "liberty_files", "markdown"]
+__all__ = ["prepare", "finish", "rebuild", "checked_spec", "ReportError", "cell_files", "liberty_files", "markdown"]
