@@ -174,28 +174,37 @@ See `reports/models.md`, `reports/drivers.md`, `reports/shifters.md`, `reports/c
   `tl_lv_inv_4` = 1.00 x `sg13g2_inv_4` area. `tl_ls_dn` 36.3 um2 = 0.16 x `sg13g2_LevelDown`
   (compared whole, extracted, at 15 points); at tt 27 C, 50 fF: delay 251 / 845 ps against
   96 / 528 ps, energy 41.5 against 62.0 fJ per transition.
-- **Tests**: 931 checks, none skipped (`make test`: 924 in the suite, then 7 checks of the suite's
+- **Tests**: 935 checks, none skipped (`make test`: 928 in the suite, then 7 checks of the suite's
   own structure). `.ci/run` on a clean clone of this tree with an empty `HOME`, the machine
-  otherwise idle (`make bench-ci`, `reports/bench_ci.md`, with the CPU per test module and the
-  seconds heavy runs held a slot): 8 cores, 24.3 min wall, 169 CPU-min, core use 0.87, green;
-  pinned to 2 cores (`taskset -c 0,1`), 48.8 min, 95 CPU-min, core use 0.97 (the project's figures
-  are 20 and 45 min: unmet row `ci-time`). The same work takes 169 CPU-min on 8 cores and 95 on 2:
-  eight of this machine's CPUs do about 4.5 cores' work. The suite runs on one pytest-xdist worker
-  per core (`nproc`), a test module
-  whole to one worker, the 16 closed loops (which feed `test_drivers` and `test_loop`) in one group
-  scheduled first; every heavy run (an ngspice deck, an extraction, a kit DRC or LVS) holds one of
-  `nproc` machine-wide slots (`taperloop/slots.py`, `flock`ed files), so the workers together run
-  no more than the cores hold; kit DRC/LVS runs are cached by their inputs like decks and
-  extractions, so a cell signed off by two tests is checked once. Every heavy run enters a
-  ledger; `tests/after/test_suite_structure.py` holds the counts of a clean run (1841 decks of
-  which 1835 distinct, 125 extractions / 124, 119 kit runs) and fails on a job run twice. The
-  ledger also keeps each run's seconds in its slot and each test module's CPU seconds, which
-  `make bench-ci` reports (no test reads a time). What took CPU out of the suite (2 cores: 109 CPU-min measured before,
-  95 now): parallel fingers folded for simulation (a driver's Liberty deck 32 s -> 6.7 s), the
-  kit DRC of the library, the test drivers and the planted rule cases each on one sheet (154 kit
-  runs -> 119), and the sizer's traversal without repeated per-state work (a loop's resize 17.7 s
-  -> 5.8 s, the same designs to the bit). The longest path on 8 cores is the 16 loops, whose
-  Python shares one process.
+  otherwise idle (`make bench-ci`, `reports/bench_ci.md`, with the CPU per test module, the
+  seconds heavy runs held a slot, and the machine's own speed taken beside each run): 8 cores,
+  15.2 min wall, 106 CPU-min, core use 0.87, green; pinned to 2 cores (`taskset -c 0,1`),
+  36.6 min, 72 CPU-min, core use 0.99, green (the project's figures are 20 and 45 min: both
+  met). This machine's CPUs are shared with work outside it, and its speed moves: one characterisation deck (`tl_ls_up_iso`, one load)
+  took 0.54 s at 19:00 and 1.0 s at 21:40 the same day, both times on an idle machine; the
+  reference deck took 1.75 s before the 8-core run and 1.32 s after it, 1.18 s and 1.11 s around
+  the pinned one (an earlier pinned run of the same code, at about half that speed, took
+  56.8 min). The suite runs on one pytest-xdist worker per core (`nproc`), a test module whole to one worker, and the workers take
+  the groups in `tests/conftest.py`'s order (`--no-loadscope-reorder`: pytest-xdist otherwise hands
+  out the groups with the most tests first, and the 16 closed loops, a group of few tests, started
+  150-275 s late). The 16 loops (which feed `test_drivers` and `test_loop`) run one per core, each
+  in a process of its own (`drivers_report.run_loops`; their own Python, sizing and refits, no longer
+  takes turns in one interpreter), and their heavy runs go first: every heavy run (an ngspice deck,
+  an extraction, a kit DRC or LVS) holds one of `nproc` machine-wide slots (`taperloop/slots.py`,
+  `flock`ed files, a waiter blocked in the kernel, one poller per class), and a free slot goes to a
+  loop's run before an independent one (`slots.chain`: each of a loop's runs waits for the one
+  before it; characterisation decks do not). The converged loops' cells are checked on one kit DRC
+  sheet (`<loops>/signoff_sheet`) instead of one DRC run each; kit DRC runs one thread each
+  (`--density_thr=1`, as ngspice runs one); the two Python environments install at once. Kit
+  DRC/LVS runs are cached by their inputs like decks and extractions, so a cell signed off by two
+  tests is checked once. Every heavy run enters a ledger; `tests/after/test_suite_structure.py`
+  holds the counts of a clean run (1841 decks of which 1835 distinct, 125 extractions / 124, 106
+  kit runs) and fails on a job run twice. The ledger also keeps each run's seconds in its slot and
+  each test module's CPU seconds, which `make bench-ci` reports (no test reads a time). What took
+  time out of the suite before this: parallel fingers folded for simulation (a driver's Liberty
+  deck 32 s -> 6.7 s), the kit DRC of the library, the test drivers and the planted rule cases
+  each on one sheet (154 kit runs -> 119), and the sizer's traversal without repeated per-state
+  work (a loop's resize 17.7 s -> 5.8 s, the same designs to the bit).
   Parallel work follows `nproc` (CPU affinity and a cgroup CPU quota).
 
 ## The row template in one paragraph
@@ -220,6 +229,10 @@ than the pitch), at most 36.5 um of cells apart. Details: `docs/template.md`.
   farthest reach of any rule on the layers our cells draw) and checked in one kit DRC run, each
   marker counted to the bench it lies on; a marker on no bench fails every one. A kit DRC run of
   an inverter's bench takes 24 s, nearly all of it start-up and rule decks; the sheet of 24, 18.5 s.
+  Several closed loops run at once (`taperloop drivers`, the tests' 16) hand over their converged
+  cells with one such sheet (each report's DRC verdict is its cell's part; a test plants a thin
+  Metal1 wire in one of two driver benches and only that driver is not signed off); a loop run
+  alone (`make driver`) checks its cell in a run of its own.
 - A real block (`tests/cases/block/`): every row cell, every shifter and a generated driver,
   placed and routed by OpenROAD-flow-scripts on our 7.56 um rows (tapcell with `tl_tap`, VDD/VSS
   followpins, each row's VDDH Metal2 track strapped by the PDN), the merged GDS through the kit's

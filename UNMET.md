@@ -38,7 +38,6 @@ met.
 | licence-version | no licence, no `taperloop --version` | LICENSE (compatible with the kit's Apache-2.0), `--version` | neither | issue 20 |
 | progress-quiet | long runs print nothing until done (`taperloop cells` 8 min) | progress lines on stderr, `-q` to silence them | none | issue 20 |
 | report-churn | committed reports hold run times, so every run dirties the tree | reports hold only what changes with the design | `reports/cells.md` holds run times | `reports/cells.md`, issue 20 |
-| ci-time | `.ci/run` on a clean clone takes longer than the project's figures | within 20 min on 8 cores and within 45 min pinned to 2 (`make bench-ci`) | 8 cores: 24.3 min, 169 CPU-min, core use 0.87, green; pinned to 2: 48.8 min, 94.7 CPU-min, core use 0.97 (its only failures: the structure counts and the fault-maker scan reading two new function names, both fixed since). The same suite takes 169 CPU-min on 8 cores and 95 on 2: eight of this machine's CPUs do about 4.5 cores' work. The longest path on 8 cores is the 16 closed loops, whose Python (sizing, refits) shares one process; on 2 cores it is the work itself: ngspice 2773 s, klayout-pex 1584 s, kit DRC/LVS 1186 s in a slot | `reports/bench_ci.md`, issue 27 |
 
 ## Notes on the rows (the evidence, as measured)
 
