@@ -91,10 +91,9 @@ def reference_seconds(cores: list[int] | None) -> float:
     """The least wall seconds of REF_RUNS runs of REFERENCE_DECK (pinned to ``cores`` if given),
     with the kit's start-up file and one thread, as every deck of ours runs."""
     from .guards import tool_env
-    from .tech import kit_root
+    from .spice.ngspice import spiceinit
     with tempfile.TemporaryDirectory(prefix="ci-ref-") as d:
-        init = (kit_root() / "libs.tech/ngspice/.spiceinit").read_text()
-        (Path(d) / ".spiceinit").write_text(init + "\nset num_threads=1\n")
+        (Path(d) / ".spiceinit").write_text(spiceinit())
         (Path(d) / "ref.sp").write_text(REFERENCE_DECK)
         cmd = ["ngspice", "-b", "ref.sp"]
         if cores is not None:

@@ -96,6 +96,11 @@ def _cached(res: Path) -> dict | None:
         return None
 
 
+def spiceinit() -> str:
+    """Our copy of the kit's .spiceinit: the kit's, plus one thread per ngspice."""
+    return (kit_root() / "libs.tech/ngspice/.spiceinit").read_text() + "\nset num_threads=1\n"
+
+
 def run_deck(deck: str, cache: bool = True, guard: float = guards.NGSPICE) -> dict:
     """Run one deck (full text, ending in .end); returns {meas name: value or None}.
 
@@ -115,8 +120,7 @@ def run_deck(deck: str, cache: bool = True, guard: float = guards.NGSPICE) -> di
         guards.clear_folder(d)
         # the kit's .spiceinit, plus one thread per ngspice: decks run in parallel processes, and
         # OpenMP threads of 8 decks at once on 8 cores made each deck 15-40x slower (measured)
-        init = (kit_root() / "libs.tech/ngspice/.spiceinit").read_text()
-        (d / ".spiceinit").write_text(init + "\nset num_threads=1\n")
+        (d / ".spiceinit").write_text(spiceinit())
         (d / "deck.sp").write_text(deck)
         log = d / "ngspice.log"
         with heavy_run("ngspice", f"{key} {deck.splitlines()[0][:100]}"):      # the deck's key and title line
