@@ -8,7 +8,7 @@ from pathlib import Path
 
 from .cells import CELL_NAMES, cell_def
 from .extract import extract_cell, subckt_name
-from .spice import func
+from .spice import bench, func
 from .spice.char import ARC_FAMILIES, GRIDS, LIB_CORNERS, LIB_TEMPS, cell_domains, characterise, template_name
 from .spice.ngspice import run_deck, temp_tag
 from .views import liberty
@@ -44,7 +44,7 @@ def dc_test(name: str, corner: str, temp: float, engine: str = "kpex") -> dict:
     m = run_deck(func.dc_deck(sub, ports, f"{name}_x", corner, temp))
     return dict(cell=name, corner=corner, temp=temp, i_vdd=-m["i_vdd"], i_vddh=-m["i_vddh"],
                 c_vdd=-m["q_vdd"] / 0.1, c_vddh=-m["q_vddh"] / 0.1,
-                levels={k[2:].upper(): v for k, v in m.items() if k.startswith("v_")})
+                levels={k[2:].upper(): m[k] for k in m if k.startswith("v_")})
 
 
 def functional(name: str, corner: str, temp: float, engine: str = "kpex",
@@ -57,13 +57,31 @@ def functional(name: str, corner: str, temp: float, engine: str = "kpex",
     return func.judge(run_deck(deck), checks)
 
 
+def cell_leakage(name: str, corner: str, temp: float, engine: str = "kpex") -> dict:
+    """{input state: {supply: current drawn (A)}} of the extracted cell, settled: a DC operating
+    point per state of its inputs (bench.leak_deck), each supply it has; one state, (), for a
+    cell without inputs."""
+    c = cell_def(name)
+    inputs = {p: c.domain_of(p) for p in c.inputs}
+    return netlist_leakage(extract_cell(name, engine), f"{name}_x", inputs, corner, temp)
+
+
+def netlist_leakage(sub_ports: tuple[str, list[str]], subckt: str, inputs: dict[str, str], corner: str,
+                    temp: float) -> dict:
+    """cell_leakage of any extracted netlist (sub, ports) whose subcircuit is ``subckt``, its
+    ``inputs`` {pin: domain} in order: the kit's cells beside ours in the reports."""
+    sub, ports = sub_ports
+    m = run_deck(bench.leak_deck(sub, ports, subckt, inputs, corner, temp))
+    return bench.leak_results(m, list(inputs), ports)
+
+
 def static_leak_nw(name: str, corner: str, temp: float) -> tuple[float, str | None]:
     c = cell_def(name)
     if not c.devices:
         return 0.0, None            # no devices of its own; its bench is DC-tested for shorts
-    r = dc_test(name, corner, temp)
-    # a few fA of either sign are the solver's floor, not leakage: no negative leakage
-    leak = max(0.0, (r["i_vdd"] * 1.2 + r["i_vddh"] * 3.3) * 1e9)
+    # held to the bench's resolution: a reading within it is written as the resolution, one below
+    # zero beyond it is an error (liberty.leakage_nw)
+    leak = liberty.cell_leakage_nw(name, cell_leakage(name, corner, temp), corner=corner, temp=temp)
     tie = None
     if c.family == "tie":
         tie = "1" if "tiehi" in name else "0"
@@ -78,6 +96,8 @@ def write_libs(out: Path = ROOT / "lib", corners=LIB_CORNERS, temps=LIB_TEMPS, j
     tasks = [(n, c, t, p) for c in corners for t in temps for n in logic_cells() for p in cell_def(n).inputs]
     tables = dict(zip(tasks, _pool(lambda x: characterise(x[0], x[1], x[2], pin=x[3]), tasks, jobs)))
     progress(f"characterised {len(tasks)} cell/corner/temperature points in {time.time() - t0:.1f} s")
+    points = [(n, c, t) for c in corners for t in temps for n in logic_cells()]
+    leaks = dict(zip(points, _pool(lambda x: cell_leakage(*x), points, jobs)))
     stat = [(n, c, t) for c in corners for t in temps for n in CELL_NAMES if n not in logic_cells()]
     statics = dict(zip(stat, _pool(lambda x: static_leak_nw(*x), stat, jobs)))
     files = []
@@ -92,7 +112,8 @@ def write_libs(out: Path = ROOT / "lib", corners=LIB_CORNERS, temps=LIB_TEMPS, j
                     doms = cell_domains(cd)
                     arcs = {p: tables[(n, c, t, p)] for p in cd.inputs}
                     text += liberty.logic_cell(cd, arcs, GRIDS[doms[0]]["slews"],
-                                               GRIDS[doms[1]]["loads"], template_name(doms))
+                                               GRIDS[doms[1]]["loads"], template_name(doms), corner=c, temp=t,
+                                               leakage=leaks[(n, c, t)])
                 else:
                     leak, tie = statics[(n, c, t)]
                     text += liberty.static_cell(cd, leak, tie)

@@ -33,17 +33,18 @@ def cmd_cells(a) -> int:
     if not a.cells:
         gds, top, rows = build_array(BUILD / "abut" / "tl_abut.gds")
         r = run_drc(gds, top, BUILD / "abut" / "drc")
-        abut = dict(cells=sum(len(x) for x in rows), kinds=len(CELL_NAMES), markers=r.markers if r.full else -1,
-                    seconds=r.seconds)
-        print(f"abutment array: {abut['cells']} placements, DRC {r.markers} markers ({r.seconds:.1f} s)")
+        abut = dict(cells=sum(len(x) for x in rows), kinds=len(CELL_NAMES), markers=r.markers, clean=r.clean,
+                    missing=r.missing, seconds=r.seconds)
+        print(f"abutment array: {abut['cells']} placements, DRC {r.summary()} ({r.seconds:.1f} s)")
     wall = time.time() - t0
-    ok = all(r["drc"].clean and r["lvs"].match for r in results) and (abut is None or abut["markers"] == 0)
+    ok = all(r["drc"].clean and r["lvs"].match for r in results) and (abut is None or abut["clean"])
     if not a.cells:
         (ROOT / "reports").mkdir(exist_ok=True)
         (ROOT / "reports" / "cells.md").write_text(cells_md(defs, results, abut, wall, jobs))
         print(f"wrote {ROOT / 'reports' / 'cells.md'}")
     summary = [dict(cell=r["cell"], drc_markers=r["drc"].markers, drc_full=r["drc"].full,
-                    drc_sheet_s=round(r["drc"].seconds, 1), lvs=r["lvs"].match, lvs_s=round(r["lvs"].seconds, 1),
+                    drc_missing=r["drc"].missing, drc_sheet_s=round(r["drc"].seconds, 1), lvs=r["lvs"].match,
+                    lvs_s=round(r["lvs"].seconds, 1),
                     problems=r["lvs"].problems[:20]) for r in results]
     (BUILD / "signoff").mkdir(parents=True, exist_ok=True)
     (BUILD / "signoff" / "summary.json").write_text(json.dumps(dict(cells=summary, abut=abut, wall=wall), indent=1))
@@ -122,6 +123,7 @@ def cmd_size(a) -> int:
     from .build import BUILD
     from .size import check_spec, size_cv
     from . import drvcell, drvreport
+    from .handover import signed_off, signoff_record, signoff_text
     spec = read_spec(a)
     name = spec.cell_name()
     out = check_out(Path(a.out) if a.out else BUILD / "runs" / name)
@@ -141,17 +143,21 @@ def cmd_size(a) -> int:
                  files={k: str(v.name) for k, v in files.items()})
     if no_single:
         extra["single_hv_missing"] = no_single
+    so = None
     if not a.no_signoff:
         from .signoff.cellcheck import check_cell
         r = check_cell(name, out / "signoff")
-        extra["signoff"] = dict(drc_markers=r["drc"].markers, drc_complete=r["drc"].full, lvs_match=r["lvs"].match,
-                                lvs_problems=r["lvs"].problems[:10])
-        print(f"sign-off: DRC {r['drc'].markers} markers, LVS {'match' if r['lvs'].match else 'FAIL'}")
+        so = signoff_record(r["drc"], r["lvs"])
+    extra["signoff"] = so
+    extra["signoff_status"] = SIGNOFF_NOT_RUN if so is None else signoff_text(so)
     rec = drvreport.as_json(d, name, single, extra)
     j, m = drvreport.write(out, rec)
     print(f"wrote {', '.join(str(v) for v in files.values())}, {j}, {m}")
-    ok = "signoff" not in extra or (extra["signoff"]["drc_markers"] == 0 and extra["signoff"]["lvs_match"])
-    return 0 if ok else 1
+    print(f"sign-off: {extra['signoff_status']}")       # the last line: the verdict, or that none was run
+    return 0 if a.no_signoff or signed_off(so) else 1
+
+
+SIGNOFF_NOT_RUN = "NOT RUN (--no-signoff): the cell was not checked by the kit DRC or LVS"
 
 
 def cmd_loop(a) -> int:

@@ -14,12 +14,13 @@ import klayout.db as kdb
 
 from .build import BUILD, write_gds
 from .cells import build
-from .characterise import ROOT, _pool
+from .characterise import ROOT, _pool, cell_leakage, netlist_leakage
 from .extract import extract_cell, extract_gds
 from .signoff.xor import kit_gds
-from .spice.bench import Arc, char_deck, char_results
+from .spice.bench import Arc, char_deck, char_results, leak_supplies, settle
 from .spice.ngspice import run_deck
 from .tech import kit_root
+from .views import liberty
 
 PAIRS = [("tl_lv_inv_4", "sg13g2_inv_4"), ("tl_lv_buf_2", "sg13g2_buf_4")]
 LOADS = [1e-15, 10e-15, 100e-15]
@@ -61,24 +62,43 @@ def measure(sub_ports, name: str, out_pin: str, positive: bool, corner: str, tem
     sub, ports = sub_ports
     pts = [(SLEW, l) for l in LOADS]
     arc = Arc("A", out_pin, positive)
-    half = 3e-9
-    for _ in range(4):
-        r = char_results(run_deck(char_deck(sub, ports, name, "lv", arc, pts, corner, temp, half)),
-                         pts, "lv", arc, half)
-        if r:
-            return r
-        half *= 3
-    raise RuntimeError(f"{name}: no settled result")
+    return settled(sub, ports, name, "lv", arc, pts, corner, temp, 3e-9)
 
 
-def _row(label, area, r):
+def settled(sub, ports, name, domain, arc, pts, corner, temp, half) -> list[dict]:
+    """char_results of the bench, its window grown until the outputs settle (bench.settle)."""
+    def attempt(half):
+        m = run_deck(char_deck(sub, ports, name, domain, arc, pts, corner, temp, half))
+        return m, char_results(m, pts, domain, arc, half)
+    return settle(attempt, half, f"{name} {corner} {temp} C")[0]
+
+
+def leakage_pw(cell: str, leakage: dict, corner: str, temp: float) -> str:
+    """The leakage column (pW) of a cell's settled leakage ``leakage`` (characterise.cell_leakage,
+    netlist_leakage: a DC operating point per input state): the cell_leakage_power the Liberty
+    writes for it (liberty.cell_leakage_nw: mean over the states of the power every supply
+    delivers), "< r" where the reading lies within the bench's resolution r (ngspice's abstol
+    times the supply voltages, liberty.leak_resolution_nw)."""
+    res = liberty.leak_resolution_nw(sorted({s for amps in leakage.values() for s in amps}))
+    val = liberty.cell_leakage_nw(cell, leakage, corner=corner, temp=temp)
+    return f"< {res * 1e3:.1f}" if val <= res else f"{val * 1e3:.1f}"
+
+
+def leak_basis(sub_ports: dict) -> str:
+    """The supplies the leakage of the cells ``sub_ports`` {cell: (sub, ports)} sums, each set
+    with its resolution: "VDD + VDDH, resolution 4.5 pW"."""
+    sets = sorted({tuple(leak_supplies(ports)) for _, ports in sub_ports.values()})
+    return "; ".join(f"{' + '.join(s.upper() for s in sups)}, resolution "
+                     f"{liberty.leak_resolution_nw(sups) * 1e3:.1f} pW" for sups in sets)
+
+
+def _row(label, area, r, leak: str):
     d = [(x["cell_rise"] + x["cell_fall"]) / 2 * 1e12 for x in r]
     t = [(x["rise_transition"] + x["fall_transition"]) / 2 * 1e12 for x in r]
     e = [(x["e_rise"] + x["e_fall"]) / 2 * 1e15 for x in r]
-    leak = (r[0]["leak_in_low"] + r[0]["leak_in_high"]) / 2 * 1e12
     return (f"| {label} | {area:.2f} | " + " / ".join(f"{v:.1f}" for v in d) + " | " +
             " / ".join(f"{v:.1f}" for v in t) + " | " + " / ".join(f"{v:.2f}" for v in e) +
-            f" | {leak:.1f} | {r[0]['cin'] * 1e15:.2f} |"), d, e
+            f" | {leak} | {r[0]['cin'] * 1e15:.2f} |"), d, e
 
 
 def hv_vs_lv(corner="tt", temp=27) -> list[str]:
@@ -94,12 +114,7 @@ def hv_vs_lv(corner="tt", temp=27) -> list[str]:
         sub, ports = extract_cell(n)
         pts = [(SLEW, l) for l in loads] + [(SLEW, 100e-15)]
         arc = Arc("A", "Y", False)
-        half = 6e-9
-        r = None
-        while r is None:
-            r = char_results(run_deck(char_deck(sub, ports, f"{n}_x", c.domain, arc, pts, corner, temp, half)),
-                             pts, c.domain, arc, half)
-            half *= 3
+        r = settled(sub, ports, f"{n}_x", c.domain, arc, pts, corner, temp, 6e-9)
         dl = loads[1] - loads[0]
         rr = (r[1]["cell_rise"] - r[0]["cell_rise"]) / dl / 0.69 / 1e3
         rf = (r[1]["cell_fall"] - r[0]["cell_fall"]) / dl / 0.69 / 1e3
@@ -132,14 +147,22 @@ def report(path: Path = ROOT / "reports" / "kit_compare.md") -> Path:
         pos = not ca.function["Y"].startswith("~")
         ra = measure(ours[a], f"{a}_x", "Y", pos, c, t)
         rk = measure(kits[k], f"{k}_x", "Y" if "inv" in k else "X", pos, c, t)
-        return ra, rk
+        la = leakage_pw(a, cell_leakage(a, c, t), c, t)
+        lk = leakage_pw(k, netlist_leakage(kits[k], f"{k}_x", {"A": "lv"}, c, t), c, t)
+        return ra, rk, la, lk
     res = dict(zip(jobs, _pool(run, jobs)))
     lines = ["# Our lv cells against the kit's, extracted and simulated the same way", "",
              f"Both extracted with klayout-pex 2.5D CC (ours in its tap bench row, the kit cell alone: it "
              f"carries its own taps); one bench: input slew {SLEW * 1e12:.0f} ps (10-90 %), loads "
              f"{', '.join(f'{l * 1e15:.0f}' for l in LOADS)} fF, VDD 1.2 V. Delay = mean of rise and fall "
              "(50 %-50 %), transition = mean 10-90 %, energy per transition = mean supply energy per edge "
-             "(load charging included), leakage = mean over both input states.", "",
+             "(load charging included). Leakage = the power every supply port of the extracted cell delivers "
+             "(ours carry the row's VDDH track beside VDD), mean over both input states, each state read on a DC "
+             "operating point of the extracted cell (a `.dc` analysis per input state: no transient, no load), "
+             "the figure the Liberty writes as cell_leakage_power; its resolution is ngspice's current tolerance "
+             f"abstol, {liberty.NGSPICE_ABSTOL * 1e12:g} pA (the default, no deck sets it), times the supply "
+             f"voltages, and a reading within it is printed as `<` the resolution (ours: {leak_basis(ours)}; "
+             f"the kit's: {leak_basis(kits)}).", "",
              "Generated by `taperloop compare`.", ""]
     verdict = []
     for a, k in PAIRS:
@@ -148,9 +171,9 @@ def report(path: Path = ROOT / "reports" / "kit_compare.md") -> Path:
                   "energy/transition (fJ) | leakage (pW) | C in (fF) |", "|---|---|---|---|---|---|---|"]
         for c in CORNERS:
             for t in TEMPS:
-                ra, rk = res[(a, k, c, t)]
-                la, da, ea = _row(f"{a} {c} {t} C", build(a).area, ra)
-                lk, dk, ek = _row(f"{k} {c} {t} C", kit_area(k), rk)
+                ra, rk, leak_a, leak_k = res[(a, k, c, t)]
+                la, da, ea = _row(f"{a} {c} {t} C", build(a).area, ra, leak_a)
+                lk, dk, ek = _row(f"{k} {c} {t} C", kit_area(k), rk, leak_k)
                 lines += [la, lk]
                 if c == "tt" and t == 27:
                     verdict.append((a, k, da, dk, ea, ek))

@@ -151,20 +151,21 @@ SHEET = "signoff_sheet"         # the folder, under the loops' root, of their ce
 
 
 def run_loops(cases: list[Spec], kinds=("cv", "hv"), max_iter: int | None = None, out_root: Path | None = None,
-              jobs: int | None = None) -> dict:
+              jobs: int | None = None, also: tuple = ()) -> dict:
     """Every (case, kind) through the loop, each in a process of its own, ``LOOPS_PER_CORE`` per core
     (``jobs``: the cores, nproc unless given) at once: the loops' own Python (sizing, refitting)
     runs on as many cores as there are loops instead of taking turns in one interpreter, and their
     tool runs go first in the machine's slots (slots.chain).  The converged cells are then checked
     on one kit DRC sheet (``<root>/signoff_sheet``, signoff.sheet: one run instead of one per cell)
     and each loop's hand-over completed with its part (loop.finish_loop).  Returns {cell name:
-    loop record}."""
+    loop record}.  ``also``: more (case, kind) pairs run with them (e.g. a few single-3.3 V loops
+    beside every cross-domain one)."""
     from .loop import MAX_ITER
     check_unique(cases)                 # the records are keyed by cell name: none may be shared
     max_iter = max_iter or MAX_ITER
     jobs = jobs or nproc()
     root = out_root or BUILD / "loops"
-    work = [(s, k) for s in cases for k in kinds]
+    work = list(dict.fromkeys([(s, k) for s in cases for k in kinds] + list(also)))       # each pair once
     if not work:
         return {}
     n = len(work)

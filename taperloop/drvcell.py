@@ -201,14 +201,15 @@ def lib_stem(name: str, corner: str, temp: float) -> str:
     return f"{name}_{corner}_{temp_tag(temp)}"
 
 
-def lib_text(name: str, corner: str, temp: float, slews, loads, pts: list[dict]) -> str:
-    """One corner's Liberty of the driver from its table points (slews x loads, row-major)."""
+def lib_text(name: str, corner: str, temp: float, slews, loads, pts: list[dict], leakage: dict) -> str:
+    """One corner's Liberty of the driver from its table points (slews x loads, row-major) and its
+    leakage at each input state (characterise.cell_leakage)."""
     from .spice.char import cell_domains, template_name
     from .views import liberty
     c = cell_def(name)
     tmpl = f"{template_name(cell_domains(c))}_{name}"
     text = liberty.header(lib_stem(name, corner, temp), corner, temp, {tmpl: (slews, loads)})
-    text += liberty.logic_cell(c, pts, slews, loads, tmpl) + "}\n"
+    text += liberty.logic_cell(c, pts, slews, loads, tmpl, corner=corner, temp=temp, leakage=leakage) + "}\n"
     liberty.parse(text)
     return text
 
@@ -216,26 +217,30 @@ def lib_text(name: str, corner: str, temp: float, slews, loads, pts: list[dict])
 def write_lib(name: str, d, path: Path, corner: str = "tt", temp: float = 27, grid=None) -> Path:
     """Liberty at one corner, characterised from the extracted cell (``grid``: (slews, loads),
     default ``lib_grid(d)``)."""
+    from .characterise import cell_leakage
     from .spice.char import characterise
     slews, loads = grid or lib_grid(d)
     pts = characterise(name, corner, temp, slews=slews, loads=loads)
-    path.write_text(lib_text(name, corner, temp, slews, loads, pts))
+    path.write_text(lib_text(name, corner, temp, slews, loads, pts, cell_leakage(name, corner, temp)))
     return path
 
 
 def write_libs(name: str, grid, out: Path, pool) -> dict[str, Path]:
     """Liberty at every point the library ships, ``<name>_<corner>_<T>.lib``: one deck per
-    (corner, temperature, slew), all through ``pool`` at once; {stem: path}."""
+    (corner, temperature, slew), all through ``pool`` at once, then a leakage deck per (corner,
+    temperature); {stem: path}."""
+    from .characterise import cell_leakage
     from .extract import extract_cell
     from .spice.char import characterise
     slews, loads = grid
     extract_cell(name)              # once, before the decks ask for it
     tasks = [(c, t, s) for c, t in lib_points() for s in slews]
     pts = dict(zip(tasks, pool(lambda x: characterise(name, x[0], x[1], slews=[x[2]], loads=loads), tasks)))
+    leaks = dict(zip(lib_points(), pool(lambda x: cell_leakage(name, *x), lib_points())))
     files = {}
     for c, t in lib_points():
         stem = lib_stem(name, c, t)
-        text = lib_text(name, c, t, slews, loads, [p for s in slews for p in pts[(c, t, s)]])
+        text = lib_text(name, c, t, slews, loads, [p for s in slews for p in pts[(c, t, s)]], leaks[(c, t)])
         files[stem] = out / f"{stem}.lib"
         files[stem].write_text(text)
     return files

@@ -110,6 +110,8 @@ def as_markdown(rec: dict) -> str:
          f"polarity {s['polarity']}.",
          f"Cell `{rec['cell']}`: {rec['polarity']}, Y = {'!A' if rec['inverting'] else 'A'} "
          f"(A at 1.2 V through R_s, Y at 3.3 V).", "",
+         *([f"Sign-off (kit DRC / LVS of the cell in its tap row): {rec['signoff_status']}.", ""]
+           if "signoff_status" in rec else []),
          "## Stages (model estimates; transitions: range over the six points, rise / fall of the stage's output)", "",
          "| stage | domain | fingers x W_n / W_p | L (um) | size | tau_out rise / fall (ns) | E (fJ) |",
          "|---|---|---|---|---|---|---|"]

@@ -108,9 +108,12 @@ def figures(rec: dict, d, sims: list[dict]) -> dict:
 
 def signoff_record(drc, lvs) -> dict:
     """The report's sign-off entry: the kit DRC of the cell in its tap row (its own run or its part
-    of a sheet: signoff.drc.DrcResult) and its kit LVS (signoff.lvs.LvsResult)."""
-    return dict(drc_markers=drc.markers, drc_complete=drc.full, drc_clean=drc.clean,
-                lvs_match=lvs.match, lvs_problems=lvs.problems[:10])
+    of a sheet: signoff.drc.DrcResult; ``drc_markers`` None and ``drc_missing`` saying why when the
+    run wrote no complete report) and its kit LVS (signoff.lvs.LvsResult; ``lvs_read``: its lvsdb
+    was read)."""
+    from .signoff.lvs import NO_LVSDB
+    return dict(drc_markers=drc.markers, drc_complete=drc.full, drc_clean=drc.clean, drc_missing=drc.missing,
+                lvs_match=lvs.match, lvs_read=NO_LVSDB not in lvs.terms, lvs_problems=lvs.problems[:10])
 
 
 def bench_checks(name: str, out: Path, own_drc: bool) -> tuple:
@@ -124,7 +127,20 @@ def bench_checks(name: str, out: Path, own_drc: bool) -> tuple:
 
 
 def signed_off(so: dict | None) -> bool:
-    return bool(so) and so.get("drc_clean", False) and so.get("lvs_match", False)
+    """The one sign-off verdict (``taperloop size`` and the loop's hand-over) of a
+    ``signoff_record``: the DRC report of both decks read and holding no marker, the LVS database
+    read and matching.  No record, or any of these missing, is not signed off."""
+    return (isinstance(so, dict) and so.get("drc_complete") is True and so.get("drc_markers") == 0
+            and so.get("drc_clean") is True and so.get("lvs_read") is True and so.get("lvs_match") is True)
+
+
+def signoff_text(so: dict) -> str:
+    """A ``signoff_record`` in words: the DRC count (or why there is none), the LVS verdict, and
+    whether that signs the cell off."""
+    drc = (f"{so['drc_markers']} DRC markers" if so["drc_complete"] else
+           f"no complete DRC report ({so.get('drc_missing') or 'run incomplete'})")
+    lvs = "LVS match" if so["lvs_match"] else f"LVS FAIL ({'; '.join(so['lvs_problems'][:3])})"
+    return f"{drc}, {lvs}: {'signed off' if signed_off(so) else 'NOT signed off'}"
 
 
 # --- writing ---------------------------------------------------------------------------------------
@@ -230,9 +246,7 @@ def _signoff_line(rep: dict) -> str:
     so = rep.get("signoff")
     if not rep["converged"]:
         return "Kit DRC / LVS of the cell in its tap row: not run (the loop did not converge)."
-    return (f"Kit DRC / LVS of the cell in its tap row: {so['drc_markers']} DRC markers"
-            f"{'' if so['drc_complete'] else ' (run incomplete)'}, LVS {'match' if so['lvs_match'] else 'FAIL'}"
-            + ("" if so["lvs_match"] else f" ({'; '.join(so['lvs_problems'][:3])})") + ".")
+    return f"Kit DRC / LVS of the cell in its tap row: {signoff_text(so)}."
 
 
 def _points_table(rep: dict) -> list[str]:
@@ -318,6 +332,23 @@ def _need(rep: dict, path: Path, *keys):
     return v
 
 
+_FORMS = {str: ("a string", lambda v: isinstance(v, str) and v != ""),
+          bool: ("true or false", lambda v: isinstance(v, bool)),
+          "sha256": ("a sha256 (64 hex digits)", lambda v: isinstance(v, str) and len(v) == 64
+                     and all(ch in "0123456789abcdef" for ch in v)),
+          "numbers": ("a list of positive numbers", lambda v: isinstance(v, list) and len(v) > 0 and all(
+              isinstance(x, (int, float)) and not isinstance(x, bool) and 0 < x < float("inf") for x in v))}
+
+
+def _need_as(rep: dict, path: Path, form, *keys):
+    """``_need``, and the field must be of ``form`` (_FORMS); ReportError naming it otherwise."""
+    v = _need(rep, path, *keys)
+    what, ok = _FORMS[form]
+    if not ok(v):
+        raise ReportError(f"{path}: field {'.'.join(keys)!r} is {json.dumps(v)[:40]}, not {what}")
+    return v
+
+
 def drawn_hashes(c) -> dict[str, str]:
     """sha256 of the GDS and CDL of the CellDef ``c`` (written to a scratch folder)."""
     with tempfile.TemporaryDirectory() as tmp:
@@ -331,11 +362,15 @@ def checked_spec(path: Path):
     missing or when the cell it draws is not the one the loop wrote (GDS or CDL bytes differ)."""
     from .cells.driver import validate
     rep = read_report(path)
-    name = _need(rep, path, "cell")
+    name = _need_as(rep, path, str, "cell")
+    _need_as(rep, path, str, "status")
+    if _need_as(rep, path, bool, "converged"):       # a converged hand-over's Liberty grid, for rebuild
+        for k in ("slews_ns", "loads_pf"):
+            _need_as(rep, path, "numbers", "liberty", k)
     design = _need(rep, path, "design")
     if _need(rep, path, "design", "cell") != name:
         raise ReportError(f"{path}: the design is of {design['cell']!r}, the report of {name!r}")
-    want = {k: _need(rep, path, "files", k, "sha256") for k in ("gds", "cdl")}
+    want = {k: _need_as(rep, path, "sha256", "files", k, "sha256") for k in ("gds", "cdl")}
     try:
         spec = drvcell.spec_from_design(design, name)
         validate(spec)
@@ -358,13 +393,12 @@ def rebuild(path: Path, out: Path, pool, lib: bool = True, checked: tuple | None
     from .cells.driver import register
     rep, spec = checked or checked_spec(path)
     grid = None
-    if lib and rep.get("converged"):
-        g = _need(rep, path, "liberty")
-        grid = (_need(g, path, "slews_ns"), _need(g, path, "loads_pf"))
+    if lib and rep["converged"]:
+        grid = (_need(rep, path, "liberty", "slews_ns"), _need(rep, path, "liberty", "loads_pf"))
     register(spec)
     out.mkdir(parents=True, exist_ok=True)
     name = spec.name
-    files = write_cell(name, out, tuple(cell_files(name)) if rep.get("converged") else FAILED_KINDS)
+    files = write_cell(name, out, tuple(cell_files(name)) if rep["converged"] else FAILED_KINDS)
     if grid is not None:
         files.update({f"lib {k}": p for k, p in drvcell.write_libs(name, grid, out, pool).items()})
     return files

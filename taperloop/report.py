@@ -40,7 +40,8 @@ def cells_md(defs: dict, results: list[dict], abut: dict | None, wall: float, jo
     if abut:
         lines += ["", f"Abutment array ({abut['cells']} placements in 3 rows: R0, MX, R0; every ordered pair "
                   f"of the {abut['kinds']} cells adjacent, taps at most {T.tap_pitch_max} um apart): "
-                  f"**{abut['markers']} DRC markers** in {abut['seconds']:.1f} s."]
+                  + (f"**{abut['markers']} DRC markers**" if abut['markers'] is not None else
+                  f"**no complete DRC report** ({abut['missing']})") + f" in {abut['seconds']:.1f} s."]
     lv4 = defs.get("tl_lv_inv_4")
     if lv4:
         lines += ["", "## tl_lv_inv_4 against sg13g2_inv_4", "",

@@ -11,11 +11,12 @@ import klayout.db as kdb
 
 from .build import BUILD, ROOT, write_gds
 from .cells import build
-from .characterise import _pool
+from .characterise import _pool, netlist_leakage
 from .extract import extract_cell, extract_gds
-from .spice.bench import Arc, char_deck, char_results
+from .spice.bench import Arc, char_deck, char_results, settle
 from .spice.ngspice import CORNERS, TEMPS, run_deck
 from .tech import kit_root
+from .views.liberty import NGSPICE_ABSTOL
 
 SLEW = {"lv": 0.1e-9, "hv": 0.2e-9}
 LOAD = 50e-15
@@ -194,39 +195,80 @@ def _input_low(deck: str, vlow: float) -> str:
     return re.sub(r"^(Vin_\d+ \S+ 0 )PWL\(([^)]*)\)", pwl, deck, flags=re.M)
 
 
+def with_kit_models(sub: str, corner: str, kit_nbv: bool = False) -> str:
+    """The netlist as the benches simulate it: a kit IO cell's (KIT_MODELS in it) with its resistor
+    and diode libraries for ``corner`` (kit_models; ``kit_nbv``: the kit's own dantenna cards);
+    any other netlist as it is."""
+    if KIT_MODELS in sub:
+        sub = sub.replace(KIT_MODELS, kit_models(corner, kit_nbv))
+        if kit_nbv:
+            sub = re.sub(r"(?<=\s)dantenna_tl(?=\s)", "dantenna", sub)
+    return sub
+
+
+# the inputs other than A that the benches hold high (the isolation shifter's EN, 1.2 V)
+HELD_HIGH = ("EN",)
+
+
+def static_currents(sub_ports, name: str, inputs: dict[str, str], corner: str, temp: float,
+                    kit_nbv: bool = False) -> dict[int, dict[str, float]]:
+    """{A level (0, 1): {supply: current it delivers (A)}}, settled: a DC operating point per input
+    state (characterise.netlist_leakage, the Liberty's leakage deck), on the netlist the transient
+    bench simulates (with_kit_models); ``inputs`` {pin: domain}, those in HELD_HIGH read high."""
+    sub, ports = sub_ports
+    other = [p for p in inputs if p != "A" and p not in HELD_HIGH]
+    if other:
+        raise ValueError(f"{name}: inputs {', '.join(other)} are neither A nor held high (HELD_HIGH)")
+    leak = netlist_leakage((with_kit_models(sub, corner, kit_nbv), ports), name, inputs, corner, temp)
+    return {a: leak[tuple(1 if p in HELD_HIGH else a for p in inputs)] for a in (0, 1)}
+
+
+def static_na(amps: float) -> str:
+    """A static current (A) as the report prints it, in nA: "< 0.001" (ngspice's abstol, 1 pA, the
+    resolution of the DC reading) where it lies within the resolution, either side of zero."""
+    return f"< {NGSPICE_ABSTOL * 1e9:g}" if abs(amps) <= NGSPICE_ABSTOL else f"{amps * 1e9:.3g}"
+
+
+def static_inertness(sub_ports, name: str, inputs: dict[str, str], points) -> list[str]:
+    """The points at which a static current with the kit's own dantenna cards and with ours (nbv
+    dropped) differ by more than ngspice's abstol, as "corner T: supply A=level"; [] where every
+    one agrees within it.  The DC deck reads the input at 0 V and at its rail, never below 0 V."""
+    jobs = [(p, nbv) for p in points for nbv in (False, True)]
+    res = dict(zip(jobs, _pool(lambda j: static_currents(sub_ports, name, inputs, *j[0], kit_nbv=j[1]), jobs)))
+    return [f"{c} {t}: {s} A={a}" for (c, t) in points for a in (0, 1) for s in res[((c, t), True)][a]
+            if abs(res[((c, t), False)][a][s] - res[((c, t), True)][a][s]) > NGSPICE_ABSTOL]
+
+
 def measure(sub_ports, name: str, doms, corner: str, temp: float, kit_nbv: bool = False,
             vlow: float = 0.0) -> dict:
     """A -> Y; an EN pin (isolation shifter) is held high.  A kit IO cell gets its resistor and
     diode libraries for ``corner``; ``kit_nbv`` keeps the kit's own dantenna cards and ``vlow``
     lifts the input's low level (both only for the inertness check of the diode cards)."""
     sub, ports = sub_ports
-    if KIT_MODELS in sub:
-        sub = sub.replace(KIT_MODELS, kit_models(corner, kit_nbv))
-        if kit_nbv:
-            sub = re.sub(r"(?<=\s)dantenna_tl(?=\s)", "dantenna", sub)
+    sub = with_kit_models(sub, corner, kit_nbv)
     pts = [(SLEW[doms[0]], LOAD)]
     arc = Arc("A", "Y", True)
-    holds = {"EN": 1.2} if "EN" in ports else None
-    half = 5e-9
-    for _ in range(4):
+    holds = {p: 1.2 for p in HELD_HIGH if p in ports} or None
+
+    def attempt(half):
         deck = char_deck(sub, ports, name, doms, arc, pts, corner, temp, half, holds=holds)
-        r = char_results(run_deck(_input_low(deck, vlow) if vlow else deck), pts, doms, arc, half)
-        if r:
-            return r[0]
-        half *= 3
-    raise RuntimeError(f"{name} {corner} {temp}: output did not settle")
+        m = run_deck(_input_low(deck, vlow) if vlow else deck)
+        return m, char_results(m, pts, doms, arc, half)
+    return settle(attempt, 5e-9, f"{name} {corner} {temp}")[0][0]
 
 
-def rows_for(label, area, results) -> list[str]:
+def rows_for(label, area, results, statics) -> list[str]:
+    """The table's rows of one cell: ``results`` [((corner, T), bench figures)], ``statics``
+    {(corner, T): static_currents}."""
     out = []
     for (c, t), r in results:
-        il, ih = r["i_low"], r["i_high"]
+        il, ih = statics[(c, t)][0], statics[(c, t)][1]
         out.append(
             f"| {label} | {c} {t} | {area:.1f} | {r['cell_rise'] * 1e12:.0f} / {r['cell_fall'] * 1e12:.0f} | "
             f"{r['rise_transition'] * 1e12:.0f} / {r['fall_transition'] * 1e12:.0f} | "
             f"{(r['e_rise'] + r['e_fall']) / 2 * 1e15:.1f} | "
-            f"{il.get('vdd', 0) * 1e9:.3g} / {ih.get('vdd', 0) * 1e9:.3g} | "
-            f"{il.get('vddh', 0) * 1e9:.3g} / {ih.get('vddh', 0) * 1e9:.3g} |")
+            f"{static_na(il['vdd'])} / {static_na(ih['vdd'])} | "
+            f"{static_na(il['vddh'])} / {static_na(ih['vddh'])} |")
     return out
 
 
@@ -263,27 +305,38 @@ def report(path: Path = ROOT / "reports" / "shifters.md") -> Path:
         c = build(n)
         doms = (c.in_domain, c.out_domain)
         sp = extract_cell(n, eng)
-        cases.append((f"{n} ({eng})", c.area, sp, f"{n}_x", doms))
+        cases.append((f"{n} ({eng})", c.area, sp, f"{n}_x", doms, {p: c.domain_of(p) for p in c.inputs}))
     ly = kdb.Layout()
     ly.read(str(kit_root() / "libs.ref/sg13g2_io/gds/sg13g2_io.gds"))
     for k, (eng, doms) in KIT.items():
         b = ly.cell(k).dbbox()
-        cases.append((f"{k} ({eng})", b.width() * b.height(), kit_io_cell(k, eng), f"{k}_w", doms))
+        cases.append((f"{k} ({eng})", b.width() * b.height(), kit_io_cell(k, eng), f"{k}_w", doms, {"A": doms[0]}))
     jobs = [(i, p) for i in range(len(cases)) for p in points]
     res = _pool(lambda j: measure(cases[j[0]][2], cases[j[0]][3], cases[j[0]][4], *j[1]), jobs)
     by = {}
     for (i, p), r in zip(jobs, res):
         by.setdefault(i, []).append((p, r))
     up = {label: (area, dict(by[i])) for i, (label, area, *_r) in enumerate(cases)}
+    stat = _pool(lambda j: static_currents(cases[j[0]][2], cases[j[0]][3], cases[j[0]][5], *j[1]), jobs)
+    statics = {}
+    for (i, p), r in zip(jobs, stat):
+        statics.setdefault(i, {})[p] = r
     dn_case = next(c for c in cases if c[0].startswith("sg13g2_LevelDown"))
     inert = diode_inertness(dn_case[2], dn_case[3], dn_case[4], points)
+    static_off = static_inertness(dn_case[2], dn_case[3], dn_case[5], points)
+    abstol = f"{NGSPICE_ABSTOL * 1e12:g} pA"
     lines = ["# Level shifters at every corner and temperature", "",
              f"Generated by `taperloop shifters`. Bench: input slew {SLEW['lv'] * 1e12:.0f} ps (1.2 V input) / "
              f"{SLEW['hv'] * 1e12:.0f} ps (3.3 V input), 10-90 %; load {LOAD * 1e15:.0f} fF; VDD 1.2 V, VDDH 3.3 V. "
              "Delay 50 %-50 % (rise / fall of Y), transitions 10-90 %, energy per transition = mean of both "
-             "edges, both supplies, load charging included. Static current: supply current with A low / "
-             "A high, settled (tl_ls_up_iso with EN high: its clamp generator's ratioed current; with EN "
-             "low it draws < 10 nA, tested). Our cells extracted in their tap bench row; the kit's IO cells extracted "
+             "edges, both supplies, load charging included. Static current: the current each supply delivers "
+             "with A low / A high, each read on a DC operating point of the extracted cell (a `.dc` analysis per "
+             "input state, the deck the Liberty's leakage is read on: no transient, no load, no edge still "
+             "decaying), the kit's IO cells with the same resistor and diode libraries as on the transient bench; "
+             f"its resolution is ngspice's current tolerance abstol, {abstol} (the default, no deck sets it): a "
+             f"current within {abstol} of zero is printed `{static_na(0.0)}` (tl_ls_up_iso with EN high: its "
+             "clamp generator's ratioed current; with EN low it draws < 10 nA, tested). Our cells extracted in "
+             "their tap bench row; the kit's IO cells extracted "
              "alone (they carry their own ties), with klayout-pex 2.5D like ours. The kit's area is its GDS "
              "bounding box.", "",
              "sg13g2_LevelDown is the whole cell, its secondary protection included (pad -> 587 ohm rppd -> "
@@ -295,14 +348,18 @@ def report(path: Path = ROOT / "reports" / "shifters.md") -> Path:
              "(2) its schematic names the resistor `rppd`, not by its model card `$[res_rppd]` (klayout-pex's "
              "reader stopped there: \"Can't find a value for a R, C or L device\"); the extracted netlist is "
              "checked device by device against the kit CDL; (3) " + DIODE_NOTE.format(
-                 vlow=VLOW_CHECK, inert=f"{inert * 100:.2f} % (delays, transitions, energies; worst of the 15 points)") + ". "
+                 vlow=VLOW_CHECK, inert=f"{inert * 100:.2f} % (delays, transitions, energies; worst of the 15 points)") + "; "
+             "on the DC deck of the static currents (the input read at 0 V and at 3.3 V, never below 0 V) the "
+             "kit's own cards converge as well, and sg13g2_LevelDown's static currents with and without `nbv` "
+             + (f"agree within {abstol} at every point" if not static_off else
+                f"differ by more than {abstol} at {', '.join(static_off)}") + ". "
              "Kit resistor/diode corners beside the MOS corner: ss with res_wcs/dio_ss, ff with res_bcs/dio_ff, "
              "tt/sf/fs with res_typ/dio_tt.", "",
              "| cell | corner T | area (um2) | delay r / f (ps) | transition r / f (ps) | "
              "energy/transition (fJ) | I(VDD) A=0 / A=1 (nA) | I(VDDH) A=0 / A=1 (nA) |",
              "|---|---|---|---|---|---|---|---|"]
-    for i, (label, area, _, _, _) in enumerate(cases):
-        lines += rows_for(label, area, by[i])
+    for i, (label, area, *_r) in enumerate(cases):
+        lines += rows_for(label, area, by[i], statics[i])
     cc, kit = up["tl_ls_up_cc (kpex)"], up["sg13g2_LevelUp (kpex)"]
     dn, kdn = up["tl_ls_dn (kpex)"], up["sg13g2_LevelDown (kpex)"]
     d_cc, d_kit = _mean_delay(cc[1][("tt", 27)]), _mean_delay(kit[1][("tt", 27)])

@@ -328,7 +328,7 @@ def options(domain: str, lengths, fine: bool = False, ultra: bool = False) -> li
 
 
 # ---------------------------------------------------------------------------------------------
-# model evaluations: counted per sizing call and bounded (issue 12: limits by count)
+# model evaluations: counted per sizing call and bounded (a limit by count, never by seconds)
 
 # The limits of one sizing call, set from measurement.  The 16 cases of tests/cases/drivers.csv
 # on the committed fits (default guard) take at most 5,856,323 (cross-domain: 1 kOhm, 5 pF,

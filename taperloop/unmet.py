@@ -46,9 +46,22 @@ def _cells(line: str) -> list[str]:
     return [c.strip() for c in s[1:-1].split("|")]
 
 
+def table_lines(text: str) -> list[str]:
+    """The lines of the list's table: every line starting with ``|``.  A line that does not start
+    with ``|`` yet holds two or more (a row that lost its leading bar) is refused, naming the line:
+    no row leaves the list unseen."""
+    lines = []
+    for k, line in enumerate(text.splitlines(), 1):
+        if line.strip().startswith("|"):
+            lines.append(line)
+        elif line.count("|") >= 2:
+            raise UnmetListError(f"line {k} holds table cells but does not start with '|': {line!r}")
+    return lines
+
+
 def parse(text: str) -> list[Row]:
-    """The rows of the list's table (the first Markdown table in ``text``)."""
-    lines = [l for l in text.splitlines() if l.strip().startswith("|")]
+    """The rows of the list's table (``table_lines``)."""
+    lines = table_lines(text)
     if len(lines) < 2:
         raise UnmetListError("no table (header and separator) in the unmet list")
     head = [c.lower() for c in _cells(lines[0])]
@@ -62,6 +75,8 @@ def parse(text: str) -> list[Row]:
         if len(c) != len(COLUMNS):
             raise UnmetListError(f"{len(c)} cells where {len(COLUMNS)} are needed: {line!r}")
         rid = c[0].strip("`")
+        if not rid:
+            raise UnmetListError(f"a row with an empty id: {line!r}")
         if not _ID.match(rid):
             raise UnmetListError(f"malformed id {rid!r} (lower case, digits, hyphens)")
         if rid in seen:
@@ -74,7 +89,10 @@ def parse(text: str) -> list[Row]:
 
 
 def read(path: Path = UNMET) -> list[Row]:
-    return parse(Path(path).read_text())
+    path = Path(path)
+    if not path.is_file():
+        raise UnmetListError(f"no unmet list at {path}")
+    return parse(path.read_text())
 
 
 def ids(path: Path = UNMET) -> list[str]:
@@ -117,6 +135,9 @@ def main(argv: list[str] | None = None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     path = UNMET
     if "--file" in argv:
+        if argv.index("--file") + 1 == len(argv):
+            print("unmet list: --file needs a path", file=sys.stderr)
+            return 2
         path = Path(argv[argv.index("--file") + 1])
     try:
         rows = read(path)

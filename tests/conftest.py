@@ -14,10 +14,11 @@ def kit_available() -> bool:
 
 # --- how the suite runs in parallel (pytest-xdist, `make test`: one worker per core) -------------
 # Every test module goes whole to one worker (its module fixtures run once); modules that share a
-# session fixture go to the same worker, so the fixture runs once: the 16 closed loops feed
-# test_drivers and test_loop.  Heavy tool runs hold a machine-wide slot (taperloop.slots), so the
-# workers together never run more than nproc() of them at once.
-SHARED = {"test_drivers": "loops", "test_loop": "loops"}
+# session fixture go to the same worker, so the fixture runs once: the 16 closed loops (and the
+# single-3.3 V loops beside them) feed test_drivers, test_loop and test_driver_views.  Heavy tool
+# runs hold a machine-wide slot (taperloop.slots), so the workers together never run more than
+# nproc() of them at once.
+SHARED = {"test_drivers": "loops", "test_loop": "loops", "test_driver_views": "loops"}
 # the groups that take longest, first: the workers take groups in the order of the items (make test
 # passes --no-loadscope-reorder: pytest-xdist would otherwise hand out the groups with the most tests
 # first, and the 16 loops, a group of few tests, started 150-275 s late), so the long ones start at
@@ -77,13 +78,34 @@ def pool():
         yield ex
 
 
+# the single-3.3 V loops CI runs beside the cross-domain ones (the rest are in `taperloop drivers`,
+# reports/drivers.md): one case where the paper's argument has the single-3.3 V driver the cheaper
+# (1 kOhm source: no shifter to pay for) and one where the cross-domain driver is (10 MOhm source)
+SINGLE_CASES = ("tl_drv_r1k_c200f_t1n_w30", "tl_drv_r10meg_c500f_t2n_w30")
+
+
 @pytest.fixture(scope="session")
-def driver_loops(work):
-    """Every cross-domain case of tests/cases/drivers.csv (the driver spec's cases) through the
-    closed loop, all at once; {cell name: loop record}, each run's files under
-    build/test/loops/<cell>/."""
+def all_loops(work):
+    """Every cross-domain case of tests/cases/drivers.csv (the driver spec's cases), and the
+    single-3.3 V driver of SINGLE_CASES, through the closed loop, all at once; {cell name: loop
+    record}, each run's files under build/test/loops/<cell>/."""
     from taperloop.drivers_report import read_cases, run_loops
-    return run_loops(read_cases(), kinds=("cv",), out_root=work / "loops")
+    cases = read_cases()
+    singles = [(s, "hv") for s in cases if s.cell_name() in SINGLE_CASES]
+    assert len(singles) == len(SINGLE_CASES), "a single-3.3 V case is not in tests/cases/drivers.csv"
+    return run_loops(cases, kinds=("cv",), out_root=work / "loops", also=tuple(singles))
+
+
+@pytest.fixture(scope="session")
+def driver_loops(all_loops):
+    """The cross-domain loops of all_loops: {cell name: loop record}."""
+    return {n: r for n, r in all_loops.items() if r["kind"] == "cv"}
+
+
+@pytest.fixture(scope="session")
+def single_loops(all_loops):
+    """The single-3.3 V loops of all_loops: {cell name: loop record}."""
+    return {n: r for n, r in all_loops.items() if r["kind"] == "hv"}
 
 
 # --- CPU seconds per test module, for `make bench-ci`'s CPU shares (no test reads them) -----------

@@ -3,6 +3,7 @@ and a row with too few taps fires the kit's latch-up rules."""
 import itertools
 
 import pytest
+from damage import readers
 
 from taperloop.build import gds_options, make_row
 from taperloop.cells import CELL_NAMES, build, new_layout
@@ -30,7 +31,7 @@ def test_taps_at_the_stated_spacing():
 
 def test_pair_coverage_check_catches_a_lost_pair():
     seq = euler_sequence(CELL_NAMES)
-    damaged = seq[:10] + seq[11:]
+    damaged = readers.without_field(seq, 10)               # one cell of the walk left out
     assert set(itertools.product(CELL_NAMES, CELL_NAMES)) - pairs_in(damaged)
 
 

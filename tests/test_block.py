@@ -14,7 +14,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
-from damage import layout
+from damage import layout, liberty_sta
 
 from taperloop.guards import tool_env
 from taperloop.cells import CELL_NAMES
@@ -145,27 +145,17 @@ def test_sta_reads_every_committed_liberty_and_links_the_block(block):
         assert m and int(m.group(1)) == len(written), (name, out[-500:])     # every logic instance linked
 
 
-def _damage(text: str, kind: str) -> str:
-    if kind == "missing_semicolon":
-        old = "    area : 10.89;"
-        assert old in text
-        return text.replace(old, "    area : 10.89", 1)
-    if kind == "related_pin":
-        old = 'related_pin : "A";'
-        assert old in text
-        return text.replace(old, 'related_pin : "B";', 1)
-    if kind == "table_values":
-        m = re.search(r'values \( \\\n\s+"([^"]+)"', text)
-        short = ", ".join(m.group(1).split(", ")[:-1])
-        return text[:m.start(1)] + short + text[m.end(1):]
-    raise KeyError(kind)
+# the faults in a Liberty text that OpenSTA reads without an error (tests/damage/liberty_sta.py)
+LIBERTY_FAULTS = {"missing_semicolon": lambda t: liberty_sta.drop_semicolon(t, "    area : 10.89;"),
+                  "related_pin": lambda t: liberty_sta.rename_related_pin(t, "A", "B"),
+                  "table_values": liberty_sta.short_values_row}
 
 
-@pytest.mark.parametrize("kind", ["missing_semicolon", "related_pin", "table_values"])
+@pytest.mark.parametrize("kind", list(LIBERTY_FAULTS))
 def test_reader_catches_what_sta_lets_through(tmp_path, kind):
     good = (ROOT / "lib" / "tl_tt_27C.lib").read_text()
     liberty.parse(good)
-    bad = _damage(good, kind)
+    bad = LIBERTY_FAULTS[kind](good)
     f = tmp_path / f"{kind}.lib"
     f.write_text(bad)
     rc, out = _sta(f"read_liberty {f}\nputs TL_READ\n", tmp_path)

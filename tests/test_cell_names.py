@@ -1,4 +1,4 @@
-"""Generated drivers' cell names (issue 12): R_s, C_L, tau and the window, each exact, so that
+"""Generated drivers' cell names: R_s, C_L, tau and the window, each exact, so that
 distinct specs never share a name (the old names rounded C_L and tau to one decimal and left R_s
 out: 1 MOhm and 100 MOhm at 1 pF / 2 ns were both tl_drv_c1p0_t2n0); a value no name can hold
 is refused, not rounded; a set of specs in which two would share a name is refused, naming both."""
@@ -7,8 +7,8 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from damage import naming, readers
 
-from taperloop import size
 from taperloop.drivers_report import read_cases, run_loops
 from taperloop.size import Spec, SpecError, check_unique, name_value, parse_value, parse_window
 
@@ -18,13 +18,6 @@ _PREFIX = {"t": 12, "g": 9, "meg": 6, "k": 3, "": 0, "m": -3, "u": -6, "n": -9, 
 
 def spec(rs, cl, tau, window="30%") -> Spec:
     return Spec(parse_value(rs, "ohm"), parse_value(cl, "F"), parse_value(tau, "s"), parse_window(window))
-
-
-def old_cell_name(self, single=False):
-    """The namer before issue 12, verbatim: the damage the checks here exist for."""
-    def tag(v, unit):
-        return f"{v:.1f}".replace(".", unit)
-    return f"tl_drv{'_hv' if single else ''}_c{tag(self.cl * 1e12, 'p')}_t{tag(self.tau * 1e9, 'n')}"
 
 
 def decode_field(text: str, prefix: bool = True) -> float:
@@ -62,8 +55,9 @@ def test_the_old_collisions_are_gone():
              spec("100meg", "1p", "2n", "25%").cell_name(), spec("100meg", "1p", "2n").cell_name(True)]
     assert len(set(names)) == len(names), names
     # ... which the old namer had
-    assert old_cell_name(spec("1meg", "1p", "2n")) == old_cell_name(spec("100meg", "1p", "2n"))
-    assert old_cell_name(spec("1k", "750f", "2n")) == old_cell_name(spec("1k", "800f", "2n"))
+    old = naming.old_cell_name                  # the damage the checks here exist for (tests/damage/naming.py)
+    assert old(spec("1meg", "1p", "2n")) == old(spec("100meg", "1p", "2n"))
+    assert old(spec("1k", "750f", "2n")) == old(spec("1k", "800f", "2n"))
 
 
 @pytest.mark.parametrize("v,want", [(1.5e-12, "1500f"), (2.5e-9, "2500p"), (1e8, "100meg"), (1e3, "1k"),
@@ -130,7 +124,7 @@ def test_names_are_legal_cell_names():
 
 
 def test_an_illegal_name_is_refused(monkeypatch):
-    monkeypatch.setattr(size, "name_value", lambda v, what="", prefix=True: f"{v:g}")    # "1e-12", "0.3"...
+    naming.g_formatter(monkeypatch)                    # tests/damage/naming.py: "1e-12", "0.3"...
     with pytest.raises(SpecError, match="not a legal cell name"):
         spec("1meg", "1p", "2n").cell_name()
 
@@ -151,7 +145,7 @@ def test_the_committed_cases_have_distinct_names():
 def test_the_uniqueness_check_catches_the_old_namer(monkeypatch):
     pair = [spec("1meg", "1p", "2n"), spec("100meg", "1p", "2n")]
     assert_unique_names(pair)
-    monkeypatch.setattr(Spec, "cell_name", old_cell_name)
+    naming.old_namer(monkeypatch)
     with pytest.raises(SpecError) as e:
         assert_unique_names(pair)
     msg = str(e.value)
@@ -161,18 +155,16 @@ def test_the_uniqueness_check_catches_the_old_namer(monkeypatch):
 def test_the_uniqueness_check_catches_a_rounding_formatter(monkeypatch):
     pair = [spec("100meg", "750f", "2n"), spec("100meg", "800f", "2n")]
     assert_unique_names(pair)
-    # the old rounding: one decimal in pF / ns / ...
-    monkeypatch.setattr(size, "name_value", lambda v, what="", prefix=True:
-                        f"{v * (1e12 if v < 1 else 1):.1f}".replace(".", "p"))
+    naming.rounding_formatter(monkeypatch)             # the old rounding: one decimal in pF / ns / ...
     with pytest.raises(SpecError, match="share the cell name"):
         assert_unique_names(pair)
 
 
 def test_a_duplicated_csv_row_is_refused_naming_both_lines(tmp_path):
     text = CASES.read_text().rstrip("\n").splitlines()
-    dup = text + [text[-5]]                                # a case repeated at the end
     f = tmp_path / "drivers.csv"
-    f.write_text("\n".join(dup) + "\n")
+    f.write_text(readers.line_repeated(CASES.read_text(), -5))     # a case repeated at the end
+    dup = f.read_text().splitlines()
     with pytest.raises(SpecError) as e:
         read_cases(f)
     first = text.index(text[-5]) + 1

@@ -1,10 +1,11 @@
-"""Extraction, corner simulation, functional checks and the Liberty views (issue 3)."""
+"""Extraction, corner simulation, functional checks and the library's Liberty views."""
 import math
 import subprocess
 
 import pytest
 from damage import liberty as liberty_damage
-from damage import layout
+from damage import layout, liberty_sta
+from damage import spice as damaged_spice
 
 from taperloop.guards import tool_env
 from taperloop.build import ROOT, sandwich
@@ -61,7 +62,7 @@ def test_our_reader_and_opensta_accept_every_library():
 def test_our_reader_catches_a_syntax_fault():
     text = (ROOT / "lib" / "tl_tt_27C.lib").read_text()
     with pytest.raises(ValueError):
-        liberty.parse(text.replace("timing_type : combinational;", "timing_type : combinational", 1))
+        liberty.parse(liberty_sta.drop_semicolon(text, "        timing_type : combinational;"))
 
 
 def off_grid(c):
@@ -175,12 +176,10 @@ TIMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 def _step_error(monkeypatch=None, old=False) -> dict:
     """Worst relative difference per figure between the characterisation bench as it runs and the
     same deck with a 10 ps maximum step; ``old`` puts back the settings this project used before
-    (no truncation-error tightening, maximum step 1/4000 of the run)."""
-    from taperloop.spice import bench, ngspice
+    (no truncation-error tightening, maximum step 1/4000 of the run: tests/damage/spice.py)."""
     name, sl, ld = STEP_PROBE
     if old:
-        monkeypatch.setattr(bench, "TRAN_OPTIONS", ".option reltol=1e-4 method=gear")
-        monkeypatch.setattr(ngspice, "TMAX_DIV", 4000)
+        damaged_spice.old_step_settings(monkeypatch)
     got = characterise(name, "tt", 27, slews=sl, loads=ld)
     ref = characterise(name, "tt", 27, slews=sl, loads=ld, tmax=10e-12)
     return {k: max(abs(g[k] / r[k] - 1) for g, r in zip(got, ref)) for k in TIMES + ("e_rise", "e_fall")}

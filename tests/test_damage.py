@@ -1,16 +1,30 @@
 """Damaged copies of checked benches, each caught by the check that exists for it; the kit DRC
 just past a width and a space rule of Metal1 and of GatPoly, with a twin exactly at the rule
-that passes; and no fault maker in the product (they all live in tests/damage/)."""
+that passes; every fault maker of tests/damage/ refuses a copy with nothing to damage; and no
+fault maker in the product (they all live in tests/damage/)."""
 import re
 from pathlib import Path
+from types import SimpleNamespace
 
 import klayout.db as kdb
 import pytest
-from damage import layout
+from damage import deck, kpex, layout, lef, liberty, liberty_sta, meas, minmax, netlist, readers, verilog
+from damage import lvs_checks, naming
+from damage import cli as damage_cli
+from damage import env as damage_env
+from damage import guards as damage_guards
+from damage import junit as damage_junit
+from damage import polarity as damage_polarity
+from damage import runs as damage_runs
+from damage import spice as damage_spice
+from damage import unmet as damage_unmet
+from damage import verdict as damage_verdict
 
 from taperloop.build import ROOT, sandwich
+from taperloop.cells import build
 from taperloop.signoff.sheet import Part, run_sheet
 from taperloop.signoff.lvs import run_lvs
+from taperloop.spice.ngspice import Measures
 from taperloop.tech import LAYERS, kit_rules, um
 
 pytestmark = pytest.mark.kit
@@ -139,14 +153,6 @@ def test_only_contact_removed_fails_lvs(work, benches):
     assert not r.match
 
 
-def test_hv_stage_without_thick_oxide_fails_lvs(work, benches):
-    g, cdl, top = benches["tl_hv_inv_1"]
-    bad = layout.strip_thick_oxide(g, work / "damage" / "no_tgo.gds")
-    r = run_lvs(bad, cdl, top, work / "damage" / "no_tgo_lvs")
-    assert not r.match
-    assert any("device" in p for p in r.problems)
-
-
 def test_hv_well_on_lv_rail_fails_lvs(work, benches):
     g, cdl, top = benches["tl_hv_inv_1"]
     bad = layout.hv_well_on_lv_rail(g, work / "damage" / "hv_well_vdd.gds")
@@ -191,15 +197,264 @@ def test_cut_driver_input_removes_only_the_input_via(tmp_path):
         layout.cut_driver_input(out, tmp_path / "again.gds", "routed", "tl_lv_inv_1")
 
 
-def test_driver_damage_refuses_to_remove_nothing(benches, tmp_path):
-    """A fault that was never planted cannot pass for one that was caught: an empty list is
-    refused, and a position holding no Via1 counts 0 (the driver test asks removed == asked)."""
+# --- every fault maker refuses a copy with nothing to damage ---------------------------------
+# A fault that was never planted cannot pass for one that was caught: each maker of
+# tests/damage/, given an already damaged copy or one without what it damages (a code fault:
+# installed over its own broken version, or where the function it replaces is gone), raises
+# ValueError naming what it looked for.  The list of makers is read from the modules: a new
+# public function there needs a case below or a line in NOT_MAKERS.
+DAMAGE = ROOT / "tests" / "damage"
+NOT_MAKERS = {
+    "deck.copy_lvs_sources": "copies the deck sources unchanged (plant_mos_comparer's first step)",
+    "kpex.internal_nets": "lists a netlist's unnamed nets; changes nothing",
+    "lef.rect_line": "formats one RECT statement; reads no copy",
+    "lef.macro_span": "finds a MACRO block (raises ValueError when there is none); changes nothing",
+    "lef.pin_span": "finds a PIN block (raises ValueError when there is none); changes nothing",
+    "lef.split_pin_rect": "the twin that passes: the same pin shape written as two RECTs",
+    "liberty.cell_block": "finds a cell's group (raises ValueError when there is none); changes nothing",
+    "naming.old_cell_name": "the old namer itself, called on a spec to show its collisions; changes "
+                            "nothing (naming.old_namer puts it in place of Spec.cell_name)",
+    "words.plant": "writes a new file holding a phrase (tests/test_words.py); there is no copy to damage",
+}
+# the makers that raise another error than ValueError when there is nothing to damage, and why
+NOT_VALUE_ERROR = {
+    "meas.left_out": (KeyError, "a measure missing from the measures is a KeyError, as "
+                                "taperloop.spice.ngspice.Measures raises for one its deck does not "
+                                "declare (tests/test_meas.py holds it)"),
+}
+SMALL_SPICE = ".SUBCKT c A Y VSS\nX$1 Y A VSS VSS sg13_lv_nmos w=1e-06 l=1.3e-07\n.ENDS c\n"
+SMALL_CDL = ".SUBCKT c A Y VSS\nMN0 Y A VSS VSS sg13_lv_nmos W=1.000u L=0.130u ng=1 m=1\n.ENDS\n"
+SMALL_LIB = "  cell (c) {\n    area : 10.89;\n  }\n"
+SMALL_LEF = ("MACRO m\n  PIN A\n    PORT\n      LAYER Metal1 ;\n        RECT 0.000 0.000 1.000 1.000 ;\n"
+             "    END\n  END A\nEND m\n")
+LIB = ROOT / "lib" / "tl_tt_27C.lib"
+SMALL_JUNIT = ('<testsuites><testsuite name="pytest"><testcase classname="t" name="test_two" time="0.5"/>'
+               '</testsuite></testsuites>')
+UNMET = ROOT / "UNMET.md"
+
+
+def damage_makers() -> list[str]:
+    """``module.function`` of every public function defined in tests/damage/*.py."""
+    import importlib
+    import inspect
+    out = []
+    for f in sorted(DAMAGE.glob("*.py")):
+        if f.stem == "__init__":
+            continue
+        mod = importlib.import_module(f"damage.{f.stem}")
+        out += [f"{f.stem}.{n}" for n, fn in inspect.getmembers(mod, inspect.isfunction)
+                if fn.__module__ == mod.__name__ and not n.startswith("_")]
+    return out
+
+
+def empty_gds(path: Path) -> Path:
+    """A GDS whose one cell, ``empty``, draws nothing."""
+    ly = kdb.Layout()
+    ly.create_cell("empty")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(path))
+    return path
+
+
+def twice(maker, src: Path, tmp: Path, *args):
+    """``maker`` applied to ``src``, then again to its own damaged copy."""
+    once = tmp / "once.gds"
+    maker(src, once, *args)
+    return maker(once, tmp / "twice.gds", *args)
+
+
+def written(path: Path, text: str) -> Path:
+    path.write_text(text)
+    return path
+
+
+def _blind_without_judge(t):
+    from taperloop import xcheck
+    t.monkeypatch.delattr(xcheck, "judge_second")
+    return damage_verdict.blind_to_second_extractor(t.monkeypatch)
+
+
+def installed_twice(maker):
+    """A case: a code-fault maker applied, then applied again over its own broken version."""
+    def case(t):
+        maker(t.monkeypatch)
+        return maker(t.monkeypatch)
+    return case
+
+
+def without(module: str, name: str, maker):
+    """A case: a code-fault maker applied where ``module`` has no ``name`` (removed for the test)."""
+    def case(t):
+        import importlib
+        t.monkeypatch.delattr(importlib.import_module(module), name)
+        return maker(t.monkeypatch)
+    return case
+
+
+def _mos_comparer_twice(t):
+    from taperloop.signoff.kit import deck_dir
+    once = deck.plant_mos_comparer(deck_dir() / "lvs", t.tmp / "once", deck.PLANTS[0])
+    return deck.plant_mos_comparer(once, t.tmp / "twice", deck.PLANTS[0])
+
+
+# maker -> (what the error names, the maker applied to a copy with nothing to damage); ``t``
+# holds tmp (a folder), the benches and monkeypatch
+NOTHING_TO_DAMAGE = {
+    "layout.spacing_cut": ("no pair of Metal1 shapes", lambda t: layout.spacing_cut(
+        empty_gds(t.tmp / "e.gds"), t.tmp / "o.gds", "Metal1", gap=0.1, clear=0.18)),
+    "layout.thin_wire": ("no room for a lone Metal1 wire", lambda t: layout.thin_wire(
+        empty_gds(t.tmp / "e.gds"), t.tmp / "o.gds", "Metal1", width=0.1, length=1.0, clear=0.36)),
+    "layout.remove_gate_contact": ("no contact on GatPoly", lambda t: twice(
+        layout.remove_gate_contact, t.benches["tl_lv_inv_1"][0], t.tmp)),
+    "layout.strip_thick_oxide": ("no ThickGateOx", lambda t: twice(
+        layout.strip_thick_oxide, t.benches["tl_hv_inv_1"][0], t.tmp)),
+    "layout.hv_well_on_lv_rail": ("no Via1 on the 3.3 V NWell tie", lambda t: twice(
+        layout.hv_well_on_lv_rail, t.benches["tl_hv_inv_1"][0], t.tmp)),
+    "layout.cut_link": ("no Metal1 across tl_lv_buf_2's inner-net strap", lambda t: twice(
+        layout.cut_link, t.benches["tl_lv_buf_2"][0], t.tmp, build("tl_lv_buf_2"))),
+    "layout.remove_gate_vias": (r"no Via1 at cell position\(s\) \[\(-50.0, -50.0\)\]", lambda t: layout.remove_gate_vias(
+        t.benches["tl_lv_inv_1"][0], t.tmp / "o.gds", [(-50.0, -50.0)])),
+    "layout.remove_inner_taps": ("no Activ within the inner tap at x = 500.0 um", lambda t: layout.remove_inner_taps(
+        t.benches["tl_lv_inv_1"][0], t.tmp / "o.gds", [500.0])),
+    "layout.cut_driver_input": ("no Via1 on tl_lv_inv_1/A", lambda t: twice(
+        lambda g, o: layout.cut_driver_input(g, o, "routed", "tl_lv_inv_1"),
+        routed_pair(t.tmp / "routed.gds", "tl_lv_inv_1"), t.tmp)),
+    "layout.swap_labels": ("no label EN", lambda t: layout.swap_labels(
+        t.benches["tl_lv_inv_1"][0], t.tmp / "o.gds", "A", "EN")),
+    "layout.wire_at": ("Metal1 already drawn", lambda t: twice(
+        layout.wire_at, t.benches["tl_lv_inv_1"][0], t.tmp, "Metal1", kdb.DBox(100, 100, 101, 100.155))),
+    "layout.replace_cell": ("no cell tl_lv_inv_4", lambda t: layout.replace_cell(
+        empty_gds(t.tmp / "e.gds"), t.tmp / "o.gds", "tl_lv_inv_4", t.benches["tl_lv_inv_1"][0], "tl_lv_inv_1_tb")),
+    "layout.rppd_unmarked": ("no rppd body", lambda t: layout.rppd_unmarked(
+        t.benches["tl_lv_inv_1"][0], "tl_lv_inv_1_tb", t.tmp / "o.gds")),
+    "kpex.nets_swapped": ("no two unnamed nets", lambda t: kpex.nets_swapped(SMALL_SPICE, "\\$1", "\\$2")),
+    "kpex.caps_reversed": ("0 Cext_ card", lambda t: kpex.caps_reversed(SMALL_SPICE)),
+    "kpex.cap_value": ("no card Cext_1", lambda t: kpex.cap_value(SMALL_SPICE)),
+    "kpex.gate_moved": ("no unnamed net other than A", lambda t: kpex.gate_moved(SMALL_SPICE, "X$1")),
+    "kpex.width": ("X\\$1 has no w= other than 1e-06", lambda t: kpex.width(SMALL_SPICE, "X$1", "1e-06")),
+    "kpex.cap_added": ("no unnamed net", lambda t: kpex.cap_added(SMALL_SPICE)),
+    "kpex.nets_merged": ("0 unnamed net", lambda t: kpex.nets_merged(SMALL_SPICE)),
+    "lef.move_pin_rect": ("no MACRO tl_lv_inv_4", lambda t: lef.move_pin_rect(SMALL_LEF, "tl_lv_inv_4", "A", 0.5)),
+    "lef.move_pin_edge": ("no PIN Y in MACRO m", lambda t: lef.move_pin_edge(SMALL_LEF, "m", "Y", "left", 0.001)),
+    "lef.delete_pin": ("no PIN A in MACRO m", lambda t: lef.delete_pin(lef.delete_pin(SMALL_LEF, "m", "A"), "m", "A")),
+    "lef.drop_macro_line": ("no line 'SIZE' in MACRO m", lambda t: lef.drop_macro_line(SMALL_LEF, "m", "SIZE")),
+    "liberty.scale_entry": ("no cell tl_nokit_inv", lambda t: liberty.scale_entry(
+        LIB.read_text(), "tl_nokit_inv", "A", "cell_rise", 0, 0, 2.0)),
+    "liberty.halve_cell_rise": ("no cell_rise table of tl_nokit_inv", lambda t: liberty.halve_cell_rise(
+        LIB.read_text(), "tl_nokit_inv")),
+    "liberty.scale_table": ("tl_lv_inv_1: no arc from EN", lambda t: liberty.scale_table(
+        LIB.read_text(), "tl_lv_inv_1", "EN", "cell_rise", 2.0)),
+    "liberty.remove_table": ("no cell_rise table after the arc from A", lambda t: liberty.remove_table(
+        liberty.remove_table(LIB.read_text(), "tl_lv_inv_1", "A", "cell_rise"), "tl_lv_inv_1", "A", "cell_rise")),
+    "liberty.drop_values_row": ("no row 7 to remove of 7", lambda t: liberty.drop_values_row(
+        LIB.read_text(), "tl_lv_inv_1", "A", "cell_rise", 7)),
+    "liberty.drop_values": ("no values in the table", lambda t: liberty.drop_values(
+        liberty.drop_values(LIB.read_text(), "tl_lv_inv_1", "A", "cell_rise"), "tl_lv_inv_1", "A", "cell_rise")),
+    "liberty.remove_arc": ("no timing arc from A", lambda t: liberty.remove_arc(
+        liberty.remove_arc(LIB.read_text(), "tl_lv_inv_1", "A"), "tl_lv_inv_1", "A")),
+    "liberty_sta.drop_semicolon": ("no line '    area : 10.89;'", lambda t: liberty_sta.drop_semicolon(
+        liberty_sta.drop_semicolon(SMALL_LIB, "    area : 10.89;"), "    area : 10.89;")),
+    "liberty_sta.rename_related_pin": ('no related_pin : "EN";', lambda t: liberty_sta.rename_related_pin(
+        "", "EN", "A")),
+    "liberty_sta.short_values_row": ("no values row", lambda t: liberty_sta.short_values_row("")),
+    "netlist.scale_device": ("0 devices named MP0", lambda t: netlist.scale_device(
+        written(t.tmp / "c.cdl", SMALL_CDL), t.tmp / "o.cdl", "MP0", "W", 1.01)),
+    "netlist.swap_ports": ("no two ports A and EN", lambda t: netlist.swap_ports(
+        written(t.tmp / "c.cdl", SMALL_CDL), t.tmp / "o.cdl", "c", "A", "EN")),
+    "deck.plant_mos_comparer": ("holds the comparer already", _mos_comparer_twice),
+    "env.inherited": ("no PDK to pass on", lambda t: damage_env.inherited({"PATH": "/usr/bin"})),
+    "runs.doubled": ("no run 0 in a list of 0", lambda t: damage_runs.doubled([], 0)),
+    "runs.dropped": ("no run 3 in a list of 1", lambda t: damage_runs.dropped([("run_lvs.py", Path("a/lvs"))], 3)),
+    "runs.refiled": ("run 0 is in lvs already", lambda t: damage_runs.refiled([("run_lvs.py", Path("a/lvs"))], 0, "lvs")),
+    "verdict.blind_to_second_extractor": ("no judge_second", _blind_without_judge),
+    "naming.old_namer": ("Spec.cell_name is a deliberate test bug already: the old, rounding namer",
+                         installed_twice(naming.old_namer)),
+    "naming.rounding_formatter": ("size.name_value is a deliberate test bug already: a name field rounded",
+                                  installed_twice(naming.rounding_formatter)),
+    "naming.g_formatter": ("taperloop.size has no name_value to replace",
+                           without("taperloop.size", "name_value", naming.g_formatter)),
+    "polarity.back_parity_off_by_one": ("size.back_parity is a deliberate test bug already: the back end's",
+                                        installed_twice(damage_polarity.back_parity_off_by_one)),
+    "polarity.polarities_swapped": (r"size.POLARITIES is \{'inverting': 0, 'non-inverting': 1, 'either': None\}",
+                                    installed_twice(damage_polarity.polarities_swapped)),
+    "polarity.name_suffix_dropped": ("taperloop.size has no NAME_POLARITY to replace",
+                                     without("taperloop.size", "NAME_POLARITY", damage_polarity.name_suffix_dropped)),
+    "lvs_checks.silence_pin_check": ("lvs._pin_problems is a deliberate test bug already: our pin check silenced",
+                                     installed_twice(lvs_checks.silence_pin_check)),
+    "lvs_checks.silence_port_check": ("taperloop.signoff.lvs has no _port_problems to replace",
+                                      without("taperloop.signoff.lvs", "_port_problems", lvs_checks.silence_port_check)),
+    "guards.folder_lock_removed": ("guards.own_folder is a deliberate test bug already: the folder lock removed",
+                                   installed_twice(damage_guards.folder_lock_removed)),
+    "cli.out_check_bypassed": ("taperloop.cli has no check_out to replace",
+                               without("taperloop.cli", "check_out", damage_cli.out_check_bypassed)),
+    "minmax.least_index_top": ("liberty.index_top is a deliberate test bug already: min planted for max",
+                               installed_twice(minmax.least_index_top)),
+    "spice.old_step_settings": ("are the old settings already", installed_twice(damage_spice.old_step_settings)),
+    "minmax.plant_max": ("no top-level function 'nowhere'", lambda t: minmax.plant_max(
+        written(t.tmp / "m.py", "X = 1\n"), t.tmp / "o.py", "nowhere")),
+    "meas.garbled_value": ("no line of the text prints measure rise", lambda t: meas.garbled_value("", "rise", "x")),
+    "meas.truncated": ("no line of the text prints measure rise", lambda t: meas.truncated("", "rise")),
+    "meas.dropped": ("no line of the text prints measure rise or its failure", lambda t: meas.dropped("", "rise")),
+    "meas.doubled": ("no line of the text prints measure rise or its failure", lambda t: meas.doubled("", "rise")),
+    "meas.failure_added": ("no failure report", lambda t: meas.failure_added("", "rise")),
+    "meas.left_out": ("no measure rise to leave out", lambda t: meas.left_out({"fall": 1e-9}, "rise")),
+    "meas.failed": ("measure rise of d.sp failed already", lambda t: meas.failed(Measures({"rise": None}, "d.sp"), "rise")),
+    "readers.drop_xml_section": ("no <items> section", lambda t: readers.drop_xml_section("", "items")),
+    "readers.drop_lvsdb_section": (r"no Z\( section", lambda t: readers.drop_lvsdb_section("", "Z")),
+    "readers.garble_line": ("no line matching 'x' to garble", lambda t: readers.garble_line("", "x")),
+    "readers.drop_lines": ("no line matching 'x' to remove", lambda t: readers.drop_lines("", "x")),
+    "readers.replace_once": ("'a' not in the text", lambda t: readers.replace_once("", "a", "b")),
+    "readers.cut_short": ("an empty text: nothing to cut", lambda t: readers.cut_short("")),
+    "readers.line_repeated": (r"no line -5 in a text of 0 line\(s\)", lambda t: readers.line_repeated("\n", -5)),
+    "readers.without_field": ("no field a.b to damage", lambda t: readers.without_field({"a": {}}, "a", "b")),
+    "readers.with_field": ("no field a.b to damage", lambda t: readers.with_field({"a": {}}, 1, "a", "b")),
+    "unmet.without_row": ("0 rows inv4-delay in the list", lambda t: damage_unmet.without_row(
+        damage_unmet.without_row(UNMET.read_text(), "inv4-delay"), "inv4-delay")),
+    "unmet.with_row": (r"no table \(header and separator\) in the text", lambda t: damage_unmet.with_row(
+        "# Unmet figures\n\nnothing here\n", "x", "y", "z", "w", "`README.md`")),
+    "junit.outcome_planted": ("no passing testcase 'test_two'", lambda t: damage_junit.outcome_planted(
+        damage_junit.outcome_planted(SMALL_JUNIT, "test_two", "failure"), "test_two", "failure")),
+    "verilog.invert_function": ("0 assignments of Y", lambda t: verilog.invert_function("module m;\nendmodule\n", "Y")),
+    "verilog.remove_assignment": ("0 assignments of Y", lambda t: verilog.remove_assignment(
+        "module m;\nendmodule\n", "Y")),
+}
+
+
+def test_driver_damage_refuses_an_empty_list(benches, tmp_path):
     g = benches["tl_lv_inv_1"][0]
-    with pytest.raises(ValueError, match="nothing to remove"):
+    with pytest.raises(ValueError, match="no gate Via1 asked for: nothing to remove"):
         layout.remove_gate_vias(g, tmp_path / "v.gds", [])
-    with pytest.raises(ValueError, match="nothing to remove"):
+    with pytest.raises(ValueError, match="no inner tap asked for: nothing to remove"):
         layout.remove_inner_taps(g, tmp_path / "t.gds", [])
-    assert layout.remove_gate_vias(g, tmp_path / "v.gds", [(-50.0, -50.0)]) == 0
+
+
+def test_every_fault_maker_has_a_nothing_to_damage_case():
+    makers = damage_makers()
+    assert not set(NOTHING_TO_DAMAGE) & set(NOT_MAKERS)
+    assert sorted(makers) == sorted(set(NOTHING_TO_DAMAGE) | set(NOT_MAKERS)), (
+        f"without a case: {sorted(set(makers) - set(NOTHING_TO_DAMAGE) - set(NOT_MAKERS))}; "
+        f"listed but gone: {sorted((set(NOTHING_TO_DAMAGE) | set(NOT_MAKERS)) - set(makers))}")
+
+
+@pytest.mark.parametrize("maker", sorted(NOTHING_TO_DAMAGE))
+def test_a_maker_with_nothing_to_damage_raises(maker, benches, tmp_path, monkeypatch):
+    words, case = NOTHING_TO_DAMAGE[maker]
+    t = SimpleNamespace(tmp=tmp_path, benches=benches, monkeypatch=monkeypatch)
+    with pytest.raises(NOT_VALUE_ERROR.get(maker, (ValueError, ""))[0], match=words):
+        case(t)
+
+
+def test_every_maker_opens_by_saying_it_is_a_deliberate_test_bug():
+    """Each module of tests/damage/ says so in its first 5 lines, each maker in the first words
+    of its docstring."""
+    import importlib
+    for f in sorted(DAMAGE.glob("*.py")):
+        if f.stem != "__init__":
+            assert "deliberate" in "".join(f.read_text().splitlines(keepends=True)[:5]).lower(), f.name
+    for name in NOTHING_TO_DAMAGE:
+        mod, fn = name.split(".")
+        doc = getattr(importlib.import_module(f"damage.{mod}"), fn).__doc__ or ""
+        assert doc.startswith("Deliberate test bug"), name
 
 
 # --- no fault maker in the product -----------------------------------------------------------

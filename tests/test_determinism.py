@@ -18,11 +18,11 @@ import subprocess
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
-from contextlib import contextmanager
 from pathlib import Path
 
 import pytest
 
+from damage import guards as damaged_guards
 from damage import kpex as damage
 from taperloop import guards, slots
 from taperloop.build import sandwich
@@ -207,18 +207,14 @@ def test_one_deck_asked_by_four_threads_at_once_runs_once():
 
 
 def test_without_the_folder_lock_four_threads_share_one_folder(monkeypatch):
-    """Damage: the folder lock removed.  A barrier in front of ngspice holds every thread that
-    gets that far until all four are there, so the sharing is certain, not a matter of timing."""
+    """Damage (tests/damage/guards.py): the folder lock removed.  A barrier in front of ngspice
+    holds every thread that gets that far until all four are there, so the sharing is certain,
+    not a matter of timing."""
     deck = _deck("one deck, four threads, no lock")
     _fresh(deck)
     barrier = threading.Barrier(4, timeout=120)
     folders = []
     real_run, real_clear, one_clear = guards.run, guards.clear_folder, threading.Lock()
-
-    @contextmanager
-    def no_lock(d):
-        Path(d).mkdir(parents=True, exist_ok=True)
-        yield Path(d)
 
     def clear_one_at_a_time(d, keep=(".lock",)):       # so that no worker trips before ngspice
         with one_clear:
@@ -229,12 +225,15 @@ def test_without_the_folder_lock_four_threads_share_one_folder(monkeypatch):
         barrier.wait()
         return real_run(args, **kw)
 
-    monkeypatch.setattr(guards, "own_folder", no_lock)
+    damaged_guards.folder_lock_removed(monkeypatch)
     monkeypatch.setattr(guards, "clear_folder", clear_one_at_a_time)
     monkeypatch.setattr(guards, "run", run_at_once)
     monkeypatch.setattr(slots, "SLOTS", threading.BoundedSemaphore(4))     # four at once on any machine
     runs, _ = _four_at_once(deck)
     assert runs == 4 and len(folders) == 4 and len(set(folders)) == 1      # four ngspice in one folder
+    # all four reached the barrier together: a barrier broken by its time-out (one thread held the
+    # lock while the others waited for it) is the lock working, not the fault shown
+    assert not barrier.broken
 
 
 # --- last-resort guards -------------------------------------------------------------------------
@@ -293,12 +292,24 @@ def test_tools_run_with_a_fixed_hash_seed(tmp_path, monkeypatch):
     assert code == 0 and (tmp_path / "kit" / "run.log").read_text() == runs[0]
 
 
-def test_the_seed_check_catches_a_tool_started_without_it(monkeypatch):
-    """Damage: the tool started as before, with our environment as it is: the hash moves from
-    run to run (and follows our own PYTHONHASHSEED)."""
-    monkeypatch.delenv("PYTHONHASHSEED", raising=False)
-    runs = {subprocess.run(HASH, capture_output=True, text=True).stdout for _ in range(3)}
-    assert len(runs) > 1                     # 3 random 64-bit hashes: equal with odds ~2^-63
+# two fixed hash seeds under which the same string hashes differently (seen: seed 1 and seed 2 give
+# -441290013340427402 and 5797342067438244092 for 'taperloop' on this machine's CPython 3.11); a
+# fixed list, not a random draw, so the check below decides the same way on every run
+SEEDS_SEEN_TO_DIFFER = ("1", "2")
+
+
+def test_the_seed_check_catches_a_tool_started_without_it(tmp_path, monkeypatch):
+    """Damage: the tool started as before, with our environment as it is: its hash follows our own
+    PYTHONHASHSEED (two fixed seeds give two hashes), where guards.run gives seed 0 under both."""
+    started_bare, started_by_us = set(), set()
+    for seed in SEEDS_SEEN_TO_DIFFER:
+        monkeypatch.setenv("PYTHONHASHSEED", seed)
+        bare = subprocess.run(HASH, capture_output=True, text=True, check=True).stdout
+        assert bare.split()[0] == seed
+        started_bare.add(bare)
+        started_by_us.add(guards.run(HASH, guard=120, run_dir=tmp_path, capture_output=True, text=True).stdout)
+    assert len(started_bare) == len(SEEDS_SEEN_TO_DIFFER)
+    assert len(started_by_us) == 1
 
 
 HIER = """* a kit cell as kpex writes it: a sub-block instantiated by position, an unnamed port

@@ -1,4 +1,4 @@
-"""Issue 6's acceptance in CI: every case of tests/cases/drivers.csv through the closed loop
+"""The driver spec's cases in CI: every case of tests/cases/drivers.csv through the closed loop
 (generate, extract, simulate the whole driver at tt/ss x -40/27/125 C, refit, resize).  Every case
 converges with its extracted output in the window at all six points, but the one no cross-domain
 driver can meet (200 fF at 10 ns, see tests/test_size.py), which the loop refuses at its first
@@ -58,14 +58,14 @@ def test_extracted_energy_agrees_with_the_model_and_lies_above_the_floor(driver_
         assert abs(e / m - 1) < 0.05, (n, e, m)
 
 
-def test_converged_cells_pass_kit_drc_and_lvs(driver_loops, work):
+def test_converged_cells_pass_kit_drc_and_lvs(driver_loops, all_loops, work):
     """The hand-over's kit DRC and LVS of each converged cell in its tap row, as report.json
     records it: the LVS run by the loop into its folder, the DRC on one sheet of every converged
-    cell's bench (run_loops: signoff.sheet), whose merged report of both decks exists and whose
-    sheet holds exactly those benches."""
+    cell's bench (run_loops: signoff.sheet; the single-3.3 V loops' too), whose merged report of
+    both decks exists and whose sheet holds exactly those benches."""
     import klayout.db as kdb
-    names = converged(driver_loops)
-    assert len(names) == 15
+    assert len(converged(driver_loops)) == 15
+    names = converged(all_loops)
     bad = {}
     for n in names:
         so = report(work, n)["signoff"]
@@ -180,3 +180,25 @@ def test_the_hand_over_sheet_fails_the_one_damaged_driver_alone(driver_loops, wo
     assert so[a]["drc_markers"] >= 1 and not so[a]["drc_clean"] and done[0]["handover"]["signed_off"] is False
     assert so[b]["drc_markers"] == 0 and so[b]["drc_clean"] and done[1]["handover"]["signed_off"] is True
     assert json.loads((tmp_path / a / "loop.json").read_text())["handover"]["signed_off"] is False
+
+
+def test_single_hv_driver_beside_the_cross_domain_one_after_extraction(driver_loops, single_loops, work):
+    """The paper's argument (Computer-aided Design of Cross-voltage-domain Energy-optimized Tapered
+    Buffers, sec. 5) after extraction, not only in the sizing: from a 1 kOhm source the single-3.3 V
+    driver spends less energy than the cross-domain one (no shifter to pay for); from a 10 MOhm
+    source the cross-domain driver spends less (a 3.3 V first stage on a slow RC edge burns
+    short-circuit energy).  Both of each pair converged, signed off, and extracted at tt 27 C on the
+    same bench (tests/conftest.py SINGLE_CASES; the other cases' pairs: reports/drivers.md)."""
+    from conftest import SINGLE_CASES
+    cheaper_single = {"tl_drv_r1k_c200f_t1n_w30": True, "tl_drv_r10meg_c500f_t2n_w30": False}
+    assert set(cheaper_single) == set(SINGLE_CASES)
+    energy = {}
+    for cv in SINGLE_CASES:
+        hv = CASES[cv].cell_name(single=True)
+        for n, loops in ((cv, driver_loops), (hv, single_loops)):
+            assert loops[n]["status"] == "converged", (n, loops[n]["status"])
+            so = report(work, n)["signoff"]
+            assert so["drc_clean"] and so["lvs_match"], (n, so)
+            energy[n] = report(work, n)["figures"]["energy_pj"]["extracted"]
+        e_cv, e_hv = energy[cv], energy[hv]
+        assert (e_hv < e_cv) == cheaper_single[cv], (cv, e_cv, hv, e_hv)

@@ -1,13 +1,14 @@
-"""What the closed loop hands over (issue 24): a loop that does not converge writes its last cell
+"""What the closed loop hands over: a loop that does not converge writes its last cell
 (GDS, CDL) and a report saying NOT CONVERGED and why, no Liberty, and `taperloop loop` exits 1;
 `taperloop build-driver report.json` draws exactly the recorded cell again and refuses a report
-whose design was changed or lacks a field (exit 2, nothing written).  The converged cells and
-their views: tests/test_drivers.py (all 15 converged cases of the driver spec)."""
-import copy
+whose design was changed or lacks a field (exit 2, nothing written; the damage is done to copies:
+tests/damage/readers.py).  The converged cells and their views: tests/test_drivers.py (all 15
+converged cases of the driver spec)."""
 import json
 import shutil
 
 import pytest
+from damage import readers as D
 
 from taperloop import cli, drvcell, handover
 from taperloop.drvcell import DesignRecordError, design_record, slews_covering, spec_from_design, to_spec
@@ -47,14 +48,13 @@ def test_the_design_record_holds_every_size_the_generator_reads(sizer):
 def test_a_design_record_without_a_field_is_refused_naming_it():
     d = size_cv(SPEC, Models())
     rec = json.loads(json.dumps(design_record(d, SPEC.cell_name())))
-    cases = [(lambda r: r["stages"][1].pop("wn_um"), "design stage 2: field 'wn_um' missing"),
-             (lambda r: r["stages"][-1].update(nf=2.0), "field 'nf' is 2.0, not an integer"),
-             (lambda r: [s.pop("inv") for s in r["stages"] if s["stage"] == "shifter"], "field 'inv'"),
-             (lambda r: r["stages"][0].update(stage="middle 1"), "neither front, shifter nor back"),
-             (lambda r: r.pop("stages"), "field 'stages' missing")]
-    for damage, words in cases:
-        bad = copy.deepcopy(rec)
-        damage(bad)
+    [shifter] = [k for k, s in enumerate(rec["stages"]) if s["stage"] == "shifter"]
+    cases = [(D.without_field(rec, "stages", 1, "wn_um"), "design stage 2: field 'wn_um' missing"),
+             (D.with_field(rec, 2.0, "stages", -1, "nf"), "field 'nf' is 2.0, not an integer"),
+             (D.without_field(rec, "stages", shifter, "inv"), "field 'inv'"),
+             (D.with_field(rec, "middle 1", "stages", 0, "stage"), "neither front, shifter nor back"),
+             (D.without_field(rec, "stages"), "field 'stages' missing")]
+    for bad, words in cases:
         with pytest.raises(DesignRecordError, match=words.replace("(", r"\(")):
             spec_from_design(bad)
 
@@ -130,9 +130,10 @@ def _refused(args, capsys, dst):
 def test_build_driver_refuses_a_changed_width(failed, tmp_path, capsys):
     """A stage width changed on a copy of report.json draws another cell: refused, nothing written."""
     _, out = failed
-    rep = json.loads((out / "report.json").read_text())
-    back = [s for s in rep["design"]["stages"] if s["stage"].startswith("back ")][-1]
-    back["wn_um"] = round(back["wn_um"] + 0.005, 3)                 # one step of the 5 nm grid
+    rec = json.loads((out / "report.json").read_text())
+    k = [i for i, s in enumerate(rec["design"]["stages"]) if s["stage"].startswith("back ")][-1]
+    wn = rec["design"]["stages"][k]["wn_um"]
+    rep = D.with_field(rec, round(wn + 0.005, 3), "design", "stages", k, "wn_um")    # one step of the 5 nm grid
     changed = drvcell.draw(spec_from_design(rep["design"]))
     assert handover.drawn_hashes(changed)["gds"] != rep["files"]["gds"]["sha256"]       # another cell
     bad = tmp_path / "report.json"
@@ -145,11 +146,7 @@ def test_build_driver_refuses_a_changed_width(failed, tmp_path, capsys):
 @pytest.mark.parametrize("path", [("design", "stages", 0, "l_um"), ("files", "gds"), ("design",), ("cell",)])
 def test_build_driver_refuses_a_missing_field(failed, tmp_path, capsys, path):
     _, out = failed
-    rep = json.loads((out / "report.json").read_text())
-    node = rep
-    for k in path[:-1]:
-        node = node[k]
-    del node[path[-1]]
+    rep = D.without_field(json.loads((out / "report.json").read_text()), *path)
     bad = tmp_path / "report.json"
     bad.write_text(json.dumps(rep))
     err = _refused(["build-driver", str(bad), "--out", str(tmp_path / "x")], capsys, tmp_path / "x")

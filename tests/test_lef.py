@@ -4,18 +4,20 @@ The check (taperloop.views.lef.check_lef_against_layout) compares each pin's REC
 layout's pin shapes exactly, at the LEF's own resolution (DATABASE MICRONS 1000: 1 nm); it has
 no tolerance.  So one pin's RECT off by one step (1 nm), any way, fails and names that pin
 alone; its just-inside twin is the pin exactly as drawn (the same damage function moving it by
-nothing, and the RECT redrawn as two that cover the same shape), which passes."""
+nothing, and the RECT redrawn as two that cover the same shape), which passes.  The reader refuses
+a LEF removed or garbled (cut short, emptied, a line or an END missing), naming what is missing."""
 import re
 import subprocess
 from pathlib import Path
 
 import pytest
 from damage import lef as LD
+from damage import readers
 
 from taperloop.guards import tool_env
 from taperloop.cells import build_all
 from taperloop.tools import require
-from taperloop.views.lef import check_lef_against_layout, library_lef, read_lef_pins
+from taperloop.views.lef import check_lef_against_layout, library_lef, read_lef_file, read_lef_pins
 
 ROOT = Path(__file__).resolve().parent.parent
 COMMITTED = ROOT / "lib" / "tl.lef"
@@ -138,9 +140,84 @@ def test_openroad_reads_lef(tmp_path):
     ("LAYER Metal1 ;", "LAYER Metal9 ;"),                              # only a [WARNING
 ])
 def test_openroad_check_catches_broken_lef(tmp_path, lef, damage):
-    old, new = damage
-    assert old in lef
     bad_lef = tmp_path / "bad.lef"
-    bad_lef.write_text(lef.replace(old, new, 1))
+    bad_lef.write_text(readers.replace_once(lef, *damage))       # tests/damage/readers.py
     rc, bad = _openroad_read(tmp_path, bad_lef)
     assert rc != 0 or bad
+
+
+# --- the reader refuses what it cannot read ------------------------------------------------------
+# A copy of the LEF removed, emptied, cut short, with a line that does not parse or an END missing:
+# the reader (read_lef, read_lef_file) refuses each, naming the line and the block; a MACRO
+# without its SIZE, or one that is no cell, reads, and the check names it.  The twin, the whole
+# file, reads and passes (test_library_lef_matches_layout).
+
+def _through(text: str, macro: str, what: str) -> str:
+    """The text cut right after the first ``what`` in ``macro``'s block."""
+    i = text.index(what, LD.macro_span(text, macro)[0])
+    return text[:i + len(what)]
+
+
+def _doubled(text: str, macro: str) -> str:
+    """The text with ``macro``'s block written a second time before END LIBRARY."""
+    m0, m1 = LD.macro_span(text, macro)
+    return readers.replace_once(text, "\nEND LIBRARY\n", "\n" + text[m0:m1] + f"END {macro}\n\nEND LIBRARY\n")
+
+
+LEF_GARBLED = {
+    "empty": (lambda t: "", r"^lef: the text ends inside the library \(cut short\?\) at the end of the text$"),
+    "cut inside a PIN": (lambda t: _through(t, "tl_lv_buf_2", "  PIN Y\n"),
+                         r"^lef: the text ends inside PIN Y of MACRO tl_lv_buf_2 \(cut short\?\)"),
+    "cut inside a line": (lambda t: _through(t, "tl_lv_buf_2", "RECT 0."),
+                          r"^lef: line \d+: 'RECT 0\.' is not closed by ';' \(the text ends there\)$"),
+    "cut before the last END": (lambda t: t[:t.rindex("\nEND ", 0, t.rindex("END LIBRARY")) + 1],
+                                r"^lef: the text ends inside MACRO \w+ \(cut short\?\)"),
+    "no END LIBRARY": (lambda t: readers.drop_lines(t, r"^END LIBRARY$"), r"^lef: the text ends inside the library"),
+    "a SITE without its END": (lambda t: readers.drop_lines(t, r"^END tl_site$"),
+                               r"^lef: 'MACRO tl_lv_inv_1' in SITE tl_site, which ends with END tl_site at line 14$"),
+    "a MACRO without its END": (lambda t: LD.drop_macro_line(t, "tl_lv_buf_2", "END tl_lv_buf_2"),
+                                r"'MACRO \w+' in MACRO tl_lv_buf_2, which ends with END tl_lv_buf_2 at line \d+$"),
+    "a PIN without its END": (lambda t: LD.drop_macro_line(t, "tl_lv_inv_4", "END A"),
+                              r"'PIN Y' in PIN A of MACRO tl_lv_inv_4, which ends with END A at line \d+$"),
+    "a line that does not parse": (lambda t: readers.garble_line(t, r"^\s+RECT "),
+                                   r"^lef: '\?\? \(\(.*' in a PORT of PIN A of MACRO tl_lv_inv_1, which ends with END "
+                                   r"at line 27$"),
+    "a RECT of three numbers": (lambda t: readers.replace_once(t, "RECT 0.385 1.260 0.715 1.560 ;",
+                                                               "RECT 0.385 1.260 0.715 ;"),
+                                r"^lef: 'RECT 0\.385 1\.260 0\.715' is not RECT x0 y0 x1 y1 at line 27$"),
+    "a SIZE that is not a number": (lambda t: readers.replace_once(t, "SIZE 1.440 BY", "SIZE 1.44O BY"),
+                                    r"^lef: 'SIZE 1\.44O BY 7\.560' is not SIZE w BY h at line 19$"),
+    "a MACRO given twice": (lambda t: _doubled(t, "tl_lv_buf_2"), r"^lef: MACRO tl_lv_buf_2 given twice at line \d+$"),
+    "text after END LIBRARY": (lambda t: t + "MACRO tl_x\n", r"^lef: text after END LIBRARY at line \d+$"),
+}
+
+
+def test_a_missing_lef_file_is_named(tmp_path):
+    with pytest.raises(ValueError, match=f"^lef: no file {tmp_path / COMMITTED.name}$"):
+        read_lef_file(tmp_path / COMMITTED.name)
+
+
+@pytest.mark.parametrize("case", LEF_GARBLED)
+def test_a_garbled_lef_is_refused_naming_what(lef, defs, tmp_path, case):
+    garble, words = LEF_GARBLED[case]
+    copy = tmp_path / COMMITTED.name
+    copy.write_text(garble(lef))
+    assert copy.read_text() != lef
+    with pytest.raises(ValueError, match=words):
+        read_lef_file(copy)
+    with pytest.raises(ValueError, match=words):
+        check_lef_against_layout(copy.read_text(), defs)
+
+
+def test_the_whole_lef_file_reads(defs):
+    got = read_lef_file(COMMITTED)
+    assert list(got) == list(defs) and all(got[n]["size"] and got[n]["pins"] for n in got)
+
+
+def test_a_macro_without_its_size_or_not_a_cell_is_named(defs, lef):
+    """A MACRO a section short, or one that is no cell of the library, reads; the check names it."""
+    assert check_lef_against_layout(LD.drop_macro_line(lef, "tl_lv_inv_4", "SIZE"), defs) == ["tl_lv_inv_4: no SIZE"]
+    renamed = readers.replace_once(readers.replace_once(lef, "MACRO tl_lv_inv_4\n", "MACRO tl_nokit_inv_4\n"),
+                                   "END tl_lv_inv_4\n", "END tl_nokit_inv_4\n")
+    assert check_lef_against_layout(renamed, defs) == ["tl_lv_inv_4: no MACRO in LEF",
+                                                       "tl_nokit_inv_4: MACRO in LEF not a cell of the library"]

@@ -1,4 +1,4 @@
-"""The closed loop (issue 6): generate, extract, simulate in place, refit, resize until the sizes
+"""The closed loop: generate, extract, simulate in place, refit, resize until the sizes
 stop changing; never done while an extracted stage is out of its window; an iteration limit ends
 it as a failure; a 27 C fit reused at 125 C is flagged."""
 import csv

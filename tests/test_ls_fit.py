@@ -1,5 +1,5 @@
 """The level shifter's models (paper eqs. 13, 15, 16, 19) refitted from our extracted shifter
-core, one table per k (issue 4)."""
+core, one table per k."""
 import json
 
 import pytest

@@ -2,7 +2,10 @@
 just past the MOS tolerance (each side) fails, just inside it matches; two ports swapped on the
 cell's .SUBCKT line fail; and each case names the term of the verdict that caught it
 (taperloop.signoff.lvs).  Four subjects: an lv cell, an hv cell, a level shifter and a
-generated driver.  Every kit run of the module goes in one pool."""
+generated driver.  Every kit run of the schematic cases goes in one pool.  And damaged layouts:
+the generated driver's back-end (3.3 V) stage, and the hv cell whole, drawn without ThickGateOx
+fail on device type (the stage's devices extract as sg13_lv_* where the schematic has
+sg13_hv_*), while the untouched copies match."""
 import re
 import shutil
 import subprocess
@@ -12,14 +15,19 @@ from concurrent.futures import ThreadPoolExecutor
 import klayout.db as kdb
 import pytest
 from damage import deck as D
+from damage import layout as LY
+from damage import lvs_checks
 from damage import netlist as N
 
 from taperloop.guards import tool_env
 from taperloop.build import sandwich
+from taperloop.cells import build
 from taperloop.cells.driver import DriverSpec, InvSize, ShifterSize, register
 from taperloop.cores import nproc
 from taperloop.signoff import lvs as L
 from taperloop.signoff.kit import deck_dir, kit_python
+from taperloop.pcells.taps import TAP_W
+from taperloop.tech import LAYERS, um
 from taperloop.spice.probe import devices
 from taperloop.unmet import check_row
 
@@ -273,15 +281,15 @@ def _lvsdb(run_dir):
 
 @pytest.mark.parametrize("key", SWAP_CASES, ids=_ids(SWAP_CASES))
 def test_without_our_pin_check_the_decks_port_check_still_fails_a_swap(runs, key, monkeypatch):
-    monkeypatch.setattr(L, "_pin_problems", lambda xref, cp: [])
+    lvs_checks.silence_pin_check(monkeypatch)              # tests/damage/lvs_checks.py
     v = L.read_lvsdb(_lvsdb(runs[key]["run_dir"]))
     assert v.terms == {"ports"}, v.problems
 
 
 @pytest.mark.parametrize("key", SWAP_CASES, ids=_ids(SWAP_CASES))
 def test_without_both_name_checks_a_swap_gets_through(runs, key, monkeypatch):
-    monkeypatch.setattr(L, "_pin_problems", lambda xref, cp: [])
-    monkeypatch.setattr(L, "_port_problems", lambda lvs: [])
+    lvs_checks.silence_pin_check(monkeypatch)
+    lvs_checks.silence_port_check(monkeypatch)
     v = L.read_lvsdb(_lvsdb(runs[key]["run_dir"]))
     assert v.ok, v.problems
 
@@ -307,3 +315,101 @@ def test_unmet_row_of_the_unused_rail(runs):
     unseen = [f"{rail} in {n}" for n, rail in UNUSED_RAIL.items()
               if rail not in _compared_nets(runs[(n, "ok")]["run_dir"])]
     check_row("lvs-unused-rail", not unseen, f"not compared: {', '.join(unseen) or 'none'}")
+
+
+# --- a 3.3 V stage drawn without ThickGateOx: caught on device type ----------------------------
+# subject -> the stage whose ThickGateOx is removed (a key of the cell's stage_x), or None: all
+# of the cell's ThickGateOx (a library cell, every device of it hv)
+THIN = {DRIVER.name: "B0", "tl_hv_inv_1": None}
+
+
+def _thin_span(c, stage: str | None) -> tuple[float, float]:
+    """The x span (um, bench coordinates: the cell sits right of a tl_tap) stripped of
+    ThickGateOx: the stage's Activ, or the whole cell."""
+    x0, x1 = (0.0, c.width) if stage is None else c.stage_x[stage]
+    return x0 + TAP_W, x1 + TAP_W
+
+
+def _thin_devices(c, stage: str | None) -> dict[str, str]:
+    """The schematic's devices of the stripped part, name as the lvsdb gives it (MNB0 -> NB0)
+    -> model: the stage's, or every device of the cell."""
+    return {d["name"][1:]: d["model"] for d in c.devices if stage is None or d["name"][2:] == stage}
+
+
+@pytest.fixture(scope="module")
+def thin_oxide(work):
+    """Each THIN subject's bench through the kit LVS twice, in one pool: untouched (the same
+    files as the ``ok`` case above, so the kit cache serves it) and with ThickGateOx removed over
+    the stripped span.  {(subject, "ok" | "thin"): dict(result, run_dir, span, src, copy)}."""
+    register(DRIVER)
+    root = work / "lvs_damage"
+
+    def one(subject, case):
+        gds, cdl, top = sandwich(subject, root / subject / "tb")
+        span = _thin_span(build(subject), THIN[subject])
+        d = root / subject / f"tgo_{case}"
+        copy = gds if case == "ok" else LY.strip_thick_oxide(gds, d / f"{top}.gds", span)
+        return dict(result=L.run_lvs(copy, cdl, top, d / "lvs"), run_dir=d / "lvs", span=span, src=gds, copy=copy)
+
+    keys = [(n, case) for n in THIN for case in ("ok", "thin")]
+    with ThreadPoolExecutor(max_workers=min(len(keys), nproc())) as ex:
+        futs = {k: ex.submit(one, *k) for k in keys}
+        return {k: f.result() for k, f in futs.items()}
+
+
+def _device_pairs(run_dir) -> list[tuple]:
+    """Every device pair of the lvsdb's compare: (layout class, schematic class, schematic
+    device name, layout device x in um); None for a side without a device."""
+    lvs = kdb.LayoutVsSchematic()
+    lvs.read(str(_lvsdb(run_dir)))
+    xref = lvs.xref()
+    out = []
+    for cp in xref.each_circuit_pair():
+        for dp in xref.each_device_pair(cp):
+            a, b = dp.first(), dp.second()
+            out.append((a.device_class().name if a else None, b.device_class().name if b else None,
+                        b.name.split(".")[-1] if b else None, a.trans.disp.x if a else None))
+    return out
+
+
+def _tgo(gds) -> kdb.Region:
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    return kdb.Region(ly.top_cell().begin_shapes_rec(ly.layer(*LAYERS["ThickGateOx"]))).merged()
+
+
+@pytest.mark.parametrize("subject", list(THIN))
+def test_the_thin_oxide_copy_differs_in_the_stripped_span_alone(thin_oxide, subject):
+    """The damage is one region: ThickGateOx is gone over the span and only there."""
+    r = thin_oxide[(subject, "thin")]
+    (x0, x1), before, after = r["span"], _tgo(r["src"]), _tgo(r["copy"])
+    span = kdb.Region(kdb.Box(um(x0), before.bbox().bottom, um(x1), before.bbox().top))
+    assert not (before & span).is_empty() and (after & span).is_empty()
+    assert ((before - span) ^ after).is_empty()
+
+
+@pytest.mark.parametrize("subject", list(THIN))
+def test_the_untouched_copy_matches(thin_oxide, subject):
+    r = thin_oxide[(subject, "ok")]["result"]
+    assert r.match and r.terms == frozenset(), r.problems
+    assert all(a == b for a, b, _, _ in _device_pairs(thin_oxide[(subject, "ok")]["run_dir"]))
+
+
+@pytest.mark.parametrize("subject", list(THIN))
+def test_a_stage_without_thick_oxide_fails_on_device_type(thin_oxide, subject):
+    """The stripped devices, and they alone, extract as sg13_lv_* where the schematic has
+    sg13_hv_*: paired with a device of the other class (the driver's stage, which the rest of
+    the circuit places) or left unpaired on both sides (the cell whole); every other device
+    pairs with its own class."""
+    r = thin_oxide[(subject, "thin")]
+    assert not r["result"].match and "devices" in r["result"].terms, r["result"].problems
+    want = _thin_devices(build(subject), THIN[subject])
+    assert want and all(m.startswith("sg13_hv_") for m in want.values()), want
+    wrong = [p for p in _device_pairs(r["run_dir"]) if p[0] != p[1]]
+    schematic = {name: b for a, b, name, _ in wrong if b is not None}
+    layout = sorted(a for a, *_ in wrong if a is not None)
+    assert schematic == want, wrong
+    assert layout == sorted(m.replace("_hv_", "_lv_") for m in want.values()), wrong
+    x0, x1 = r["span"]
+    assert all(x0 <= x <= x1 for a, _, _, x in wrong if a is not None), (r["span"], wrong)
+

@@ -1,10 +1,10 @@
 """The inverter models: fit files that name their scope and error, refuse to be used outside
 it, and predict extracted inverters that were not part of the fit."""
-import copy
 import json
 import shutil
 
 import pytest
+from damage import readers
 
 from taperloop.models import fitfile, inv_char as C
 from taperloop.models.inverter import CORNERS, DECADES, TEMPS, InvModel, fit_name, prepare
@@ -135,8 +135,7 @@ def test_esc_at_light_loads_is_held_to_the_unmet_list(off_grid):
 def test_damaged_fit_is_caught(tmp_path):
     """A fit file whose temperature field was edited is refused where it is used."""
     rec = json.loads((FITS / fit_name("lv", "ss", 125)).read_text())
-    bad = copy.deepcopy(rec)
-    bad["temp_c"] = 27
+    bad = readers.with_field(rec, 27, "temp_c")                # tests/damage/readers.py
     for f in FITS.glob("*.json"):
         shutil.copy(f, tmp_path / f.name)
     fitfile.write(tmp_path / fit_name("lv", "ss", 125), bad)

@@ -1,4 +1,4 @@
-"""A driver's polarity is part of its spec (issue 24): Y = !A (inverting: an odd number of
+"""A driver's polarity is part of its spec: Y = !A (inverting: an odd number of
 inverting stages, the level shifter counted) or Y = A (non-inverting), or "either" (the least
 energy of the two).  The sizer sizes only chains of the asked parity (size_chain's ``parity``);
 a spec no driver of that polarity meets is refused naming it; two specs differing only in
@@ -11,8 +11,9 @@ from functools import lru_cache
 from types import SimpleNamespace
 
 import pytest
+from damage import polarity as damaged
 
-from taperloop import loop as loop_mod, size as sizer
+from taperloop import loop as loop_mod
 from taperloop.cores import nproc
 from taperloop.loop import Check
 from taperloop.size import (MAX_EVALUATIONS_CV, MAX_EVALUATIONS_HV, POINTS, Design, EvaluationLimit, Models,
@@ -108,10 +109,10 @@ def test_a_fixed_polarity_sizing_holds_at_its_count_and_fails_one_below(sized):
 
 def test_a_swapped_back_end_parity_is_caught(monkeypatch):
     """The cross-domain sizer checks what it returns: with the back end's parity off by one (the
-    damage), an inverting spec would get a non-inverting driver; it raises naming both."""
+    damage, tests/damage/polarity.py), an inverting spec would get a non-inverting driver; it
+    raises naming both."""
     spec = replace(SPECS[FEW[0]], polarity="inverting")
-    right = sizer.back_parity
-    monkeypatch.setattr(sizer, "back_parity", lambda pol, n: None if right(pol, n) is None else 1 - right(pol, n))
+    damaged.back_parity_off_by_one(monkeypatch)
     with pytest.raises(PolarityChange, match="a non-inverting design .* fixed to inverting"):
         size_cv(spec, _models())
 
@@ -119,7 +120,7 @@ def test_a_swapped_back_end_parity_is_caught(monkeypatch):
 def test_a_swapped_chain_parity_is_caught(monkeypatch):
     """The single-3.3 V sizer likewise, with the polarities' parities swapped."""
     spec = replace(SPECS[FEW[1]], polarity="non-inverting")
-    monkeypatch.setattr(sizer, "POLARITIES", {"inverting": 0, "non-inverting": 1, "either": None})
+    damaged.polarities_swapped(monkeypatch)
     with pytest.raises(PolarityChange, match="an? inverting design .* fixed to non-inverting"):
         size_hv(spec, _models())
 
@@ -252,7 +253,7 @@ def test_polarity_is_in_the_name_and_the_uniqueness_check_sees_it(monkeypatch):
                                              "tl_drv_r1k_c200f_t1n_w30_buf"]
     assert trio[1].cell_name(single=True) == "tl_drv_hv_r1k_c200f_t1n_w30_inv"
     assert len(check_unique(trio)) == 6
-    monkeypatch.setattr(sizer, "NAME_POLARITY", {p: "" for p in sizer.POLARITIES})
+    damaged.name_suffix_dropped(monkeypatch)
     with pytest.raises(SpecError, match="share the cell name tl_drv_r1k_c200f_t1n_w30: .*30 % and .*30 %, inverting"):
         check_unique(trio)
 
@@ -280,7 +281,8 @@ def _liberty(d: Design, name: str) -> dict:
            for _ in slews for _ in loads]
     tmpl = f"{template_name(cell_domains(c))}_{name}"
     text = liberty.header(f"{name}_tt_27C", "tt", 27, {tmpl: (slews, loads)}) + \
-        liberty.logic_cell(c, pts, slews, loads, tmpl) + "}\n"
+        liberty.logic_cell(c, pts, slews, loads, tmpl, corner="tt", temp=27,
+                           leakage={(0,): dict(vdd=1e-12, vddh=1e-12), (1,): dict(vdd=1e-12, vddh=1e-12)}) + "}\n"
     liberty.parse(text)
     return dict(cell=c, text=text)
 

@@ -5,6 +5,7 @@ exact to the grid.  (The rule gates of tests/test_damage.py run on one sheet: th
 copy fails with its own rule alone while the copies at the rule pass beside it.)"""
 import klayout.db as kdb
 import pytest
+from damage import layout
 
 from taperloop.build import sandwich
 from taperloop.signoff import sheet as sh
@@ -81,15 +82,11 @@ def test_a_marker_between_the_parts_fails_every_part(parts, work):
     d.mkdir(parents=True, exist_ok=True)
     clean = d / "clean.gds"
     boxes = sh.write_sheet(parts, clean)
-    ly = kdb.Layout()
-    ly.read(str(clean))
     first, second = sorted(boxes.values(), key=lambda b: b.bottom)[:2]
     y = (first.top + second.bottom) / 2
     w = kit_rules()["M1_a"] - kit_rules()["grid"]
-    ly.cell(sh.TOP).shapes(ly.layer(*LAYERS["Metal1"])).insert(
-        kdb.Box(um(2.0), um(y - w / 2), um(3.0), um(y - w / 2) + um(w)))
-    bad = d / "bad.gds"
-    ly.write(str(bad))
+    lo = um(y - w / 2) * 1e-3                                       # on the kit's grid
+    bad = layout.wire_at(clean, d / "bad.gds", "Metal1", kdb.DBox(2.0, lo, 3.0, lo + w))
     r = sh.check_sheet(bad, parts, boxes, d / "drc")
     n = r.sheet.markers
     assert r.sheet.full and n > 0 and r.unplaced == {"M1.a": n}, (r.sheet.by_rule, r.unplaced)

@@ -1,5 +1,5 @@
-"""Level shifters (issue 4): every shifter, extracted, flips both ways at every corner and
-temperature, at nominal and at low supplies."""
+"""Level shifters, to the library's specification: every shifter, extracted, flips both ways at
+every corner and temperature, at nominal and at low supplies."""
 import itertools
 
 import pytest
@@ -24,7 +24,9 @@ def test_every_shifter_flips_everywhere():
 
 
 def test_flip_check_catches_a_shifter_that_cannot_flip():
-    """The same check on a damaged copy: the pull-down's gate contact removed."""
+    """The same check on a damaged copy (tests/damage/layout.py): the leftmost gate contact
+    removed, the input inverter's (MN0/MP0, on A), so that Ab, the gate of the pull-down MN1, is
+    driven no more."""
     from taperloop.build import sandwich
     from taperloop.extract import extract_gds
     from damage import layout
@@ -52,14 +54,44 @@ def test_liberty_marks_the_level_shifters():
 
 def test_current_mirror_static_current_is_measured_and_reported():
     """The type-II shifter draws static current with A low (its mirror conducts); with A high
-    only the mirror's subthreshold leakage (measured 0.12 uA vs 61 uA at tt 27 C)."""
-    from taperloop.shifter_report import measure
+    only leakage.  Settled, a DC operating point per input state (shifter_report.static_currents,
+    the Liberty's leakage deck): from VDDH 61 uA with A low against 0.65 pA with A high (below
+    ngspice's 1 pA resolution) at tt 27 C.  reports/shifters.md prints these readings."""
+    from taperloop.shifter_report import static_currents, static_na
     from taperloop.extract import extract_cell
-    r = measure(extract_cell("tl_ls_up_cm"), "tl_ls_up_cm_x", ("lv", "hv"), "tt", 27)
-    assert r["i_low"]["vddh"] > 1e-6 and r["i_low"]["vddh"] > 100 * r["i_high"]["vddh"], r
-    text = (ROOT / "reports" / "shifters.md").read_text()
-    rows = [l for l in text.splitlines() if l.startswith("| tl_ls_up_cm")]
+    i = static_currents(extract_cell("tl_ls_up_cm"), "tl_ls_up_cm_x", {"A": "lv"}, "tt", 27)
+    assert i[0]["vddh"] > 1e-6 and i[0]["vddh"] > 100 * i[1]["vddh"], i
+    rows = _report_rows("tl_ls_up_cm")
     assert len(rows) == 15
+    (tt27,) = [r for r in rows if r[1] == "tt 27"]
+    assert tt27[6:8] == [f"{static_na(i[0][s])} / {static_na(i[1][s])}" for s in ("vdd", "vddh")], tt27
+
+
+@pytest.mark.parametrize("factor, shown", [(0.99, "< 0.001"), (-0.99, "< 0.001"), (1.01, "0.00101"),
+                                           (-1.01, "-0.00101")],
+                         ids=["just-inside", "just-inside-below-zero", "just-past", "just-past-below-zero"])
+def test_static_current_is_printed_against_the_resolution(factor, shown):
+    """A static current within ngspice's abstol (1 pA) of zero, either side, is printed as below
+    it; one just past it is printed as read, its sign kept (reports/shifters.md)."""
+    from taperloop.shifter_report import static_na
+    assert static_na(factor * liberty.NGSPICE_ABSTOL) == shown
+
+
+@pytest.mark.parametrize("factor, shown", [(-1.01, None), (-0.99, "< 4.5"), (0.99, "< 4.5"), (1.01, "4.5")],
+                         ids=["just-past-below-zero", "just-inside-below-zero", "just-inside", "just-past"])
+def test_kit_compare_leakage_is_printed_against_the_resolution(factor, shown):
+    """reports/kit_compare.md's leakage column (compare.leakage_pw) on the Liberty's rule: a cell
+    with VDD and VDDH whose mean reading lies within the resolution (1 pA times 1.2 V + 3.3 V =
+    4.5 pW), either side of zero, is printed as below it; one just past it as read (4.545 pW:
+    "4.5"); one below zero beyond it is an error."""
+    from taperloop.compare import leakage_pw
+    amps = factor * liberty.NGSPICE_ABSTOL          # on each supply, both states
+    leak = {(a,): dict(vdd=amps, vddh=amps) for a in (0, 1)}
+    if shown is None:
+        with pytest.raises(liberty.LeakageError, match="tl_lv_inv_4 cell_leakage_power at tt 27 C"):
+            leakage_pw("tl_lv_inv_4", leak, "tt", 27)
+    else:
+        assert leakage_pw("tl_lv_inv_4", leak, "tt", 27) == shown
 
 
 ISO_CASES = [(0.0, "float"), (0.0, "0"), (1.2, "float"), (1.2, "1"), (1.2, "0")]   # (VDD, A) with EN low
@@ -93,19 +125,14 @@ def test_isolation_supply_currents():
 
 
 def test_enable_and_data_swapped_fails_simulation(tmp_path):
-    """A damaged copy with the A and EN pins swapped (labels and pin shapes exchanged)."""
-    import klayout.db as kdb
-    from taperloop.build import sandwich, write_gds
+    """A damaged copy with the A and EN pins swapped (tests/damage/layout.py): their labels
+    exchanged, the pin shapes left where they are."""
+    from damage import layout
+    from taperloop.build import sandwich
     from taperloop.extract import extract_gds
     gds, cdl, top = sandwich("tl_ls_up_iso", tmp_path / "ok")
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    t = ly.top_cell()
-    for li in ly.layer_indexes():
-        for sh in t.shapes(li).each():
-            if sh.is_text() and sh.text.string in ("A", "EN"):
-                sh.text = kdb.Text("EN" if sh.text.string == "A" else "A", sh.text.trans)
-    bad = write_gds(t, tmp_path / "swapped.gds")
+    bad = tmp_path / "swapped.gds"
+    assert layout.swap_labels(gds, bad, "A", "EN") >= 2
     sub_ports = extract_gds(bad, cdl, top, "tl_ls_up_iso_swapped")
     assert iso_static_ok(sub_ports)
 
@@ -153,22 +180,16 @@ def test_extracted_kit_level_down_flips_at_tt_27():
 
 
 def test_kit_device_check_catches_a_shorted_esd_resistor(tmp_path):
-    """Without the PolyRes marker the rppd extracts as a poly wire (pad shorted to the gate):
-    the device check against the kit CDL must refuse that netlist."""
+    """Without the PolyRes marker (tests/damage/layout.py: the kit cell copied with no PolyRes
+    shape, as the kit's IO library draws it) the rppd extracts as a poly wire (pad shorted to the
+    gate): the device check against the kit CDL must refuse that netlist."""
     import re
-    import klayout.db as kdb
-    from taperloop.build import write_gds
+    from damage import layout
     from taperloop.extract import extract_gds
     from taperloop.shifter_report import _kit_cdl_for_kpex, check_kit_devices
     from taperloop.tech import kit_root
     cell = "sg13g2_LevelDown"
-    src = kdb.Layout()
-    src.read(str(kit_root() / "libs.ref/sg13g2_io/gds/sg13g2_io.gds"))
-    ly = kdb.Layout()
-    ly.dbu = src.dbu
-    top = ly.create_cell(cell)
-    top.copy_tree(src.cell(cell))
-    gds = write_gds(top, tmp_path / f"{cell}.gds")
+    gds = layout.rppd_unmarked(kit_root() / "libs.ref/sg13g2_io/gds/sg13g2_io.gds", cell, tmp_path / f"{cell}.gds")
     text = (kit_root() / "libs.ref/sg13g2_io/cdl/sg13g2_io.cdl").read_text()
     subs = {m.group(1): m.group(0) for m in re.finditer(r"^\.SUBCKT (\S+).*?^\.ENDS", text, re.M | re.S)}
     body = subs["sg13g2_SecondaryProtection"] + "\n" + subs[cell] + "\n"

@@ -1,4 +1,4 @@
-"""The sizer's input handling (issues 5 and 12): SPICE-style values, clear errors, exit 2 and
+"""The sizer's input handling (the driver spec's R_s, C_L, tau, window): SPICE-style values, clear errors, exit 2 and
 nothing written on bad input -- also an --out that is a file or a folder that cannot be created,
 refused before any work."""
 import argparse
@@ -11,6 +11,7 @@ from taperloop import cli
 from taperloop.build import BUILD
 from taperloop.size import SpecError, parse_value, parse_window
 from cli_helpers import run_cli, snapshot
+from damage import cli as damaged_cli
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC_ARGS = ["--rs", "100meg", "--cl", "1p", "--tau", "2n", "--window", "30%"]
@@ -109,16 +110,16 @@ def test_check_out_refuses_a_folder_it_cannot_write(tmp_path, monkeypatch):
 
 def test_without_the_check_a_file_as_out_fails_after_the_sizing(tmp_path, monkeypatch, capsys):
     """The damage the --out check exists for: without it the sizer runs, then the first write
-    into the 'folder' fails with a traceback (not exit 2)."""
+    into the 'folder' fails with a traceback (not exit 2) (tests/damage/cli.py)."""
     blocker = tmp_path / "blocker.txt"
     blocker.write_text("x")
-    monkeypatch.setattr(cli, "check_out", lambda out: out)
+    damaged_cli.out_check_bypassed(monkeypatch)
     with pytest.raises(OSError):
         cli.main(["size", *SPEC_ARGS, "--no-lib", "--no-signoff", "--out", str(blocker)])
     assert "sized tl_drv_" in capsys.readouterr().out                # the work was done first
 
 
-# --- readings SPICE and the user part on (issue 24) ----------------------------------------------
+# --- readings SPICE and the user part on ---------------------------------------------------------
 # The rules (size.parse_value, parse_window): a capital M prefix is refused for every quantity
 # (SPICE reads it as milli; mega is meg); a transition above TAU_MAX (1 us) or a load above CL_MAX
 # (1 nF) is refused naming how it was read (a bare number is seconds / farads); a window without %
@@ -160,7 +161,7 @@ def test_the_just_inside_twins_are_accepted(opt, text, want):
     assert got == pytest.approx(want, rel=1e-12)
 
 
-# --- size is the fast estimate (issue 24) ---------------------------------------------------------
+# --- size is the fast estimate -------------------------------------------------------------------
 
 def test_size_says_it_is_the_model_estimate_and_never_in_window(tmp_path):
     """``size`` sizes with the models and draws, but simulates nothing after extraction: its first

@@ -1,4 +1,4 @@
-"""The loop's verdict under two extractors (taperloop.xcheck, issue 24): klayout-pex judged whole
+"""The loop's verdict under two extractors (taperloop.xcheck): klayout-pex judged whole
 (loop.judge), Magic on the output; a driver outside the spec window under either is not converged.
 
 Synthetic simulations (shaped like drvbench.simulate's output) on a real design from the sizer:

@@ -20,7 +20,7 @@ from ..cells import BUILDERS
 from ..cells.logic import _chain
 from ..extract import extract_cell
 from ..pcells import Stage
-from ..spice.bench import pwl
+from ..spice.bench import pwl, settle
 from ..spice.ngspice import model_lines, run_deck
 from ..spice.probe import add_probes, devices
 
@@ -127,12 +127,18 @@ def window(v: Variant, tau_ns: float) -> float:
     return max(2e-9, 3 * tau_ns * 1e-9 + 10 * r * max(loads(v)) * 1.5)
 
 
+# the edges a window too short leaves without a value: their None is "not settled" (point runs the
+# deck again on a longer window); the charges (INTEG) and levels (FIND) are read as they must be there
+EDGES = ("tf", "tr", "df", "dr")
+
+
 def results(m: dict, v: Variant, tau_ns: float) -> list[dict] | None:
     vdd = VOLTS[v.domain]
     out = []
     for k, cl in enumerate(loads(v)):
-        q = {n: m.get(f"{n}_{k}") for n in ("tf", "tr", "df", "dr", "qpf", "qnr", "qpr", "qin", "yf", "yr")}
-        if any(x is None for x in q.values()) or q["yf"] > 0.02 * vdd or q["yr"] < 0.98 * vdd:
+        q = {n: m.get(f"{n}_{k}") if n in EDGES else m[f"{n}_{k}"]
+             for n in EDGES + ("qpf", "qnr", "qpr", "qin", "yf", "yr")}
+        if any(q[n] is None for n in EDGES) or q["yf"] > 0.02 * vdd or q["yr"] < 0.98 * vdd:
             return None
         c_sw = (q["qpr"] - q["qnr"]) / vdd
         out.append(dict(domain=v.domain, wn=v.wn, nf=v.nf, l=v.l, w=v.w, x=v.x, tau_in=tau_ns,
@@ -144,8 +150,7 @@ def results(m: dict, v: Variant, tau_ns: float) -> list[dict] | None:
 
 def point(v: Variant, corner: str, temp: float, tau_ns: float) -> list[dict]:
     """All loads of one variant at one input transition; the window grows until outputs settle."""
-    half = window(v, tau_ns)
-    for _ in range(4):
+    def attempt(half):
         # a 3 ps edge into a 3.3 V stage can stall the default integration ("timestep too
         # small"): then trapezoidal, then trapezoidal with a looser truncation-error factor
         for method in ("gear", "trap", "trap trtol=1"):
@@ -155,10 +160,9 @@ def point(v: Variant, corner: str, temp: float, tau_ns: float) -> list[dict]:
             except RuntimeError as e:
                 if "Timestep too small" not in str(e) or method == "trap trtol=1":
                     raise
-        r = results(m, v, tau_ns)
-        if r is not None:
-            for x in r:
-                x.update(corner=corner, temp=temp)
-            return r
-        half *= 3
-    raise RuntimeError(f"{v.name} {corner} {temp} C tau {tau_ns} ns: output did not settle")
+        return m, results(m, v, tau_ns)
+
+    r, _ = settle(attempt, window(v, tau_ns), f"{v.name} {corner} {temp} C tau {tau_ns} ns")
+    for x in r:
+        x.update(corner=corner, temp=temp)
+    return r

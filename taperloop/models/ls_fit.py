@@ -151,9 +151,13 @@ def point(k: float, beta: float, corner: str, temp: float, tau: float, cx: float
     text, win = deck(sub, ports + pr + ["Q2"], f"{name}_x", corner, temp, tau, cx)
     m = run_deck(text)
     g = geometry(k, beta)
+    # Q2's rise or fall that did not happen (ngspice reports tr or tf failed): the latch does not
+    # flip both ways in its half period at this beta, an outcome the sweep looks for; the point
+    # keeps tr / tf None and no energies, and the fits leave it out (fit_all counts such points).
+    # The charges (INTEG, AVG) are read as they must be there.
     r = dict(k=k, beta=g["beta"], corner=corner, temp=temp, tau=tau, cx=cx, tr=m.get("tr"), tf=m.get("tf"),
              wn=g["wn_total"], wp=g["wp"], l=g["l"])
-    if None in (m.get("eh"), m.get("qa"), m.get("qb"), m.get("tr"), m.get("tf"), m.get("qo")):
+    if None in (r["tr"], r["tf"]):
         return r
     # the latch's VDDH energy per cycle: leakage removed, and without the output inverter's
     # (a driver replaces it by its first back-end stage, which the inverter models cover)
@@ -296,7 +300,9 @@ def fit_all(pool, progress=print, out: Path = FITS) -> list[Path]:
     jobs = [(k, b, c, t, tau, 0.0) for c in CORNERS for t in TEMPS for tau in TAUS for k, b in variants]
     jobs += [(k, b, c, t, TAU_CX, cx) for c in CORNERS for t in TEMPS for cx in CXS[1:] for k, b in variants]
     rows = pool(lambda j: point(*j), jobs)
-    progress(f"simulated {len(jobs)} points in {time.time() - t0:.0f} s")
+    still = sum(None in (r["tr"], r["tf"]) for r in rows)
+    progress(f"simulated {len(jobs)} points in {time.time() - t0:.0f} s ({still} in which the latch did not "
+             "flip: left out of the fits)")
     files = []
     for c in CORNERS:
         for t in TEMPS:

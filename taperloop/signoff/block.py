@@ -144,33 +144,93 @@ def openroad(script: str, cwd: Path, log: Path, guard: float = guards.OPENROAD) 
 
 
 # --- 3. what was placed ---------------------------------------------------------------------
+class BlockReportError(ValueError):
+    """A file the block is judged from (the routed DEF, OpenSTA's log, the flow's finish report)
+    missing, empty, cut short or without a section: the message names the file and what."""
+
+
+def read_report(path: Path, what: str) -> str:
+    """The text of ``path`` (``what``: its kind, for the message); BlockReportError when it is
+    missing or empty."""
+    path = Path(path)
+    if not path.is_file():
+        raise BlockReportError(f"{path}: no {what}")
+    text = path.read_text(errors="replace")
+    if not text.strip():
+        raise BlockReportError(f"{path}: the {what} is empty")
+    return text
+
+
+def def_units(text: str, path: Path) -> int:
+    """The DEF's database units per micron (its UNITS DISTANCE MICRONS statement)."""
+    m = re.search(r"^\s*UNITS DISTANCE MICRONS (\d+)\s*;", text, re.M)
+    if not m:
+        raise BlockReportError(f"{path}: DEF without UNITS DISTANCE MICRONS")
+    return int(m.group(1))
+
+
 def read_def_components(def_path: Path) -> list[tuple[str, str, float, float, str]]:
-    """(instance, master, x um, y um, orientation) of every placed component."""
-    text = def_path.read_text()
-    m = re.search(r"UNITS DISTANCE MICRONS (\d+)", text)
-    dbu = int(m.group(1)) if m else 1000
-    sec = re.search(r"\nCOMPONENTS \d+ ;(.*?)\nEND COMPONENTS", text, re.S)
+    """(instance, master, x um, y um, orientation) of every component of the DEF; BlockReportError
+    when the DEF is missing or empty, lacks its units or its COMPONENTS section, holds another
+    number of components than that section declares (cut short), or a component without a
+    location (PLACED, FIXED or COVER)."""
+    text = read_report(def_path, "DEF")
+    dbu = def_units(text, def_path)
+    sec = re.search(r"^\s*COMPONENTS (\d+) ;(.*?)^\s*END COMPONENTS", text, re.S | re.M)
+    if not sec:
+        raise BlockReportError(f"{def_path}: DEF without a COMPONENTS ... END COMPONENTS section")
+    entries = re.findall(r"-\s+(\S+)\s+(\S+)(.*?);", sec.group(2), re.S)
+    if len(entries) != int(sec.group(1)):
+        raise BlockReportError(f"{def_path}: COMPONENTS declares {sec.group(1)} components, the section holds "
+                               f"{len(entries)}")
     out = []
-    for c in re.finditer(r"-\s+(\S+)\s+(\S+)(.*?);", sec.group(1), re.S):
-        p = re.search(r"\+\s+(?:PLACED|FIXED)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+(\S+)", c.group(3))
-        if p:
-            out.append((c.group(1), c.group(2), int(p.group(1)) / dbu, int(p.group(2)) / dbu, p.group(3)))
+    for inst, master, rest in entries:
+        p = re.search(r"\+\s+(?:PLACED|FIXED|COVER)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+(\S+)", rest)
+        if not p:
+            raise BlockReportError(f"{def_path}: component {inst} ({master}) has no location (PLACED, FIXED or COVER)")
+        out.append((inst, master, int(p.group(1)) / dbu, int(p.group(2)) / dbu, p.group(3)))
     return out
 
 
-def tap_runs(comps, widths: dict) -> list[float]:
-    """Per row: lengths of the runs of cells between consecutive tl_tap (and from a row end)."""
+def tap_spans(comps, widths: dict) -> list[tuple[float, float, float, list[str]]]:
+    """Per row: (row y, start x, end x, its instances) of every run of cells between consecutive
+    tl_tap (and from a row end), um; BlockReportError for no component or a master of unknown width."""
+    if not comps:
+        raise BlockReportError("no placed component: no row to measure tap runs in")
+    unknown = sorted({m for _, m, *_ in comps if m not in widths})
+    if unknown:
+        raise BlockReportError(f"no width for master(s) {', '.join(unknown)} (not a cell of ours)")
     rows: dict = {}
-    for _, master, x, y, _o in comps:
-        rows.setdefault(round(y, 3), []).append((x, x + widths[master], master))
-    runs = []
-    for cells in rows.values():
+    for inst, master, x, y, _o in comps:
+        rows.setdefault(round(y, 3), []).append((x, x + widths[master], master, inst))
+    spans = []
+    for y, cells in rows.items():
         cells.sort()
         taps = [c for c in cells if c[2] == "tl_tap"]
         lo, hi = cells[0][0], cells[-1][1]
         edges = [lo] + [e for t in taps for e in (t[0], t[1])] + [hi]
-        runs += [round(edges[i + 1] - edges[i], 3) for i in range(0, len(edges), 2)]
-    return runs
+        for x0, x1 in zip(edges[::2], edges[1::2]):
+            spans.append((y, x0, x1, [c[3] for c in cells if c[2] != "tl_tap" and x0 <= c[0] and c[1] <= x1]))
+    return spans
+
+
+def tap_runs(comps, widths: dict) -> list[float]:
+    """Per row: lengths of the runs of cells between consecutive tl_tap (and from a row end)."""
+    return [round(x1 - x0, 3) for _, x0, x1, _i in tap_spans(comps, widths)]
+
+
+def longest_tap_run(comps, widths: dict) -> float:
+    """The greatest of ``tap_runs``: the longest run of cells without a tl_tap in any row (what
+    the tap pitch limits; BlockResult.max_tap_run)."""
+    return max(tap_runs(comps, widths))
+
+
+def runs_past_pitch(comps, widths: dict, limit: float = T.tap_pitch_max) -> list[str]:
+    """Every run of cells between taps longer than the row template's tap spacing ``limit``
+    (docs/template.md), named by its row, ends and first and last instance; [] = the spacing holds."""
+    return [f"row y={y:g} um, x {x0:g}..{x1:g} um ({' .. '.join(insts[:1] + insts[-1:]) or 'no cell'}): "
+            f"{x1 - x0:.3f} um between taps, more than {limit:g} um"
+            for y, x0, x1, insts in tap_spans(comps, widths) if round(x1 - x0, 3) > limit]
 
 
 # --- 4. sign-off ----------------------------------------------------------------------------
@@ -216,7 +276,9 @@ def flatten_cdl(top_text: str, lib: dict[str, str]) -> str:
     """Expand every X instance of the top subcircuit into the MOS devices of its master:
     device ``M<inst>/<dev>``, internal net ``<inst>/<net>``."""
     cards = _cards(top_text)
-    head = next(c for c in cards if c.upper().startswith(".SUBCKT"))
+    head = next((c for c in cards if c.upper().startswith(".SUBCKT")), None)
+    if head is None:
+        raise BlockReportError("the routed block's CDL (write_cdl) holds no .SUBCKT")
     out = ["* flat transistor netlist of the routed block (taperloop.signoff.block.write_cdl)", head]
     missing = set()
     for c in cards:
@@ -291,7 +353,34 @@ def _num_after(label: str, text: str) -> float:
     if not m:
         return math.nan
     v = m.group(1)
-    return math.inf if v == "INF" else -math.inf if v == "-INF" else float(v)
+    try:
+        return math.inf if v == "INF" else -math.inf if v == "-INF" else float(v)
+    except ValueError:
+        return math.nan
+
+
+def need_num(label: str, text: str, path: Path) -> float:
+    """The number on the line of ``text`` (the file ``path``) that starts with ``label``;
+    BlockReportError naming the line when it is missing or not a number."""
+    v = _num_after(label, text)
+    if math.isnan(v):
+        raise BlockReportError(f"{path}: no '{label} <number>' line")
+    return v
+
+
+def read_timing(text: str, log: Path, finish_rpt: Path) -> Timing:
+    """OpenSTA's log ``text`` (the file ``log``) and the flow's finish report: WNS, TNS and the
+    worst path, and the flow's own worst slack and TNS; BlockReportError naming what is missing."""
+    t = Timing(report=text)
+    t.wns, t.tns = need_num("TL_WNS", text, log), need_num("TL_TNS", text, log)
+    m = re.search(r"Startpoint: (\S+).*?Endpoint: (\S+)", text, re.S)
+    if not m:
+        raise BlockReportError(f"{log}: no worst path (Startpoint ... Endpoint)")
+    t.worst_path = f"{m.group(1)} -> {m.group(2)}"
+    r = read_report(finish_rpt, "finish report of the flow")
+    t.flow_worst_slack = need_num("worst slack max", r, finish_rpt)
+    t.flow_tns = need_num("tns max", r, finish_rpt)
+    return t
 
 
 def sta_timing(results: Path, views: Path, out_dir: Path) -> Timing:
@@ -313,18 +402,9 @@ def sta_timing(results: Path, views: Path, out_dir: Path) -> Timing:
                    log=out_dir / "sta.log", what="sta", cwd=out_dir, capture_output=True, text=True)
     text = p.stdout + p.stderr
     (out_dir / "sta.log").write_text(text)
-    t = Timing(spef=spef.is_file(), report=text)
-    t.wns, t.tns = _num_after("TL_WNS", text), _num_after("TL_TNS", text)
-    m = re.search(r"Startpoint: (\S+).*?Endpoint: (\S+)", text, re.S)
-    if m:
-        t.worst_path = f"{m.group(1)} -> {m.group(2)}"
     rpt = results.parent.parent.parent.parent / "reports" / PLATFORM / TOP / "base" / "6_finish.rpt"
-    if rpt.is_file():
-        r = rpt.read_text()
-        m = re.search(r"^worst slack max (-?[\d.]+)", r, re.M)
-        t.flow_worst_slack = float(m.group(1)) if m else math.nan
-        m = re.search(r"^tns max (-?[\d.]+)", r, re.M)
-        t.flow_tns = float(m.group(1)) if m else math.nan
+    t = read_timing(text, out_dir / "sta.log", rpt)
+    t.spef = spef.is_file()
     return t
 
 
@@ -353,9 +433,11 @@ class BlockResult:
 
 
 def _die(def_path: Path) -> tuple:
-    text = def_path.read_text()
-    dbu = int(re.search(r"UNITS DISTANCE MICRONS (\d+)", text).group(1))
+    text = read_report(def_path, "DEF")
+    dbu = def_units(text, def_path)
     m = re.search(r"DIEAREA\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)", text)
+    if not m:
+        raise BlockReportError(f"{def_path}: DEF without a DIEAREA rectangle")
     x0, y0, x1, y1 = (int(v) / dbu for v in m.groups())
     return (x1 - x0, y1 - y0)
 
@@ -386,7 +468,7 @@ def _run_block(out: Path, cores: int | None, signoff: bool) -> BlockResult:
     res.die = _die(flow.results / "6_final.def")
     widths = {n: c.width for n, c in build_all().items()}
     widths[DRIVER.name] = build(DRIVER.name).width
-    res.max_tap_run = max(tap_runs(comps, widths))
+    res.max_tap_run = longest_tap_run(comps, widths)
     t = time.time()
     res.timing = sta_timing(flow.results, views, out / "sta")
     times["sta"] = time.time() - t
@@ -415,4 +497,4 @@ def _run_block(out: Path, cores: int | None, signoff: bool) -> BlockResult:
 
 __all__ = ["DRIVER", "CASE", "BLOCK", "TOP", "prepare", "run_flow", "write_cdl", "drc_block", "sta_timing",
            "flatten_cdl",
-           "run_block", "BlockResult", "read_def_components", "tap_runs"]
+           "run_block", "BlockResult", "read_def_components", "tap_runs", "tap_spans", "runs_past_pitch"]

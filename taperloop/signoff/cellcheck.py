@@ -58,7 +58,7 @@ def check_all(names=None, jobs: int | None = None, progress=print, root: Path = 
     out = []
     for n in names:
         r = dict(cell=n, drc=sheet.parts[n], lvs=lvs[n])
-        progress(f"{n:16s} DRC {r['drc'].markers:3d} markers (sheet of {len(names)}: {sheet.sheet.seconds:5.1f} s)  "
+        progress(f"{n:16s} DRC {r['drc'].summary()} (sheet of {len(names)}: {sheet.sheet.seconds:5.1f} s)  "
                  f"LVS {'match' if r['lvs'].match else 'FAIL':5s} ({r['lvs'].seconds:4.1f} s)")
         out.append(r)
     return out

@@ -13,7 +13,9 @@ that failed, so a test can say which term caught a fault:
   same call, and, as in the deck, only when the compare passed.
 * ``pins``: our own, stricter than the deck's: a schematic pin's net must pair with a layout
   net of the same name, and must pair at all (the deck's check passes an unpaired one).
-* ``lvsdb``: the run wrote no lvsdb.
+* ``lvsdb``: the run wrote no lvsdb, or one that cannot be read whole (empty, cut short, a line
+  that does not parse, a netlist or the cross-reference missing): ``read_lvsdb`` raises
+  ``LvsdbError`` naming what is missing, and ``run_lvs`` fails the run on this term.
 
 MOS W and L are compared with ``MOS_REL_TOL`` / ``MOS_ABS_TOL`` (see there)."""
 from __future__ import annotations
@@ -33,7 +35,12 @@ MOS_REL_TOL = 1e-6
 MOS_ABS_TOL = 0.0
 
 TERMS = ("circuit", "devices", "nets", "ports", "pins", "lvsdb")
+NO_LVSDB = "lvsdb"                   # the term of a run whose lvsdb is missing or unreadable
 _PASSING = (kdb.NetlistCrossReference.Match, kdb.NetlistCrossReference.Skipped)
+
+
+class LvsdbError(RuntimeError):
+    """An lvsdb that is missing or cannot be read whole: the message names the file and what."""
 
 
 @dataclass
@@ -89,9 +96,28 @@ def _port_problems(lvs: kdb.LayoutVsSchematic) -> list[str]:
             "(a schematic pin's net pairs with a layout net of another name)"]
 
 
-def read_lvsdb(path: Path) -> Verdict:
+def load_lvsdb(path: Path) -> kdb.LayoutVsSchematic:
+    """The lvsdb at ``path`` with both netlists and the cross-reference; LvsdbError naming the file
+    and what is missing (the file, a readable text, the layout or schematic netlist, the
+    cross-reference)."""
+    path = Path(path)
+    if not path.is_file():
+        raise LvsdbError(f"{path}: no lvsdb")
     lvs = kdb.LayoutVsSchematic()
-    lvs.read(str(path))
+    try:
+        lvs.read(str(path))
+    except RuntimeError as e:
+        raise LvsdbError(f"{path}: the lvsdb cannot be read ({e})") from None
+    lacking = [what for what, part in (("layout netlist", lvs.netlist()), ("schematic netlist", lvs.reference),
+                                       ("cross-reference", lvs.xref())) if part is None]
+    if lacking:
+        raise LvsdbError(f"{path}: the lvsdb has no {' and no '.join(lacking)}")
+    return lvs
+
+
+def read_lvsdb(path: Path) -> Verdict:
+    """The verdict of the lvsdb at ``path``; LvsdbError when it is missing or cannot be read whole."""
+    lvs = load_lvsdb(path)
     xref = lvs.xref()
     terms: set[str] = set()
     problems: list[str] = []
@@ -123,6 +149,10 @@ def run_lvs(gds: Path, cdl: Path, top: str, run_dir: Path) -> LvsResult:
         dbs = sorted(run_dir.glob("*.lvsdb"))
         if not dbs:
             return LvsResult(top, False, secs, [f"no lvsdb written (exit {code}); see {run_dir / 'lvs.log'}"],
-                             frozenset({"lvsdb"}))
-        v = read_lvsdb(dbs[0])
+                             frozenset({NO_LVSDB}))
+        try:
+            v = read_lvsdb(dbs[0])
+        except LvsdbError as e:
+            return LvsResult(top, False, secs, [f"{e} (exit {code}); see {run_dir / 'lvs.log'}"],
+                             frozenset({NO_LVSDB}))
         return LvsResult(top, v.ok, secs, v.problems, v.terms)

@@ -22,7 +22,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from .drc import DrcResult, each_marker, run_drc
+from .drc import DrcResult, each_marker, incomplete, run_drc
 
 GAP_UM = 60.0
 TOP = "tl_sheet"
@@ -123,6 +123,9 @@ def check_sheet(gds: Path, parts: list[Part], boxes: dict[str, kdb.DBox], run_di
     """Kit DRC of the sheet ``gds`` (``signoff.drc.run_drc``), its markers counted to ``parts``
     by their outlines ``boxes`` (write_sheet's)."""
     sheet = run_drc(gds, top, run_dir)
+    if not sheet.full:              # no report of both decks: no part has a count, none is clean
+        return SheetResult(sheet, {p.label: incomplete(p.top, f"its sheet's DRC: {sheet.missing}", sheet.seconds,
+                                                       sheet.exit_code) for p in parts})
     by_part, unplaced = attribute(run_dir, boxes, top)
     out = SheetResult(sheet, unplaced=dict(sorted(unplaced.items())))
     for p in parts:

@@ -4,7 +4,7 @@ from __future__ import annotations
 
 from ..cells import cell_def
 from ..extract import extract_cell
-from .bench import Arc, char_deck, char_results, window
+from .bench import Arc, char_deck, char_results, settle, window
 from .ngspice import run_deck
 
 # index grids (ns, pF): cover a front end (lv) and a back end driving up to 5 pF (hv)
@@ -64,13 +64,12 @@ def characterise(name: str, corner: str, temp: float, engine: str = "kpex",
 
 def _points(sub, ports, name, c, doms, arc, pts, corner, temp, holds, tmax) -> list[dict]:
     """One deck of ``pts``; its window tripled until every output settles (at most 3 times)."""
-    half = window(doms[1], output_width(c), [p[0] for p in pts], [p[1] for p in pts])
-    for _ in range(4):
-        deck = char_deck(sub, ports, f"{name}_x", doms, arc, pts, corner, temp, half, holds=holds, tmax=tmax)
-        res = char_results(run_deck(deck), pts, doms, arc, half)
-        if res is not None:
-            for r in res:
-                r["slew"], r["load"] = r["slew"] * 1e9, r["load"] * 1e12
-            return res
-        half *= 3
-    raise RuntimeError(f"{name} {corner} {temp}C: outputs did not settle in {half * 1e9:.0f} ns")
+    def attempt(half):
+        m = run_deck(char_deck(sub, ports, f"{name}_x", doms, arc, pts, corner, temp, half, holds=holds, tmax=tmax))
+        return m, char_results(m, pts, doms, arc, half)
+
+    res, _ = settle(attempt, window(doms[1], output_width(c), [p[0] for p in pts], [p[1] for p in pts]),
+                    f"{name} {corner} {temp}C")
+    for r in res:
+        r["slew"], r["load"] = r["slew"] * 1e9, r["load"] * 1e12
+    return res

@@ -9,7 +9,7 @@ from __future__ import annotations
 import re
 from collections import defaultdict
 
-from .bench import pwl
+from .bench import pwl, settle
 from .ngspice import TRAN_OPTIONS, model_lines, run_deck, tran_card
 from .probe import add_probes, devices
 
@@ -164,9 +164,15 @@ def deck(sub: str, ports: list[str], stages: list[dict], name: str, corner: str,
     return "\n".join(lines) + "\n"
 
 
+# The edges a window too short leaves without a value: their None is "not settled" (simulate runs
+# the deck again on a longer window), A's own edges through R_s among them.  A stage's edge that did
+# not happen is passed on as None, which the loop's verdict names as unmeasured evidence
+# (loop.judge); every other measure (FIND at a time, INTEG and AVG) is read as it must be there.
+EDGES = ("tr", "tf", "da", "db", "s0inpr", "s0inpf")
+
+
 def results(m: dict, stages: list[dict], half: float, vin: float) -> dict | None:
-    need = ("tr", "tf", "y1", "y2", "eh", "el", "da", "db")
-    if any(m.get(k) is None for k in need):
+    if any(m.get(k) is None for k in EDGES):
         return None
     y_high_first = m["y1"] > 1.65
     if abs(m["y1"] - (3.3 if y_high_first else 0)) > 0.066 or abs(m["y2"] - (0 if y_high_first else 3.3)) > 0.066:
@@ -185,23 +191,19 @@ def results(m: dict, stages: list[dict], half: float, vin: float) -> dict | None
                 r[f"{key}_rise"] *= 1e9
             if r[f"{key}_fall"] is not None:
                 r[f"{key}_fall"] *= 1e9
-        out_high0 = (m.get(f"s{i}out0") or 0) > v / 2
+        out_high0 = m[f"s{i}out0"] > v / 2
         # window 1: the output falls if it started high
         fall_w, rise_w = ("1", "2") if out_high0 else ("2", "1")
         if s["kind"] == "inv":
-            qp1, qp2 = m.get(f"qs{i}p1"), m.get(f"qs{i}p2")
-            qnr, qpr = m.get(f"qs{i}n{rise_w}"), m.get(f"qs{i}p{rise_w}")
-            if None not in (qp1, qp2, qnr, qpr):
-                r["e_tot_pj"] = v * (qp1 + qp2) / 2 * 1e12        # the stage's supply energy per transition
-                r["c_node_ff"] = (qpr - qnr) / v * 1e15           # what it switches, incl. its own channel charge
+            qp1, qp2 = m[f"qs{i}p1"], m[f"qs{i}p2"]
+            qnr, qpr = m[f"qs{i}n{rise_w}"], m[f"qs{i}p{rise_w}"]
+            r["e_tot_pj"] = v * (qp1 + qp2) / 2 * 1e12        # the stage's supply energy per transition
+            r["c_node_ff"] = (qpr - qnr) / v * 1e15           # what it switches, incl. its own channel charge
         else:
             # Q2 falls in one window (P2 fights N2), Q1 in the other (P1 fights N1)
-            a, b = m.get(f"qs{i}p2{fall_w}"), m.get(f"qs{i}p1{rise_w}")
-            if None not in (a, b):
-                r["e_sc_pj"] = 3.3 * (a + b) / 2 * 1e12
-            qp2r = m.get(f"qs{i}p2{rise_w}")
-            if qp2r is not None:
-                r["c_node_ff"] = qp2r / 3.3 * 1e15
+            a, b = m[f"qs{i}p2{fall_w}"], m[f"qs{i}p1{rise_w}"]
+            r["e_sc_pj"] = 3.3 * (a + b) / 2 * 1e12
+            r["c_node_ff"] = m[f"qs{i}p2{rise_w}"] / 3.3 * 1e15
         out["stages"].append(r)
     return out
 
@@ -211,12 +213,10 @@ def simulate(sub_ports: tuple, name: str, corner: str, temp: float, rs: float, c
     """Run the bench; the window triples until Y settles (at most four tries)."""
     sub, ports = sub_ports
     text, stages, extra = instrument(sub)
-    for _ in range(4):
-        r = results(run_deck(deck(text, ports + extra, stages, name, corner, temp, rs, cl, half, vin)),
-                    stages, half, vin)
-        if r is not None:
-            r.update(corner=corner, temp=temp, half_ns=half * 1e9)
-            return r
-        half *= 3
-    raise RuntimeError(f"{name} {corner} {temp} C: the extracted driver's output did not settle "
-                       f"within {half * 1e9:.0f} ns")
+
+    def attempt(half):
+        m = run_deck(deck(text, ports + extra, stages, name, corner, temp, rs, cl, half, vin))
+        return m, results(m, stages, half, vin)
+    r, half = settle(attempt, half, f"{name} {corner} {temp} C: the extracted driver")
+    r.update(corner=corner, temp=temp, half_ns=half * 1e9)
+    return r

@@ -78,19 +78,20 @@ def func_deck(sub: str, ports: list[str], name: str, c: CellDef, corner: str, te
 
 
 def judge(meas: dict, checks: list[tuple]) -> list[str]:
-    """Failures: an output not within 10 % of the rail its Verilog model asks for."""
+    """Failures: an output not within 10 % of the rail its Verilog model asks for.  A level that
+    ngspice could not find is an error naming the deck and the measure (Measures), not a verdict."""
     bad = []
     for m, o, want, i, tag, vsup in checks:
-        v = meas.get(m)
-        ok = v is not None and ((v > 0.9 * vsup) if want else (v < 0.1 * vsup))
-        if not ok:
+        v = meas[m]
+        if not ((v > 0.9 * vsup) if want else (v < 0.1 * vsup)):
             when = "after the stated delay" if tag == "d" else "at the end of the vector"
-            bad.append(f"vector {i}: {o}={v if v is None else round(v, 3)} V, want {want} {when}")
+            bad.append(f"vector {i}: {o}={round(v, 3)} V, want {want} {when}")
     return bad
 
 
 def dc_deck(sub: str, ports: list[str], name: str, corner: str, temp: float) -> str:
-    """Supplies held, then VDD and VDDH each stepped by 0.1 V: leakage, capacitance, levels."""
+    """Supplies held, then VDD and VDDH each stepped by 0.1 V: supply currents (no shorts),
+    capacitance, levels.  The Liberty's leakage of these cells is read on spice.bench.leak_deck."""
     nets = {p: p.lower() for p in ports}
     nets["VSS"] = "0"
     # inputs (of the inverters beside a cell without devices) held low; the rest observed

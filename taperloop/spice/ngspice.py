@@ -9,6 +9,7 @@ from __future__ import annotations
 
 import hashlib
 import json
+import math
 import os
 import re
 import threading
@@ -24,7 +25,7 @@ from ..tech import kit_root
 SIM = BUILD / "sim"             # follows TAPERLOOP_BUILD, as every cache does
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 TEMPS = (-40, 27, 125)
-SIM_VERSION = "2"          # bump when the parsing changes
+SIM_VERSION = "3"          # bump when the parsing changes
 # at most one ngspice per core, however many threads ask (loops of several drivers run at once)
 
 
@@ -54,24 +55,104 @@ def temp_tag(t: float) -> str:
     return f"m{-int(t)}C" if t < 0 else f"{int(t)}C"
 
 
-_MEAS = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", re.I)
-_FAIL = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*failed", re.I)
+# Every measure the deck declares: ".meas <analysis> <name> ..." (".measure" too, any case); the
+# first line of a deck is its title, never a card.  ngspice prints a measure it could take on
+# stdout ("name = 2.36e-09 targ=..."), and one it could not only on stderr (the card, lower-cased,
+# ending in "failed!").
+_DECLARED = re.compile(r"^[ \t]*\.meas(?:ure)?[ \t]+\S+[ \t]+(\S+)", re.I | re.M)
+_VALUE = re.compile(r"^\s*(\S+?)\s*=(.*)$")
+_FAILED = re.compile(r"^\s*\.meas(?:ure)?\s+\S+\s+(\S+)\s.*\bfailed!\s*$", re.I)
 
 
-def parse_meas(text: str) -> dict:
-    out = {}
-    for line in text.splitlines():
-        m = _MEAS.match(line)
+class MeasureError(RuntimeError):
+    """A measure of a deck that cannot be read: declared but neither printed with a value nor
+    reported failed, printed without a number or twice; or one ngspice reported failed, read as a
+    number (``m[name]``)."""
+
+
+class Measures(dict):
+    """{measure name: float, or None where ngspice reported the measure failed}, holding exactly
+    the measures the deck declares (lower case, as ngspice prints them).
+
+    ``m[name]`` of a failed measure raises MeasureError naming the deck and the measure, so a
+    check that reads it fails; ``m.get(name)`` gives None for it, for a consumer that takes "did
+    not happen" as its signal (an output that did not settle: the window is grown and the deck run
+    again).  A name the deck does not declare raises KeyError through both (a typo is never None).
+    A dict, so ``==`` compares the values and json writes them."""
+
+    def __init__(self, values: dict, deck: Path | str):
+        super().__init__(values)
+        self.deck = Path(deck)
+
+    @property
+    def failed(self) -> list[str]:
+        """The measures ngspice reported failed, in the deck's order."""
+        return [k for k, v in self.items() if v is None]
+
+    def _declared(self, name: str) -> None:
+        if not dict.__contains__(self, name):
+            raise KeyError(f"{self.deck}: no .meas {name!r} in the deck (it declares {', '.join(self)})")
+
+    def __getitem__(self, name: str) -> float:
+        self._declared(name)
+        v = dict.__getitem__(self, name)
+        if v is None:
+            raise MeasureError(f"{self.deck}: .meas {name} failed (ngspice.log beside it says why)")
+        return v
+
+    def get(self, name: str, default=None):
+        self._declared(name)
+        if default is not None:           # a failed measure read as a number is what this class prevents
+            raise TypeError(f"{self.deck}: .meas {name}: a failed measure has no default value")
+        return dict.__getitem__(self, name)
+
+
+def declared_measures(deck: str) -> list[str]:
+    """The measure names ``deck`` declares, in order; a name declared twice is an error."""
+    body = deck.split("\n", 1)[1] if "\n" in deck else ""
+    names = [m.group(1).lower() for m in _DECLARED.finditer(body)]
+    twice = sorted({n for n in names if names.count(n) > 1})
+    if twice:
+        raise ValueError(f"the deck declares .meas {', '.join(twice)} more than once")
+    return names
+
+
+def parse_meas(deck: str, stdout: str, stderr: str, where: Path | str) -> Measures:
+    """Every measure ``deck`` declares, from ngspice's output: its value (stdout) or failed
+    (stderr).  MeasureError naming ``where`` (the deck file) and the measure if one is neither,
+    is printed without a number (or not finite), or is printed twice or both ways."""
+    names = declared_measures(deck)
+    known = set(names)
+    vals, failed = {}, set()
+    for line in stdout.splitlines():
+        m = _VALUE.match(line)
+        name = m and m.group(1).lower()
+        if name not in known:
+            continue                       # not a measure ("Stack = 0 bytes.", ...)
+        if name in vals:
+            raise MeasureError(f"{where}: .meas {name} printed twice")
+        token = (m.group(2).split() or [""])[0]
+        try:
+            vals[name] = float(token)
+        except ValueError:
+            raise MeasureError(f"{where}: .meas {name} printed as {line.strip()!r}: no number") from None
+        if not math.isfinite(vals[name]):
+            raise MeasureError(f"{where}: .meas {name} printed as {line.strip()!r}: not a finite number")
+    for line in (stdout + "\n" + stderr).splitlines():
+        m = _FAILED.match(line)
         if m:
-            try:
-                out[m.group(1).lower()] = float(m.group(2))
-            except ValueError:
-                pass
-            continue
-        m = _FAIL.match(line)
-        if m:
-            out[m.group(1).lower()] = None
-    return out
+            name = m.group(1).lower()
+            if name not in known:
+                raise MeasureError(f"{where}: ngspice reports .meas {name} failed, which the deck does not declare")
+            failed.add(name)
+    both = [n for n in names if n in vals and n in failed]
+    neither = [n for n in names if n not in vals and n not in failed]
+    if both:
+        raise MeasureError(f"{where}: .meas {', '.join(both)} both printed with a value and reported failed")
+    if neither:
+        raise MeasureError(f"{where}: .meas {', '.join(neither)} neither printed with a value nor reported "
+                           f"failed by ngspice; its stderr ends: {stderr[-800:].strip() or '(nothing)'}")
+    return Measures({n: vals.get(n) for n in names}, where)
 
 
 def _key(deck: str) -> str:
@@ -89,11 +170,17 @@ def decks_simulated() -> int:
         return _SIMULATED
 
 
-def _cached(res: Path) -> dict | None:
+def _cached(res: Path, deck: str) -> Measures | None:
+    """The cached result of ``deck`` (None if there is none); an error naming the file if it does not
+    hold exactly the measures the deck declares."""
     try:
-        return json.loads(res.read_text())
+        out = json.loads(res.read_text())
     except FileNotFoundError:
         return None
+    if list(out) != declared_measures(deck):
+        raise MeasureError(f"{res}: holds {', '.join(out) or 'no measure'}, the deck declares "
+                           f"{', '.join(declared_measures(deck)) or 'none'}")
+    return Measures(out, res.parent / "deck.sp")
 
 
 def spiceinit() -> str:
@@ -101,8 +188,9 @@ def spiceinit() -> str:
     return (kit_root() / "libs.tech/ngspice/.spiceinit").read_text() + "\nset num_threads=1\n"
 
 
-def run_deck(deck: str, cache: bool = True, guard: float = guards.NGSPICE) -> dict:
-    """Run one deck (full text, ending in .end); returns {meas name: value or None}.
+def run_deck(deck: str, cache: bool = True, guard: float = guards.NGSPICE) -> Measures:
+    """Run one deck (full text, ending in .end); returns every measure it declares (Measures:
+    value, or None where ngspice reported it failed; MeasureError if one cannot be read).
 
     The run folder is ``build/sim/<key of the deck text>``, held by one worker at a time
     (guards.own_folder): a second thread or process asking for the same deck waits, then takes
@@ -112,10 +200,10 @@ def run_deck(deck: str, cache: bool = True, guard: float = guards.NGSPICE) -> di
     key = _key(deck)
     d = SIM / key
     res = d / "result.json"
-    if cache and (out := _cached(res)) is not None:
+    if cache and (out := _cached(res, deck)) is not None:
         return out
     with guards.own_folder(d):
-        if cache and (out := _cached(res)) is not None:       # run by another worker meanwhile
+        if cache and (out := _cached(res, deck)) is not None:       # run by another worker meanwhile
             return out
         guards.clear_folder(d)
         # the kit's .spiceinit, plus one thread per ngspice: decks run in parallel processes, and
@@ -131,14 +219,14 @@ def run_deck(deck: str, cache: bool = True, guard: float = guards.NGSPICE) -> di
         log.write_text(p.stdout + p.stderr)
         if p.returncode != 0:
             raise RuntimeError(f"ngspice failed ({p.returncode}) on {d / 'deck.sp'}: {p.stderr[-800:]}")
-        out = parse_meas(p.stdout)
+        out = parse_meas(deck, p.stdout, p.stderr, d / "deck.sp")
         tmp = d / "result.json.tmp"
         tmp.write_text(json.dumps(out))
         os.replace(tmp, res)              # a reader without the lock never sees half a file
         return out
 
 
-def run_many(decks: list[str], jobs: int | None = None, cache: bool = True) -> list[dict]:
+def run_many(decks: list[str], jobs: int | None = None, cache: bool = True) -> list[Measures]:
     jobs = jobs or nproc()
     with ThreadPoolExecutor(max_workers=jobs) as ex:
         return list(ex.map(lambda s: run_deck(s, cache), decks))

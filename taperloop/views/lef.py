@@ -181,49 +181,152 @@ def write_lef(path: str | Path) -> Path:
 _TOKEN = re.compile(r"[^\s;]+|;")
 
 
-def _statements(text: str) -> list[list[str]]:
-    """LEF text as statements (token lists); comments dropped, ';' and END close."""
-    stmts, cur = [], []
-    for line in text.splitlines():
-        line = line.split("#", 1)[0]
-        for tok in _TOKEN.findall(line):
+_OWN_LINE = ("MACRO", "PIN", "PORT", "OBS", "END", "SITE", "UNITS")      # closed by the line's end
+
+
+class LefError(ValueError):
+    """LEF text that does not read as this module writes it: a statement that does not parse,
+    a block without its END, a MACRO or PIN given twice, text after END LIBRARY or none."""
+
+
+def _statements(text: str) -> list[tuple[int, list[str]]]:
+    """LEF text as (line, tokens) statements; comments dropped, ';' closes one, and so does the
+    end of a line that a MACRO, PIN, PORT, OBS, END, SITE or UNITS statement opens.  A statement
+    still open at the end of the text (cut short) is an error naming its line."""
+    stmts, cur, first = [], [], 0
+    for n, line in enumerate(text.splitlines(), 1):
+        for tok in _TOKEN.findall(line.split("#", 1)[0]):
+            if not cur:
+                first = n
             if tok == ";":
-                stmts.append(cur)
+                stmts.append((first, cur))
                 cur = []
             else:
                 cur.append(tok)
-        if cur and cur[0] in ("MACRO", "PIN", "PORT", "OBS", "END", "SITE", "UNITS"):
-            stmts.append(cur)
+        if cur and cur[0] in _OWN_LINE:
+            stmts.append((first, cur))
             cur = []
+    if cur:
+        raise LefError(f"lef: line {first}: {' '.join(cur)!r} is not closed by ';' (the text ends there)")
     return stmts
 
 
+class _Reader:
+    """A cursor over the statements of a LEF text; each fault names the line it is at.  A block
+    reader starts on its opening statement and leaves the cursor on its END."""
+
+    def __init__(self, text: str):
+        self.st, self.k = _statements(text), 0
+
+    def fault(self, what: str) -> LefError:
+        where = f"line {self.st[self.k][0]}" if self.k < len(self.st) else "the end of the text"
+        return LefError(f"lef: {what} at {where}")
+
+    def peek(self, inside: str) -> list[str]:
+        if self.k >= len(self.st):
+            raise self.fault(f"the text ends inside {inside} (cut short?)")
+        return self.st[self.k][1] or [";"]
+
+    def numbers(self, s: list[str], at: list[int], form: str) -> list[float]:
+        """The numbers at positions ``at`` of statement ``s``, which must read as ``form``."""
+        try:
+            if len(s) != len(form.split()) or any(a != b for a, b in zip(s, form.split()) if b.isupper()):
+                raise ValueError
+            return [float(s[i]) for i in at]
+        except ValueError:
+            raise self.fault(f"{' '.join(s)!r} is not {form}") from None
+
+    def block(self, end: list[str], inside: str, statement) -> None:
+        """The statements after the cursor's through ``end``, each handed to ``statement`` (the
+        cursor on it), which reads it (and any block it opens) and returns False for a statement
+        it does not know."""
+        self.k += 1
+        while (s := self.peek(inside)) != end:
+            if not statement(s):
+                raise self.fault(f"{' '.join(s)!r} in {inside}, which ends with {' '.join(end)}")
+            self.k += 1
+
+    def shapes(self, inside: str) -> list[tuple]:
+        """A PORT's or OBS's LAYER and RECT statements."""
+        rects, layer = [], []
+
+        def statement(s):
+            if s[0] == "LAYER" and len(s) == 2:
+                layer[:] = [s[1]]
+            elif s[0] == "RECT" and layer:
+                rects.append((layer[0], *self.numbers(s, [1, 2, 3, 4], "RECT x0 y0 x1 y1")))
+            else:
+                return False
+            return True
+        self.block(["END"], inside, statement)
+        return rects
+
+    def pin(self, macro: str, name: str) -> list[tuple]:
+        rects = []
+
+        def statement(s):
+            if s == ["PORT"]:
+                rects.extend(self.shapes(f"a PORT of PIN {name} of MACRO {macro}"))
+            return s == ["PORT"] or s[0] in ("DIRECTION", "USE", "SHAPE")
+        self.block(["END", name], f"PIN {name} of MACRO {macro}", statement)
+        return rects
+
+    def macro(self, name: str) -> dict:
+        out = {"size": None, "pins": {}}
+
+        def statement(s):
+            if s[0] == "SIZE":
+                out["size"] = tuple(self.numbers(s, [1, 3], "SIZE w BY h"))
+            elif s[0] == "PIN" and len(s) == 2:
+                if s[1] in out["pins"]:
+                    raise self.fault(f"PIN {s[1]} of MACRO {name} given twice")
+                out["pins"][s[1]] = self.pin(name, s[1])
+            elif s == ["OBS"]:
+                self.shapes(f"the OBS of MACRO {name}")
+            else:
+                return s[0] in ("CLASS", "FOREIGN", "ORIGIN", "SYMMETRY", "SITE")
+            return True
+        self.block(["END", name], f"MACRO {name}", statement)
+        return out
+
+    def library(self) -> dict:
+        out: dict = {}
+
+        def statement(s):
+            if s[0] == "MACRO" and len(s) == 2:
+                if s[1] in out:
+                    raise self.fault(f"MACRO {s[1]} given twice")
+                out[s[1]] = self.macro(s[1])
+            elif s == ["UNITS"]:
+                self.block(["END", "UNITS"], "UNITS", lambda u: u[0] == "DATABASE")
+            elif s[0] == "SITE" and len(s) == 2:
+                self.block(["END", s[1]], f"SITE {s[1]}", lambda u: u[0] in ("CLASS", "SYMMETRY", "SIZE"))
+            else:
+                return s[0] in ("VERSION", "BUSBITCHARS", "DIVIDERCHAR")
+            return True
+        self.k -= 1                                      # the library opens with no statement
+        self.block(["END", "LIBRARY"], "the library", statement)
+        self.k += 1
+        if self.k < len(self.st):
+            raise self.fault("text after END LIBRARY")
+        return out
+
+
 def read_lef(text: str) -> dict:
-    """macro -> {"size": (w, h), "pins": {pin: [(layer, x0, y0, x1, y1), ...]}}."""
-    out: dict = {}
-    macro = pin = layer = None
-    for st in _statements(text):
-        key = st[0] if st else ""
-        if key == "MACRO":
-            macro, pin = st[1], None
-            out[macro] = {"size": None, "pins": {}}
-        elif key == "END" and len(st) > 1 and st[1] == macro:
-            macro = None
-        elif macro is None:
-            continue
-        elif key == "SIZE" and pin is None:
-            out[macro]["size"] = (float(st[1]), float(st[3]))
-        elif key == "PIN":
-            pin = st[1]
-            out[macro]["pins"].setdefault(pin, [])
-        elif key == "END" and len(st) > 1 and st[1] == pin:
-            pin = None
-        elif key == "LAYER":
-            layer = st[1]
-        elif key == "RECT" and pin is not None:
-            x0, y0, x1, y1 = (float(v) for v in st[1:5])
-            out[macro]["pins"][pin].append((layer, x0, y0, x1, y1))
-    return out
+    """macro -> {"size": (w, h) or None, "pins": {pin: [(layer, x0, y0, x1, y1), ...]}} of a LEF
+    text as this module writes it (library_lef), read strictly: a statement that does not parse
+    where it stands, a number that is not one, a block (MACRO, PIN, PORT, OBS, SITE, UNITS)
+    without its END, a MACRO or PIN given twice, no END LIBRARY (a text cut short or empty) is a
+    LefError naming the line and the block."""
+    return _Reader(text).library()
+
+
+def read_lef_file(path) -> dict:
+    """read_lef of the LEF file at ``path``; a file that is not there is an error naming it."""
+    p = Path(path)
+    if not p.is_file():
+        raise LefError(f"lef: no file {p}")
+    return read_lef(p.read_text())
 
 
 def read_lef_pins(text: str) -> dict[str, dict[str, list[tuple]]]:
@@ -279,4 +382,6 @@ def check_lef_against_layout(lef_text: str, defs: dict[str, CellDef]) -> list[st
             bad += _check_pin(c, pin, pins.get(pin))
         for pin in sorted(set(pins) - set(c.pins)):
             bad.append(f"{name}/{pin}: LEF pin not a pin of the cell")
+    for name in sorted(set(lef) - set(defs)):
+        bad.append(f"{name}: MACRO in LEF not a cell of the library")
     return bad

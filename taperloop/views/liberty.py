@@ -5,9 +5,12 @@ Thresholds: delay at 50 % of the swing, transitions 10-90 %.
 """
 from __future__ import annotations
 
+import math
 import re
+from pathlib import Path
 
 from ..cells.base import CellDef
+from ..spice.bench import leak_states
 from ..tech import DOMAINS
 
 
@@ -26,9 +29,61 @@ def table(kind: str, tmpl: str, slews, loads, grid: list[list[float]], ind: str)
             f"{ind}  values ( \\\n{rows} \\\n{ind}  );\n{ind}}}\n")
 
 
+# ---- leakage against the bench's resolution -----------------------------------------------
+# Every leakage written is a supply current read on a DC operating point of the extracted cell,
+# one per input state (spice.bench.leak_deck: .meas dc FIND i(V...) of a two-point .dc sweep), times
+# the supply's voltage.  ngspice resolves a current to its absolute current tolerance, abstol.  The
+# leakage deck sets no option, and the kit's .spiceinit it runs beside sets none; so ngspice's
+# default holds, 1 pA (ngspice User's Manual, simulator options: ABSTOL).  tests/test_leakage.py
+# reads the deck's options and holds them to this value.
+NGSPICE_ABSTOL = 1e-12                                                   # A
+SUPPLY_VOLTS = {d.supply.lower(): d.vdd for d in DOMAINS.values()}       # "vdd" 1.2 V, "vddh" 3.3 V
+
+
+def leak_resolution_nw(supplies) -> float:
+    """The bench's resolution (nW) of a leakage that sums the powers drawn from ``supplies``
+    ("vdd", "vddh"): abstol times each supply's voltage."""
+    return NGSPICE_ABSTOL * sum(SUPPLY_VOLTS[s] for s in supplies) * 1e9
+
+
+class LeakageError(ValueError):
+    """A leakage reading below zero beyond the bench's resolution, or not a number."""
+
+
+def leak_site(cell: str, what: str, corner: str, temp: float) -> str:
+    """Where a leakage reading was taken, as its error names it."""
+    return f"{cell} {what} at {corner} {_num(temp)} C"
+
+
+def leakage_nw(reading: float, resolution: float, where: str) -> float:
+    """The leakage (nW) written for a ``reading`` (nW): the reading itself when it exceeds the
+    bench's ``resolution``; the resolution when the reading lies within it (from -resolution to
+    +resolution: below what the bench resolves, as the library's comment says).  A reading below
+    zero beyond the resolution, or not a number, is an error naming ``where`` (leak_site)."""
+    if not math.isfinite(reading):
+        raise LeakageError(f"{where}: leakage reading {reading} is not a number")
+    if reading < -resolution:
+        raise LeakageError(f"{where}: leakage reading {reading:.4g} nW is below zero beyond the bench's "
+                           f"resolution {resolution:.4g} nW (ngspice abstol {NGSPICE_ABSTOL:g} A times the "
+                           f"supply voltage)")
+    return max(reading, resolution)
+
+
+def leakage_comment() -> str:
+    """The library comment's words on leakage: which value stands for a reading below what the
+    bench resolves, what the resolution is and where it comes from."""
+    r = {k: _num(leak_resolution_nw(k)) for k in (("vdd",), ("vddh",), tuple(SUPPLY_VOLTS))}
+    return (f"leakage: a value equal to the bench resolution stands for a reading below what the bench "
+            f"resolves (within plus or minus the resolution); the resolution is ngspice's current "
+            f"tolerance abstol, {NGSPICE_ABSTOL * 1e12:g} pA (no deck sets it, the default), times the "
+            f"supply voltage: {r[('vdd',)]} nW on VDD, {r[('vddh',)]} nW on VDDH, {r[tuple(SUPPLY_VOLTS)]} nW "
+            f"where a value sums both supplies (cell_leakage_power, and the groups of all but the level shifters)")
+
+
 def header(name: str, corner: str, temp: float, templates: dict) -> str:
     h = [f"library ({name}) {{",
-         '  comment : "ig-taperloop row library, characterised from extracted netlists (klayout-pex 2.5D) with ngspice";',
+         '  comment : "ig-taperloop row library, characterised from extracted netlists (klayout-pex 2.5D) '
+         f'with ngspice; {leakage_comment()}";',
          "  delay_model : table_lookup;", '  time_unit : "1ns";', '  voltage_unit : "1V";',
          '  current_unit : "1mA";', '  leakage_power_unit : "1nW";', "  capacitive_load_unit (1, pf);",
          '  pulling_resistance_unit : "1kohm";',
@@ -64,25 +119,50 @@ def pg_pins(c: CellDef) -> str:
 LS_RANGES = {"lv": (1.08, 1.32), "hv": (3.0, 3.6)}
 
 
-def _leakage_groups(c: CellDef, a: str, pts: list[dict], sup: str, held: str = "",
-                    skip_high: bool = False) -> list[str]:
-    """One group per state of input ``a`` (other inputs as ``held``, e.g. " & EN"); a level
-    shifter's per supply."""
+def _mean(xs: list[float]) -> float:
+    return sum(xs) / len(xs)
+
+
+def leak_when(c: CellDef, state: tuple[int, ...]) -> str:
+    """The ``when`` of an input state (levels in ``c.inputs``' order): "!A & EN" for (0, 1)."""
+    return " & ".join(p if level else f"!{p}" for p, level in zip(c.inputs, state))
+
+
+def _leak_power_nw(amps: dict[str, float], supplies) -> float:
+    """The power (nW) drawn from ``supplies`` at the currents ``amps`` {supply: A}."""
+    return sum(amps[s] * SUPPLY_VOLTS[s] for s in supplies) * 1e9
+
+
+def _leakage_groups(c: CellDef, leakage: dict, sup: str, *, corner: str, temp: float) -> list[str]:
+    """One group per input state, its value the power the supplies read at that state sum to; a
+    level shifter's per supply.  Each value held to the bench's resolution (leakage_nw)."""
     out = []
-    states = [(f"!{a}{held}", "leak_in_low", "i_low")]
-    if not skip_high:
-        states.append((f"{a}{held}", "leak_in_high", "i_high"))
-    for when, key, ikey in states:
-        if is_shifter(c):
-            for s, v in (("VDD", 1.2), ("VDDH", 3.3)):
-                val = sum(p[ikey].get(s.lower(), 0.0) for p in pts) / len(pts) * v * 1e9
-                out.append(f'    leakage_power () {{\n      when : "{when}";\n      value : {_num(max(val, 0.0))};\n'
-                           f'      related_pg_pin : {s};\n    }}')
-        else:
-            val = sum(p[key] for p in pts) / len(pts) * 1e9
-            out.append(f'    leakage_power () {{\n      when : "{when}";\n      value : {_num(max(val, 0.0))};\n'
-                       f'      related_pg_pin : {sup};\n    }}')
+    for state in leak_states(c.inputs):
+        amps, when = leakage[state], leak_when(c, state)
+        pins = [(s, [s.lower()]) for s in ("VDD", "VDDH")] if is_shifter(c) else [(sup, sorted(amps))]
+        for pin, supplies in pins:
+            where = leak_site(c.name, f'leakage when "{when}" on {pin}', corner, temp)
+            val = leakage_nw(_leak_power_nw(amps, supplies), leak_resolution_nw(supplies), where)
+            out.append(f'    leakage_power () {{\n      when : "{when}";\n      value : {_num(val)};\n'
+                       f'      related_pg_pin : {pin};\n    }}')
     return out
+
+
+def cell_leakage_nw(cell: str, leakage: dict, *, corner: str, temp: float) -> float:
+    """cell_leakage_power of ``cell``: the mean over its input states of the power every supply
+    read sums to, held to the bench's resolution (leakage_nw)."""
+    supplies = sorted({s for amps in leakage.values() for s in amps})
+    reading = _mean([_leak_power_nw(amps, supplies) for amps in leakage.values()])
+    return leakage_nw(reading, leak_resolution_nw(supplies), leak_site(cell, "cell_leakage_power", corner, temp))
+
+
+def check_states(c: CellDef, leakage: dict) -> None:
+    """Every input state of ``c`` read, and no other: a state left out would be a Liberty without
+    its group."""
+    want = leak_states(c.inputs)
+    if sorted(leakage) != want:
+        raise ValueError(f"{c.name}: leakage read at states {sorted(leakage)}, its inputs "
+                         f"{', '.join(c.inputs) or 'none'} have {want}")
 
 
 def is_shifter(c: CellDef) -> bool:
@@ -94,20 +174,18 @@ def liberty_function(expr: str) -> str:
     return expr.replace("~", "!")
 
 
-def held_condition(c: CellDef, pin: str) -> str:
-    """The other inputs' states while ``pin``'s arc is measured: all held at 1."""
-    return "".join(f" & {o}" for o in c.inputs if o != pin)
-
-
 def index_top(index) -> float:
     """The greatest value a table index covers: an input pin's max_transition (the slews), an
     output pin's max_capacitance (the loads)."""
     return max(index)
 
 
-def logic_cell(c: CellDef, arcs, slews, loads, tmpl: str) -> str:
+def logic_cell(c: CellDef, arcs, slews, loads, tmpl: str, *, corner: str, temp: float, leakage: dict) -> str:
     """``arcs``: the table points of the single input, or {input pin: points} (other inputs
-    held high while one switches)."""
+    held high while one switches); ``leakage``: {input state: {supply: current drawn (A)}} at
+    every input state (spice.bench.leak_results: a DC operating point per state); ``corner`` and
+    ``temp``: where they were taken (a leakage reading the bench cannot stand behind is an error
+    naming them)."""
     if not isinstance(arcs, dict):
         arcs = {c.inputs[0]: arcs}
     (y,) = c.outputs
@@ -115,13 +193,8 @@ def logic_cell(c: CellDef, arcs, slews, loads, tmpl: str) -> str:
     sup, sup_in = DOMAINS[dout].supply, DOMAINS[din].supply
     vsup = DOMAINS[dout].vdd
     iso = is_shifter(c) and len(c.inputs) > 1
-    leak_states = []
-    for i, (a, pts) in enumerate(arcs.items()):
-        leak_states += [p["leak_in_low"] for p in pts] if i else \
-            [p["leak_in_low"] for p in pts] + [p["leak_in_high"] for p in pts]
-    leak = sum(leak_states) / len(leak_states) * 1e9 if len(arcs) > 1 else \
-        (sum(p["leak_in_low"] for p in arcs[c.inputs[0]]) + sum(p["leak_in_high"] for p in arcs[c.inputs[0]])) \
-        / len(arcs[c.inputs[0]]) / 2 * 1e9
+    check_states(c, leakage)
+    cell_leak = cell_leakage_nw(c.name, leakage, corner=corner, temp=temp)
     ls = []
     if is_shifter(c):
         ls = ["    is_level_shifter : true;",
@@ -131,9 +204,8 @@ def logic_cell(c: CellDef, arcs, slews, loads, tmpl: str) -> str:
     if iso:
         ls.append("    is_isolation_cell : true;")
     lines = [f"  cell ({c.name}) {{", f"    area : {_num(c.area)};"] + ls + [
-        f"    cell_leakage_power : {_num(max(0.0, leak))};", pg_pins(c).rstrip("\n")]
-    for i, (a, pts) in enumerate(arcs.items()):
-        lines += _leakage_groups(c, a, pts, sup, held_condition(c, a), skip_high=i > 0)
+        f"    cell_leakage_power : {_num(cell_leak)};", pg_pins(c).rstrip("\n")]
+    lines += _leakage_groups(c, leakage, sup, corner=corner, temp=temp)
     for a, pts in arcs.items():
         cin = sum(p["cin"] for p in pts) / len(pts) * 1e12
         lines += [f"    pin ({a}) {{", "      direction : input;", f"      capacitance : {_num(cin)};",
@@ -212,58 +284,89 @@ class Group:
         return f"Group({self.kind} {self.args})"
 
 
+def _line(text: str, pos: int) -> int:
+    return text.count("\n", 0, pos) + 1
+
+
 def _tokens(text: str):
+    """(token, line) of the text; a character that starts no token (e.g. an unclosed quote) is an
+    error naming its line."""
     pos = 0
     while pos < len(text):
         m = _TOKEN.match(text, pos)
         if not m or m.end() == pos:
             if text[pos:].strip() == "":
                 return
-            raise ValueError(f"liberty: cannot read at offset {pos}: {text[pos:pos + 40]!r}")
-        pos = m.end()
+            raise ValueError(f"liberty: cannot read line {_line(text, pos)}: {text[pos:pos + 40].strip()!r}")
         if m.group(1) or m.group(4):
+            pos = m.end()
             continue
         tok = m.group(2) or m.group(3) or m.group(5)
         if tok:
-            yield tok
+            yield tok, _line(text, m.end())
+        pos = m.end()
+
+
+_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_.]*$")
+_PUNCT = set("{}();:,")
 
 
 def parse(text: str) -> Group:
-    """Parse Liberty text into groups and attributes; raises ValueError on syntax faults."""
+    """Parse Liberty text into groups and attributes; raises ValueError naming the line and the
+    groups it is in on a syntax fault: a statement that does not parse, the text ending inside a
+    group (a file cut short), no library group; and on arc faults (check_arcs)."""
     toks = list(_tokens(text))
     i = 0
+    inside: list[str] = []            # the groups open at token i, outermost first
+
+    def fault(what: str) -> ValueError:
+        line = f"line {toks[i][1]}" if i < len(toks) else "the end of the text"
+        return ValueError(f"liberty: {what} at {line}" + (f", in {' > '.join(inside)}" if inside else ""))
+
+    def at() -> str:
+        """The token at i; the text ending before it is a fault naming the open groups."""
+        if i >= len(toks):
+            raise fault("the text ends inside a statement or group (cut short?)")
+        return toks[i][0]
 
     def expect(t):
         nonlocal i
-        if i >= len(toks) or toks[i] != t:
-            got = toks[i] if i < len(toks) else "end of file"
-            raise ValueError(f"liberty: expected {t!r}, got {got!r} (token {i})")
+        if at() != t:
+            raise fault(f"expected {t!r}, got {at()!r}")
         i += 1
 
     def statement(parent: Group):
         nonlocal i
-        name = toks[i]
+        name = at()
+        if not _NAME.match(name):
+            raise fault(f"{name!r} where a statement should begin")
         i += 1
-        if toks[i] == ":":
+        if at() == ":":
             i += 1
-            val = toks[i]
+            val = at()
+            if val in _PUNCT:
+                raise fault(f"no value for {name}")
             i += 1
             expect(";")
             parent.attrs[name] = val.strip('"')
             return
         expect("(")
         args = []
-        while toks[i] != ")":
-            if toks[i] != ",":
-                args.append(toks[i].strip('"'))
+        while at() != ")":
+            if at() in _PUNCT - {","}:
+                raise fault(f"{at()!r} among the arguments of {name}")
+            if at() != ",":
+                args.append(at().strip('"'))
             i += 1
         expect(")")
-        if i < len(toks) and toks[i] == "{":
+        if i < len(toks) and toks[i][0] == "{":
             i += 1
             g = Group(name, args)
-            while toks[i] != "}":
+            inside.append(f"{name} ({', '.join(args)})")
+            while at() != "}":
                 statement(g)
             expect("}")
+            inside.pop()
             parent.groups.append(g)
         else:
             expect(";")
@@ -278,42 +381,88 @@ def parse(text: str) -> Group:
         statement(root)
     libs = root.find("library")
     if len(libs) != 1:
-        raise ValueError("liberty: expected exactly one library group")
+        raise ValueError(f"liberty: {len(libs)} library groups, not one" + (" (an empty text?)" if not toks else ""))
     bad = check_arcs(libs[0])
     if bad:
         raise ValueError("liberty: " + "; ".join(bad[:5]) + (f" (+{len(bad) - 5} more)" if len(bad) > 5 else ""))
     return libs[0]
 
 
+def read(path) -> Group:
+    """The Liberty file at ``path``, parsed (parse); a file that is not there is an error naming it."""
+    p = Path(path)
+    if not p.is_file():
+        raise ValueError(f"liberty: no file {p}")
+    return parse(p.read_text())
+
+
+def _numbers(g: Group, attr: str, where: str, bad: list[str]) -> list[list[float]] | None:
+    """The rows of numbers of ``g``'s complex attribute ``attr`` (index_1, values, ...); None, and
+    a fault in ``bad`` naming ``where``, when one is not a number."""
+    try:
+        return [floats([r]) for r in g.attrs[attr][0]]
+    except ValueError as e:
+        bad.append(f"{where} {attr}: {e}")
+        return None
+
+
+def _arc_tables_fit(where: str, arc: Group, tmpl: dict, bad: list[str]) -> None:
+    """Faults of the tables of one timing or internal_power group: a table without values, a
+    value or index that is not a number, values that do not fit their indices."""
+    for t in arc.groups:
+        at = f"{where} {t.kind}"
+        if "values" not in t.attrs:
+            bad.append(f"{at}: no values")
+            continue
+        src = t if "index_1" in t.attrs else tmpl.get(t.args[0] if t.args else "")
+        if src is None or "index_1" not in src.attrs:
+            bad.append(f"{at}: no index_1 and no template")
+            continue
+        i1 = _numbers(src, "index_1", at, bad)
+        i2 = _numbers(src, "index_2", at, bad) if "index_2" in src.attrs else [[]]
+        rows = _numbers(t, "values", at, bad)
+        if i1 is None or i2 is None or rows is None:
+            continue
+        n1, n2 = len(i1[0]), len(i2[0]) if "index_2" in src.attrs else None
+        want = (n1, n2) if n2 is not None else (1, n1)
+        if len(rows) != want[0] or any(len(r) != want[1] for r in rows):
+            bad.append(f"{at}: values {len(rows)} x {sorted({len(r) for r in rows})} "
+                       f"do not fit indices {want[0]} x {want[1]}")
+
+
+def _missing_arcs(cname: str, pin: Group, inputs: set[str], bad: list[str]) -> None:
+    """An output pin whose function names an input it has no timing arc from (one table
+    missing from an arc is table_misses' to name, against its reference)."""
+    related = {r for t in pin.find("timing") for r in str(t.attrs.get("related_pin", "")).split()}
+    named = set(re.findall(r"[A-Za-z_][A-Za-z0-9_]*", str(pin.attrs.get("function", "")))) & inputs
+    for a in sorted(named - related):
+        bad.append(f"{cname}/{pin.args[0] if pin.args else '?'}: no timing arc from {a}, which its function names")
+
+
 def check_arcs(lib: Group) -> list[str]:
     """Arc faults OpenSTA reads with a warning only (and then times the design without them):
     a ``related_pin`` that is not a pin of its cell, a table whose values do not fit its
-    indices (the table's own index_1/index_2, else its template's)."""
+    indices (the table's own index_1/index_2, else its template's), a table without values or
+    with a value or index that is not a number, an output without an arc from an input its
+    function names."""
     tmpl = {g.args[0]: g for k in ("lu_table_template", "power_lut_template") for g in lib.find(k) if g.args}
     bad = []
+    for name, t in tmpl.items():
+        for attr in ("index_1", "index_2", "index_3"):
+            if attr in t.attrs:
+                _numbers(t, attr, f"template {name}", bad)
     for cell in lib.find("cell"):
         cname = cell.args[0] if cell.args else "?"
         pins = {p.args[0] for p in cell.find("pin") if p.args}
+        inputs = {p.args[0] for p in cell.find("pin") if p.args and p.attrs.get("direction") == "input"}
         for pin in cell.find("pin"):
             where = f"{cname}/{pin.args[0] if pin.args else '?'}"
             for arc in pin.find("timing") + pin.find("internal_power"):
                 for r in str(arc.attrs.get("related_pin", "")).split():
                     if r not in pins:
                         bad.append(f"{where} {arc.kind}: related_pin {r} is not a pin of {cname}")
-                for t in arc.groups:
-                    if "values" not in t.attrs:
-                        continue
-                    src = t if "index_1" in t.attrs else tmpl.get(t.args[0] if t.args else "")
-                    if src is None or "index_1" not in src.attrs:
-                        bad.append(f"{where} {t.kind}: no index_1 and no template")
-                        continue
-                    n1 = len(floats(src.attrs["index_1"][0]))
-                    n2 = len(floats(src.attrs["index_2"][0])) if "index_2" in src.attrs else None
-                    rows = [floats([r]) for r in t.attrs["values"][0]]
-                    want = (n1, n2) if n2 is not None else (1, n1)
-                    if len(rows) != want[0] or any(len(r) != want[1] for r in rows):
-                        bad.append(f"{where} {t.kind}: values {len(rows)} x {sorted({len(r) for r in rows})} "
-                                   f"do not fit indices {want[0]} x {want[1]}")
+                _arc_tables_fit(where, arc, tmpl, bad)
+            _missing_arcs(cname, pin, inputs, bad)
     return bad
 
 

@@ -1,5 +1,5 @@
 // tl_block: every logic cell of the taperloop row library, placed and routed by OpenROAD.
-// Written by hand (no synthesis): 1.2 V inputs -> lv chains -> level shifters up -> 3.3 V
+// A structural netlist (not synthesised): 1.2 V inputs -> lv chains -> level shifters up -> 3.3 V
 // chains -> 3.3 V outputs; one 3.3 V node back down through tl_ls_dn; ties feeding the
 // isolation shifter's EN and inverters whose outputs are ports; one generated driver
 // (tl_drv_block, taperloop.signoff.block.DRIVER) from a 1.2 V input to a 3.3 V output.

@@ -50,10 +50,12 @@ Values from the kit deck (`sg13g2_tech_default.json`; a test compares them):
 - Taps only in `tl_tap`: substrate ties next to VSS and between the NWells, the 1.2 V NWell
   tied to VDD, the 3.3 V NWell tied to VDDH through Via1. LU.a / LU.b (20 um to a tie) hold
   with at most 36.5 um of cells between taps: every device is then within
-  18.2 um horizontally and 7.6 um vertically of a tie. Measured with the kit
-  deck: runs of 30.7, 35.0, 36.5, 37.0 and 37.4 um between two taps are clean, a 38.4 um run
-  of tl_hv_inv_16 fires LU.a. The abutment array is checked at the stated spacing and a row
-  with a 70 um run is shown to fire LU.a / LU.b (tests/test_abut.py).
+  18.2 um horizontally and 7.6 um vertically of a tie. Shown on every CI
+  run, on one kit DRC sheet (tests/test_tap_spacing.py: tl_tap | run | tl_tap, a tl_hv_inv_16
+  in the middle of each run): the stated spacing's run of 36.48 um (76 sites) and one of
+  37.92 um (79 sites) give 0 markers, 38.40 um (80 sites) fires LU.a alone, the farthest P+
+  in the 3.3 V NWell 20.01 um from a tie; our own check fails a 36.96 um run (77 sites) by
+  name. A row with a 70 um run fires LU.a / LU.b too (tests/test_abut.py).
 - The 3.3 V PMOS window ends 0.62 um below the VDD edge (NW.c1), so a row may end at VDD
   without a mirrored neighbour.
 - The pSD bands run edge to edge in every cell, `tl_tap` included (opened over its N+ ties,
