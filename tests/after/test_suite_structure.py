@@ -27,8 +27,15 @@ from taperloop import slots
 # tl_drv_r100k_c500f_t1n_w30 converges in 9 iterations instead of 8: +12 decks, +1 extraction;
 # tests/test_fold.py: +2 decks); the reruns are the tests' own (six decks, one extraction).  Kit runs
 # 119 -> 106: the 15 converged loops' cells on one DRC sheet (drivers_report.run_loops) instead of one
-# DRC run each, and test_drivers' sheet with one damaged driver bench (+1)
-STATED = {"ngspice": (1841, 1835), "extraction": (125, 124), "kit": (106, 106)}
+# DRC run each, and test_drivers' sheet with one damaged driver bench (+1).  Restated on a clean clone
+# (.ci/run, 8 cores, 2026-12-18) of the commit that made checks refuse what they cannot read: ngspice
+# 1841 -> 2188 (225 of them the settled DC leakage decks of the library's and the drivers' Liberty;
+# the rest the two single-3.3 V loops beside the cross-domain ones, the generated drivers' arc and
+# slow-corner Verilog checks, the shifters' rise/fall balance and the measure tests' two decks),
+# extraction 125 -> 131 (the single-3.3 V loops' cells), kit 106 -> 112 (the single-3.3 V loops' LVS,
+# the tap-spacing sheet, the LVS of an hv stage stripped of ThickGateOx); this count was not broken
+# down run by run
+STATED = {"ngspice": (2188, 2182), "extraction": (131, 130), "kit": (112, 112)}
 
 
 def session() -> dict:
