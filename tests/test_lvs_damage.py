@@ -343,9 +343,13 @@ def thin_oxide(work):
     the stripped span.  {(subject, "ok" | "thin"): dict(result, run_dir, span, src, copy)}."""
     register(DRIVER)
     root = work / "lvs_damage"
+    # each subject's bench written once, before the pool: two threads writing the same bench at once
+    # let one hash a half-written file (measured: a clean run now and then ran the untouched case's
+    # LVS again instead of taking it from the kit cache)
+    benches = {n: sandwich(n, root / n / "tb") for n in THIN}
 
     def one(subject, case):
-        gds, cdl, top = sandwich(subject, root / subject / "tb")
+        gds, cdl, top = benches[subject]
         span = _thin_span(build(subject), THIN[subject])
         d = root / subject / f"tgo_{case}"
         copy = gds if case == "ok" else LY.strip_thick_oxide(gds, d / f"{top}.gds", span)

@@ -32,10 +32,13 @@ from taperloop import slots
 # 1841 -> 2188 (225 of them the settled DC leakage decks of the library's and the drivers' Liberty;
 # the rest the two single-3.3 V loops beside the cross-domain ones, the generated drivers' arc and
 # slow-corner Verilog checks, the shifters' rise/fall balance and the measure tests' two decks),
-# extraction 125 -> 131 (the single-3.3 V loops' cells), kit 106 -> 112 (the single-3.3 V loops' LVS,
+# extraction 125 -> 131 (the single-3.3 V loops' cells), kit 106 -> 111 (the single-3.3 V loops' LVS,
 # the tap-spacing sheet, the LVS of an hv stage stripped of ThickGateOx); this count was not broken
-# down run by run
-STATED = {"ngspice": (2188, 2182), "extraction": (131, 130), "kit": (112, 112)}
+# down run by run.  One clean run counted 112 kit runs: two threads wrote the same bench at once, and
+# the untouched case's LVS, hashed on a half-written file, missed the kit cache (the fixture now writes
+# each bench before its pool: tests/test_lvs_damage.py thin_oxide); make bench-ci's two runs, 8 cores
+# and pinned to 2, counted 111
+STATED = {"ngspice": (2188, 2182), "extraction": (131, 130), "kit": (111, 111)}
 
 
 def session() -> dict:
