@@ -206,13 +206,17 @@ above and below.
   `sg13g2_LevelDown` (compared whole, extracted, at 15 points); at tt 27 C, 50 fF: delay 251 / 845
   ps against 96 / 528 ps, energy 41.5 against 62.0 fJ per transition (`reports/shifters.md`,
   `taperloop shifters`, commit c15892f).
-- **Tests** (`make bench-ci`, `reports/bench_ci.md`, commit 737c1d9, 2026-12-17): 935 checks, none
-  skipped (`make test`: 928 in the suite, then 7 checks of the suite's own structure). `.ci/run` on
+- **Tests** (`make bench-ci`, `reports/bench_ci.md`, commit 639aeb7, 2026-12-18): 1374 checks, none
+  skipped (`make test`: 1367 in the suite, then 7 checks of the suite's own structure). `.ci/run` on
   a clean clone of this tree with an empty `HOME`, the machine otherwise idle (the report holds the
   CPU per test module, the seconds heavy runs held a slot, and the machine's own speed taken beside
-  each run): 8 cores, 15.2 min wall, 106 CPU-min, core use 0.87, green; pinned to 2 cores
-  (`taskset -c 0,1`), 36.6 min, 72 CPU-min, core use 0.99, green. The specification's limit is 60
-  minutes on 8 cores and on 2 (`.ci/run` ends within 60 minutes on either): both met. This
+  each run): 8 cores, 11.0 min wall, 76 CPU-min, core use 0.86, green; pinned to 2 cores
+  (`taskset -c 0,1`), 33.0 min, 65 CPU-min, core use 0.98, green. The CPU of the closed loops is
+  counted in the report against `tests/test_driver_views.py`, the first module of the group that
+  shares them. The specification's limit is 60 minutes on 8 cores and on 2 (`.ci/run` ends within
+  60 minutes on either): both met. The figures of the run before (commit 737c1d9, 2026-12-17, 935
+  checks): 8 cores 15.2 min, pinned to 2 36.6 min, both green; this machine ran faster on
+  2026-12-18 (reference deck about 1.0 s against 1.1-1.75 s). This
   machine's CPUs are shared with work outside it, and its speed moves: one characterisation deck
   (`tl_ls_up_iso`, one load) took 0.54 s at 19:00 and 1.0 s at 21:40 on 2026-12-17, both times on
   an idle machine (as recorded with commit 3654b8d; the command not recorded); the reference deck
@@ -233,7 +237,7 @@ above and below.
   (`--density_thr=1`, as ngspice runs one); the two Python environments install at once. Kit
   DRC/LVS runs are cached by their inputs like decks and extractions, so a cell signed off by two
   tests is checked once. Every heavy run enters a ledger; `tests/after/test_suite_structure.py`
-  holds the counts of a clean run (1841 decks of which 1835 distinct, 125 extractions / 124, 106
+  holds the counts of a clean run (2188 decks of which 2182 distinct, 131 extractions / 130, 111
   kit runs) and fails on a job run twice. The ledger also keeps each run's seconds in its slot and
   each test module's CPU seconds, which `make bench-ci` reports (no test reads a time). Earlier
   changes that took time out of the suite: parallel fingers folded for simulation (a driver's
