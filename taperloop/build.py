@@ -9,6 +9,7 @@ simulation cache, ``spice.ngspice.SIM``, is set on its own (``build/sim`` of the
 from __future__ import annotations
 
 import os
+import threading
 from pathlib import Path
 
 import klayout.db as kdb
@@ -30,10 +31,20 @@ def gds_options() -> kdb.SaveLayoutOptions:
     return o
 
 
-def write_gds(cell: kdb.Cell, path: Path) -> Path:
+def write_whole(path: Path, write) -> Path:
+    """``write(tmp)`` into a file of this process and thread beside ``path``, then moved onto
+    ``path`` at once: a reader (a cache key hashing the file, a tool) sees the old file or the new
+    one, never half of one, however many threads write the same bench."""
+    path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    cell.write(str(path), gds_options())
+    tmp = path.with_name(f".{path.name}.{os.getpid()}.{threading.get_ident()}.tmp")
+    write(tmp)
+    os.replace(tmp, path)
     return path
+
+
+def write_gds(cell: kdb.Cell, path: Path) -> Path:
+    return write_whole(path, lambda tmp: cell.write(str(tmp), gds_options()))
 
 
 def write_cell_gds(c: CellDef, path: Path) -> Path:
@@ -95,8 +106,8 @@ def sandwich(name: str, out_dir: Path, mirror: bool = False) -> tuple[Path, Path
     out_dir.mkdir(parents=True, exist_ok=True)
     gds = out_dir / f"{top.name}.gds"
     write_gds(top, gds)
-    cdl = out_dir / f"{top.name}.cdl"
-    cdl.write_text(netlist.bench(top.name, [c for c, _ in placed]))
+    text = netlist.bench(top.name, [c for c, _ in placed])
+    cdl = write_whole(out_dir / f"{top.name}.cdl", lambda tmp: tmp.write_text(text))
     return gds, cdl, top.name
 
 

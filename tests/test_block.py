@@ -89,7 +89,10 @@ def test_unmet_row_block_fillers(block):
 
 
 def test_tap_runs_within_pitch(block):
-    assert block.max_tap_run <= T.tap_pitch_max + 1e-6, block.max_tap_run
+    """Judged by runs_past_pitch, the check tests/test_tap_spacing.py shows just past its limit (a
+    run one site longer than the template's spacing named, the one at it passing)."""
+    assert block.runs_past_pitch == [], block.runs_past_pitch
+    assert 0 < block.max_tap_run <= T.tap_pitch_max, block.max_tap_run        # the reported figure agrees
 
 
 def test_timing_reported(block):

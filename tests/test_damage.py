@@ -208,6 +208,8 @@ NOT_MAKERS = {
     "deck.copy_lvs_sources": "copies the deck sources unchanged (plant_mos_comparer's first step)",
     "kpex.internal_nets": "lists a netlist's unnamed nets; changes nothing",
     "lef.rect_line": "formats one RECT statement; reads no copy",
+    "layout.kit_cell_as_drawn": "copies a kit cell unchanged (its rppd carries no PolyRes as the kit draws it): "
+                                "the test's subject is the kit's own drawing; it raises when that premise fails",
     "lef.macro_span": "finds a MACRO block (raises ValueError when there is none); changes nothing",
     "lef.pin_span": "finds a PIN block (raises ValueError when there is none); changes nothing",
     "lef.split_pin_rect": "the twin that passes: the same pin shape written as two RECTs",
@@ -325,8 +327,6 @@ NOTHING_TO_DAMAGE = {
         layout.wire_at, t.benches["tl_lv_inv_1"][0], t.tmp, "Metal1", kdb.DBox(100, 100, 101, 100.155))),
     "layout.replace_cell": ("no cell tl_lv_inv_4", lambda t: layout.replace_cell(
         empty_gds(t.tmp / "e.gds"), t.tmp / "o.gds", "tl_lv_inv_4", t.benches["tl_lv_inv_1"][0], "tl_lv_inv_1_tb")),
-    "layout.rppd_unmarked": ("no rppd body", lambda t: layout.rppd_unmarked(
-        t.benches["tl_lv_inv_1"][0], "tl_lv_inv_1_tb", t.tmp / "o.gds")),
     "kpex.nets_swapped": ("no two unnamed nets", lambda t: kpex.nets_swapped(SMALL_SPICE, "\\$1", "\\$2")),
     "kpex.caps_reversed": ("0 Cext_ card", lambda t: kpex.caps_reversed(SMALL_SPICE)),
     "kpex.cap_value": ("no card Cext_1", lambda t: kpex.cap_value(SMALL_SPICE)),

@@ -10,7 +10,7 @@ import json
 import pytest
 
 from taperloop.drivers_report import SHEET, read_cases
-from taperloop.handover import cell_files, liberty_files
+from taperloop.handover import cell_files, liberty_files, signed_off
 from taperloop.views import liberty
 
 pytestmark = pytest.mark.kit
@@ -69,7 +69,7 @@ def test_converged_cells_pass_kit_drc_and_lvs(driver_loops, all_loops, work):
     bad = {}
     for n in names:
         so = report(work, n)["signoff"]
-        if not (so["drc_markers"] == 0 and so["drc_complete"] and so["lvs_match"]):
+        if not signed_off(so):
             bad[n] = (so["drc_markers"], so["lvs_problems"][:3])
         assert list((work / "loops" / n / "signoff" / n).glob("lvs/*.lvsdb")), n
     assert not bad, bad
@@ -198,7 +198,7 @@ def test_single_hv_driver_beside_the_cross_domain_one_after_extraction(driver_lo
         for n, loops in ((cv, driver_loops), (hv, single_loops)):
             assert loops[n]["status"] == "converged", (n, loops[n]["status"])
             so = report(work, n)["signoff"]
-            assert so["drc_clean"] and so["lvs_match"], (n, so)
+            assert signed_off(so), (n, so)
             energy[n] = report(work, n)["figures"]["energy_pj"]["extracted"]
         e_cv, e_hv = energy[cv], energy[hv]
         assert (e_hv < e_cv) == cheaper_single[cv], (cv, e_cv, hv, e_hv)

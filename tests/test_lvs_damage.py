@@ -300,8 +300,7 @@ UNUSED_RAIL = {"tl_lv_inv_1": "VDDH", "tl_hv_inv_1": "VDD"}
 
 def _compared_nets(run_dir) -> set[str]:
     """Every net name the lvsdb compares, layout side and schematic side."""
-    lvs = kdb.LayoutVsSchematic()
-    lvs.read(str(next(run_dir.glob("*.lvsdb"))))
+    lvs = L.load_lvsdb(next(run_dir.glob("*.lvsdb")))          # held: its cross-reference lives in it
     xref = lvs.xref()
     return {n.name for cp in xref.each_circuit_pair() for p in xref.each_net_pair(cp)
             for n in (p.first(), p.second()) if n is not None}
@@ -343,9 +342,9 @@ def thin_oxide(work):
     the stripped span.  {(subject, "ok" | "thin"): dict(result, run_dir, span, src, copy)}."""
     register(DRIVER)
     root = work / "lvs_damage"
-    # each subject's bench written once, before the pool: two threads writing the same bench at once
-    # let one hash a half-written file (measured: a clean run now and then ran the untouched case's
-    # LVS again instead of taking it from the kit cache)
+    # each subject's bench written once, before the pool (two threads writing the same bench at once
+    # once let one hash a half-written file, and a clean run ran the untouched case's LVS again
+    # instead of taking it from the kit cache; build.write_whole now writes every bench whole)
     benches = {n: sandwich(n, root / n / "tb") for n in THIN}
 
     def one(subject, case):
@@ -364,8 +363,7 @@ def thin_oxide(work):
 def _device_pairs(run_dir) -> list[tuple]:
     """Every device pair of the lvsdb's compare: (layout class, schematic class, schematic
     device name, layout device x in um); None for a side without a device."""
-    lvs = kdb.LayoutVsSchematic()
-    lvs.read(str(_lvsdb(run_dir)))
+    lvs = L.load_lvsdb(_lvsdb(run_dir))                        # held: its cross-reference lives in it
     xref = lvs.xref()
     out = []
     for cp in xref.each_circuit_pair():

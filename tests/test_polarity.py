@@ -275,9 +275,8 @@ def _liberty(d: Design, name: str) -> dict:
     drvcell.generate(d, name)
     c = build(name)
     slews, loads = drvcell.lib_grid(d)
-    pts = [dict(leak_in_low=1e-12, leak_in_high=1e-12, cin=1e-15, cell_rise=1e-10, cell_fall=1e-10,
-                rise_transition=1e-10, fall_transition=1e-10, e_rise=1e-13, e_fall=1e-13,
-                i_low=dict(vdd=1e-12, vddh=1e-12), i_high=dict(vdd=1e-12, vddh=1e-12))
+    pts = [dict(cin=1e-15, cell_rise=1e-10, cell_fall=1e-10,
+                rise_transition=1e-10, fall_transition=1e-10, e_rise=1e-13, e_fall=1e-13)
            for _ in slews for _ in loads]
     tmpl = f"{template_name(cell_domains(c))}_{name}"
     text = liberty.header(f"{name}_tt_27C", "tt", 27, {tmpl: (slews, loads)}) + \

@@ -67,7 +67,14 @@ def write_lyrdb(path: Path, markers: dict[str, int], top: str = TOP) -> Path:
     return path
 
 
+# the last line of a finished kit run's log (run_drc.py), as a run folder holds it beside its report
+FINISHED_LOG = "18-Dec-2026 02:31:56 | INFO    | Total DRC Run time: 19.88 seconds\n"
+
+
 def full_report(run_dir: Path, markers: dict[str, int] | None = None) -> Path:
+    """A finished run's folder: the merged report and the kit's log saying the run finished."""
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / "drc.log").write_text(FINISHED_LOG)
     return write_lyrdb(run_dir / f"drc_{TOP}_{TOP}_full.lyrdb", markers or {})
 
 
@@ -78,15 +85,21 @@ def _merged_text(tmp_path: Path) -> str:
 # each: what the run folder holds (name -> text, from the whole merged report's text), what the
 # refusal names
 LYRDB_CASES = {
-    "missing": (lambda t: {}, "no merged report of both decks (*_full.lyrdb); other reports: none"),
-    "empty": (lambda t: {f"drc_{TOP}_{TOP}_full.lyrdb": ""}, "not a complete DRC report"),
-    "cut short": (lambda t: {f"drc_{TOP}_{TOP}_full.lyrdb": D.cut_short(t)}, "not a complete DRC report"),
-    "no items section": (lambda t: {f"drc_{TOP}_{TOP}_full.lyrdb": D.drop_xml_section(t, "items")},
-                         "sections missing: items"),
-    "no categories section": (lambda t: {f"drc_{TOP}_{TOP}_full.lyrdb": D.drop_xml_section(t, "categories")},
-                              "sections missing: categories"),
-    "one deck's report": (lambda t: {f"drc_{TOP}_{TOP}_main.lyrdb": t},
+    "missing": (lambda t: {"drc.log": FINISHED_LOG}, "no merged report of both decks (*_full.lyrdb); other reports: none"),
+    "empty": (lambda t: {f"drc_{TOP}_{TOP}_full.lyrdb": "", "drc.log": FINISHED_LOG}, "not a complete DRC report"),
+    "cut short": (lambda t: {f"drc_{TOP}_{TOP}_full.lyrdb": D.cut_short(t), "drc.log": FINISHED_LOG},
+                  "not a complete DRC report"),
+    "no items section": (lambda t: {f"drc_{TOP}_{TOP}_full.lyrdb": D.drop_xml_section(t, "items"),
+                                    "drc.log": FINISHED_LOG}, "sections missing: items"),
+    "no categories section": (lambda t: {f"drc_{TOP}_{TOP}_full.lyrdb": D.drop_xml_section(t, "categories"),
+                                         "drc.log": FINISHED_LOG}, "sections missing: categories"),
+    "one deck's report": (lambda t: {f"drc_{TOP}_{TOP}_main.lyrdb": t, "drc.log": FINISHED_LOG},
                           f"no merged report of both decks (*_full.lyrdb); other reports: drc_{TOP}_{TOP}_main.lyrdb"),
+    "no run log": (lambda t: {f"drc_{TOP}_{TOP}_full.lyrdb": t}, "no drc.log"),
+    "a run log that does not say it finished": (
+        lambda t: {f"drc_{TOP}_{TOP}_full.lyrdb": t,
+                   "drc.log": D.replace_once(FINISHED_LOG, "Total DRC Run time", "Running Sg13g2_maximal checks")},
+        "the kit's run did not say it finished"),
     "a deck's report left out by the merge": (
         lambda t: {f"drc_{TOP}_{TOP}_full.lyrdb": t,
                    "drc.log": f"01-Jan | ERROR   | Error parsing 'drc_{TOP}_{TOP}_sg13g2_maximal.lyrdb': "
@@ -174,7 +187,7 @@ def test_a_sheet_whose_run_wrote_no_whole_report_leaves_every_part_uncounted(tmp
 def test_a_sheet_with_its_whole_report_counts_each_part(tmp_path, monkeypatch):
     """The twin: the same sheet with the merged report: part a holds both markers."""
     text = full_report(tmp_path / "whole", {"M1.a": 2}).read_text()
-    _kit_run_writes(monkeypatch, {f"drc_{TOP}_{TOP}_full.lyrdb": text}, code=1)
+    _kit_run_writes(monkeypatch, {f"drc_{TOP}_{TOP}_full.lyrdb": text, "drc.log": FINISHED_LOG}, code=1)
     parts = [sheet.Part("a", tmp_path / "s.gds", "ta"), sheet.Part("b", tmp_path / "s.gds", "tb")]
     boxes = {"a": kdb.DBox(-1, -1, 10, 10), "b": kdb.DBox(0, 70, 10, 80)}
     r = sheet.check_sheet(tmp_path / "s.gds", parts, boxes, tmp_path / "run", TOP)

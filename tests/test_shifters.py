@@ -180,16 +180,17 @@ def test_extracted_kit_level_down_flips_at_tt_27():
 
 
 def test_kit_device_check_catches_a_shorted_esd_resistor(tmp_path):
-    """Without the PolyRes marker (tests/damage/layout.py: the kit cell copied with no PolyRes
-    shape, as the kit's IO library draws it) the rppd extracts as a poly wire (pad shorted to the
-    gate): the device check against the kit CDL must refuse that netlist."""
+    """The kit's own drawing, without the PolyRes marker the shifter report adds in build/
+    (tests/damage/layout.py kit_cell_as_drawn: the kit cell copied unchanged; it raises if the kit
+    ever draws the marker): the rppd extracts as a poly wire (pad shorted to the gate), and the
+    device check against the kit CDL must refuse that netlist."""
     import re
     from damage import layout
     from taperloop.extract import extract_gds
     from taperloop.shifter_report import _kit_cdl_for_kpex, check_kit_devices
     from taperloop.tech import kit_root
     cell = "sg13g2_LevelDown"
-    gds = layout.rppd_unmarked(kit_root() / "libs.ref/sg13g2_io/gds/sg13g2_io.gds", cell, tmp_path / f"{cell}.gds")
+    gds = layout.kit_cell_as_drawn(kit_root() / "libs.ref/sg13g2_io/gds/sg13g2_io.gds", cell, tmp_path / f"{cell}.gds")
     text = (kit_root() / "libs.ref/sg13g2_io/cdl/sg13g2_io.cdl").read_text()
     subs = {m.group(1): m.group(0) for m in re.finditer(r"^\.SUBCKT (\S+).*?^\.ENDS", text, re.M | re.S)}
     body = subs["sg13g2_SecondaryProtection"] + "\n" + subs[cell] + "\n"

@@ -50,8 +50,7 @@ def cell_text(slews, loads) -> str:
     """A one-cell library written by liberty.logic_cell from the grids as given."""
     from taperloop.cells import build
     c = build("tl_lv_inv_1")
-    pts = [dict(leak_in_low=1e-12, leak_in_high=2e-12, i_low=dict(vdd=1e-12), i_high=dict(vdd=2e-12), cin=1e-15,
-                cell_rise=1e-11 * (1 + i), cell_fall=1e-11,
+    pts = [dict(cin=1e-15, cell_rise=1e-11 * (1 + i), cell_fall=1e-11,
                 rise_transition=2e-11, fall_transition=2e-11, e_rise=1e-15, e_fall=1e-15)
            for i in range(len(slews) * len(loads))]
     text = liberty.header("t", "tt", 27, {"tl_t": (slews, loads)})
@@ -244,8 +243,9 @@ def test_model_input_edge_is_the_greatest_of_rise_and_fall(rev):
 
 @pytest.mark.parametrize("rev", BOTH)
 def test_the_longest_tap_run_is_the_greatest(rev):
-    """signoff.block.longest_tap_run (BlockResult.max_tap_run, judged against the tap pitch) on
-    three rows: runs 5.0 and 28.56 um; 34.56 um (no tap); 2.0 and 0.0 um (a tap at the row end)."""
+    """signoff.block.longest_tap_run (BlockResult.max_tap_run, the reported figure beside the judged
+    runs_past_pitch) on three rows: runs 5.0 and 28.56 um; 34.56 um (no tap); 2.0 and 0.0 um (a
+    tap at the row end)."""
     widths = {"tl_tap": 1.0, "c2": 2.0, "c5": 5.0, "c10": 10.0, "c18": 18.56, "c34": 34.56}
     comps = [("a", "c5", 0.0, 0.0, "N"), ("t1", "tl_tap", 5.0, 0.0, "N"), ("b", "c10", 6.0, 0.0, "N"),
              ("c", "c18", 16.0, 0.0, "N"), ("d", "c34", 0.0, 3.78, "FS"),

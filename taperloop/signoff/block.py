@@ -422,7 +422,8 @@ class BlockResult:
     instances: int = 0
     die: tuple = ()                                    # (w, h) um
     core: tuple = ()
-    max_tap_run: float = math.nan
+    max_tap_run: float = math.nan                      # um: the longest run of cells between taps (reported)
+    runs_past_pitch: list = field(default_factory=list)  # the runs longer than the template's tap spacing (judged)
     times: dict = field(default_factory=dict)          # step -> seconds
 
     @property
@@ -469,6 +470,7 @@ def _run_block(out: Path, cores: int | None, signoff: bool) -> BlockResult:
     widths = {n: c.width for n, c in build_all().items()}
     widths[DRIVER.name] = build(DRIVER.name).width
     res.max_tap_run = longest_tap_run(comps, widths)
+    res.runs_past_pitch = runs_past_pitch(comps, widths)
     t = time.time()
     res.timing = sta_timing(flow.results, views, out / "sta")
     times["sta"] = time.time() - t

@@ -26,6 +26,7 @@ from .kit import deck_dir, kit_python, own_run_dir, run
 MERGED = "*_full.lyrdb"            # run_drc.py's merged report of both decks
 SECTIONS = ("categories", "cells", "items")      # what a KLayout report database holds (and the kit's merge needs)
 LEFT_OUT = "Error parsing"          # run_drc.py's log line for a deck's report its merge left out
+FINISHED = "Total DRC Run time"     # run_drc.py's last log line, once both decks ran and their reports merged
 
 
 class DrcReportError(RuntimeError):
@@ -67,7 +68,8 @@ def incomplete(top: str, why: str, seconds: float = 0.0, exit_code: int = 0) -> 
 
 def merged_report(run_dir: Path) -> Path:
     """The run's merged report of both decks; DrcReportError naming what is missing: the merged
-    report (with the reports the run left instead), or a deck's report the kit's merge left out."""
+    report (with the reports the run left instead), a run log that is missing or does not say the
+    run finished, or a deck's report the kit's merge left out."""
     run_dir = Path(run_dir)
     found = sorted(run_dir.glob(MERGED))
     if len(found) != 1:
@@ -76,10 +78,15 @@ def merged_report(run_dir: Path) -> Path:
                 f"no merged report of both decks ({MERGED})")
         raise DrcReportError(f"{run_dir}: {what}; other reports: {', '.join(others) or 'none'}")
     log = run_dir / "drc.log"
-    if log.is_file():
-        left_out = [l.strip() for l in log.read_text(errors="replace").splitlines() if LEFT_OUT in l]
-        if left_out:
-            raise DrcReportError(f"{found[0]}: the kit's merge left out a deck's report: {left_out[0]}")
+    if not log.is_file():
+        raise DrcReportError(f"{run_dir}: no drc.log: whether the kit's run finished and merged both decks' "
+                             "reports cannot be read")
+    lines = log.read_text(errors="replace").splitlines()
+    left_out = [l.strip() for l in lines if LEFT_OUT in l]
+    if left_out:
+        raise DrcReportError(f"{found[0]}: the kit's merge left out a deck's report: {left_out[0]}")
+    if not any(FINISHED in l for l in lines):
+        raise DrcReportError(f"{log}: no line {FINISHED!r}: the kit's run did not say it finished")
     return found[0]
 
 

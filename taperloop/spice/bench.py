@@ -108,11 +108,10 @@ def settle(attempt, half: float, what: str, tries: int = 4) -> tuple:
 
 def char_results(meas: dict, points: list[tuple], domain, arc: Arc, half: float,
                  vdd: float = 1.2, vddh: float = 3.3) -> list[dict] | None:
-    """Per point: delays, transitions, energies (both supplies), input cap, and each state's
-    supply currents in its window (A; summed to powers, W: leak_in_low, leak_in_high), which the
-    energies are corrected by and reports print (Liberty's leakage is leak_deck's, read settled);
-    None if an edge (EDGES) did not happen or an output is
-    short of its rail at the end of its half period (not settled: run again on a longer window)."""
+    """Per point: delays, transitions, energies (both supplies; each corrected by the supply current
+    of its window's input state, l0 / l1, times the window) and input cap; leakage is not read here
+    but settled, on leak_deck.  None if an edge (EDGES) did not happen or an output is short of its
+    rail at the end of its half period (not settled: run again on a longer window)."""
     din, dout = _doms(domain)
     volts = {"vdd": vdd, "vddh": vddh}
     vin, vout = (vdd if din == "lv" else vddh), (vdd if dout == "lv" else vddh)
@@ -132,10 +131,7 @@ def char_results(meas: dict, points: list[tuple], domain, arc: Arc, half: float,
         cur = {(s, st): -vals[f"l{st}{s}"] for s in sups for st in (0, 1)}
         ea = sum((-vals[f"qa{s}"] - cur[(s, 1)] * win) * volts[s] for s in sups)
         eb = sum((-vals[f"qb{s}"] - cur[(s, 0)] * win) * volts[s] for s in sups)
-        r = dict(slew=slew, load=load, cin=abs(vals["qin"]) / vin,
-                 leak_in_low=sum(cur[(s, 0)] * volts[s] for s in sups),
-                 leak_in_high=sum(cur[(s, 1)] * volts[s] for s in sups),
-                 i_low={s: cur[(s, 0)] for s in sups}, i_high={s: cur[(s, 1)] for s in sups})
+        r = dict(slew=slew, load=load, cin=abs(vals["qin"]) / vin)
         rise, fall = ("a", "b") if arc.positive else ("b", "a")
         r.update(cell_rise=vals[f"d{rise}"], cell_fall=vals[f"d{fall}"],
                  rise_transition=vals[f"t{rise}"], fall_transition=vals[f"t{fall}"],

@@ -1,5 +1,5 @@
 """Characterisation of the row cells from their extracted netlists: NLDM tables per
-(corner, temperature), leakage, pin capacitance; DC tests for cells without logic."""
+(corner, temperature), pin capacitance (leakage: spice.bench.leak_deck, settled)."""
 from __future__ import annotations
 
 from ..cells import cell_def

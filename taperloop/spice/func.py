@@ -1,5 +1,6 @@
 """Functional check of extracted cells against their Verilog models, and DC tests of the
-cells without logic (tie levels, decap capacitance and leakage, no shorts)."""
+cells without logic (tie levels, decap capacitance, no shorts; their leakage is read settled on
+spice.bench.leak_deck)."""
 from __future__ import annotations
 
 import itertools

@@ -375,12 +375,12 @@ RPPD_BODY = ((5, 0), (28, 0), (111, 0), (14, 0))
 POLYRES = (128, 0)
 
 
-def rppd_unmarked(src_gds: Path, cell: str, out: Path) -> Path:
-    """Deliberate test bug: an rppd resistor without its PolyRes marker, which the LVS decks
-    extract as a poly wire shorting its two ends.  A copy of ``cell`` of ``src_gds`` (its whole
-    tree) with every PolyRes shape deleted (the kit IO library's SecondaryProtection resistor
-    carries none: there the copy is the kit's drawing as it is).  Raises ValueError when the
-    cell draws no rppd body (GatPoly & SalBlock & EXTBlock & pSD)."""
+def kit_cell_as_drawn(src_gds: Path, cell: str, out: Path) -> Path:
+    """Not a fault maker: ``cell`` of ``src_gds`` (its whole tree) copied unchanged, for a test whose
+    subject is the kit's own drawing of an rppd, which carries no PolyRes marker (so the LVS decks
+    extract the resistor as a poly wire shorting its two ends).  Raises ValueError when the cell is
+    missing, draws no rppd body (GatPoly & SalBlock & EXTBlock & pSD), or does carry PolyRes (then
+    the test's premise no longer holds)."""
     src = kdb.Layout()
     src.read(str(src_gds))
     if src.cell(cell) is None:
@@ -395,5 +395,6 @@ def rppd_unmarked(src_gds: Path, cell: str, out: Path) -> Path:
         body = r if body is None else body & r
     if body.is_empty():
         raise ValueError(f"no rppd body (GatPoly & SalBlock & EXTBlock & pSD) in {cell} of {src_gds}")
-    ly.clear_layer(ly.layer(*POLYRES))
+    if not kdb.Region(top.begin_shapes_rec(ly.layer(*POLYRES))).is_empty():
+        raise ValueError(f"{cell} of {src_gds} carries a PolyRes marker: not the unmarked rppd the test is about")
     return _save(ly, out)
