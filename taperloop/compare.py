@@ -17,8 +17,7 @@ from .cells import build
 from .characterise import ROOT, _pool, cell_leakage, netlist_leakage
 from .extract import extract_cell, extract_gds
 from .signoff.xor import kit_gds
-from .spice.bench import Arc, char_deck, char_results, leak_supplies, settle
-from .spice.ngspice import run_deck
+from .spice.bench import Arc, leak_supplies, settled_points
 from .tech import kit_root
 from .views import liberty
 
@@ -66,11 +65,8 @@ def measure(sub_ports, name: str, out_pin: str, positive: bool, corner: str, tem
 
 
 def settled(sub, ports, name, domain, arc, pts, corner, temp, half) -> list[dict]:
-    """char_results of the bench, its window grown until the outputs settle (bench.settle)."""
-    def attempt(half):
-        m = run_deck(char_deck(sub, ports, name, domain, arc, pts, corner, temp, half))
-        return m, char_results(m, pts, domain, arc, half)
-    return settle(attempt, half, f"{name} {corner} {temp} C")[0]
+    """char_results of the bench, its window grown until the outputs settle (bench.settled_points)."""
+    return settled_points(sub, ports, name, domain, arc, pts, corner, temp, half, f"{name} {corner} {temp} C")
 
 
 def leakage_pw(cell: str, leakage: dict, corner: str, temp: float) -> str:

@@ -13,8 +13,8 @@ from .build import BUILD, ROOT, write_gds
 from .cells import build
 from .characterise import _pool, netlist_leakage
 from .extract import extract_cell, extract_gds
-from .spice.bench import Arc, char_deck, char_results, settle
-from .spice.ngspice import CORNERS, TEMPS, run_deck
+from .spice.bench import Arc, settled_points
+from .spice.ngspice import CORNERS, TEMPS
 from .tech import kit_root
 from .views.liberty import NGSPICE_ABSTOL
 
@@ -249,12 +249,8 @@ def measure(sub_ports, name: str, doms, corner: str, temp: float, kit_nbv: bool 
     pts = [(SLEW[doms[0]], LOAD)]
     arc = Arc("A", "Y", True)
     holds = {p: 1.2 for p in HELD_HIGH if p in ports} or None
-
-    def attempt(half):
-        deck = char_deck(sub, ports, name, doms, arc, pts, corner, temp, half, holds=holds)
-        m = run_deck(_input_low(deck, vlow) if vlow else deck)
-        return m, char_results(m, pts, doms, arc, half)
-    return settle(attempt, 5e-9, f"{name} {corner} {temp}")[0][0]
+    return settled_points(sub, ports, name, doms, arc, pts, corner, temp, 5e-9, f"{name} {corner} {temp}",
+                          holds=holds, edit=(lambda deck: _input_low(deck, vlow)) if vlow else None)[0]
 
 
 def rows_for(label, area, results, statics) -> list[str]:

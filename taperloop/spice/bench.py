@@ -6,7 +6,7 @@ from __future__ import annotations
 import itertools
 from dataclasses import dataclass
 
-from .ngspice import TRAN_OPTIONS, model_lines, tran_card
+from .ngspice import TRAN_OPTIONS, model_lines, run_deck, tran_card
 
 # rough on-resistance x um of width, only to size the simulated time window
 R_UM = {"lv": 4.0e3, "hv": 12.0e3}
@@ -104,6 +104,18 @@ def settle(attempt, half: float, what: str, tries: int = 4) -> tuple:
     failed = ", ".join(meas.failed) or "none (an output short of its rail)"
     raise RuntimeError(f"{what}: outputs did not settle in {tries} runs, the last with a {last * 1e9:.3g} ns "
                        f"window ({meas.deck}: failed measures {failed})")
+
+
+def settled_points(sub: str, ports: list[str], name: str, domain, arc: Arc, points: list[tuple], corner: str,
+                   temp: float, half: float, what: str, holds: dict | None = None, tmax: float | None = None,
+                   edit=None) -> list[dict]:
+    """char_results of the char_deck of ``points``, run (``edit``: a change to the deck text first, e.g.
+    another input level) with its window grown until every output settles (settle, naming ``what``)."""
+    def attempt(h):
+        deck = char_deck(sub, ports, name, domain, arc, points, corner, temp, h, holds=holds, tmax=tmax)
+        m = run_deck(edit(deck) if edit else deck)
+        return m, char_results(m, points, domain, arc, h)
+    return settle(attempt, half, what)[0]
 
 
 def char_results(meas: dict, points: list[tuple], domain, arc: Arc, half: float,

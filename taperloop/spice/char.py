@@ -4,8 +4,7 @@ from __future__ import annotations
 
 from ..cells import cell_def
 from ..extract import extract_cell
-from .bench import Arc, char_deck, char_results, settle, window
-from .ngspice import run_deck
+from .bench import Arc, settled_points, window
 
 # index grids (ns, pF): cover a front end (lv) and a back end driving up to 5 pF (hv)
 GRIDS = {
@@ -64,12 +63,9 @@ def characterise(name: str, corner: str, temp: float, engine: str = "kpex",
 
 def _points(sub, ports, name, c, doms, arc, pts, corner, temp, holds, tmax) -> list[dict]:
     """One deck of ``pts``; its window tripled until every output settles (at most 3 times)."""
-    def attempt(half):
-        m = run_deck(char_deck(sub, ports, f"{name}_x", doms, arc, pts, corner, temp, half, holds=holds, tmax=tmax))
-        return m, char_results(m, pts, doms, arc, half)
-
-    res, _ = settle(attempt, window(doms[1], output_width(c), [p[0] for p in pts], [p[1] for p in pts]),
-                    f"{name} {corner} {temp}C")
+    half = window(doms[1], output_width(c), [p[0] for p in pts], [p[1] for p in pts])
+    res = settled_points(sub, ports, f"{name}_x", doms, arc, pts, corner, temp, half, f"{name} {corner} {temp}C",
+                         holds=holds, tmax=tmax)
     for r in res:
         r["slew"], r["load"] = r["slew"] * 1e9, r["load"] * 1e12
     return res
